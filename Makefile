@@ -1,0 +1,57 @@
+# FLANK library build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH ?= tclsh
+
+# Cells
+CELLS := INV_X1 TAP FILL
+
+# Views
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+SITE_LEF := build/lef/flank_hv_site.lef
+
+.PHONY: all gds lef mag lef-commit test unit-tests signoff floorplan clean
+.SECONDEXPANSION:
+
+all: gds lef
+
+gds: $(GDS)
+
+lef: $(GDS) $(SITE_LEF)
+
+# GDS and LEF of one cell, both written by one Magic run
+build/gds/%.gds: cells/$$*/$$*.mag scripts/build.tcl decks/template.tcl
+	FLANK_CELL=$* $(MAGIC) scripts/build.tcl
+
+$(SITE_LEF): scripts/build.tcl decks/template.tcl
+	FLANK_CELL=site $(MAGIC) scripts/build.tcl
+
+# Redraw the committed layouts from their generators
+mag:
+	@for cell in $(CELLS); do \
+	  echo "make: drawing $$cell"; \
+	  FLANK_SCRIPT=cells/$$cell/$$cell.tcl $(MAGIC) scripts/magic_run.tcl > /dev/null || exit 1; \
+	done
+
+# Copy the built LEF views into lef/ for committing
+lef-commit: lef
+	cp build/lef/*.lef lef/
+
+# Kit DRC of the BUFBD_X2 output-stage floorplan
+floorplan:
+	bash tests/floorplan_drc.sh
+
+unit-tests: all
+	$(TCLSH) tests/run.tcl
+
+signoff: all
+	signoff run signoff/flank.toml
+
+test: unit-tests
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* FILL schematic, rails and wells only
+.subckt FILL VDD VSS
+.ends FILL

@@ -1,0 +1,82 @@
+magic
+tech ihp-sg13g2
+timestamp 1797714751
+<< checkpaint >>
+rect -1052 -706 1244 1724
+rect -1000 -1022 1192 -706
+<< nwell >>
+rect -52 294 244 724
+<< hvnmos >>
+rect 65 33 125 133
+<< hvpmos >>
+rect 75 439 125 639
+<< hvndiff >>
+rect 31 126 65 133
+rect 31 45 38 126
+rect 54 45 65 126
+rect 31 33 65 45
+rect 125 126 159 133
+rect 125 45 136 126
+rect 152 45 159 126
+rect 125 33 159 45
+<< hvpdiff >>
+rect 41 627 75 639
+rect 41 446 48 627
+rect 64 446 75 627
+rect 41 439 75 446
+rect 125 627 159 639
+rect 125 446 136 627
+rect 152 446 159 627
+rect 125 439 159 446
+<< hvndiffc >>
+rect 38 45 54 126
+rect 136 45 152 126
+<< hvpdiffc >>
+rect 48 446 64 627
+rect 136 446 152 627
+<< poly >>
+rect 75 639 125 657
+rect 75 260 125 439
+rect 75 244 88 260
+rect 104 244 125 260
+rect 75 151 125 244
+rect 65 133 125 151
+rect 65 15 125 33
+<< polycont >>
+rect 88 244 104 260
+<< metal1 >>
+rect 0 650 192 694
+rect 48 627 64 650
+rect 48 441 64 446
+rect 134 627 154 632
+rect 134 446 136 627
+rect 152 446 154 627
+rect 86 260 106 336
+rect 86 244 88 260
+rect 104 244 106 260
+rect 86 168 106 244
+rect 38 126 54 131
+rect 38 22 54 45
+rect 134 126 154 446
+rect 134 45 136 126
+rect 152 45 154 126
+rect 134 40 154 45
+rect 0 -22 192 22
+<< labels >>
+rlabel metal1 86 168 106 336 0 A
+port 1 nsew signal input
+rlabel metal1 134 40 154 632 0 Y
+port 2 nsew signal output
+rlabel metal1 0 650 192 694 0 VDD
+port 3 nsew power bidirectional
+rlabel metal1 0 -22 192 22 0 VSS
+port 4 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 192 672
+string generated_by cells/INV_X1/INV_X1.tcl
+string LEFclass CORE
+string LEFsite FlankHvSite
+string LEFsymmetry X Y
+string MASKHINTS_PSD 0 294 192 679
+string MASKHINTS_THKOX -27 -27 219 699
+<< end >>

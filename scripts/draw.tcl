@@ -1,0 +1,180 @@
+# FLANK drawing procedures for Magic
+
+namespace eval flank {
+    variable cell_width 0
+}
+
+source [file join [file dirname [file normalize [info script]]] .. decks template.tcl]
+
+# Set the box in um
+proc flankbox {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+# Paint one rectangle in um
+proc flank::rect {layer x1 y1 x2 y2} {
+    flankbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Round to the 5 nm manufacturing grid
+proc flank::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Start a new cell of a whole number of sites
+proc flank::start {name sites} {
+    variable cell_width
+    global template
+    set cell_width [flank::grid [expr {$sites * $template(site_width)}]]
+    set height $template(height)
+    load $name -silent
+    property FIXED_BBOX 0 0 $cell_width $height
+    return $cell_width
+}
+
+# Draw what every row cell shares: rails, NWell band, pSD band, THKOX cover
+proc flank::frame {args} {
+    variable cell_width
+    global template
+    set width $cell_width
+    set height $template(height)
+    set half [expr {$template(rail_width) / 2.0}]
+    set overhang $template(nwell_overhang)
+    set psd_top [expr {$height + $template(psd_overhang)}]
+    if {[dict exists $args psd_top]} {
+        set psd_top [dict get $args psd_top]
+    }
+
+    # Paint the rails
+    flank::rect m1 0 [expr {-$half}] $width $half
+    flank::rect m1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+
+    # Paint the NWell band
+    if {![dict exists $args no_band]} {
+        flank::rect nwell [expr {-$overhang}] $template(nwell_line) \
+            [expr {$width + $overhang}] [expr {$height + $overhang}]
+    }
+
+    # Cover the whole cell with ThickGateOx and the band with pSD
+    #   The cover overhangs each edge by TGO.a, so that the ThickGateOx that Magic
+    #   grows around diffusion never pokes out of it and leaves a notch in the row.
+    set cover $template(thkox_overhang)
+    flank::hint THKOX [expr {-$cover}] [expr {-$cover}] [expr {$width + $cover}] [expr {$height + $cover}]
+    if {$psd_top > $template(psd_line)} {
+        flank::hint PSD 0 $template(psd_line) $width $psd_top
+    }
+}
+
+# Add a GDS mask hint rectangle in um
+proc flank::hint {mask x1 y1 x2 y2} {
+    set key MASKHINTS_$mask
+    set values {}
+    catch {set values [property $key]}
+    lappend values $x1 $y1 $x2 $y2
+    property $key {*}$values
+}
+
+# Draw an hv MOS with vertical gates; returns the gate x edges
+#   kind is n or p, x0 y0 the lower left corner of its Activ, w and l in um,
+#   fingers the number of gates; source and drain strips alternate from the left
+proc flank::mos {kind x0 y0 w l {fingers 1}} {
+    set diff hv${kind}diff
+    set fet hv${kind}fet
+    set contact hv${kind}dc
+    set enclosure 0.07
+    set cut 0.16
+    set gap 0.11
+    set strip [expr {$enclosure + $cut + $gap}]
+    set inner [expr {$gap + $cut + $gap}]
+    set x1 [flank::grid [expr {$x0 + 2 * $strip + $fingers * $l + ($fingers - 1) * $inner}]]
+    set y1 [flank::grid [expr {$y0 + $w}]]
+    flank::rect $diff $x0 $y0 $x1 $y1
+
+    set gates {}
+    set x [expr {$x0 + $strip}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set gx0 [flank::grid $x]
+        set gx1 [flank::grid [expr {$x + $l}]]
+        flank::rect $fet $gx0 $y0 $gx1 $y1
+        flank::rect poly $gx0 [expr {$y0 - 0.18}] $gx1 $y0
+        flank::rect poly $gx0 $y1 $gx1 [expr {$y1 + 0.18}]
+        lappend gates [list $gx0 $gx1]
+        set x [expr {$x + $l + $inner}]
+    }
+
+    # Place contact strips left of the first gate and right of every gate
+    set strips {}
+    lappend strips [flank::grid [expr {$x0 + $enclosure}]]
+    foreach gate $gates {
+        lappend strips [flank::grid [expr {[lindex $gate 1] + $gap}]]
+    }
+    # Keep contacts clear of the rails
+    global template
+    set cy0 [expr {max($y0 + $enclosure, $template(contact_margin))}]
+    set cy1 [expr {min($y1 - $enclosure, $template(height) - $template(contact_margin))}]
+    foreach cx $strips {
+        flank::rect $contact $cx $cy0 [expr {$cx + $cut}] $cy1
+        flank::rect m1 $cx [expr {$cy0 - 0.05}] [expr {$cx + $cut}] [expr {$cy1 + 0.05}]
+    }
+    return [list $gates $strips]
+}
+
+# Draw a poly contact centred on (x, y) with its Metal1 pad
+proc flank::polycontact {x y} {
+    set half 0.15
+    flank::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    flank::rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    flank::rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+}
+
+# Draw a tie of width by height in um with its contact and Metal1
+#   kind is ntap (N+ in NWell) or ptap (P+ in PWell)
+proc flank::tie {kind x0 y0 x1 y1} {
+    if {$kind eq "ntap"} {
+        set diff hvnsd
+        set contact hvnsc
+    } else {
+        set diff hvpsd
+        set contact hvpsc
+    }
+    flank::rect $diff $x0 $y0 $x1 $y1
+    flank::rect $contact [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    flank::rect m1 [expr {$x0 + 0.07}] [expr {$y0 + 0.02}] [expr {$x1 - 0.07}] [expr {$y1 - 0.02}]
+}
+
+# Label a Metal1 port; use is signal, power or ground
+proc flankport {name index use x1 y1 x2 y2 {direction inout}} {
+    flankbox $x1 $y1 $x2 $y2
+    label $name c m1
+    port make $index
+    port use $use
+    port class $direction
+}
+
+# Label a signal pin as a track-centred Metal1 strip
+proc flank::pin {name index direction track y1 y2} {
+    global template
+    set x [expr {$template(pin_x_offset) + $track * $template(site_width)}]
+    set half [expr {$template(pin_width) / 2.0}]
+    flank::rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    flankport $name $index signal [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $direction
+}
+
+# Label the rails as the supply ports
+proc flank::rails {vdd_index vss_index} {
+    variable cell_width
+    global template
+    set half [expr {$template(rail_width) / 2.0}]
+    set height $template(height)
+    flankport VDD $vdd_index power 0 [expr {$height - $half}] $cell_width [expr {$height + $half}]
+    flankport VSS $vss_index ground 0 [expr {-$half}] $cell_width $half
+}
+
+# Set the LEF properties and save the cell
+proc flank::finish {name path} {
+    property LEFclass CORE
+    property LEFsite FlankHvSite
+    property LEFsymmetry "X Y"
+    save $path
+}

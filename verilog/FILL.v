@@ -1,0 +1,4 @@
+// FILL model, no logic
+
+module FILL ();
+endmodule

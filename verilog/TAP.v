@@ -1,0 +1,4 @@
+// TAP model, no logic
+
+module TAP ();
+endmodule
