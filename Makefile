@@ -31,9 +31,9 @@ $(SITE_LEF): scripts/build.tcl decks/template.tcl
 
 # Redraw the committed layouts from their generators
 mag:
-	@for cell in $(CELLS); do \
-	  echo "make: drawing $$cell"; \
-	  FLANK_SCRIPT=cells/$$cell/$$cell.tcl $(MAGIC) scripts/magic_run.tcl > /dev/null || exit 1; \
+	@for script in $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl) tests/cases/BUFBD_FLOORPLAN.tcl; do \
+	  echo "make: drawing $$script"; \
+	  FLANK_SCRIPT=$$script $(MAGIC) scripts/magic_run.tcl > /dev/null || exit 1; \
 	done
 
 # Copy the built LEF views into lef/ for committing
@@ -41,7 +41,7 @@ lef-commit: lef
 	cp build/lef/*.lef lef/
 
 # Kit DRC of the BUFBD_X2 output-stage floorplan
-floorplan:
+floorplan: all
 	bash tests/floorplan_drc.sh
 
 unit-tests: all
@@ -50,8 +50,11 @@ unit-tests: all
 signoff: all
 	signoff run signoff/flank.toml
 
-test: unit-tests
-	$(MAKE) --no-print-directory signoff
+# Unit tests, the floorplan, then signoff exactly once
+test: all
+	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
+	scripts/stage.sh floorplan bash tests/floorplan_drc.sh
+	scripts/stage.sh signoff signoff run signoff/flank.toml
 
 clean:
 	rm -rf build

@@ -1,48 +1,49 @@
 # FLANK row template
 
 # Values are in um. The drawing scripts, the build script, the template deck
-# and doc/template.rst all read them from here.
+# and doc/template.rst all read them from here. Each line is
+#   set template(NAME) VALUE ;# reason
+# and scripts/template_doc.tcl turns the reasons into the table of doc/template.rst.
 
 # Site and row
-set template(site_width)      0.48
-set template(track_pitch)     0.42
-set template(tracks)          16
-set template(height)          [expr {$template(tracks) * $template(track_pitch)}]
+set template(site_width)      0.48 ;# Metal2 pitch of the kit's technology LEF, so every pin column is a vertical routing track
+set template(track_pitch)     0.42 ;# Metal1 pitch of the kit's technology LEF
+set template(tracks)          16   ;# holds the BUFBD_X2 floorplan (tests/cases/BUFBD_FLOORPLAN.tcl) with 2.0 um MP fingers, and INV_X1's 2.0 um PMOS in one finger
+set template(height)          [expr {$template(tracks) * $template(track_pitch)}] ;# tracks times the Metal1 pitch
 
 # Supply rails on Metal1, centred on the bottom (VSS) and top (VDD) edges
-set template(rail_width)      0.44
+set template(rail_width)      0.44 ;# one width for every cell, that of the kit's sg13g2_stdcell rails
 
 # Signal pins on Metal1, centred on site edges in x and on Metal1 tracks in y
-set template(pin_x_offset)    0.0
-set template(pin_width)       0.20
+set template(pin_x_offset)    0.0  ;# the Metal2 track offset of the kit's technology LEF
+set template(pin_width)       0.22 ;# a Via1 (V1.a, 0.19 um) lands inside with V1.c (0.01 um) on both sides
 
 # NWell band from its line to beyond the top edge, overhanging every side
-set template(nwell_line)      2.94
-set template(nwell_overhang)  0.52
+set template(nwell_line)      2.94 ;# splits the cell height between NMOS and PMOS; NW.c1 and NW.d1 (0.62 um) apart from Activ on both sides
+set template(nwell_overhang)  0.52 ;# NW.c1 and NW.e1 (0.62 um) for P+Activ and ntap1 placed side_margin from a cell edge
 
 # ThickGateOx cover over the whole cell, overhanging every edge
-set template(thkox_overhang)  0.27
+set template(thkox_overhang)  0.27 ;# TGO.a, so the ThickGateOx that Magic grows around diffusion never leaves the cover
 
 # pSD band from its line to just beyond the top edge, where the pSD that Magic
 # grows around a PMOS gate next to VDD ends
-set template(psd_line)        2.94
-set template(psd_overhang)    0.07
+set template(psd_line)        2.94 ;# on the NWell line, so pSD.i1 and pSD.j1 (0.40 um) hold wherever NW.c1 and NW.d1 do
+set template(psd_overhang)    0.07 ;# pSD.i1 (0.40 um) around a PMOS gate less vdd_margin
 
 # Keep-out strips along the rails, held free of MOS diffusion for the TAP ties
-set template(vss_margin)      0.33
-set template(vdd_margin)      0.33
-set template(side_margin)     0.11
+set template(vss_margin)      0.33 ;# pSD.j1 (0.40 um) from an NMOS gate to the ptap1 pSD of a TAP mirrored across VSS
+set template(vdd_margin)      0.33 ;# pSD.d1 (0.03 um) from the ntap1 of a TAP mirrored across VDD to a PMOS gate's pSD
+set template(side_margin)     0.11 ;# half of Act.b (0.21 um), so Activ of abutted cells keeps its spacing
+set template(contact_margin)  0.45 ;# M1.b (0.18 um) from a rail to the Metal1 over a diffusion contact, with M1.c1 (0.05 um)
 
 # Channel lengths rated for VGS up to 3.3 V
-set template(nmos_length)     0.60
-set template(pmos_length)     0.50
+set template(nmos_length)     0.60 ;# sg13_hv_nmos length rated for VGS to 3.3 V (process specification 2.4)
+set template(pmos_length)     0.50 ;# sg13_hv_pmos length rated for VGS to 3.3 V (process specification 2.5)
 
-# Latch-up: greatest distance from P+Activ in NWell to an ntap1
-set template(tap_distance)    20.0
+# Latch-up
+set template(tap_distance)    20.0 ;# LU.a, greatest distance from P+Activ in NWell to an ntap1 (section 7.2)
 
 # BUFBD_X2 island clearances
-set template(island_to_band)  1.80
-set template(island_to_edge)  0.90
-
-# Contacts keep this far from the cell edge, so their Metal1 clears the rails
-set template(contact_margin)  0.45
+set template(island_to_band)  1.80 ;# NW.b1, PWell between NWell regions on different nets
+set template(island_to_edge)  0.90 ;# half of NW.b1, because a BUFBD_X2 mirrored across VSS brings its own island
+set template(island_to_side)  2.32 ;# NW.b1 from the band that a neighbour overhangs into the cell (nwell_overhang)

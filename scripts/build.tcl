@@ -7,7 +7,14 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root decks template.tcl]
 
+# Files that a failure must not leave behind
+set outputs {}
+
 proc fail {message} {
+    global outputs
+    foreach path $outputs {
+        file delete -force $path
+    }
     puts stderr "build.tcl: $message"
     exit 1
 }
@@ -22,17 +29,22 @@ proc finish_file {scratch final} {
 }
 
 proc build_cell {root cell} {
-    global template
+    global template outputs
     set mag [file join $root cells $cell $cell.mag]
     set gds_dir [file join $root build gds]
     set lef_dir [file join $root build lef]
     set gds [file join $gds_dir $cell.gds]
     set lef [file join $lef_dir $cell.lef]
-    file delete -force $gds $lef
+    set scratch [file join $lef_dir .$cell.part]
+    set outputs [list $gds $gds.part $lef $scratch]
+    file delete -force {*}$outputs
 
     # Check the layout file before Magic sees it, because Magic makes an empty cell of a missing one
     if {![file exists $mag]} {
         fail "$cell: no layout at $mag"
+    }
+    if {![file isfile $mag]} {
+        fail "$cell: layout $mag is not a file"
     }
     if {![file readable $mag]} {
         fail "$cell: layout $mag is not readable"
@@ -58,7 +70,8 @@ proc build_cell {root cell} {
     set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
     set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
     set sites [expr {$width / $template(site_width)}]
-    if {abs($height - $template(height)) > 1e-6 || abs($sites - round($sites)) > 1e-6} {
+    if {abs($height - $template(height)) > 1e-6 || abs($sites - round($sites)) > 1e-6
+            || round($sites) < 1} {
         fail "$cell: size $width x $height um does not fit the template"
     }
 
@@ -69,8 +82,6 @@ proc build_cell {root cell} {
 
     # Magic names the LEF after its argument, so write it in a scratch folder
     puts "build.tcl: $cell: writing LEF"
-    set scratch [file join $lef_dir .$cell.part]
-    file delete -force $scratch
     file mkdir $scratch
     lef write [file join $scratch $cell] -nomaster
     finish_file [file join $scratch $cell.lef] $lef

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797714752
+timestamp 1797715105
 << checkpaint >>
 rect -1052 -706 1100 1724
 rect -1000 -1022 1048 -706

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797714751
+timestamp 1797715104
 << checkpaint >>
 rect -1052 -706 1244 1724
 rect -1000 -1022 1192 -706
@@ -48,24 +48,24 @@ rect 88 244 104 260
 rect 0 650 192 694
 rect 48 627 64 650
 rect 48 441 64 446
-rect 134 627 154 632
-rect 134 446 136 627
-rect 152 446 154 627
-rect 86 260 106 336
-rect 86 244 88 260
-rect 104 244 106 260
-rect 86 168 106 244
+rect 133 627 155 632
+rect 133 446 136 627
+rect 152 446 155 627
+rect 85 260 107 336
+rect 85 244 88 260
+rect 104 244 107 260
+rect 85 168 107 244
 rect 38 126 54 131
 rect 38 22 54 45
-rect 134 126 154 446
-rect 134 45 136 126
-rect 152 45 154 126
-rect 134 40 154 45
+rect 133 126 155 446
+rect 133 45 136 126
+rect 152 45 155 126
+rect 133 40 155 45
 rect 0 -22 192 22
 << labels >>
-rlabel metal1 86 168 106 336 0 A
+rlabel metal1 85 168 107 336 0 A
 port 1 nsew signal input
-rlabel metal1 134 40 154 632 0 Y
+rlabel metal1 133 40 155 632 0 Y
 port 2 nsew signal output
 rlabel metal1 0 650 192 694 0 VDD
 port 3 nsew power bidirectional

@@ -1,0 +1,189 @@
+Design review
+=============
+
+This table is FLANK's record of each failing case found in the design review
+of the plan, with its fix and the test or run that covers it. A row marked open
+names the step of the release plan (FLANK architecture, section Release plan)
+that will cover it, so you can see which step closes each open row.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - BUFBD_X2 holds PMOS bodies on VDD (TP) and on MP's island. Signoff
+       names a tapless band only after a supply that every body of the model
+       shares, so the band stays an anonymous net, lvs fails and no extracted
+       netlist is written for characterisation or the study.
+     - high
+     - BUFBD_X2 carries its own ntap1 to VDD in its band. It is drawn in the
+       step 1 floorplan ``tests/cases/BUFBD_FLOORPLAN.tcl``. The other row
+       cells stay tapless.
+     - Open, step 3 (the signoff lvs and pex items of BUFBD_X2).
+   * - 2
+     - Magic cannot draw ThickGateOx, so the whole-cell cover comes from a
+       THKOX mask hint. A fault that only turns hvpfet into pfet leaves
+       ThickGateOx over the gate, the kit's LVS rules still extract
+       sg13_hv_pmos, and the device-class deck finds nothing.
+     - high
+     - Every cell carries a THKOX mask hint cover, drawn by ``flank::frame``
+       in ``scripts/draw.tcl``. The ``hv_pmos_to_lv`` patch opens that cover
+       over the PMOS as well, and its test first compares ThickGateOx in the
+       clean and the patched GDS.
+     - Open, step 6 (the ``hv_pmos_to_lv`` patch and its test).
+   * - 3
+     - A cell input touches only gates, so propagation through sources,
+       drains, resistors and diodes gives it no voltage and the gates on it
+       are never judged. Gates fed from a pad through ESD diodes and a
+       resistor in sg13g2_io are missed in the same way.
+     - high
+     - A port that reaches no supply takes the library's full range, diodes
+       pass a voltage, each MOS is judged by its largest span from gate to
+       source, drain or bulk, and a net with no range is a finding. Case A
+       below widens the port rule.
+     - Open, step 6 (device-class tests on INV_X1 alone, clean and patched,
+       and on sg13g2_IOPadIn).
+   * - 4
+     - MP's island needs 1.80 um to the band (NW.b1) and 0.90 um to the VSS
+       edge, because the cell mirrored across VSS brings its own island. With
+       the band line set by INV_X1 alone, 0.055 um is left for MP.
+     - high
+     - The row height is 16 Metal1 tracks (6.72 um). The BUFBD_X2 output
+       stage is drawn with a notched band in
+       ``tests/cases/BUFBD_FLOORPLAN.tcl``, and the band's side edges stay on
+       the template line.
+     - ``make floorplan`` (``tests/floorplan_drc.sh``) runs the kit's
+       ``run_drc.py`` with its main and extra rules on the floorplan, and the
+       project's own check of NW.b1 and NW.f1, which the kit deck does not
+       implement. Signoff drc and abutment of BUFBD_X2 are open, step 3.
+   * - 5
+     - ``signoff run`` ran in ``make test`` and again in ``.ci/run``, which
+       took 76 minutes against the 60 minute limit.
+     - medium
+     - Fixed. ``.ci/run`` calls ``make`` and ``make test``, and only
+       ``make test`` runs ``signoff run signoff/flank.toml``, once.
+     - The time of each stage, which ``.ci/run`` prints.
+   * - 6
+     - The well-tie deck on a tapless cell alone fails a clean layout, so
+       ``body_link_cut`` is no valid fault. A waiver judged on flattened
+       geometry flags clean arrays and the block, because their top cell is
+       not BUFBD_X2.
+     - high
+     - The well-tie deck judges row cells in arrays with TAP cells, and each
+       waiver shape is judged on the cell tree, inside a cell named BUFBD_X2.
+       Case C below changes the arrays.
+     - Open, step 5 (well-tie tests with ``ntap_removed`` and
+       ``body_link_cut``).
+   * - 7
+     - The ff corner at 3.6 V sets every hv gate 9 % above its 3.3 V rating,
+       and the decks never see it because their supplies say 3.3 V.
+     - medium
+     - ff is a characterisation corner only, and the decks keep 3.3 V.
+     - ``doc/template.rst`` states that ff at 3.6 V lies outside the 3.3 V
+       rating and is a characterisation corner only. The Liberty corner table
+       is open, steps 2 and 12.
+   * - 8
+     - The pnp stand-in had pnpMPA's collector on the substrate, while the
+       lateral pnp of the body-driven buffer collects at MP's drain. That run could add supply
+       current but never charging current.
+     - medium
+     - A second study run adds an assumed lateral pnp (collector at MP's
+       drain) with the pnpMPA card. The vertical pnpMPA current is reported
+       apart as a loss to VSS.
+     - Open, step 10.
+   * - 9
+     - A power check against C VDD\ :sup:`2` f (3.27 mW) fails a correct
+       design, because the output swings only 1.73 V into 3 pF at 100 MHz
+       and 1.72 mW is simulated.
+     - high
+     - The power is compared with C x swing x VDD x f (1.71 mW), and the
+       swing is reported beside it.
+     - Open, step 10.
+   * - 10
+     - At 3.3 V, 5 pF and 100 MHz the output stays between 0.28 V and
+       1.35 V and never crosses 1.65 V, so the 50 % delay has no value.
+     - high
+     - Delay and settled swing come from single edges with 60 ns or more to
+       settle, and the 100 MHz swing is a row of its own. A delay that is
+       never reached is reported as not reached, and the load is kept.
+     - Open, step 10.
+   * - 11
+     - An ngspice start with the kit's models takes 0.05 s and a transient
+       0.1 s to 0.9 s. One process per cell and corner makes AOI22_X1 a
+       588-transient job, and release 2 would overrun the characterisation
+       budget.
+     - high
+     - Runs are split by arc and side state over the cores, on a 5 by 5 grid
+       with points added where a table bends. Each time step follows the
+       input slew with a fixed count, and the transient count per cell is
+       budgeted.
+     - Open, step 2 (the characteriser's transient count and its stage time
+       in CI).
+   * - 12
+     - A TAP at least every 40 um meets LU.a only at its edge, and OpenROAD's
+       tapcell distance may mean twice the spacing within a row.
+     - medium
+     - The rule is a distance. No P+ Activ in NWell may lie more than 20 um
+       from an ntap1 (SG13G2 Layout Rules, section 7.2, LU.a), and the
+       template states it as ``tap_distance`` in ``decks/template.tcl``.
+     - The block's tap rule and the kit's LU.a run on a tapped row are open,
+       step 4.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Status
+     - Covered by
+   * - A
+     - A port that reaches one supply only is given that supply's 0 V, so an
+       overstressed thin-oxide device on it passes the device-class deck.
+     - high
+     - Not built yet. The device-class deck's row in ``signoff/pending``
+       states the rule. Every port that is not a supply takes the library's
+       full range, whatever supplies it also reaches, and the range
+       propagates inward.
+     - Open, step 6.
+   * - B
+     - BUFBD_X2 injects current into the substrate on each rise but has no
+       substrate tie.
+     - high
+     - Fixed in the floorplan. A ptap1 to VSS sits between the MP island and
+       the NMOS, at least 0.62 um from the island (NW.f1), in
+       ``tests/cases/BUFBD_FLOORPLAN.tcl``.
+     - ``make floorplan``. The drawn cell is open, step 3.
+   * - C
+     - With a TAP at each end of a test array, both halves of a band cut
+       inside a cell are still tied, so the well-tie deck passes the cut.
+     - medium
+     - Not built yet. The well-tie deck's row in ``signoff/pending`` names
+       arrays with a TAP at one end only and INV_X1 at the other, once for
+       each end.
+     - Open, step 5.
+   * - D
+     - A tapless cell has no defined well voltage when it is characterised or
+       checked alone.
+     - medium
+     - Characterisation is handled, because signoff's extraction names the
+       tapless band after VDD. The extracted INV_X1 netlist
+       (``build/signoff/flank/netlists/INV_X1.spice``, written by
+       ``signoff run``) has the PMOS body on VDD and the NMOS body on VSS.
+       The device-class deck is not built yet. Its row in ``signoff/pending``
+       states that a cell judged alone takes VDD on its NWell band and VSS on
+       its substrate.
+     - ``signoff run`` for characterisation. The device-class deck is open,
+       step 6.

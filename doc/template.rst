@@ -1,0 +1,171 @@
+Row template
+============
+
+FLANK's cells form rows of their own. Every device in them is a thick-oxide
+sg13_hv_nmos or sg13_hv_pmos, so that each gate may see the full 3.3 V supply,
+and the rows never abut sg13g2_stdcell. This page gives the rules that every
+row cell keeps, so that you can draw a new cell that abuts all the others and
+routes in a block.
+
+Every value below is read from ``decks/template.tcl``. The drawing procedures
+(``scripts/draw.tcl``), the build script and the template deck read the same
+file, and the table is written from it by ``scripts/template_doc.tcl``, so a
+value is changed in that file and nowhere else. After such a change, run
+``tclsh scripts/template_doc.tcl decks/template.tcl doc/template_values.rst``
+and ``make mag``.
+
+.. include:: template_values.rst
+
+Outline of a cell
+-----------------
+
+A cell is a whole number of 0.48 um sites wide and 16 Metal1 tracks high. Its
+origin is the lower left corner of its abutment box (``FIXED_BBOX`` in the
+.mag, ``prBoundary`` in the GDS). VSS runs along the bottom edge and VDD along
+the top edge, each a Metal1 rail centred on the edge. OpenROAD flips every
+other row, so two rows share each rail.
+
+The NWell band starts at ``nwell_line`` and runs past the top edge and past
+both side edges by ``nwell_overhang``. Abutted cells and the row above
+therefore merge into one band. Inside a cell the band may be notched upward,
+as BUFBD_X2 does over its island, but at both side edges its lower edge lies
+on the line. No other NWell is allowed in a row cell except the island of
+BUFBD_X2.
+
+Magic has no drawable ThickGateOx or pSD layer. It grows both around
+diffusion when it writes the GDS. Each cell therefore carries two mask hints,
+which Magic adds to what it grows:
+
+* ``MASKHINTS_THKOX`` covers the whole cell and ``thkox_overhang`` beyond
+  each edge, so that no ThickGateOx edge crosses a device (TGO rules, SG13G2
+  Layout Rules section 5.7) and the cover of a row is one rectangle.
+* ``MASKHINTS_PSD`` covers the band from ``psd_line`` to ``psd_overhang``
+  above the top edge. TAP stops it 0.03 um below its ntap1 (pSD.d1).
+
+MOS diffusion keeps ``vss_margin`` from the bottom edge, ``vdd_margin`` from
+the top edge and ``side_margin`` from each side. The strips along the rails
+are where TAP puts its ties, and the margins keep every cell clean against a
+TAP in the row above or below. Diffusion contacts keep ``contact_margin`` from
+the edges, so that their Metal1 clears the rails.
+
+Signal pins are vertical Metal1 strips ``pin_width`` wide, centred on a site
+edge (x = k times 0.48 um, with k from 1 to the number of sites less 1). Their
+ends and centres lie on the 0.42 um Metal1 track grid.
+
+Channel lengths are 0.60 um for NMOS and 0.50 um for PMOS. The process
+specification (SG13G2 Process Specification, sections 2.4 and 2.5) rates
+VGS up to 3.3 V for these lengths. The shorter minimums of the layout rules
+(Gat.a3, 0.45 um, and Gat.a4, 0.40 um) are not used.
+
+DigiBnd
+-------
+
+The cells are drawn outside DigiBnd, so the analog NWell rules of section 5.1
+apply in full (NW.c1, NW.d1, NW.e1 and NW.f1 at 0.62 um), not the halved
+values of section 8.1. There are three reasons.
+
+* The relaxed rules are meant for IHP's digital libraries, whose wells sit at
+  1.2 V. FLANK's wells sit at 3.3 V, and BUFBD_X2 forward-biases its island on
+  purpose, so the wider clearances are the ones whose reason applies.
+* DigiBnd must enclose the complete layout of the digital components (section
+  8.1). A FLANK cell inside DigiBnd would force the marker over every block
+  that places it.
+* With the notched band of BUFBD_X2 the full rules fit the 16 tracks that
+  the plan expected (see the floorplan below).
+
+Taps and latch-up
+-----------------
+
+The row cells are tapless. ``TAP`` holds an ntap1 to VDD under the VDD rail
+and a ptap1 to VSS under the VSS rail. No P+Activ in NWell may lie more than
+``tap_distance`` from an ntap1 (LU.a, section 7.2). The block sets its tap
+rule from that distance (release-plan step 4). BUFBD_X2 alone carries its own
+ntap1 to VDD in its band, because its band holds PMOS bodies on two nets, and
+its own ptap1 to VSS between MP's island and its NMOS. That ptap1 collects the
+holes that MP's forward-biased source-island junction injects into the PWell
+on each rising edge, before they reach the NMOS sources.
+
+BUFBD_X2 floorplan
+------------------
+
+The row height was set with a floorplan of BUFBD_X2's output stage, drawn by
+``tests/cases/BUFBD_FLOORPLAN.tcl``. MP (two 2.0 um fingers) sits in an NWell
+island of its own, 0.90 um above the VSS edge (``island_to_edge``), so that
+the island of a BUFBD_X2 mirrored across VSS keeps NW.b1 (1.80 um). The band
+is notched over the island and keeps 1.80 um from it on three sides
+(``island_to_band``). The island also keeps 2.32 um from each side edge
+(``island_to_side``), because the band of a neighbouring cell overhangs into
+the cell by ``nwell_overhang``. TP and the band ntap1 sit in the band at the
+left, MN by VSS, and the ptap1 between MN and the island, 0.64 um from the
+island (NW.f1). The floorplan is 21 sites (10.08 um) wide. Its signal nets are
+left unwired; the cell itself will route them.
+
+``make floorplan`` (``tests/floorplan_drc.sh``) writes the floorplan's GDS,
+lays it in an array beside itself (flipped in x, so two islands face each
+other), INV_X1 and TAP, in three rows mirrored across VSS and VDD, and runs
+the kit's ``run_drc.py`` with its main and extra rules (density off) on the
+floorplan and on the array. The kit's deck implements neither NW.b1 nor
+NW.f1, so ``tests/floorplan_check.py`` checks both on the same two layouts.
+The run of ``make floorplan`` on 2026-12-19 found no marker in either layout
+and no NW.b1 or NW.f1 violation. Its first array had the island 1.51 um from
+the band of a neighbour flipped in x, which only the own check saw, and the
+floorplan was widened from 20 to 21 sites.
+
+Cell areas
+----------
+
+The areas come from ``signoff run signoff/flank.toml`` (figures
+``CELL.area_um2``) on 2026-12-19. The kit's sg13g2_inv_1 is 5.44 um2 at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - Against sg13g2_inv_1
+   * - INV_X1
+     - 4
+     - 12.90
+     - 2.37
+   * - TAP
+     - 2
+     - 6.45
+     -
+   * - FILL
+     - 1
+     - 3.23
+     -
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Use
+   * - tt
+     - tt
+     - 3.3 V
+     - 25 C
+     - typical Liberty and every bench
+   * - ss
+     - ss
+     - 3.0 V
+     - 125 C
+     - slow Liberty
+   * - ff
+     - ff
+     - 3.6 V
+     - -40 C
+     - characterisation only, release 2
+
+These are the supply corners of IHP's own 3.3 V IO library. The process
+specification rates the hv gates to 3.3 V, so the ff corner at 3.6 V lies
+9% above the rating. It is characterised as the IO library does, and no
+FLANK check treats 3.6 V as a safe gate voltage. The decks keep the rated
+3.3 V in their supplies files.

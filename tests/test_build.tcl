@@ -1,0 +1,258 @@
+# FLANK build script tests
+
+# Find the project, the case inputs and the kit's magicrc
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases_dir [file join $root tests cases build]
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+} else {
+    set pdk_root /opt/pdk
+}
+set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set scratch_root [file join /tmp flank_test_build.[pid]]
+file delete -force $scratch_root
+
+# Copy scripts/ and decks/ into a fresh folder for one case
+proc make_copy {case} {
+    global root scratch_root
+    set copy [file join $scratch_root $case]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root scripts] [file join $root decks] $copy
+    return $copy
+}
+
+# Place a layout as cells/CELL/CELL.mag in the copy
+proc place_layout {copy cell source} {
+    set folder [file join $copy cells $cell]
+    file mkdir $folder
+    file copy $source [file join $folder $cell.mag]
+}
+
+# Run build.tcl in the copy; returns its exit status and build.tcl message
+proc run_build {copy cell} {
+    global magicrc env
+    set env(FLANK_CELL) $cell
+    set output [file join $copy magic.out]
+    set errors [file join $copy magic.err]
+    set status 0
+    cd $copy
+    if {[catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $copy scripts build.tcl] \
+            < /dev/null > $output 2> $errors
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run Magic: $message"
+        }
+        set status [lindex $code 2]
+    }
+
+    # Keep the last build.tcl line on stderr as the message
+    set handle [open $errors r]
+    set text [read $handle]
+    close $handle
+    set said ""
+    foreach line [split $text "\n"] {
+        if {[string match "build.tcl:*" $line]} {
+            set said $line
+        }
+    }
+    puts "test_build: exit status $status[expr {$said eq "" ? "" : ", $said"}]"
+    return [list $status $said]
+}
+
+# List every file and folder below a folder, hidden ones included
+proc list_entries {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        if {[file tail $path] in {. ..}} {
+            continue
+        }
+        lappend found $path
+        if {[file isdirectory $path]} {
+            lappend found {*}[list_entries $path]
+        }
+    }
+    return $found
+}
+
+# Name the files a build left in the copy's build/ folder
+proc leftover_files {copy} {
+    set files {}
+    foreach path [list_entries [file join $copy build]] {
+        if {[file isfile $path]} {
+            lappend files [string range $path [string length $copy/] end]
+        }
+    }
+    return $files
+}
+
+# Check a failed build: status 1, a build.tcl message, nothing left in build/
+proc check_failure {copy result pattern} {
+    lassign $result status said
+    set problems {}
+    if {$status != 1} {
+        lappend problems "exit status $status, expected 1"
+    }
+    if {$said eq ""} {
+        lappend problems "no build.tcl message on stderr"
+    } elseif {![string match $pattern $said]} {
+        lappend problems "message \"$said\" does not match \"$pattern\""
+    }
+    set files [leftover_files $copy]
+    if {[llength $files] > 0} {
+        lappend problems "left behind: [join $files {, }]"
+    }
+    return $problems
+}
+
+# Check that a file exists and is not empty
+proc check_written {copy relative} {
+    set path [file join $copy $relative]
+    if {![file isfile $path]} {
+        return [list "$relative missing"]
+    }
+    if {[file size $path] == 0} {
+        return [list "$relative empty"]
+    }
+    return {}
+}
+
+# Build a copy of the committed FILL
+proc case_good {copy} {
+    global root
+    place_layout $copy FILL [file join $root cells FILL FILL.mag]
+    set result [run_build $copy FILL]
+    set problems {}
+    if {[lindex $result 0] != 0} {
+        lappend problems "exit status [lindex $result 0], expected 0"
+    }
+    lappend problems {*}[check_written $copy build/gds/FILL.gds]
+    lappend problems {*}[check_written $copy build/lef/FILL.lef]
+    foreach path [list_entries [file join $copy build]] {
+        if {[string match *.part [file tail $path]]} {
+            lappend problems "scratch [file tail $path] left behind"
+        }
+    }
+    return $problems
+}
+
+# Build a cell that has no layout
+proc case_missing {copy} {
+    set result [run_build $copy missing]
+    return [check_failure $copy $result "*cells/missing/missing.mag*"]
+}
+
+# Build a layout cut off before its end
+proc case_garbled {copy} {
+    global cases_dir
+    place_layout $copy garbled [file join $cases_dir garbled.mag]
+    return [check_failure $copy [run_build $copy garbled] "build.tcl:*"]
+}
+
+# Build a layout drawn for another kit
+proc case_nokit {copy} {
+    global cases_dir
+    place_layout $copy nokit [file join $cases_dir nokit.mag]
+    return [check_failure $copy [run_build $copy nokit] "build.tcl:*"]
+}
+
+# Put a folder in place of the layout, which root can still read
+proc case_directory {copy} {
+    file mkdir [file join $copy cells directory directory.mag]
+    return [check_failure $copy [run_build $copy directory] "build.tcl:*"]
+}
+
+# Build a cell 6.725 um high
+#   The "magscale 1 2" line of tall.mag halves its unit to 5 nm, the internal grid
+#   that the kit's magicrc sets, and its FIXED_BBOX 0 0 96 1345 is one step past
+#   6.72 um. A finer magscale gains nothing, because Magic rounds FIXED_BBOX to
+#   that grid on load (6.721 um reads back as 6.72 um).
+proc case_tall {copy} {
+    global cases_dir
+    place_layout $copy tall [file join $cases_dir tall.mag]
+    return [check_failure $copy [run_build $copy tall] "*does not fit the template*"]
+}
+
+# Build a cell 0.49 um wide
+proc case_wide {copy} {
+    global cases_dir
+    place_layout $copy wide [file join $cases_dir wide.mag]
+    return [check_failure $copy [run_build $copy wide] "*does not fit the template*"]
+}
+
+# Build a cell no site wide, one step short of the least whole number of sites
+proc case_narrow {copy} {
+    global cases_dir
+    place_layout $copy narrow [file join $cases_dir narrow.mag]
+    return [check_failure $copy [run_build $copy narrow] "*does not fit the template*"]
+}
+
+# Fail at the LEF step, after the GDS is written
+#   Magic names the LEF of a cell called a.b "a.b", not "a.b.lef", so the LEF
+#   step fails once the GDS is in place; that GDS must go too.
+proc case_late {copy} {
+    global root
+    place_layout $copy a.b [file join $root cells FILL FILL.mag]
+    return [check_failure $copy [run_build $copy a.b] "build.tcl:*"]
+}
+
+# Fail a build over an old GDS and LEF of the same cell
+proc case_stale {copy} {
+    global cases_dir
+    place_layout $copy stale [file join $cases_dir wide.mag]
+    foreach relative {build/gds/stale.gds build/lef/stale.lef} {
+        set path [file join $copy $relative]
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle "old output"
+        close $handle
+    }
+    return [check_failure $copy [run_build $copy stale] "*does not fit the template*"]
+}
+
+# Write the site LEF
+proc case_site {copy} {
+    set result [run_build $copy site]
+    set problems {}
+    if {[lindex $result 0] != 0} {
+        lappend problems "exit status [lindex $result 0], expected 0"
+    }
+    set path [file join $copy build lef flank_hv_site.lef]
+    if {![file isfile $path]} {
+        lappend problems "build/lef/flank_hv_site.lef missing"
+        return $problems
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string first "SIZE 0.480 BY 6.720" $text] < 0} {
+        lappend problems "flank_hv_site.lef has no \"SIZE 0.480 BY 6.720\""
+    }
+    return $problems
+}
+
+# Run without a cell name
+proc case_unset {copy} {
+    return [check_failure $copy [run_build $copy ""] "*FLANK_CELL*"]
+}
+
+# Run the cases
+foreach case {good missing garbled nokit directory tall wide narrow late stale site unset} {
+    puts "test_build: case $case"
+    flush stdout
+    if {[catch {case_$case [make_copy $case]} problems]} {
+        set problems [list "error: $problems"]
+    }
+    if {[llength $problems] == 0} {
+        puts "pass: build/$case"
+    } else {
+        puts "fail: build/$case: [join $problems {; }]"
+    }
+    flush stdout
+}
+
+# Remove the copies
+cd $root
+file delete -force $scratch_root

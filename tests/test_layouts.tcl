@@ -1,0 +1,98 @@
+# FLANK layout generator tests
+
+# Find the project and the kit's magicrc
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+} else {
+    set pdk_root /opt/pdk
+}
+set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set scratch_root [file join /tmp flank_test_layouts.[pid]]
+file delete -force $scratch_root
+
+# Read a .mag without its timestamp lines
+proc read_layout {path} {
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {![string match "timestamp *" $line]} {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+# Redraw one cell in a scratch copy and compare it with the committed .mag
+proc check_cell {cell} {
+    global root scratch_root magicrc env
+    set copy [file join $scratch_root $cell]
+    file mkdir [file join $copy cells]
+    file copy [file join $root cells $cell] [file join $copy cells]
+    file copy [file join $root scripts] [file join $root decks] $copy
+
+    # Remove the copied layout so that a generator that saves nothing is caught
+    set fresh [file join $copy cells $cell $cell.mag]
+    file delete $fresh
+
+    # Run the generator through magic_run.tcl
+    set env(FLANK_SCRIPT) [file join $copy cells $cell $cell.tcl]
+    set errors [file join $copy magic.err]
+    cd $copy
+    if {[catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $copy scripts magic_run.tcl] \
+            < /dev/null > [file join $copy magic.out] 2> $errors
+    } message]} {
+        set handle [open $errors r]
+        set said [lsearch -inline -glob [split [read $handle] "\n"] "magic_run:*"]
+        close $handle
+        return "generator failed: [expr {$said eq "" ? $message : $said}]"
+    }
+    if {![file isfile $fresh]} {
+        return "cells/$cell/$cell.tcl wrote no $cell.mag"
+    }
+
+    # Compare line by line
+    set committed [read_layout [file join $root cells $cell $cell.mag]]
+    set drawn [read_layout $fresh]
+    set count [expr {max([llength $committed], [llength $drawn])}]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $committed $index] ne [lindex $drawn $index]} {
+            return "cells/$cell/$cell.mag differs from what cells/$cell/$cell.tcl draws\
+                (\"[lindex $committed $index]\" against \"[lindex $drawn $index]\"),\
+                run `make mag`"
+        }
+    }
+    return ""
+}
+
+# Check every cell that has a generator and a committed layout
+set cells {}
+foreach generator [lsort [glob -nocomplain -directory [file join $root cells] */*.tcl]] {
+    set cell [file tail [file dirname $generator]]
+    if {[file rootname [file tail $generator]] eq $cell
+            && [file isfile [file join $root cells $cell $cell.mag]]} {
+        lappend cells $cell
+    }
+}
+if {[llength $cells] == 0} {
+    puts "fail: layouts: no cell with a generator found in cells/"
+}
+foreach cell $cells {
+    puts "test_layouts: cell $cell"
+    flush stdout
+    if {[catch {check_cell $cell} problem]} {
+        set problem "error: $problem"
+    }
+    if {$problem eq ""} {
+        puts "pass: layouts/$cell"
+    } else {
+        puts "fail: layouts/$cell: $problem"
+    }
+    flush stdout
+}
+
+# Remove the copies
+cd $root
+file delete -force $scratch_root

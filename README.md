@@ -1,0 +1,52 @@
+# FLANK
+
+FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built from thick-oxide sg13_hv devices and drawn in Magic. The cells sit in tapless rows of 16 Metal1 tracks (6.72 um) on the 0.48 um site `FlankHvSite`, and a TAP cell ties the wells. Beside the library, FLANK holds KLayout decks that find faults which the kit's DRC and LVS let through, and the decks are proved on FLANK's own cells.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `cells/CELL/` | `CELL.mag` (the layout), `CELL.tcl` (the Magic script that draws it) and `CELL.spice` (the schematic, written by hand) |
+| `lef/` | one LEF per cell and `flank_hv_site.lef`, written by Magic and committed |
+| `lib/` | Liberty files, one per corner, written by the characteriser and committed |
+| `verilog/` | the Verilog model of each cell, committed |
+| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF) and `draw.tcl` (the drawing procedures) |
+| `decks/` | the FLANK decks and `template.tcl`, which holds every value of the row template |
+| `block/` | the OpenROAD block that uses every row cell |
+| `study/` | the BUFBD_X2 benches and the study report |
+| `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
+| `tests/` | unit tests, test cases that FLANK draws itself (`cases/`), fixtures and planted faults |
+| `doc/` | the template, deck, study and design review documents |
+| `build/` | everything that `make` and `signoff` write, never committed |
+
+## Building
+
+Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way.
+
+The `.mag` files are committed, and each is drawn by the Tcl script beside it. After you change a drawing script or `decks/template.tcl`, run `make mag` to redraw every committed `.mag` file and then `make` to rebuild the views.
+
+The LEF in `lef/` is committed as well, and `signoff run` compares it with the built one. Run `make lef-commit` to copy the built LEF files from `build/lef/` into `lef/`, and commit them together with the layout change.
+
+## Testing and sign-off
+
+Run `make test` to test the library. It runs these stages in order:
+
+1. the unit tests, with `tclsh tests/run.tcl`
+2. the kit's DRC on the BUFBD_X2 output-stage floorplan (`make floorplan`)
+3. `signoff run signoff/flank.toml`, exactly once
+
+The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
+
+CI runs `.ci/run`. It installs the tools it uses, runs `make` and `make test`, prints `signoff/pending` and prints the time that each stage took.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic | drawing the cells and writing GDS and LEF, with the kit's `ihp-sg13g2.magicrc` |
+| KLayout | the FLANK decks and the kit's `run_drc.py`, which runs with the Python named by `$PYTHON_EXE` |
+| ngspice | characterisation and the benches, with the kit's device models |
+| tclsh 8.6 with tcllib | the unit tests |
+| GNU make | the build and test commands |
+| IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` is `/opt/pdk` unless you set it) |
+| `signoff` | the project's sign-off command, configured by `signoff/flank.toml` |
