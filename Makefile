@@ -1,7 +1,8 @@
 # FLANK library build
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh

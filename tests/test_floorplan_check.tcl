@@ -9,7 +9,7 @@ if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
     exit 1
 }
 set python $env(PYTHON_EXE)
-set scratch_root [file join /tmp flank_test_floorplan_check.[pid]]
+set scratch_root [file join $root build tests floorplan_check.[pid]]
 file delete -force $scratch_root
 file mkdir $scratch_root
 

@@ -2,13 +2,13 @@
 
 # Find the project and the kit's magicrc
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-    set pdk_root $env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts "fail: layouts/environment: PDK_ROOT is not set"
+    exit 1
 }
+set pdk_root $env(PDK_ROOT)
 set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set scratch_root [file join /tmp flank_test_layouts.[pid]]
+set scratch_root [file join $root build tests layouts.[pid]]
 file delete -force $scratch_root
 
 # Read a .mag without its timestamp lines

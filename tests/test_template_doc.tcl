@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases template]
-set scratch [file join /tmp flank_test_template_doc.[pid]]
+set scratch [file join $root build tests template_doc.[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -37,7 +37,7 @@ Run `make test` to test the library. It runs these stages in order:
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
-CI runs `.ci/run`. It installs the tools it uses, runs `make` and `make test`, prints `signoff/pending` and prints the time that each stage took.
+CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools that come with the machine, runs `make` and `make test`, prints `signoff/pending` and prints the time that each stage took.
 
 ## Tools
 
@@ -48,5 +48,5 @@ CI runs `.ci/run`. It installs the tools it uses, runs `make` and `make test`, p
 | ngspice | characterisation and the benches, with the kit's device models |
 | tclsh 8.6 with tcllib | the unit tests |
 | GNU make | the build and test commands |
-| IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` is `/opt/pdk` unless you set it) |
+| IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment |
 | `signoff` | the project's sign-off command, configured by `signoff/flank.toml` |
