@@ -49,8 +49,9 @@ TAP in the row above or below. Diffusion contacts keep ``contact_margin`` from
 the edges, so that their Metal1 clears the rails.
 
 Signal pins are vertical Metal1 strips ``pin_width`` wide, centred on a site
-edge (x = k times 0.48 um, with k from 1 to the number of sites less 1). Their
-ends and centres lie on the 0.42 um Metal1 track grid.
+edge (x = k times 0.48 um, with k from 1 to the number of sites less 1), so
+that a Metal2 track runs over each pin. The centre of each pin lies on the
+0.42 um Metal1 track grid, and each pin spans at least three Metal1 tracks.
 
 Channel lengths are 0.60 um for NMOS and 0.50 um for PMOS. The process
 specification (SG13G2 Process Specification, sections 2.4 and 2.5) rates

@@ -2,6 +2,7 @@
 
 namespace eval flank {
     variable cell_width 0
+    variable hints {}
 }
 
 source [file join [file dirname [file normalize [info script]]] .. decks template.tcl]
@@ -25,6 +26,8 @@ proc flank::grid {value} {
 # Start a new cell of a whole number of sites
 proc flank::start {name sites} {
     variable cell_width
+    variable hints
+    set hints {}
     global template
     set cell_width [flank::grid [expr {$sites * $template(site_width)}]]
     set height $template(height)
@@ -67,12 +70,11 @@ proc flank::frame {args} {
 }
 
 # Add a GDS mask hint rectangle in um
+#   Magic keeps the values in um only when they come as separate words.
 proc flank::hint {mask x1 y1 x2 y2} {
-    set key MASKHINTS_$mask
-    set values {}
-    catch {set values [property $key]}
-    lappend values $x1 $y1 $x2 $y2
-    property $key {*}$values
+    variable hints
+    dict lappend hints $mask $x1 $y1 $x2 $y2
+    property MASKHINTS_$mask {*}[dict get $hints $mask]
 }
 
 # Draw an hv MOS with vertical gates; returns the gate x edges

@@ -24,20 +24,21 @@ proc read_layout {path} {
     return $lines
 }
 
-# Redraw one cell in a scratch copy and compare it with the committed .mag
-proc check_cell {cell} {
+# Redraw one layout in a scratch copy and compare it with the committed .mag
+#   folder is the generator's folder relative to the project, cell its name
+proc check_cell {folder cell} {
     global root scratch_root magicrc env
     set copy [file join $scratch_root $cell]
-    file mkdir [file join $copy cells]
-    file copy [file join $root cells $cell] [file join $copy cells]
+    file mkdir [file dirname [file join $copy $folder]]
+    file copy [file join $root $folder] [file join $copy $folder]
     file copy [file join $root scripts] [file join $root decks] $copy
 
     # Remove the copied layout so that a generator that saves nothing is caught
-    set fresh [file join $copy cells $cell $cell.mag]
+    set fresh [file join $copy $folder $cell.mag]
     file delete $fresh
 
     # Run the generator through magic_run.tcl
-    set env(FLANK_SCRIPT) [file join $copy cells $cell $cell.tcl]
+    set env(FLANK_SCRIPT) [file join $copy $folder $cell.tcl]
     set errors [file join $copy magic.err]
     cd $copy
     if {[catch {
@@ -50,16 +51,16 @@ proc check_cell {cell} {
         return "generator failed: [expr {$said eq "" ? $message : $said}]"
     }
     if {![file isfile $fresh]} {
-        return "cells/$cell/$cell.tcl wrote no $cell.mag"
+        return "$folder/$cell.tcl wrote no $cell.mag"
     }
 
     # Compare line by line
-    set committed [read_layout [file join $root cells $cell $cell.mag]]
+    set committed [read_layout [file join $root $folder $cell.mag]]
     set drawn [read_layout $fresh]
     set count [expr {max([llength $committed], [llength $drawn])}]
     for {set index 0} {$index < $count} {incr index} {
         if {[lindex $committed $index] ne [lindex $drawn $index]} {
-            return "cells/$cell/$cell.mag differs from what cells/$cell/$cell.tcl draws\
+            return "$folder/$cell.mag differs from what $folder/$cell.tcl draws\
                 (\"[lindex $committed $index]\" against \"[lindex $drawn $index]\"),\
                 run `make mag`"
         }
@@ -73,16 +74,20 @@ foreach generator [lsort [glob -nocomplain -directory [file join $root cells] */
     set cell [file tail [file dirname $generator]]
     if {[file rootname [file tail $generator]] eq $cell
             && [file isfile [file join $root cells $cell $cell.mag]]} {
-        lappend cells $cell
+        lappend cells [list cells/$cell $cell]
     }
 }
 if {[llength $cells] == 0} {
     puts "fail: layouts: no cell with a generator found in cells/"
 }
-foreach cell $cells {
+
+# Check the floorplan case as well
+lappend cells [list tests/cases BUFBD_FLOORPLAN]
+foreach entry $cells {
+    lassign $entry folder cell
     puts "test_layouts: cell $cell"
     flush stdout
-    if {[catch {check_cell $cell} problem]} {
+    if {[catch {check_cell $folder $cell} problem]} {
         set problem "error: $problem"
     }
     if {$problem eq ""} {
