@@ -8,13 +8,13 @@ namespace eval flank {
 source [file join [file dirname [file normalize [info script]]] .. decks template.tcl]
 
 # Set the box in um
-proc flankbox {x1 y1 x2 y2} {
+proc flank::set_box {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
 }
 
 # Paint one rectangle in um
 proc flank::rect {layer x1 y1 x2 y2} {
-    flankbox $x1 $y1 $x2 $y2
+    flank::set_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -77,9 +77,10 @@ proc flank::hint {mask x1 y1 x2 y2} {
     property MASKHINTS_$mask {*}[dict get $hints $mask]
 }
 
-# Draw an hv MOS with vertical gates; returns the gate x edges
+# Draw an hv MOS with vertical gates
 #   kind is n or p, x0 y0 the lower left corner of its Activ, w and l in um,
-#   fingers the number of gates; source and drain strips alternate from the left
+#   fingers the number of gates. Returns the x edges of each gate and the left
+#   x of each contact strip, source and drain strips alternating from the left.
 proc flank::mos {kind x0 y0 w l {fingers 1}} {
     set diff hv${kind}diff
     set fet hv${kind}fet
@@ -111,6 +112,7 @@ proc flank::mos {kind x0 y0 w l {fingers 1}} {
     foreach gate $gates {
         lappend strips [flank::grid [expr {[lindex $gate 1] + $gap}]]
     }
+
     # Keep contacts clear of the rails
     global template
     set cy0 [expr {max($y0 + $enclosure, $template(contact_margin))}]
@@ -146,8 +148,8 @@ proc flank::tie {kind x0 y0 x1 y1} {
 }
 
 # Label a Metal1 port; use is signal, power or ground
-proc flankport {name index use x1 y1 x2 y2 {direction inout}} {
-    flankbox $x1 $y1 $x2 $y2
+proc flank::label_port {name index use x1 y1 x2 y2 {direction inout}} {
+    flank::set_box $x1 $y1 $x2 $y2
     label $name c m1
     port make $index
     port use $use
@@ -160,7 +162,7 @@ proc flank::pin {name index direction track y1 y2} {
     set x [expr {$template(pin_x_offset) + $track * $template(site_width)}]
     set half [expr {$template(pin_width) / 2.0}]
     flank::rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    flankport $name $index signal [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $direction
+    flank::label_port $name $index signal [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $direction
 }
 
 # Label the rails as the supply ports
@@ -169,8 +171,8 @@ proc flank::rails {vdd_index vss_index} {
     global template
     set half [expr {$template(rail_width) / 2.0}]
     set height $template(height)
-    flankport VDD $vdd_index power 0 [expr {$height - $half}] $cell_width [expr {$height + $half}]
-    flankport VSS $vss_index ground 0 [expr {-$half}] $cell_width $half
+    flank::label_port VDD $vdd_index power 0 [expr {$height - $half}] $cell_width [expr {$height + $half}]
+    flank::label_port VSS $vss_index ground 0 [expr {-$half}] $cell_width $half
 }
 
 # Set the LEF properties and save the cell

@@ -1,14 +1,9 @@
 # FLANK build script tests
 
 # Find the project, the case inputs and the kit's magicrc
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set cases_dir [file join $root tests cases build]
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    puts "fail: build/environment: PDK_ROOT is not set"
-    exit 1
-}
-set pdk_root $env(PDK_ROOT)
-set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set magicrc [kit_magicrc build]
 set scratch_root [file join $root build tests build.[pid]]
 file delete -force $scratch_root
 
@@ -35,25 +30,13 @@ proc run_build {copy cell} {
     set env(FLANK_CELL) $cell
     set output [file join $copy magic.out]
     set errors [file join $copy magic.err]
-    set status 0
     cd $copy
-    if {[catch {
-        exec magic -dnull -noconsole -rcfile $magicrc [file join $copy scripts build.tcl] \
-            < /dev/null > $output 2> $errors
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run Magic: $message"
-        }
-        set status [lindex $code 2]
-    }
+    set status [run_status [list magic -dnull -noconsole -rcfile $magicrc \
+        [file join $copy scripts build.tcl]] $output $errors]
 
     # Keep the last build.tcl line on stderr as the message
-    set handle [open $errors r]
-    set text [read $handle]
-    close $handle
     set said ""
-    foreach line [split $text "\n"] {
+    foreach line [split [read_text $errors] "\n"] {
         if {[string match "build.tcl:*" $line]} {
             set said $line
         }

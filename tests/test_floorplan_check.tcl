@@ -1,14 +1,10 @@
 # FLANK NWell clearance check tests
 
 # Find the project, the checker and the Python that has KLayout
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set checker [file join $root tests floorplan_check.py]
 set drawer [file join $root tests cases nwell_cases.py]
-if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
-    puts "fail: floorplan/python: PYTHON_EXE is not set, point it at a Python with the klayout module"
-    exit 1
-}
-set python $env(PYTHON_EXE)
+set python [require_env PYTHON_EXE floorplan]
 set scratch_root [file join $root build tests floorplan_check.[pid]]
 file delete -force $scratch_root
 file mkdir $scratch_root
@@ -17,19 +13,8 @@ file mkdir $scratch_root
 proc run_python {label arguments} {
     global python scratch_root
     set output [file join $scratch_root $label.out]
-    set status 0
-    if {[catch {
-        exec $python {*}$arguments < /dev/null > $output 2>@1
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run $python: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set handle [open $output r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set status [run_status [list $python {*}$arguments] $output $output.err]
+    set lines [split [string trim "[read_text $output][read_text $output.err]"] "\n"]
     return [list $status $lines]
 }
 

@@ -1,13 +1,8 @@
 # FLANK layout generator tests
 
 # Find the project and the kit's magicrc
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    puts "fail: layouts/environment: PDK_ROOT is not set"
-    exit 1
-}
-set pdk_root $env(PDK_ROOT)
-set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set magicrc [kit_magicrc layouts]
 set scratch_root [file join $root build tests layouts.[pid]]
 file delete -force $scratch_root
 
@@ -41,14 +36,11 @@ proc check_cell {folder cell} {
     set env(FLANK_SCRIPT) [file join $copy $folder $cell.tcl]
     set errors [file join $copy magic.err]
     cd $copy
-    if {[catch {
-        exec magic -dnull -noconsole -rcfile $magicrc [file join $copy scripts magic_run.tcl] \
-            < /dev/null > [file join $copy magic.out] 2> $errors
-    } message]} {
-        set handle [open $errors r]
-        set said [lsearch -inline -glob [split [read $handle] "\n"] "magic_run:*"]
-        close $handle
-        return "generator failed: [expr {$said eq "" ? $message : $said}]"
+    set status [run_status [list magic -dnull -noconsole -rcfile $magicrc \
+        [file join $copy scripts magic_run.tcl]] [file join $copy magic.out] $errors]
+    if {$status != 0} {
+        set said [lsearch -inline -glob [split [read_text $errors] "\n"] "magic_run:*"]
+        return "generator failed: [expr {$said eq "" ? "exit status $status" : $said}]"
     }
     if {![file isfile $fresh]} {
         return "$folder/$cell.tcl wrote no $cell.mag"

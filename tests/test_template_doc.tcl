@@ -1,6 +1,6 @@
 # Template table generator tests
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set cases [file join $root tests cases template]
 set scratch [file join $root build tests template_doc.[pid]]
 file delete -force $scratch
@@ -8,16 +8,9 @@ file mkdir $scratch
 
 # Run the generator; returns its exit status
 proc generate {source output} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root scripts template_doc.tcl] $source $output 2>@1} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run tclsh: $message"
-        }
-        set status [lindex $code 2]
-    }
-    return $status
+    global root scratch
+    set log [file join $scratch [file tail $output].log]
+    return [run_status [list tclsh [file join $root scripts template_doc.tcl] $source $output] $log $log.err]
 }
 
 proc report {name problem} {
@@ -35,13 +28,7 @@ set problem ""
 if {[generate [file join $root decks template.tcl] $fresh] != 0} {
     set problem "the generator failed on decks/template.tcl"
 } else {
-    set handle [open $fresh r]
-    set new [read $handle]
-    close $handle
-    set handle [open [file join $root doc template_values.rst] r]
-    set old [read $handle]
-    close $handle
-    if {$new ne $old} {
+    if {[read_text $fresh] ne [read_text [file join $root doc template_values.rst]]} {
         set problem "doc/template_values.rst is stale; run tclsh scripts/template_doc.tcl decks/template.tcl doc/template_values.rst"
     }
 }

@@ -1,0 +1,41 @@
+# Shared procedures of the FLANK unit tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Read an environment variable that a test needs, or fail the test file
+proc require_env {name prefix} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts "fail: $prefix/environment: $name is not set"
+        exit 1
+    }
+    return $env($name)
+}
+
+# Name the kit's magicrc
+proc kit_magicrc {prefix} {
+    set pdk_root [require_env PDK_ROOT $prefix]
+    return [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# Run a command with no input, its output and errors into files; returns its exit status
+#   A command that cannot start at all raises an error rather than a status.
+proc run_status {command output errors} {
+    set status 0
+    if {[catch {exec {*}$command < /dev/null > $output 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run [lindex $command 0]: $message"
+        }
+        set status [lindex $code 2]
+    }
+    return $status
+}
+
+# Read a whole file
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
