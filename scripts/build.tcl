@@ -2,7 +2,9 @@
 
 # Run as: FLANK_CELL=INV_X1 magic -dnull -noconsole -rcfile $MAGICRC scripts/build.tcl
 # The cell's .mag is read from cells/CELL/, the GDS goes to build/gds/ and the
-# LEF to build/lef/. Nothing is left behind when a step fails.
+# LEF to build/lef/. FLANK_SOURCE and FLANK_OUT name other folders, relative to
+# the project, for a layout that is no library cell. Nothing is left behind when
+# a step fails.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root decks template.tcl]
@@ -28,11 +30,11 @@ proc finish_file {scratch final} {
     file rename -force $scratch $final
 }
 
-proc build_cell {root cell} {
+proc build_cell {root cell source out} {
     global template outputs
-    set mag [file join $root cells $cell $cell.mag]
-    set gds_dir [file join $root build gds]
-    set lef_dir [file join $root build lef]
+    set mag [file join $root $source $cell.mag]
+    set gds_dir [file join $root $out gds]
+    set lef_dir [file join $root $out lef]
     set gds [file join $gds_dir $cell.gds]
     set lef [file join $lef_dir $cell.lef]
     set scratch [file join $lef_dir .$cell.part]
@@ -111,11 +113,19 @@ proc build_site {root} {
 if {![info exists env(FLANK_CELL)] || $env(FLANK_CELL) eq ""} {
     fail "FLANK_CELL is not set"
 }
+set source [file join cells $env(FLANK_CELL)]
+if {[info exists env(FLANK_SOURCE)] && $env(FLANK_SOURCE) ne ""} {
+    set source $env(FLANK_SOURCE)
+}
+set out build
+if {[info exists env(FLANK_OUT)] && $env(FLANK_OUT) ne ""} {
+    set out $env(FLANK_OUT)
+}
 if {[catch {
     if {$env(FLANK_CELL) eq "site"} {
         build_site $root
     } else {
-        build_cell $root $env(FLANK_CELL)
+        build_cell $root $env(FLANK_CELL) $source $out
     }
 } message]} {
     fail "$env(FLANK_CELL): $message"

@@ -32,6 +32,16 @@ proc run_status {command output errors} {
     return $status
 }
 
+# Print one case's verdict in the form that tests/run.tcl counts
+proc report_case {prefix name problems} {
+    if {[llength $problems] == 0} {
+        puts "pass: $prefix/$name"
+    } else {
+        puts "fail: $prefix/$name: [join $problems {; }]"
+    }
+    flush stdout
+}
+
 # Read a whole file
 proc read_text {path} {
     set handle [open $path r]

@@ -88,25 +88,33 @@ def array(out_path, floorplan_path, inverter_path, tap_path):
     for name in needed:
         if name not in cells:
             raise SystemExit(f"floorplan_check: no cell {name} among the inputs")
+    # Take each cell's size from its abutment box, which every row cell must have
+    boundary_layer = layout.layer(189, 4)
+    sizes = {}
+    for name in needed:
+        boundary = cells[name].dbbox_per_layer(boundary_layer)
+        if boundary.empty():
+            raise SystemExit(f"floorplan_check: {name} has no prBoundary (189/4)")
+        sizes[name] = (boundary.width(), boundary.height())
+    heights = {round(height, 3) for _, height in sizes.values()}
+    if len(heights) != 1:
+        raise SystemExit(f"floorplan_check: the cells differ in height: {sorted(heights)}")
+    height = heights.pop()
+
     top = layout.create_cell("FLOORPLAN_ARRAY")
-    height = 6.72
     sequence = ("TAP", "BUFBD_FLOORPLAN", "BUFBD_FLOORPLAN", "INV_X1", "TAP")
 
     # Place three rows: as drawn, mirrored across VSS, mirrored across VDD
-    for row, (mirror, offset) in enumerate(((False, 0.0), (True, 0.0), (True, 2 * height))):
+    for mirror, offset in ((False, 0.0), (True, 0.0), (True, 2 * height)):
         x = 0.0
         for position, name in enumerate(sequence):
-            cell = cells[name]
-            width = cell.dbbox().width()
-            boundary = cell.dbbox_per_layer(layout.layer(189, 4))
-            if not boundary.empty():
-                width = boundary.width()
+            width = sizes[name][0]
             # Flip the second floorplan in x so that two islands face each other
             if position == 2:
                 transform = db.DCplxTrans(1.0, 180.0, not mirror, x + width, offset)
             else:
                 transform = db.DCplxTrans(1.0, 0.0, mirror, x, offset)
-            top.insert(db.DCellInstArray(cell.cell_index(), transform))
+            top.insert(db.DCellInstArray(cells[name].cell_index(), transform))
             x += width
     layout.write(out_path)
     print(f"floorplan_check: wrote {out_path}")

@@ -15,22 +15,13 @@ fail() {
     exit 1
 }
 
-# Write the floorplan's GDS from the committed .mag
+# Write the floorplan's GDS from the committed .mag with the cells' build script
 rm -rf "$out"
 mkdir -p "$out"
-cat > "$out/write_gds.tcl" <<'TCL'
-if {![file exists tests/cases/BUFBD_FLOORPLAN.mag]} {
-    puts stderr "write_gds: no tests/cases/BUFBD_FLOORPLAN.mag"
-    exit 1
-}
-load tests/cases/BUFBD_FLOORPLAN.mag
-gds write build/cases/BUFBD_FLOORPLAN.gds
-exit 0
-TCL
 echo "floorplan_drc: writing the floorplan's GDS"
-magic -dnull -noconsole -rcfile "$magicrc" "$out/write_gds.tcl" > "$out/magic.out" 2>&1 \
-    || fail "Magic could not write the floorplan's GDS (see $out/magic.out)"
-[ -s "$out/BUFBD_FLOORPLAN.gds" ] || fail "no GDS was written"
+FLANK_CELL=BUFBD_FLOORPLAN FLANK_SOURCE=tests/cases FLANK_OUT="$out" \
+    magic -dnull -noconsole -rcfile "$magicrc" scripts/build.tcl > "$out/magic.out" 2>&1 \
+    || fail "build.tcl could not write the floorplan's GDS ($(grep build.tcl: "$out/magic.out" | tail -n 1))"
 for cell in INV_X1 TAP; do
     [ -s "build/gds/$cell.gds" ] || fail "build/gds/$cell.gds is missing; run make first"
 done
@@ -38,7 +29,7 @@ done
 # Lay the floorplan beside itself, INV_X1 and TAP, mirrored across both rails
 echo "floorplan_drc: building the abutment array"
 "$PYTHON_EXE" tests/floorplan_check.py array "$out/array.gds" \
-    "$out/BUFBD_FLOORPLAN.gds" build/gds/INV_X1.gds build/gds/TAP.gds
+    "$out/gds/BUFBD_FLOORPLAN.gds" build/gds/INV_X1.gds build/gds/TAP.gds
 
 # Run the kit's DRC, main and extra rules, on the floorplan and on the array
 count_markers() {
@@ -52,7 +43,7 @@ database.load(sys.argv[1])
 print(database.num_items())
 PY
 }
-for target in BUFBD_FLOORPLAN:BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
+for target in BUFBD_FLOORPLAN:gds/BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
     top=${target%%:*}
     file=${target##*:}
     echo "floorplan_drc: kit DRC of $top"
@@ -66,7 +57,7 @@ for target in BUFBD_FLOORPLAN:BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
 done
 
 # Check NW.b1 and NW.f1, which the kit's deck does not implement
-for target in BUFBD_FLOORPLAN:BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
+for target in BUFBD_FLOORPLAN:gds/BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
     top=${target%%:*}
     file=${target##*:}
     "$PYTHON_EXE" tests/floorplan_check.py check "$out/$file.gds" "$top" \

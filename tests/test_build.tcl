@@ -127,18 +127,21 @@ proc case_missing {copy} {
     return [check_failure $copy $result "*cells/missing/missing.mag*"]
 }
 
+# Build a committed case layout that build.tcl must refuse
+proc reject_case {copy name pattern} {
+    global cases_dir
+    place_layout $copy $name [file join $cases_dir $name.mag]
+    return [check_failure $copy [run_build $copy $name] $pattern]
+}
+
 # Build a layout cut off before its end
 proc case_garbled {copy} {
-    global cases_dir
-    place_layout $copy garbled [file join $cases_dir garbled.mag]
-    return [check_failure $copy [run_build $copy garbled] "build.tcl:*"]
+    return [reject_case $copy garbled "build.tcl:*"]
 }
 
 # Build a layout drawn for another kit
 proc case_nokit {copy} {
-    global cases_dir
-    place_layout $copy nokit [file join $cases_dir nokit.mag]
-    return [check_failure $copy [run_build $copy nokit] "build.tcl:*"]
+    return [reject_case $copy nokit "build.tcl:*"]
 }
 
 # Put a folder in place of the layout, which root can still read
@@ -153,23 +156,17 @@ proc case_directory {copy} {
 #   6.72 um. A finer magscale gains nothing, because Magic rounds FIXED_BBOX to
 #   that grid on load (6.721 um reads back as 6.72 um).
 proc case_tall {copy} {
-    global cases_dir
-    place_layout $copy tall [file join $cases_dir tall.mag]
-    return [check_failure $copy [run_build $copy tall] "*does not fit the template*"]
+    return [reject_case $copy tall "*does not fit the template*"]
 }
 
 # Build a cell 0.49 um wide
 proc case_wide {copy} {
-    global cases_dir
-    place_layout $copy wide [file join $cases_dir wide.mag]
-    return [check_failure $copy [run_build $copy wide] "*does not fit the template*"]
+    return [reject_case $copy wide "*does not fit the template*"]
 }
 
 # Build a cell no site wide, one step short of the least whole number of sites
 proc case_narrow {copy} {
-    global cases_dir
-    place_layout $copy narrow [file join $cases_dir narrow.mag]
-    return [check_failure $copy [run_build $copy narrow] "*does not fit the template*"]
+    return [reject_case $copy narrow "*does not fit the template*"]
 }
 
 # Fail at the LEF step, after the GDS is written
@@ -193,6 +190,27 @@ proc case_stale {copy} {
         close $handle
     }
     return [check_failure $copy [run_build $copy stale] "*does not fit the template*"]
+}
+
+# Build a layout from another folder into another output folder
+proc case_elsewhere {copy} {
+    global root env
+    file mkdir [file join $copy layouts]
+    file copy [file join $root cells FILL FILL.mag] [file join $copy layouts FILL.mag]
+    set env(FLANK_SOURCE) layouts
+    set env(FLANK_OUT) build/elsewhere
+    set result [run_build $copy FILL]
+    unset env(FLANK_SOURCE) env(FLANK_OUT)
+    set problems {}
+    if {[lindex $result 0] != 0} {
+        lappend problems "exit status [lindex $result 0], expected 0"
+    }
+    lappend problems {*}[check_written $copy build/elsewhere/gds/FILL.gds]
+    lappend problems {*}[check_written $copy build/elsewhere/lef/FILL.lef]
+    if {[file exists [file join $copy build gds]] || [file exists [file join $copy build lef]]} {
+        lappend problems "output went to build/gds or build/lef as well"
+    }
+    return $problems
 }
 
 # Write the site LEF
@@ -222,18 +240,13 @@ proc case_unset {copy} {
 }
 
 # Run the cases
-foreach case {good missing garbled nokit directory tall wide narrow late stale site unset} {
+foreach case {good missing garbled nokit directory tall wide narrow late stale elsewhere site unset} {
     puts "test_build: case $case"
     flush stdout
     if {[catch {case_$case [make_copy $case]} problems]} {
         set problems [list "error: $problems"]
     }
-    if {[llength $problems] == 0} {
-        puts "pass: build/$case"
-    } else {
-        puts "fail: build/$case: [join $problems {; }]"
-    }
-    flush stdout
+    report_case build $case $problems
 }
 
 # Remove the copies

@@ -102,12 +102,7 @@ foreach case $cases {
     if {[catch {check_case $name $gds $top $rule} problems]} {
         set problems [list "error: $problems"]
     }
-    if {[llength $problems] == 0} {
-        puts "pass: floorplan/$name"
-    } else {
-        puts "fail: floorplan/$name: [join $problems {; }]"
-    }
-    flush stdout
+    report_case floorplan $name $problems
 }
 
 # Remove the scratch folder

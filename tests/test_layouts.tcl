@@ -82,12 +82,7 @@ foreach entry $cells {
     if {[catch {check_cell $folder $cell} problem]} {
         set problem "error: $problem"
     }
-    if {$problem eq ""} {
-        puts "pass: layouts/$cell"
-    } else {
-        puts "fail: layouts/$cell: $problem"
-    }
-    flush stdout
+    report_case layouts $cell [expr {$problem eq "" ? {} : [list $problem]}]
 }
 
 # Remove the copies

@@ -14,11 +14,7 @@ proc generate {source output} {
 }
 
 proc report {name problem} {
-    if {$problem eq ""} {
-        puts "pass: template/$name"
-    } else {
-        puts "fail: template/$name: $problem"
-    }
+    report_case template $name [expr {$problem eq "" ? {} : [list $problem]}]
 }
 
 # Compare the committed table with a fresh one
