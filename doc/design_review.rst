@@ -61,9 +61,11 @@ Findings of the plan's review
        ``tests/cases/BUFBD_FLOORPLAN.tcl``, and the band's side edges stay on
        the template line.
      - ``make floorplan`` (``tests/floorplan_drc.sh``) runs the kit's
-       ``run_drc.py`` with its main and extra rules on the floorplan, and the
-       project's own check of NW.b1 and NW.f1, which the kit deck does not
-       implement. Signoff drc and abutment of BUFBD_X2 are open, step 3.
+       ``run_drc.py`` with its main and extra rules on the floorplan and on
+       its abutment array. The kit's NWell table runs NW.b1 and NW.f1 there
+       (its log on 2026-12-19 shows ``Executing rule NW.b1``), and a 20-site
+       variant with the island 1.51 um from a neighbour's band failed it with
+       NW.b1. Signoff drc and abutment of BUFBD_X2 are open, step 3.
    * - 5
      - ``signoff run`` ran in ``make test`` and again in ``.ci/run``, which
        took 76 minutes against the 60 minute limit.

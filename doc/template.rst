@@ -103,14 +103,31 @@ left unwired; the cell itself will route them.
 
 ``make floorplan`` (``tests/floorplan_drc.sh``) writes the floorplan's GDS,
 lays it in an array beside itself (flipped in x, so two islands face each
-other), INV_X1 and TAP, in three rows mirrored across VSS and VDD, and runs
-the kit's ``run_drc.py`` with its main and extra rules (density off) on the
-floorplan and on the array. The kit's deck implements neither NW.b1 nor
-NW.f1, so ``tests/floorplan_check.py`` checks both on the same two layouts.
-The run of ``make floorplan`` on 2026-12-19 found no marker in either layout
-and no NW.b1 or NW.f1 violation. Its first array had the island 1.51 um from
-the band of a neighbour flipped in x, which only the own check saw, and the
-floorplan was widened from 20 to 21 sites.
+other), INV_X1 and TAP, in three rows mirrored across VSS and VDD
+(``tests/floorplan_array.py``), and runs the kit's ``run_drc.py`` with its
+main and extra rules (density off) on the floorplan and on the array. It
+passes only when both reports hold no marker.
+
+The kit's deck judges NW.b1 and NW.f1 in its NWell table (section 5.1 of the
+layout rules) whenever its connectivity rules are on and the precheck mode is
+off. You can see this in the log of that table: after ``make floorplan`` on
+2026-12-19, ``build/cases/drc_FLOORPLAN_ARRAY/array_FLOORPLAN_ARRAY_nwell.log``
+shows ``CONNECTIVITY_RULES enabled: true``, ``Executing rule NW.b1`` and
+``Executing rule NW.f1``, and the run found no marker in either layout.
+``signoff run signoff/flank.toml`` runs the same deck with FEOL on, and its log
+``build/signoff/flank/drc/front.log`` shows the same lines for its run on the
+row cells.
+
+The floorplan was first drawn 20 sites wide and then widened to 21, because
+the island came 1.51 um from the band that a neighbour flipped in x overhangs
+into the cell. That 20-site layout is not in the project's history and cannot
+be rebuilt exactly. A 20-site variant of the committed generator (its right pSD
+hint moved from 9.48 um to 9.00 um, because at 20 sites the committed hint is
+0.12 um wide and breaks pSD.a) was run through ``tests/floorplan_drc.sh`` on
+2026-12-19. The kit's deck found 7 NW.b1 markers in the array, each 1.51 um
+wide, between the islands and the neighbouring bands, and ``run_drc.py``
+ended with ``Violated rules are : {'NW.b1'}``. So the kit's deck does flag the
+case, and no project check of NW.b1 or NW.f1 is needed.
 
 Cell areas
 ----------

@@ -1,5 +1,5 @@
 #!/bin/bash
-# BUFBD_X2 floorplan against the kit's DRC and the NWell clearances it lacks
+# BUFBD_X2 floorplan against the kit's DRC
 
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -28,8 +28,9 @@ done
 
 # Lay the floorplan beside itself, INV_X1 and TAP, mirrored across both rails
 echo "floorplan_drc: building the abutment array"
-"$PYTHON_EXE" tests/floorplan_check.py array "$out/array.gds" \
-    "$out/gds/BUFBD_FLOORPLAN.gds" build/gds/INV_X1.gds build/gds/TAP.gds
+"$PYTHON_EXE" tests/floorplan_array.py "$out/array.gds" \
+    "$out/gds/BUFBD_FLOORPLAN.gds" build/gds/INV_X1.gds build/gds/TAP.gds \
+    || fail "floorplan_array.py could not build the array"
 
 # Run the kit's DRC, main and extra rules, on the floorplan and on the array
 count_markers() {
@@ -56,11 +57,4 @@ for target in BUFBD_FLOORPLAN:gds/BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
     [ "$markers" -eq 0 ] || fail "$top has $markers kit DRC markers"
 done
 
-# Check NW.b1 and NW.f1, which the kit's deck does not implement
-for target in BUFBD_FLOORPLAN:gds/BUFBD_FLOORPLAN FLOORPLAN_ARRAY:array; do
-    top=${target%%:*}
-    file=${target##*:}
-    "$PYTHON_EXE" tests/floorplan_check.py check "$out/$file.gds" "$top" \
-        || fail "$top breaks NW.b1 or NW.f1"
-done
 echo "floorplan_drc: PASS"
