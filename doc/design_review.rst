@@ -73,8 +73,8 @@ Findings of the plan's review
      - Fixed. ``.ci/run`` calls ``make`` and ``make test``, and only
        ``make test`` runs ``signoff run signoff/flank.toml``, once.
      - The time of each stage, which ``.ci/run`` prints. A run of
-       ``.ci/run`` on a clean clone held to 2 cores took 141 s on
-       2026-12-19, 114 s of it in ``make floorplan``.
+       ``.ci/run`` on a clean clone held to 2 cores (``taskset -c 0,1``)
+       took 312 s on 2026-12-19, 250 s of it in ``make floorplan``.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
