@@ -9,6 +9,17 @@ set scratch_root [file join $root build tests floorplan_array.[pid]]
 file delete -force $scratch_root
 file mkdir $scratch_root
 
+# Count the top cell's instances and measure its abutment boxes
+set reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+box = top.dbbox_per_layer(layout.layer(189, 4))
+print(f"{top.child_instances()} instances, {box.width():.3f} um by {box.height():.3f} um")
+}
+
 # Run a Python script; returns its exit status and output lines
 proc run_python {label arguments} {
     global python scratch_root
@@ -25,12 +36,8 @@ proc check_case {name pattern} {
     global builder scratch_root
     set folder [file join $scratch_root cases $name]
     set out [file join $scratch_root $name.gds]
-    set inverter [lindex [glob -nocomplain -directory $folder INV_X*.gds] 0]
-    if {$inverter eq ""} {
-        set inverter [file join $folder INV_X1.gds]
-    }
     lassign [run_python $name [list $builder $out [file join $folder BUFBD_FLOORPLAN.gds] \
-        $inverter [file join $folder TAP.gds]]] status lines
+        [file join $folder INV_X1.gds] [file join $folder TAP.gds]]] status lines
     puts "test_floorplan_array: exit status $status, [lindex $lines end]"
     set problems {}
 
@@ -48,13 +55,14 @@ proc check_case {name pattern} {
         return $problems
     }
 
-    # Expect three rows of TAP, two floorplans, INV_X1 and TAP
+    # Expect three rows of TAP, two floorplans, INV_X1 and TAP, read back from the GDS
     if {$status != 0} {
         return [list "exit status $status, expected 0"]
     }
-    set expected "floorplan_array: wrote $out, 15 instances, 24.000 um by 20.160 um"
-    if {[lindex $lines end] ne $expected} {
-        lappend problems "printed '[lindex $lines end]', expected '$expected'"
+    lassign [run_python $name.read [list -c $::reader $out]] status lines
+    set expected "15 instances, 24.000 um by 20.160 um"
+    if {$status != 0 || [lindex $lines end] ne $expected} {
+        lappend problems "the array holds '[lindex $lines end]', expected '$expected'"
     }
     return $problems
 }

@@ -8,16 +8,15 @@ import klayout.db as db
 BOUNDARY = (189, 4)
 NWELL = (31, 0)
 
-# Name each case's three cells as width, height and whether it has a boundary
+# List each case's three files as file, cell, width, height and whether it has a boundary
+GOOD = [("BUFBD_FLOORPLAN", "BUFBD_FLOORPLAN", 10.08, 6.72, True),
+        ("INV_X1", "INV_X1", 1.92, 6.72, True),
+        ("TAP", "TAP", 0.96, 6.72, True)]
 CASES = {
-    "good": {"BUFBD_FLOORPLAN": (10.08, 6.72, True), "INV_X1": (1.92, 6.72, True),
-             "TAP": (0.96, 6.72, True)},
-    "no_boundary": {"BUFBD_FLOORPLAN": (10.08, 6.72, True), "INV_X1": (1.92, 6.72, True),
-                    "TAP": (0.96, 6.72, False)},
-    "tall": {"BUFBD_FLOORPLAN": (10.08, 6.72, True), "INV_X1": (1.92, 6.725, True),
-             "TAP": (0.96, 6.72, True)},
-    "wrong_name": {"BUFBD_FLOORPLAN": (10.08, 6.72, True), "INV_X2": (1.92, 6.72, True),
-                   "TAP": (0.96, 6.72, True)},
+    "good": GOOD,
+    "no_boundary": GOOD[:2] + [("TAP", "TAP", 0.96, 6.72, False)],
+    "tall": [GOOD[0], ("INV_X1", "INV_X1", 1.92, 6.725, True), GOOD[2]],
+    "wrong_name": [GOOD[0], ("INV_X1", "INV_X2", 1.92, 6.72, True), GOOD[2]],
 }
 
 
@@ -35,11 +34,11 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: array_cases.py FOLDER", file=sys.stderr)
         return 2
-    for case, cells in CASES.items():
+    for case, files in CASES.items():
         folder = os.path.join(arguments[0], case)
         os.makedirs(folder, exist_ok=True)
-        for name, (width, height, boundary) in cells.items():
-            write_cell(os.path.join(folder, f"{name}.gds"), name, width, height, boundary)
+        for file_name, cell, width, height, boundary in files:
+            write_cell(os.path.join(folder, f"{file_name}.gds"), cell, width, height, boundary)
         print(f"array_cases: wrote {folder}")
     return 0
 
