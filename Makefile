@@ -13,15 +13,25 @@ CELLS := INV_X1 TAP FILL
 # Views
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SITE_LEF := build/lef/flank_hv_site.lef
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+LIBS := build/lib/flank_hv_tt_3p30V_25C.lib build/lib/flank_hv_ss_3p00V_125C.lib
+TYPICAL_LIB := build/lib/flank_hv_tt_3p30V_25C.lib
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef mag lef-commit test unit-tests signoff floorplan clean
+.PHONY: all gds lef extract lib verilog mag lef-commit lib-commit verilog-commit test unit-tests signoff floorplan clean
 .SECONDEXPANSION:
 
-all: gds lef
+all: gds lef lib verilog
 
 gds: $(GDS)
 
 lef: $(GDS) $(SITE_LEF)
+
+extract: $(EXTRACTED)
+
+lib: $(LIBS)
+
+verilog: $(VERILOG)
 
 # GDS and LEF of one cell, both written by one Magic run
 build/gds/%.gds: cells/$$*/$$*.mag scripts/build.tcl decks/template.tcl
@@ -29,6 +39,18 @@ build/gds/%.gds: cells/$$*/$$*.mag scripts/build.tcl decks/template.tcl
 
 $(SITE_LEF): scripts/build.tcl decks/template.tcl
 	FLANK_CELL=site $(MAGIC) scripts/build.tcl
+
+# Extracted netlists of every cell, from one signoff extract run
+$(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/flank.toml
+	signoff extract signoff/flank.toml $(CELLS)
+
+# Liberty at every corner, characterised on the extracted netlists
+$(LIBS) &: $(EXTRACTED) $(GDS) scripts/characterize.tcl cells/library.tcl signoff/flank.toml
+	scripts/stage.sh characterize $(TCLSH) scripts/characterize.tcl
+
+# Verilog models from the typical Liberty
+$(VERILOG) &: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
+	$(TCLSH) scripts/verilog.tcl $(TYPICAL_LIB) build/verilog
 
 # Redraw the committed layouts from their generators
 mag:
@@ -40,6 +62,13 @@ mag:
 # Copy the built LEF views into lef/ for committing
 lef-commit: lef
 	cp build/lef/*.lef lef/
+
+# Copy the built Liberty and Verilog into lib/ and verilog/ for committing
+lib-commit: lib
+	cp $(LIBS) lib/
+
+verilog-commit: verilog
+	cp $(VERILOG) verilog/
 
 # Kit DRC of the BUFBD_X2 output-stage floorplan
 floorplan: all

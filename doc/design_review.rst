@@ -125,12 +125,19 @@ Findings of the plan's review
        588-transient job, and release 2 would overrun the characterisation
        budget.
      - high
-     - Runs are split by arc and side state over the cores, on a 5 by 5 grid
-       with points added where a table bends. Each time step follows the
-       input slew with a fixed count, and the transient count per cell is
-       budgeted.
-     - Open, step 2 (the characteriser's transient count and its stage time
-       in CI).
+     - Runs are split by arc, side state and input edge over the cores, on
+       a 5 by 5 grid with up to two points per axis added where a table
+       bends. Each transient has a fixed count of 1,000 time steps over a
+       length set from the input slew and the load. A start with the kit's
+       corner libraries, as signoff loads them, measured about 0.4 s rather
+       than 0.05 s, so each ngspice run holds up to 25 transients
+       (``doc/characterization.rst``).
+     - ``scripts/characterize.tcl`` prints each cell's transient count and
+       ngspice time, and ``scripts/stage.sh`` prints the stage time in the
+       CI log. A run of ``make lib`` held to 2 cores on 2026-12-19 made 196
+       transients for INV_X1 at tt and ss in 16.6 s. The extrapolation for
+       release 2 is 38 minutes at three corners, over the budget, and stands
+       as a row in ``signoff/pending``.
    * - 12
      - A TAP at least every 40 um meets LU.a only at its edge, and OpenROAD's
        tapcell distance may mean twice the spacing within a row.

@@ -1,4 +1,6 @@
-// FILL model, no logic
+// FILL, written by scripts/verilog.tcl from flank_hv_tt_3p30V_25C.lib
+
+`timescale 1ns/1ps
 
 module FILL ();
 endmodule

@@ -1,4 +1,4 @@
-// INV_X1 functional model
+// INV_X1, written by scripts/verilog.tcl from flank_hv_tt_3p30V_25C.lib
 
 `timescale 1ns/1ps
 
@@ -7,4 +7,8 @@ module INV_X1 (A, Y);
   output Y;
 
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.300, 0.248);
+  endspecify
 endmodule

@@ -1,4 +1,6 @@
-// TAP model, no logic
+// TAP, written by scripts/verilog.tcl from flank_hv_tt_3p30V_25C.lib
+
+`timescale 1ns/1ps
 
 module TAP ();
 endmodule

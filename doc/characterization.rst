@@ -1,0 +1,268 @@
+Characterisation
+================
+
+FLANK's timing views come from its own ngspice runs. The characteriser,
+``scripts/characterize.tcl``, simulates the netlist that
+``signoff extract signoff/flank.toml CELL`` writes for each cell, with the
+kit's corner libraries loaded exactly as signoff loads them, and writes one
+Liberty file per corner into ``build/lib/``. ``scripts/verilog.tcl`` then
+writes each cell's Verilog model from the typical Liberty file into
+``build/verilog/``. Both results are committed, to ``lib/`` and ``verilog/``,
+and ``signoff run`` compares the committed files with the rebuilt ones.
+
+Running it
+----------
+
+``make`` runs the whole chain: ``signoff extract`` for every cell, then the
+characteriser, then the Verilog writer. You can run the steps alone with
+``make extract``, ``make lib`` and ``make verilog``. After a change to a
+cell, its schematic or the characteriser, rebuild and commit the views
+together with the change:
+
+.. code-block:: sh
+
+   make
+   make lib-commit verilog-commit
+
+The characteriser reads the corners (name, process, VDD and temperature) from
+the ``[[corner]]`` tables of ``signoff/flank.toml`` and the cells from
+``cells/library.tcl``. It names each file after its corner, such as
+``flank_hv_tt_3p30V_25C.lib`` and ``flank_hv_ss_3p00V_125C.lib``.
+
+You can narrow a run while you work on one cell. Every option has a default
+that ``make`` uses:
+
+.. code-block:: sh
+
+   tclsh scripts/characterize.tcl -only INV_X1 -jobs 2 -out build/lib_try
+
+The options are ``-config``, ``-cells``, ``-netlists`` (default
+``build/extracted``), ``-lef`` (default ``build/lef``, for the area),
+``-out``, ``-work`` (the run folders, default ``build/characterize``),
+``-jobs`` (default: the number of cores that ``nproc`` gives) and ``-only``.
+
+The cell table
+--------------
+
+Each line of ``cells/library.tcl`` names a cell. A logic cell gives the
+Liberty function of each output and its load index in pF:
+
+.. code-block:: tcl
+
+   cell INV_X1 -function {Y "!A"} -loads {0.001 0.01 0.03 0.08 0.2}
+   cell TAP -kind tap
+
+The inputs are the ports of the extracted netlist other than VDD, VSS and the
+outputs. TAP and FILL (``-kind tap`` and ``-kind fill``) are written as cells
+with an area and no pins. FILL also carries ``is_filler_cell``, and both
+carry ``dont_use`` and ``dont_touch``.
+
+What is measured
+----------------
+
+Every run drives one input with a straight ramp from rail to rail and holds
+the other inputs at a side state. Two thresholds apply to every figure, and
+both are written in the Liberty header:
+
+* Delays are taken at 50 % of the swing on input and output.
+* Slews are taken from 20 % to 80 % of the swing, with
+  ``slew_derate_from_library`` 1. An input slew of 0.4 ns is therefore a ramp
+  of 0.667 ns from rail to rail.
+
+The header's ``comment`` states the driver waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is found
+   * - ``cell_rise``, ``cell_fall``
+     - From the input's 50 % point to the output's first 50 % crossing in the
+       direction of the edge, on each point of the slew and load grid.
+   * - ``rise_transition``, ``fall_transition``
+     - The time between the output's 20 % and 80 % crossings on the same run.
+   * - ``rise_power``, ``fall_power``
+     - The energy drawn from VDD over the whole run, less the leakage of the
+       states before and after the edge over the run's length. A rising output
+       also has its load's C VDD^2 taken off. The tables are in pJ. An entry
+       can be negative, because a rising input returns charge to VDD through
+       its coupling to VDD (the PMOS gate and the wiring).
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - The charge that the input source delivers over the run, divided by the
+       swing, averaged over every run of that input edge. ``capacitance`` is
+       the mean of the two.
+   * - ``leakage_power``
+     - The VDD current at an operating point, times VDD, for every input
+       state, each with its ``when``. ``cell_leakage_power`` is their mean.
+
+An arc exists from an input to an output for every side state of the other
+inputs in which that input moves the output. Each such side state is
+simulated. The Liberty file has one timing group per arc, with no ``when``,
+and at every point it takes the slowest side state's delay and the slowest
+side state's slew. Its energy is the mean over the side states. The timing
+sense is found from the function over all side states.
+
+Grid and time steps
+-------------------
+
+Each table starts from five input slews (0.02, 0.1, 0.4, 1.2 and 3.0 ns) and
+the cell's five loads. Once the grid has run, every row and column of every
+delay and slew table is searched for bends:
+
+* A parabola is fitted through each three neighbouring points.
+* Where it departs from the chord of an interval by more than 2 % of the
+  largest value, that interval is marked.
+* The midpoint of each of the two worst marked intervals on each axis is
+  added, and the new rows and columns are simulated.
+
+This is done once, so a table has at most 7 by 7 points.
+
+A transient's length is guessed from its slew and load. It is the ramp start
+(0.05 ns), twice the ramp, 0.2 ns, and 60 kOhm times the load. The run then
+takes a fixed count of 1,000 time steps over that length, so the step follows
+the input slew and the load. If the output ends more than 2 % of the swing
+away from its rail, the run is repeated with twice the length. After three
+doublings the characteriser stops with an error.
+
+Each ngspice run holds one arc, side state and input edge, with up to 25
+transients. The input ramp and the load are altered between them, so the
+kit's models are loaded once for all of them. The runs are spread over the
+workers, one ngspice thread each, and each worker has a run folder of its own
+in ``build/characterize/``. The script prints a line as each run ends, then
+each cell's transient count and ngspice time, and the stage's total.
+
+Errors
+------
+
+The characteriser stops with a message on standard error and an exit status
+of 1, and writes no Liberty file, when any of these happens:
+
+* a netlist, LEF, cell table or configuration is missing;
+* a netlist line is not a comment, the subcircuit's bounds or a device with
+  numeric parameters;
+* an ngspice run exits with an error, prints an error line, or leaves no
+  output file;
+* an output does not settle after three doublings.
+
+The files of every corner are written only after every corner has its text.
+
+Verilog models
+--------------
+
+``scripts/verilog.tcl LIBERTY OUTDIR`` writes one module per cell. The
+``assign`` comes from the Liberty ``function``. Each arc gets one ``specify``
+line, whose rise and fall delays are the centre entries of the ``cell_rise``
+and ``cell_fall`` tables of the typical Liberty. For a 7 by 7 table that is
+the point at 0.4 ns and 30 fF. Where an output has several timing groups for
+one input, the greatest centre entry is taken. The reader it uses,
+``scripts/liberty.tcl``, stops with the file and line of any syntax error.
+
+Checks of the figures
+---------------------
+
+Signoff's ``arcs`` check simulates delays, slews, pin capacitance, leakage
+and energy again. The project's own test, ``tests/test_characterize.tcl``,
+also compares the committed typical Liberty with a second bench written by
+hand (``tests/cases/characterize/inv_x1_check.sp``), which measures with
+ngspice's own ``meas`` at 0.4 ns and 30 fF. The run of the test on
+2026-12-19 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - INV_X1, tt
+     - Liberty
+     - bench
+   * - ``cell_rise``
+     - 299.86 ps
+     - 299.86 ps
+   * - ``cell_fall``
+     - 248.37 ps
+     - 248.38 ps
+   * - ``rise_capacitance``
+     - 7.436 fF
+     - 7.435 fF
+
+The test allows 2 %. Rise and fall differ by 21 % at that point, so a
+swapped edge fails it, as does a factor of two.
+
+You can also check the capacitance by hand. The gate oxide of INV_X1 is
+7.76 fF:
+
+* NMOS: 0.6 um\ :sup:`2` at 4.65 fF/um\ :sup:`2` (the hv NMOS model's
+  ``toxo`` of 7.43 nm).
+* PMOS: 1.0 um\ :sup:`2` at 4.97 fF/um\ :sup:`2` (``toxo`` of 6.95 nm).
+
+The extracted wiring adds 1.19 fF on A. The 9.0 fF sum is an upper bound,
+because each channel is depleted but not inverted over part of the swing. The
+characterised 7.44 fF lies at 83 % of it.
+
+Run time and budget
+-------------------
+
+The plan gives the characterisation stage 10 minutes on 2 cores for two
+corners. A run of ``make lib`` held to 2 cores (``taskset -c 0,1``) on
+2026-12-19 took 16.6 s for INV_X1 at tt and ss. That run made 196 transients
+and 4 operating points, which is 0.17 core-seconds per transient with the
+ngspice start included.
+
+The cost grows with the device count. One ngspice run of 10 transients took
+1.26 s for INV_X1 alone and 3.13 s for four inverters in parallel (8 MOS)
+with the same windows, on 2026-12-19. About 0.4 s of each is the start with
+the kit's corner libraries, most of it in loading the lv MOS models, so a
+transient costs about 3 times as much with 8 MOS as with 2.
+
+Release 2 needs these transient counts per corner, with two added points on
+each axis (49 points per edge):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cells
+     - Arc side states each
+     - Transients each
+     - MOS each
+   * - INV_X1
+     - 1
+     - 98
+     - 2
+   * - BUF_X2, BUF_X3, BUFBD_X2
+     - 1
+     - 98
+     - 4
+   * - NAND2_X1, NOR2_X1
+     - 2
+     - 196
+     - 4
+   * - NOR3_X1
+     - 3
+     - 294
+     - 6
+   * - AOI21_X1, OAI21_X1
+     - 5
+     - 490
+     - 6
+   * - NAND4_X1
+     - 4
+     - 392
+     - 8
+   * - AOI22_X1
+     - 12
+     - 1,176
+     - 8
+   * - TIEHI, TIELO
+     - 0
+     - 0
+     - 2
+
+That is 3,626 transients per corner. Scaled by device count, they cost about
+1,530 core-seconds per corner, so 38 minutes on 2 cores for tt, ss and ff,
+and 26 minutes for two corners. That is well over the 10-minute budget, and
+``signoff/pending`` holds the row until it is met. AOI22_X1 alone is 40 % of
+it. Halving the time-step count to 500 cut the run time by 35 % in a trial on
+2026-12-19. That run changed no delay by more than 0.5 ps and no slew by more
+than 2.2 ps (0.8 %) against 2,000 steps. It is the first measure to take
+when the release-2 cells exist.

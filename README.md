@@ -6,11 +6,11 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 
 | folder | contents |
 |---|---|
-| `cells/CELL/` | `CELL.mag` (the layout), `CELL.tcl` (the Magic script that draws it) and `CELL.spice` (the schematic, written by hand) |
+| `cells/CELL/` | `CELL.mag` (the layout), `CELL.tcl` (the Magic script that draws it) and `CELL.spice` (the schematic, written by hand); `cells/library.tcl` gives each cell's function and loads |
 | `lef/` | one LEF per cell and `flank_hv_site.lef`, written by Magic and committed |
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
-| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF) and `draw.tcl` (the drawing procedures) |
+| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty) and `verilog.tcl` (Verilog from Liberty) |
 | `decks/` | the FLANK decks and `template.tcl`, which holds every value of the row template |
 | `block/` | the OpenROAD block that uses every row cell |
 | `study/` | the BUFBD_X2 benches and the study report |
@@ -21,11 +21,11 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 
 ## Building
 
-Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way.
+Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). `doc/characterization.rst` describes the characteriser.
 
 The `.mag` files are committed, and each is drawn by the Tcl script beside it. After you change a drawing script or `decks/template.tcl`, run `make mag` to redraw every committed `.mag` file and then `make` to rebuild the views.
 
-The LEF in `lef/` is committed as well, and `signoff run` compares it with the built one. Run `make lef-commit` to copy the built LEF files from `build/lef/` into `lef/`, and commit them together with the layout change.
+The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are committed as well, and `signoff run` compares each with the built one. Run `make lef-commit`, `make lib-commit` and `make verilog-commit` to copy the built files into those folders, and commit them together with the change that moved them.
 
 ## Testing and sign-off
 
@@ -46,6 +46,7 @@ CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools tha
 | Magic | drawing the cells and writing GDS and LEF, with the kit's `ihp-sg13g2.magicrc` |
 | KLayout | the FLANK decks and the kit's `run_drc.py`, which runs with the Python named by `$PYTHON_EXE` |
 | ngspice | characterisation and the benches, with the kit's device models |
+| Icarus Verilog | compiling the Verilog models in the unit tests |
 | tclsh 8.6 with tcllib | the unit tests |
 | GNU make | the build and test commands |
 | IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment |
