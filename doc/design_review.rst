@@ -74,7 +74,8 @@ Findings of the plan's review
        ``make test`` runs ``signoff run signoff/flank.toml``, once.
      - The time of each stage, which ``.ci/run`` prints. A run of
        ``.ci/run`` on a clean clone held to 2 cores (``taskset -c 0,1``)
-       took 312 s on 2026-12-19, 250 s of it in ``make floorplan``.
+       took 350 s on 2026-12-19, 259 s of it in ``make floorplan`` and 19 s
+       in characterisation.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
@@ -135,7 +136,8 @@ Findings of the plan's review
      - ``scripts/characterize.tcl`` prints each cell's transient count and
        ngspice time, and ``scripts/stage.sh`` prints the stage time in the
        CI log. A run of ``make lib`` held to 2 cores on 2026-12-19 made 196
-       transients for INV_X1 at tt and ss in 16.6 s. The extrapolation for
+       transients for INV_X1 at tt and ss in 16.6 s, and the same stage took
+       19 s in the 2-core run of ``.ci/run`` under item 5. The extrapolation for
        release 2 is 38 minutes at three corners, over the budget, and stands
        as a row in ``signoff/pending``.
    * - 12
