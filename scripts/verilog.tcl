@@ -344,6 +344,7 @@ proc verilog::write_models {library_file out_dir} {
     puts "verilog.tcl: wrote [dict size $texts] models into $out_dir"
 }
 
+# Run from the command line
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 2} {
         puts stderr "verilog.tcl: error: usage: tclsh scripts/verilog.tcl LIBERTY OUTDIR"
