@@ -49,3 +49,14 @@ proc read_text {path} {
     close $handle
     return $text
 }
+
+# Run a script that must fail with a message matching a pattern; returns the problems
+proc expect_error {label script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return [list "$label did not fail, expected '$pattern'"]
+    }
+    if {![string match $pattern $message]} {
+        return [list "$label said '$message', expected '$pattern'"]
+    }
+    return {}
+}

@@ -9,17 +9,6 @@ set scratch [file join $root build tests characterize.[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Run a script that must raise an error matching a pattern; returns the problems
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return [list "no error, expected '$pattern'"]
-    }
-    if {![string match $pattern $message]} {
-        return [list "error '$message' does not match '$pattern'"]
-    }
-    return {}
-}
-
 # Compare a figure with a reference within a share
 proc within {label value reference share} {
     if {abs($value - $reference) > $share * abs($reference)} {
@@ -71,7 +60,7 @@ if {[characterize::next_window 1 4.0 $last] ne "done"} {
 if {[characterize::next_window 0 4.0 [expr {$last - 1}]] != 8.0} {
     lappend problems "an unsettled output at attempt [expr {$last - 1}] was not doubled"
 }
-lappend problems {*}[expect_error {characterize::next_window 0 4.0 $last} "*did not settle*"]
+lappend problems {*}[expect_error "attempt $last" {characterize::next_window 0 4.0 $last} "*did not settle*"]
 report_case characterize steps/doublings $problems
 
 # Settling: the output's last value just inside and just outside its share of the swing
@@ -142,7 +131,7 @@ report_case characterize side_states/aoi21_b $problems
 
 # Functions: a name that is no input is refused
 report_case characterize function/unknown_input \
-    [expect_error {characterize::expression "!(A & C)" {A B}} "*'C'*no input*"]
+    [expect_error "!(A & C)" {characterize::expression "!(A & C)" {A B}} "*'C'*no input*"]
 
 # Run the characteriser on one case; returns the problems
 #   The run must fail with a message matching the pattern and write no Liberty.

@@ -12,16 +12,6 @@ proc expect {label actual expected} {
     }
 }
 
-# Expect a script to fail with a message that matches a pattern
-proc expect_error {label script pattern} {
-    upvar problems problems
-    if {![catch {uplevel 1 $script} message]} {
-        lappend problems "$label did not fail"
-    } elseif {![string match $pattern $message]} {
-        lappend problems "$label said '$message', expected '$pattern'"
-    }
-}
-
 # Run one case body, which fills the list problems, and report it
 proc run_case {name body} {
     puts "test_liberty: case $name"
@@ -89,7 +79,7 @@ run_case attribute_default {
     set pin [liberty::group [liberty::group $::good cell INV_X1] pin Y]
     expect "default" [liberty::attr $pin max_fanout 8] 8
     expect "present with a default" [liberty::attr $pin function {}] !A
-    expect_error "missing" {liberty::attr $pin max_fanout} "pin (Y) on line 42 has no attribute max_fanout"
+    lappend problems {*}[expect_error "missing" {liberty::attr $pin max_fanout} "pin (Y) on line 42 has no attribute max_fanout"]
 }
 
 run_case groups {
@@ -107,10 +97,10 @@ run_case groups {
     }
     expect "pins" $pins {A Y}
     expect "no such type" [liberty::groups $inverter ff] {}
-    expect_error "missing cell" {liberty::group $library cell NOR2_X1} \
-        "library (flank_hv_tt_3p30V_25C) on line 6 has no cell (NOR2_X1)"
-    expect_error "two groups" {liberty::group $inverter leakage_power ""} \
-        "cell (INV_X1) on line 27 has 2 groups leakage_power ()"
+    lappend problems {*}[expect_error "missing cell" {liberty::group $library cell NOR2_X1} \
+        "library (flank_hv_tt_3p30V_25C) on line 6 has no cell (NOR2_X1)"]
+    lappend problems {*}[expect_error "two groups" {liberty::group $inverter leakage_power ""} \
+        "cell (INV_X1) on line 27 has 2 groups leakage_power ()"]
 }
 
 run_case unnamed_group {
@@ -198,7 +188,7 @@ run_case table_errors {
         few_rows "few_rows (delay_3x2) on line 30: values has 2 rows, expected 3"
         no_values "no_values (delay_3x2) on line 35 has no values"
     } {
-        expect_error $type {liberty::table [liberty::group $cell $type delay_3x2]} $pattern
+        lappend problems {*}[expect_error $type {liberty::table [liberty::group $cell $type delay_3x2]} $pattern]
     }
 }
 
@@ -214,7 +204,7 @@ foreach {name pattern} {
     not_library "*/not_library.lib:2: the top group is cell, not library"
 } {
     set file [expr {$name eq "missing" ? "absent.lib" : "$name.lib"}]
-    run_case $name [list expect_error read [list liberty::read [file join $cases $file]] $pattern]
+    run_case $name "lappend problems {*}\[[list expect_error read [list liberty::read [file join $cases $file]] $pattern]\]"
 }
 
 # Read the kit's typical standard-cell Liberty
