@@ -47,3 +47,7 @@ set template(tap_distance)    20.0 ;# LU.a, greatest distance from P+Activ in NW
 set template(island_to_band)  1.80 ;# NW.b1, PWell between NWell regions on different nets
 set template(island_to_edge)  0.90 ;# half of NW.b1, because a BUFBD_X2 mirrored across VSS brings its own island
 set template(island_to_side)  2.32 ;# NW.b1 from the band that a neighbour overhangs into the cell (nwell_overhang)
+
+# Waiver marker over BUFBD_X2's island, drawn as a HEATRES mask hint
+set template(waiver_layer)    52   ;# GDS layer of the kit's HeatRes marker, which Magic writes from a HEATRES mask hint and which no rule of the kit's DRC or LVS decks reads
+set template(waiver_datatype) 0    ;# GDS datatype of that marker (HeatRes.drw)

@@ -77,6 +77,13 @@ proc flank::hint {mask x1 y1 x2 y2} {
     property MASKHINTS_$mask {*}[dict get $hints $mask]
 }
 
+# Mark a waived NWell island with the waiver marker
+#   The HEATRES mask hint is the only marker that Magic writes and no rule of the
+#   kit's decks reads; decks/template.tcl names its GDS layer.
+proc flank::waiver {x1 y1 x2 y2} {
+    flank::hint HEATRES $x1 $y1 $x2 $y2
+}
+
 # Draw an hv MOS with vertical gates
 #   kind is n or p, x0 y0 the lower left corner of its Activ, w and l in um,
 #   fingers the number of gates. Returns the x edges of each gate and the left
