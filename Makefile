@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 # Cells
-CELLS := INV_X1 TAP FILL
+CELLS := INV_X1 BUFBD_X2 TAP FILL
 
 # Views
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)

@@ -25,14 +25,13 @@ set template(nwell_overhang)  0.52 ;# NW.c1 and NW.e1 (0.62 um) for P+Activ and 
 # ThickGateOx cover over the whole cell, overhanging every edge
 set template(thkox_overhang)  0.27 ;# TGO.a, so the ThickGateOx that Magic grows around diffusion never leaves the cover
 
-# pSD band from its line to just beyond the top edge, where the pSD that Magic
-# grows around a PMOS gate next to VDD ends
+# pSD band from its line to just short of the top edge
 set template(psd_line)        2.94 ;# on the NWell line, so pSD.i1 and pSD.j1 (0.40 um) hold wherever NW.c1 and NW.d1 do
-set template(psd_overhang)    0.07 ;# pSD.i1 (0.40 um) around a PMOS gate less vdd_margin
+set template(psd_top_gap)     0.16 ;# half of pSD.b (0.31 um), so the bands of rows mirrored across VDD keep their spacing and never meet corner to corner beside a TAP
 
 # Keep-out strips along the rails, held free of MOS diffusion for the TAP ties
 set template(vss_margin)      0.33 ;# pSD.j1 (0.40 um) from an NMOS gate to the ptap1 pSD of a TAP mirrored across VSS
-set template(vdd_margin)      0.33 ;# pSD.d1 (0.03 um) from the ntap1 of a TAP mirrored across VDD to a PMOS gate's pSD
+set template(vdd_margin)      0.56 ;# pSD.i1 (0.40 um) around a PMOS gate plus psd_top_gap, so the pSD that Magic grows ends where the band does
 set template(side_margin)     0.11 ;# half of Act.b (0.21 um), so Activ of abutted cells keeps its spacing
 set template(contact_margin)  0.45 ;# M1.b (0.18 um) from a rail to the Metal1 over a diffusion contact, with M1.c1 (0.05 um)
 

@@ -44,7 +44,7 @@ proc flank::frame {args} {
     set height $template(height)
     set half [expr {$template(rail_width) / 2.0}]
     set overhang $template(nwell_overhang)
-    set psd_top [expr {$height + $template(psd_overhang)}]
+    set psd_top [expr {$height - $template(psd_top_gap)}]
     if {[dict exists $args psd_top]} {
         set psd_top [dict get $args psd_top]
     }

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797715105
+timestamp 1797720558
 << checkpaint >>
 rect -1052 -706 1100 1724
 rect -1000 -1022 1048 -706
@@ -20,6 +20,6 @@ string generated_by cells/FILL/FILL.tcl
 string LEFclass CORE
 string LEFsite FlankHvSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 294 48 679
+string MASKHINTS_PSD 0 294 48 656
 string MASKHINTS_THKOX -27 -27 75 699
 << end >>

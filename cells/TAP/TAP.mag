@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797715104
+timestamp 1797720558
 << checkpaint >>
 rect -1052 -706 1148 1724
 rect -1000 -1022 1096 -706

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797715105
+timestamp 1797720559
 << checkpaint >>
 rect -1052 -706 2060 1724
 rect -1000 -1022 2008 -706
@@ -127,6 +127,6 @@ string generated_by tests/cases/BUFBD_FLOORPLAN.tcl
 string LEFclass CORE
 string LEFsite FlankHvSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 294 192 596 948 294 1008 679
+string MASKHINTS_PSD 0 294 192 596 948 294 1008 656
 string MASKHINTS_THKOX -27 -27 1035 699
 << end >>

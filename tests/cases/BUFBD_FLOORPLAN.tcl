@@ -34,7 +34,7 @@ flank::rect nwell $notch_right $line [expr {$width + $overhang}] $band_top
 # Cover the band with pSD at both sides, short of the band ntap1
 set band_tap_bottom 5.99
 flank::hint PSD 0 $template(psd_line) $notch_left [expr {$band_tap_bottom - 0.03}]
-flank::hint PSD 9.48 $template(psd_line) $width [expr {$height + $template(psd_overhang)}]
+flank::hint PSD 9.48 $template(psd_line) $width [expr {$height - $template(psd_top_gap)}]
 
 # Draw MN by VSS, the ptap1, and MP with the island's ntap1
 set mn [flank::mos n 0.31 $template(vss_margin) 1.00 $template(nmos_length) 2]
