@@ -45,6 +45,18 @@ library (flank_hv_tt_3p30V_25C) {
     index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
     index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
   }
+  lu_table_template (delay_7x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+    index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+  }
+  power_lut_template (energy_7x6) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+    index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+  }
   cell (INV_X1) {
     area : 12.9024;
     cell_leakage_power : 0.350598;
@@ -58,9 +70,9 @@ library (flank_hv_tt_3p30V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0074362;
-      rise_capacitance : 0.00743629;
-      fall_capacitance : 0.00743611;
+      capacitance : 0.00739813;
+      rise_capacitance : 0.00739822;
+      fall_capacitance : 0.00739804;
       max_transition : 3;
     }
     pin (Y) {
@@ -75,52 +87,52 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0328735, 0.0781284, 0.124929, 0.171009, 0.285428, 0.399525, 0.946417", \
-            "0.0538249, 0.102888, 0.149358, 0.195579, 0.310412, 0.42476, 0.972087", \
-            "0.0785218, 0.147647, 0.202046, 0.2476, 0.361166, 0.474991, 1.02159", \
-            "0.0984288, 0.181091, 0.245807, 0.299859, 0.414493, 0.527452, 1.07243", \
-            "0.142248, 0.252237, 0.336054, 0.405725, 0.55118, 0.67235, 1.2121", \
-            "0.179891, 0.310782, 0.409653, 0.490932, 0.659465, 0.802007, 1.35569", \
-            "0.323119, 0.517904, 0.664377, 0.783492, 1.02527, 1.22556, 1.9703" \
+            "0.0328809, 0.0781338, 0.124933, 0.171014, 0.285433, 0.399529, 0.946422", \
+            "0.0538355, 0.102894, 0.149364, 0.195585, 0.310417, 0.424766, 0.972092", \
+            "0.0785376, 0.147655, 0.202052, 0.247606, 0.361171, 0.474996, 1.0216", \
+            "0.0984482, 0.181102, 0.245815, 0.299866, 0.414499, 0.527457, 1.07243", \
+            "0.142274, 0.252251, 0.336064, 0.405734, 0.551187, 0.672355, 1.21211", \
+            "0.179923, 0.310799, 0.409666, 0.490943, 0.659474, 0.802014, 1.3557", \
+            "0.323167, 0.517929, 0.664396, 0.783508, 1.02528, 1.22557, 1.9703" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0227822, 0.0808206, 0.145372, 0.209931, 0.371328, 0.532728, 1.30744", \
-            "0.03738, 0.0841245, 0.145356, 0.20993, 0.37133, 0.532723, 1.30744", \
-            "0.0570534, 0.114927, 0.164791, 0.220154, 0.371749, 0.53273, 1.30745", \
-            "0.0741218, 0.140854, 0.196474, 0.246307, 0.384974, 0.535703, 1.30743", \
-            "0.112464, 0.198948, 0.267284, 0.32702, 0.455436, 0.587538, 1.30803", \
-            "0.145287, 0.249117, 0.327159, 0.393793, 0.538757, 0.664703, 1.33476", \
-            "0.267417, 0.429746, 0.546186, 0.63953, 0.83041, 0.994751, 1.64423" \
+            "0.0227925, 0.080831, 0.145382, 0.209941, 0.371339, 0.532738, 1.30745", \
+            "0.0373902, 0.084134, 0.145367, 0.20994, 0.371341, 0.532732, 1.30745", \
+            "0.0570667, 0.114935, 0.164799, 0.220162, 0.371759, 0.53274, 1.30746", \
+            "0.0741384, 0.140863, 0.196481, 0.246315, 0.384982, 0.535713, 1.30745", \
+            "0.112487, 0.19896, 0.267294, 0.327029, 0.455444, 0.587545, 1.30804", \
+            "0.145314, 0.249131, 0.327171, 0.393803, 0.538765, 0.664709, 1.33477", \
+            "0.267459, 0.429768, 0.546202, 0.639543, 0.830421, 0.994761, 1.64423" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0304561, 0.0690927, 0.109196, 0.148737, 0.246991, 0.345014, 0.814959", \
-            "0.0436626, 0.0897852, 0.129663, 0.169282, 0.267768, 0.365919, 0.836068", \
-            "0.0512527, 0.118138, 0.169864, 0.212435, 0.309893, 0.407553, 0.876868", \
-            "0.0539091, 0.134576, 0.196874, 0.248374, 0.354125, 0.451063, 0.918861", \
-            "0.0518535, 0.159502, 0.241638, 0.309258, 0.448514, 0.564808, 1.03453", \
-            "0.0437998, 0.171689, 0.268894, 0.348589, 0.511849, 0.648124, 1.15363", \
-            "-0.01753, 0.171488, 0.314996, 0.43214, 0.670157, 0.866701, 1.58414" \
+            "0.0304619, 0.0690969, 0.1092, 0.14874, 0.246995, 0.345018, 0.814963", \
+            "0.0436728, 0.0897897, 0.129667, 0.169287, 0.267773, 0.365921, 0.836071", \
+            "0.0512679, 0.118146, 0.169869, 0.212439, 0.309897, 0.407559, 0.876873", \
+            "0.053928, 0.134586, 0.196881, 0.24838, 0.354129, 0.451068, 0.918864", \
+            "0.0518796, 0.159515, 0.241649, 0.309267, 0.44852, 0.564813, 1.03453", \
+            "0.0438311, 0.171706, 0.268906, 0.3486, 0.511856, 0.64813, 1.15363", \
+            "-0.0174823, 0.171512, 0.315014, 0.432158, 0.670167, 0.866711, 1.58414" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0174157, 0.0648175, 0.117558, 0.170309, 0.302186, 0.43407, 1.06712", \
-            "0.0316164, 0.0702674, 0.118263, 0.170306, 0.302195, 0.43407, 1.06711", \
-            "0.0530065, 0.10402, 0.145252, 0.187486, 0.305943, 0.434078, 1.06713", \
-            "0.0710807, 0.132176, 0.180204, 0.221229, 0.326961, 0.444476, 1.06714", \
-            "0.111681, 0.1951, 0.256122, 0.307317, 0.417088, 0.516994, 1.07693", \
-            "0.146665, 0.248766, 0.321175, 0.380129, 0.504408, 0.612359, 1.12585", \
-            "0.277923, 0.442355, 0.555891, 0.644879, 0.820933, 0.965843, 1.52155" \
+            "0.0174243, 0.0648254, 0.117566, 0.170318, 0.302195, 0.434074, 1.06713", \
+            "0.0316251, 0.0702747, 0.118271, 0.17032, 0.302202, 0.434081, 1.06713", \
+            "0.0530193, 0.104027, 0.145261, 0.187494, 0.305946, 0.434077, 1.06713", \
+            "0.0710971, 0.132185, 0.18021, 0.221237, 0.326964, 0.444486, 1.06715", \
+            "0.111703, 0.19511, 0.256133, 0.307326, 0.417096, 0.516999, 1.07693", \
+            "0.14669, 0.24878, 0.321183, 0.38014, 0.504414, 0.612366, 1.12585", \
+            "0.277941, 0.44237, 0.555911, 0.644894, 0.820942, 0.96585, 1.52156" \
           );
         }
       }
@@ -130,26 +142,136 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0576201, 0.0627005, 0.0642094, 0.0648507, 0.0655098, 0.065775, 0.0661428", \
-            "0.0605772, 0.0607976, 0.0618602, 0.0626753, 0.0638633, 0.0644658, 0.0654173", \
-            "0.0744101, 0.0696766, 0.0677217, 0.0668514, 0.0661149, 0.0659444, 0.0658767", \
-            "0.0895315, 0.0820342, 0.0778823, 0.0753919, 0.0721297, 0.0705626, 0.0680966", \
-            "0.131381, 0.119559, 0.111579, 0.105956, 0.096829, 0.091257, 0.079854", \
-            "0.173988, 0.159565, 0.149028, 0.141201, 0.127599, 0.118529, 0.0975382", \
-            "0.368061, 0.347643, 0.330903, 0.31725, 0.290856, 0.27104, 0.214128" \
+            "0.0572516, 0.0623295, 0.063838, 0.064479, 0.065138, 0.0654031, 0.0657709", \
+            "0.0602068, 0.0604273, 0.0614894, 0.0623043, 0.0634919, 0.0640943, 0.0650455", \
+            "0.0740385, 0.0693059, 0.0673511, 0.0664807, 0.0657439, 0.0655733, 0.0655052", \
+            "0.0891593, 0.0816631, 0.0775115, 0.0750211, 0.0717588, 0.0701916, 0.0677252", \
+            "0.131008, 0.119187, 0.111208, 0.105585, 0.0964581, 0.0908862, 0.0794829", \
+            "0.173614, 0.159192, 0.148656, 0.140829, 0.127228, 0.118158, 0.0971672", \
+            "0.367686, 0.34727, 0.33053, 0.316877, 0.290484, 0.270668, 0.213757" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "-0.0217101, -0.0172357, -0.0159568, -0.0154203, -0.0148759, -0.0146554, -0.0143538", \
-            "-0.0192177, -0.0184874, -0.0174632, -0.0167851, -0.0158698, -0.0154209, -0.0147137", \
-            "-0.00571735, -0.00991888, -0.0115502, -0.012285, -0.0130248, -0.0133156, -0.0137367", \
-            "0.00934923, 0.00232324, -0.00153183, -0.00379673, -0.00680978, -0.00835664, -0.0111219", \
-            "0.0512239, 0.0400159, 0.0321974, 0.0267031, 0.0179408, 0.0126305, 0.00146063", \
-            "0.0938946, 0.0802797, 0.0699667, 0.0621999, 0.0487856, 0.0399852, 0.0196621", \
-            "0.288217, 0.269242, 0.253226, 0.239936, 0.213738, 0.193821, 0.137284" \
+            "-0.0213212, -0.0168488, -0.0155706, -0.0150335, -0.0144901, -0.0142695, -0.013968", \
+            "-0.0188304, -0.0181003, -0.0170763, -0.0163987, -0.0154833, -0.0150346, -0.0143277", \
+            "-0.00533122, -0.00953202, -0.0111633, -0.0118983, -0.012638, -0.0129291, -0.0133508", \
+            "0.00973475, 0.00270977, -0.00114509, -0.00341008, -0.00642304, -0.00797008, -0.0107358", \
+            "0.0516087, 0.0404018, 0.0325837, 0.0270895, 0.0183275, 0.0130172, 0.0018471", \
+            "0.0942789, 0.0806652, 0.0703527, 0.0625862, 0.0491722, 0.0403717, 0.0200486", \
+            "0.288601, 0.269626, 0.253611, 0.240321, 0.214124, 0.194207, 0.137671" \
+          );
+        }
+      }
+    }
+  }
+  cell (BUFBD_X2) {
+    area : 77.4144;
+    cell_leakage_power : 80.3936;
+    leakage_power () {
+      value : 160.024;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.763184;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00728691;
+      rise_capacitance : 0.00728688;
+      fall_capacitance : 0.00728694;
+      max_transition : 3;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.125401, 0.170337, 0.209074, 0.24487, 0.416614, 0.825021", \
+            "0.146146, 0.190812, 0.229407, 0.265154, 0.436901, 0.84537", \
+            "0.210044, 0.257656, 0.297162, 0.333039, 0.50391, 0.911546", \
+            "0.252271, 0.304587, 0.346811, 0.383725, 0.554705, 0.961626", \
+            "0.277713, 0.333745, 0.378456, 0.416863, 0.588916, 0.995368", \
+            "0.307499, 0.370001, 0.419055, 0.460739, 0.637914, 1.04537", \
+            "0.317894, 0.385223, 0.437667, 0.48208, 0.665068, 1.07637" \
+          );
+        }
+        rise_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.0368886, 0.0796713, 0.125301, 0.17246, 0.417765, 1.0156", \
+            "0.0369101, 0.0798081, 0.125427, 0.172544, 0.417785, 1.01564", \
+            "0.0468872, 0.0891792, 0.132644, 0.177607, 0.418699, 1.01569", \
+            "0.0581023, 0.101676, 0.144062, 0.186975, 0.422056, 1.01656", \
+            "0.0672991, 0.112152, 0.154824, 0.196803, 0.42609, 1.0176", \
+            "0.0843014, 0.13168, 0.175737, 0.217293, 0.439096, 1.02314", \
+            "0.0983371, 0.148011, 0.193178, 0.235517, 0.453566, 1.0326" \
+          );
+        }
+        cell_fall (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.163021, 0.216142, 0.2616, 0.303498, 0.50297, 0.974441", \
+            "0.187822, 0.24059, 0.285929, 0.327796, 0.5273, 0.99885", \
+            "0.286853, 0.339799, 0.384676, 0.426107, 0.624857, 1.09619", \
+            "0.382162, 0.437682, 0.48389, 0.525655, 0.724336, 1.1948", \
+            "0.460601, 0.518358, 0.565976, 0.608137, 0.805859, 1.27621", \
+            "0.608033, 0.670231, 0.72076, 0.764833, 0.963982, 1.43303", \
+            "0.734153, 0.799842, 0.85265, 0.898625, 1.10107, 1.57203" \
+          );
+        }
+        fall_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.0358195, 0.0815369, 0.129717, 0.179523, 0.438603, 1.07102", \
+            "0.0358687, 0.0816381, 0.129779, 0.179562, 0.438605, 1.07103", \
+            "0.0417547, 0.0869733, 0.133128, 0.181539, 0.438734, 1.07098", \
+            "0.0509878, 0.0970169, 0.141865, 0.188385, 0.441103, 1.07111", \
+            "0.0590138, 0.105847, 0.149929, 0.194887, 0.443495, 1.07229", \
+            "0.0744752, 0.123551, 0.167907, 0.211424, 0.451199, 1.07487", \
+            "0.0873464, 0.138968, 0.183785, 0.227251, 0.462641, 1.08071" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.148989, 0.146025, 0.146749, 0.1475, 0.149238, 0.150023", \
+            "0.149331, 0.144696, 0.144998, 0.145644, 0.147579, 0.148614", \
+            "0.192724, 0.178912, 0.174361, 0.172253, 0.169565, 0.168868", \
+            "0.256589, 0.234795, 0.226264, 0.221454, 0.212471, 0.208304", \
+            "0.319836, 0.292137, 0.280668, 0.2738, 0.259373, 0.251302", \
+            "0.458459, 0.421417, 0.404423, 0.394176, 0.369787, 0.353366", \
+            "0.593167, 0.550014, 0.527863, 0.515059, 0.482807, 0.458333" \
+          );
+        }
+        fall_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.204326, 0.206871, 0.210761, 0.213406, 0.218928, 0.22223", \
+            "0.202726, 0.20392, 0.207643, 0.210316, 0.216169, 0.219747", \
+            "0.232624, 0.225993, 0.226302, 0.227541, 0.232515, 0.23673", \
+            "0.28639, 0.271677, 0.268069, 0.267057, 0.268332, 0.271782", \
+            "0.34188, 0.321232, 0.314484, 0.311514, 0.308864, 0.310689", \
+            "0.467448, 0.437212, 0.424514, 0.417918, 0.40691, 0.40405", \
+            "0.591816, 0.555112, 0.5373, 0.527607, 0.509123, 0.501138" \
           );
         }
       }
