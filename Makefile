@@ -18,7 +18,7 @@ LIBS := build/lib/flank_hv_tt_3p30V_25C.lib build/lib/flank_hv_ss_3p00V_125C.lib
 TYPICAL_LIB := build/lib/flank_hv_tt_3p30V_25C.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef extract lib verilog mag lef-commit lib-commit verilog-commit test unit-tests signoff floorplan clean
+.PHONY: all gds lef extract lib verilog mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays study clean
 .SECONDEXPANSION:
 
 all: gds lef lib verilog
@@ -54,7 +54,7 @@ $(VERILOG) &: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
 
 # Redraw the committed layouts from their generators
 mag:
-	@for script in $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl) tests/cases/BUFBD_FLOORPLAN.tcl; do \
+	@for script in $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl); do \
 	  echo "make: drawing $$script"; \
 	  FLANK_SCRIPT=$$script $(MAGIC) scripts/magic_run.tcl > /dev/null || exit 1; \
 	done
@@ -70,9 +70,9 @@ lib-commit: lib
 verilog-commit: verilog
 	cp $(VERILOG) verilog/
 
-# Kit DRC of the BUFBD_X2 output-stage floorplan
-floorplan: all
-	bash tests/floorplan_drc.sh
+# Kit DRC of every row cell in an array of three rows
+arrays: gds
+	bash tests/row_array_drc.sh TAP FILL $(CELLS)
 
 unit-tests: all
 	$(TCLSH) tests/run.tcl
@@ -80,10 +80,15 @@ unit-tests: all
 signoff: all
 	signoff run signoff/flank.toml
 
-# Unit tests, the floorplan, then signoff exactly once
+# BUFBD_X2 DC operating points
+study: build/extracted/BUFBD_X2.spice
+	$(TCLSH) study/bufbd_dc.tcl
+
+# Unit tests, the row array, the study, then signoff exactly once
 test: all
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
-	scripts/stage.sh floorplan bash tests/floorplan_drc.sh
+	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
+	scripts/stage.sh study $(TCLSH) study/bufbd_dc.tcl
 	scripts/stage.sh signoff signoff run signoff/flank.toml
 
 clean:

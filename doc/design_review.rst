@@ -24,10 +24,13 @@ Findings of the plan's review
        shares, so the band stays an anonymous net, lvs fails and no extracted
        netlist is written for characterisation or the study.
      - high
-     - BUFBD_X2 carries its own ntap1 to VDD in its band. It is drawn in the
-       step 1 floorplan ``tests/cases/BUFBD_FLOORPLAN.tcl``. The other row
-       cells stay tapless.
-     - Open, step 3 (the signoff lvs and pex items of BUFBD_X2).
+     - Fixed. BUFBD_X2 carries its own ntap1 to VDD in its band, left of
+       the notch over MP's island (``cells/BUFBD_X2/BUFBD_X2.tcl``). The
+       other row cells stay tapless.
+     - ``signoff run signoff/flank.toml`` on 2026-12-19 passed the lvs and
+       pex items of BUFBD_X2, and ``signoff extract`` wrote its netlist with
+       MP's body on ``island`` and TP's on VDD, which the characteriser and
+       ``study/bufbd_dc.tcl`` simulate.
    * - 2
      - Magic cannot draw ThickGateOx, so the whole-cell cover comes from a
        THKOX mask hint. A fault that only turns hvpfet into pfet leaves
@@ -56,16 +59,15 @@ Findings of the plan's review
        edge, because the cell mirrored across VSS brings its own island. With
        the band line set by INV_X1 alone, 0.055 um is left for MP.
      - high
-     - The row height is 16 Metal1 tracks (6.72 um). The BUFBD_X2 output
-       stage is drawn with a notched band in
-       ``tests/cases/BUFBD_FLOORPLAN.tcl``, and the band's side edges stay on
-       the template line.
-     - ``make floorplan`` (``tests/floorplan_drc.sh``) runs the kit's
-       ``run_drc.py`` with its main and extra rules on the floorplan and on
-       its abutment array. The kit's NWell table runs NW.b1 and NW.f1 there
-       (its log on 2026-12-19 shows ``Executing rule NW.b1``), and a 20-site
-       variant with the island 1.51 um from a neighbour's band failed it with
-       NW.b1. Signoff drc and abutment of BUFBD_X2 are open, step 3.
+     - The row height is 16 Metal1 tracks (6.72 um), set with a floorplan
+       of BUFBD_X2's output stage. BUFBD_X2 is drawn with a notched band, and
+       the band's side edges stay on the template line.
+     - ``signoff run`` drc and abutment of BUFBD_X2, and ``make arrays``
+       (``tests/row_array_drc.sh``), which runs the kit's ``run_drc.py`` on
+       every row cell in three rows. Before the cell was drawn, the kit's
+       NWell table judged NW.b1 and NW.f1 on the floorplan, and a 20-site
+       variant with the island 1.51 um from a neighbour's band failed with
+       NW.b1 (``doc/template.rst``).
    * - 5
      - ``signoff run`` ran in ``make test`` and again in ``.ci/run``, which
        took 76 minutes against the 60 minute limit.
@@ -175,10 +177,9 @@ Cases from the second review
      - BUFBD_X2 injects current into the substrate on each rise but has no
        substrate tie.
      - high
-     - Fixed in the floorplan. A ptap1 to VSS sits between the MP island and
-       the NMOS, at least 0.62 um from the island (NW.f1), in
-       ``tests/cases/BUFBD_FLOORPLAN.tcl``.
-     - ``make floorplan``. The drawn cell is open, step 3.
+     - Fixed. A ptap1 to VSS sits between MP's island and MN, 0.64 um from
+       the island (NW.f1), in ``cells/BUFBD_X2/BUFBD_X2.tcl``.
+     - ``signoff run`` drc of BUFBD_X2 and ``make arrays``.
    * - C
      - With a TAP at each end of a test array, both halves of a band cut
        inside a cell are still tied, so the well-tie deck passes the cut.

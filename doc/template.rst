@@ -39,11 +39,22 @@ which Magic adds to what it grows:
 * ``MASKHINTS_THKOX`` covers the whole cell and ``thkox_overhang`` beyond
   each edge, so that no ThickGateOx edge crosses a device (TGO rules, SG13G2
   Layout Rules section 5.7) and the cover of a row is one rectangle.
-* ``MASKHINTS_PSD`` covers the band from ``psd_line`` to ``psd_overhang``
-  above the top edge. TAP stops it 0.03 um below its ntap1 (pSD.d1).
+* ``MASKHINTS_PSD`` covers the band from ``psd_line`` up to ``psd_top_gap``
+  below the top edge. TAP stops it 0.03 um below its ntap1 (pSD.d1).
+
+The pSD band ends short of the top edge because of the row mirrored across
+VDD. When the band still overhung the edge by 0.07 um, a TAP in one row and a
+TAP in the other row that met corner to corner left two pSD pieces joined by
+a neck 0.14 um wide. The abutment check of ``signoff run`` found it, with
+``Min. pSD width = 0.31`` (pSD.a) in FILL and in BUFBD_X2 beside a TAP, once
+BUFBD_X2 had joined the library and changed the sample of cells that the
+check lays above and below. With ``psd_top_gap`` on both sides of the rail,
+the bands of the two rows keep pSD.b between them wherever they meet.
 
 MOS diffusion keeps ``vss_margin`` from the bottom edge, ``vdd_margin`` from
-the top edge and ``side_margin`` from each side. The strips along the rails
+the top edge and ``side_margin`` from each side. A PMOS gate ``vdd_margin``
+from the top edge gets pSD from Magic up to the end of the band and no
+further. The strips along the rails
 are where TAP puts its ties, and the margins keep every cell clean against a
 TAP in the row above or below. Diffusion contacts keep ``contact_margin`` from
 the edges, so that their Metal1 clears the rails.
@@ -86,48 +97,62 @@ its own ptap1 to VSS between MP's island and its NMOS. That ptap1 collects the
 holes that MP's forward-biased source-island junction injects into the PWell
 on each rising edge, before they reach the NMOS sources.
 
-BUFBD_X2 floorplan
-------------------
+BUFBD_X2
+--------
 
-The row height was set with a floorplan of BUFBD_X2's output stage, drawn by
-``tests/cases/BUFBD_FLOORPLAN.tcl``. MP (two 2.0 um fingers) sits in an NWell
-island of its own, 0.90 um above the VSS edge (``island_to_edge``), so that
-the island of a BUFBD_X2 mirrored across VSS keeps NW.b1 (1.80 um). The band
-is notched over the island and keeps 1.80 um from it on three sides
-(``island_to_band``). The island also keeps 2.32 um from each side edge
-(``island_to_side``), because the band of a neighbouring cell overhangs into
-the cell by ``nwell_overhang``. TP and the band ntap1 sit in the band at the
-left, MN by VSS, and the ptap1 between MN and the island, 0.64 um from the
-island (NW.f1). The floorplan is 21 sites (10.08 um) wide. Its signal nets are
-left unwired; the cell itself will route them.
+BUFBD_X2 is the widest row cell, 24 sites, because MP's NWell island needs
+room on every side. MP (two 2.0 um fingers) sits in an island of its own,
+0.90 um above the VSS edge (``island_to_edge``), so that the island of a
+BUFBD_X2 mirrored across VSS keeps NW.b1 (1.80 um). The band is notched over
+the island and keeps 1.80 um from it on three sides (``island_to_band``). The
+island also keeps 2.32 um from each side edge (``island_to_side``), because
+the band of a neighbouring cell overhangs into the cell by
+``nwell_overhang``.
 
-``make floorplan`` (``tests/floorplan_drc.sh``) writes the floorplan's GDS,
-lays it in an array beside itself (flipped in x, so two islands face each
-other), INV_X1 and TAP, in three rows mirrored across VSS and VDD
-(``tests/floorplan_array.py``), and runs the kit's ``run_drc.py`` with its
-main and extra rules (density off) on the floorplan and on the array. It
-passes only when both reports hold no marker.
+TP and the band's own ntap1 sit in the band left of the notch, MN sits by VSS
+below them, and a ptap1 to VSS stands between MN and the island, 0.64 um from
+the island (NW.f1). That ptap1 collects the holes that MP's forward-biased
+source-island junction injects into the PWell on each rising edge, before
+they reach the NMOS sources. The first stage, N1 under P1, sits right of the
+notch. One poly line over the island carries the first stage's output to the
+gates of MP, MN and TP, and Metal1 joins TP's source to the island's ntap1.
 
-The kit's deck judges NW.b1 and NW.f1 in its NWell table (section 5.1 of the
-layout rules) whenever its connectivity rules are on and the precheck mode is
-off. You can see this in the log of that table: after ``make floorplan`` on
-2026-12-19, ``build/cases/drc_FLOORPLAN_ARRAY/array_FLOORPLAN_ARRAY_nwell.log``
-shows ``CONNECTIVITY_RULES enabled: true``, ``Executing rule NW.b1`` and
-``Executing rule NW.f1``, and the run found no marker in either layout.
-``signoff run signoff/flank.toml`` runs the same deck with FEOL on, and its log
-``build/signoff/flank/drc/front.log`` shows the same lines for its run on the
-row cells.
+The row height of 16 tracks was set with a floorplan of this output stage
+before the cell was drawn. The kit's deck judged NW.b1 and NW.f1 on that
+floorplan and on an abutment array of it (its NWell log showed
+``Executing rule NW.b1``), and a 20-site variant with the island 1.51 um from
+a neighbour's band failed with NW.b1. The drawn cell has replaced the
+floorplan, and ``signoff run`` and ``make arrays`` judge it.
 
-The floorplan was first drawn 20 sites wide and then widened to 21, because
-the island came 1.51 um from the band that a neighbour flipped in x overhangs
-into the cell. That 20-site layout is not in the project's history and cannot
-be rebuilt exactly. A 20-site variant of the committed generator (its right pSD
-hint moved from 9.48 um to 9.00 um, because at 20 sites the committed hint is
-0.12 um wide and breaks pSD.a) was run through ``tests/floorplan_drc.sh`` on
-2026-12-19. The kit's deck found 7 NW.b1 markers in the array, each 1.51 um
-wide, between the islands and the neighbouring bands, and ``run_drc.py``
-ended with ``Violated rules are : {'NW.b1'}``. So the kit's deck does flag the
-case, and no project check of NW.b1 or NW.f1 is needed.
+Waiver marker
+-------------
+
+A waived NWell island carries a marker on the kit's HeatRes layer, GDS layer
+52, datatype 0 (``waiver_layer`` and ``waiver_datatype``). Magic writes that
+layer from a ``MASKHINTS_HEATRES`` hint, which ``flank::waiver`` in
+``scripts/draw.tcl`` draws. The kit's DRC and LVS decks define the layer in
+their layer tables, and none of their rules reads it, so the marker changes
+no result of the kit's decks. The kit intends the layer for heat sources of
+resistors, and FLANK places no resistor.
+
+Only BUFBD_X2 carries the marker, and exactly over MP's island.
+``tests/test_waiver.tcl`` checks this on the GDS of every cell.
+
+Row arrays
+----------
+
+``make arrays`` (``tests/row_array_drc.sh``) lays every row cell in an array
+of three rows (``tests/row_array.py``) and runs the kit's ``run_drc.py`` with
+its main and extra rules, density off. Each cell is placed after a TAP as
+drawn and after another TAP flipped in x. The second row is mirrored across
+VSS. The third row is mirrored across VDD and shifted right by one TAP width,
+so that its TAP cells meet those of the first row corner to corner and each
+side of each cell meets a TAP diagonally across VDD. The check passes only
+when the report holds no marker.
+
+The abutment check of ``signoff run`` lays every pair of cells side by side
+in every flip, but only a sample of cells above and below, so the array adds
+the corner-to-corner arrangement that broke pSD.a.
 
 Cell areas
 ----------

@@ -73,8 +73,6 @@ if {[llength $cells] == 0} {
     puts "fail: layouts: no cell with a generator found in cells/"
 }
 
-# Check the floorplan case as well
-lappend cells [list tests/cases BUFBD_FLOORPLAN]
 foreach entry $cells {
     lassign $entry folder cell
     puts "test_layouts: cell $cell"

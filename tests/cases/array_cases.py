@@ -8,19 +8,29 @@ import klayout.db as db
 BOUNDARY = (189, 4)
 NWELL = (31, 0)
 
-# List each case's three files as file, cell, width, height and whether it has a boundary
-GOOD = [("BUFBD_FLOORPLAN", "BUFBD_FLOORPLAN", 10.08, 6.72, True),
-        ("INV_X1", "INV_X1", 1.92, 6.72, True),
-        ("TAP", "TAP", 0.96, 6.72, True)]
+# List each case's files as file, cell, width, height and whether it has a boundary
+GOOD = [("CELLA", "CELLA", 1.92, 6.72, True),
+        ("TAP", "TAP", 0.96, 6.72, True),
+        ("FILL", "FILL", 0.48, 6.72, True)]
 CASES = {
     "good": GOOD,
-    "no_boundary": GOOD[:2] + [("TAP", "TAP", 0.96, 6.72, False)],
-    "tall": [GOOD[0], ("INV_X1", "INV_X1", 1.92, 6.725, True), GOOD[2]],
-    "wrong_name": [GOOD[0], ("INV_X1", "INV_X2", 1.92, 6.72, True), GOOD[2]],
+    "no_boundary": [GOOD[0], ("TAP", "TAP", 0.96, 6.72, False), GOOD[2]],
+    "tall": [("CELLA", "CELLA", 1.92, 6.725, True)] + GOOD[1:],
+    "no_tap": [GOOD[0], ("TAP", "TAPX", 0.96, 6.72, True), GOOD[2]],
+    "odd_tap": [GOOD[0], ("TAP", "TAP", 0.72, 6.72, True), GOOD[2]],
+    "no_logic": GOOD[1:],
+    "twice": GOOD + [("CELLB", "CELLA", 1.92, 6.72, True)],
+    "missing": GOOD,
+    "garbled": GOOD[1:] + [("CELLA", None, 0, 0, False)],
 }
 
 
 def write_cell(path, name, width, height, boundary):
+    # Write a text file in place of a GDS for a cell with no name
+    if name is None:
+        with open(path, "w") as handle:
+            handle.write("not a GDS file\n")
+        return
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)

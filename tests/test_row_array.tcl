@@ -1,15 +1,16 @@
-# Floorplan abutment array tests
+# Row array builder tests
 
 # Find the project, the builder and the Python that has KLayout
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-set builder [file join $root tests floorplan_array.py]
+set builder [file join $root tests row_array.py]
 set drawer [file join $root tests cases array_cases.py]
 set python [require_env PYTHON_EXE array]
-set scratch_root [file join $root build tests floorplan_array.[pid]]
+set scratch_root [file join $root build tests row_array.[pid]]
 file delete -force $scratch_root
 file mkdir $scratch_root
 
-# Count the top cell's instances and measure its abutment boxes
+# Count the top cell's instances, measure its abutment boxes and count TAP
+# cells that meet another TAP corner to corner across VDD
 set reader {
 import sys
 import klayout.db as db
@@ -17,7 +18,13 @@ layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
 box = top.dbbox_per_layer(layout.layer(189, 4))
-print(f"{top.child_instances()} instances, {box.width():.3f} um by {box.height():.3f} um")
+taps = [inst.dbbox() for inst in top.each_inst() if inst.cell.name == "TAP"]
+height = 6.72
+lower = [tap for tap in taps if abs(tap.bottom) < 1e-6]
+upper = [tap for tap in taps if abs(tap.bottom - height) < 1e-6]
+corners = sum(1 for below in lower for above in upper if abs(above.left - below.right) < 1e-6)
+print(f"{top.child_instances()} instances, {box.width():.3f} um by {box.height():.3f} um, "
+      f"{corners} TAP corners")
 }
 
 # Run a Python script; returns its exit status and output lines
@@ -30,15 +37,18 @@ proc run_python {label arguments} {
 }
 
 # Build one case's array; returns the list of problems
-#   An empty pattern means the build must succeed with 15 instances over the
-#   expected width; otherwise it must fail with a message matching the pattern.
-proc check_case {name pattern} {
+#   An empty pattern means the build must succeed; otherwise it must fail with
+#   a message matching the pattern.
+proc check_case {name files pattern} {
     global builder scratch_root
     set folder [file join $scratch_root cases $name]
     set out [file join $scratch_root $name.gds]
-    lassign [run_python $name [list $builder $out [file join $folder BUFBD_FLOORPLAN.gds] \
-        [file join $folder INV_X1.gds] [file join $folder TAP.gds]]] status lines
-    puts "test_floorplan_array: exit status $status, [lindex $lines end]"
+    set paths {}
+    foreach file $files {
+        lappend paths [file join $folder $file.gds]
+    }
+    lassign [run_python $name [list $builder $out TAP FILL {*}$paths]] status lines
+    puts "test_row_array: exit status $status, [lindex $lines end]"
     set problems {}
 
     # Expect a refusal that says why, and no array
@@ -55,12 +65,13 @@ proc check_case {name pattern} {
         return $problems
     }
 
-    # Expect three rows of TAP, two floorplans, INV_X1 and TAP, read back from the GDS
+    # Expect rows of TAP, CELLA, TAP, CELLA flipped and TAP, the third one
+    # shifted by two FILL cells, read back from the GDS
     if {$status != 0} {
         return [list "exit status $status, expected 0"]
     }
     lassign [run_python $name.read [list -c $::reader $out]] status lines
-    set expected "15 instances, 24.000 um by 20.160 um"
+    set expected "17 instances, 7.680 um by 20.160 um, 3 TAP corners"
     if {$status != 0 || [lindex $lines end] ne $expected} {
         lappend problems "the array holds '[lindex $lines end]', expected '$expected'"
     }
@@ -68,7 +79,7 @@ proc check_case {name pattern} {
 }
 
 # Draw the cases
-puts "test_floorplan_array: drawing the cases with tests/cases/array_cases.py"
+puts "test_row_array: drawing the cases with tests/cases/array_cases.py"
 flush stdout
 lassign [run_python draw [list $drawer [file join $scratch_root cases]]] status lines
 if {$status ne "0"} {
@@ -78,16 +89,21 @@ if {$status ne "0"} {
 }
 
 # Run the cases
-foreach {name pattern} {
-    good {}
-    no_boundary {floorplan_array: TAP has no prBoundary*}
-    tall {floorplan_array: the cells differ in height*}
-    wrong_name {floorplan_array: no cell INV_X1 among the inputs}
-    missing {floorplan_array: cannot read *}
-} {
-    puts "test_floorplan_array: case $name"
+set good {CELLA TAP FILL}
+foreach {name files pattern} [list \
+    good $good {} \
+    no_boundary $good {row_array: TAP has no prBoundary*} \
+    tall $good {row_array: the cells differ in height*} \
+    no_tap $good {row_array: no cell TAP among the inputs} \
+    odd_tap $good {row_array: TAP is no whole number of FILL cells wide} \
+    no_logic {TAP FILL} {row_array: no cell to place between the TAP cells} \
+    twice {CELLA TAP FILL CELLB} {row_array: cell CELLA is given twice} \
+    missing {CELLA TAP FILL NONE} {row_array: cannot read */NONE.gds:*} \
+    garbled $good {row_array: cannot read */CELLA.gds:*} \
+] {
+    puts "test_row_array: case $name"
     flush stdout
-    if {[catch {check_case $name $pattern} problems]} {
+    if {[catch {check_case $name $files $pattern} problems]} {
         set problems [list "error: $problems"]
     }
     report_case array $name $problems

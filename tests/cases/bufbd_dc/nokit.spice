@@ -1,0 +1,8 @@
+* BUFBD_X2 whose devices other than MP use models that no kit holds, so ngspice stops
+.subckt BUFBD_X2 A Y VDD VSS
+XN1 inner A VSS VSS nokit_hv_nmos w=1.0u l=0.6u ng=1
+XP1 inner A VDD VDD nokit_hv_pmos w=2.0u l=0.5u ng=1
+XMN Y inner VSS VSS nokit_hv_nmos w=2.0u l=0.6u ng=2
+XMP Y inner VDD island sg13_hv_pmos w=4.0u l=0.5u ng=2
+XTP Y inner island VDD nokit_hv_pmos w=2.0u l=0.5u ng=1
+.ends BUFBD_X2

@@ -32,8 +32,11 @@ The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are commi
 Run `make test` to test the library. It runs these stages in order:
 
 1. the unit tests, with `tclsh tests/run.tcl`
-2. the kit's DRC on the BUFBD_X2 output-stage floorplan (`make floorplan`)
-3. `signoff run signoff/flank.toml`, exactly once
+2. the kit's DRC on an array of every row cell in three rows (`make arrays`)
+3. the DC operating points of BUFBD_X2 (`make study`)
+4. `signoff run signoff/flank.toml`, exactly once
+
+`doc/template.rst` describes the row array, and `doc/study_bufbd.rst` the BUFBD_X2 benches.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
