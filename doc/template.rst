@@ -152,7 +152,10 @@ when the report holds no marker.
 
 The abutment check of ``signoff run`` lays every pair of cells side by side
 in every flip, but only a sample of cells above and below, so the array adds
-the corner-to-corner arrangement that broke pSD.a.
+the corner-to-corner arrangement that broke pSD.a. A copy of the project with
+the old band (0.07 um above the top edge, ``vdd_margin`` 0.33 um) gave two
+pSD.a markers in ``tests/row_array_drc.sh`` on 2026-12-19, and the committed
+template gives none.
 
 Cell areas
 ----------
