@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 # Cells
-CELLS := INV_X1 TAP FILL
+CELLS := INV_X1 BUF_X2 BUF_X3 TAP FILL
 
 # Views
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)

@@ -2,6 +2,8 @@
 
 # Logic cells
 cell INV_X1 -function {Y "!A"} -loads {0.001 0.01 0.03 0.08 0.2}
+cell BUF_X2 -function {Y "A"} -loads {0.002 0.02 0.06 0.16 0.4}
+cell BUF_X3 -function {Y "A"} -loads {0.003 0.03 0.09 0.24 0.6}
 
 # Cells with no logic
 cell TAP -kind tap

@@ -189,3 +189,105 @@ proc flank::finish {name path} {
     property LEFsymmetry "X Y"
     save $path
 }
+
+# Draw an hv MOS row whose gates may differ in width
+#   widths holds one width per gate, all Activ from y0 up. A taller Activ starts
+#   Gat.d (0.07 um) from a shorter neighbour's end cap, and the strip between
+#   them keeps Cnt.c inside it. spans maps a strip's index to the y range of
+#   its contacts where it needs fewer. Returns what flank::mos returns.
+proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
+    global template
+    set diff hv${kind}diff
+    set fet hv${kind}fet
+    set contact hv${kind}dc
+    set enclosure 0.07
+    set cut 0.16
+    set gap 0.11
+    set poly_space 0.07
+    set endcap 0.18
+    set count [llength $widths]
+
+    # Place the gates and the contact strips from the left
+    set gates {}
+    set strips [list [flank::grid [expr {$x0 + $enclosure}]]]
+    set x [expr {$x0 + $enclosure + $cut + $gap}]
+    for {set index 0} {$index < $count} {incr index} {
+        set gate_right [expr {$x + $l}]
+        lappend gates [list [flank::grid $x] [flank::grid $gate_right]]
+        set width [lindex $widths $index]
+        set next [lindex $widths [expr {$index + 1}]]
+        set strip [expr {$gate_right + $gap}]
+        if {$next ne "" && $width < $next} {
+            set strip [expr {$gate_right + $poly_space + $enclosure}]
+        }
+        lappend strips [flank::grid $strip]
+        set x [expr {$strip + $cut + $gap}]
+        if {$next ne "" && $width > $next} {
+            set x [expr {$strip + $cut + $enclosure + $poly_space}]
+        }
+    }
+    set x1 [flank::grid [expr {[lindex $strips end] + $cut + $enclosure}]]
+
+    # Paint each gate with its Activ out to its neighbours
+    for {set index 0} {$index < $count} {incr index} {
+        set width [lindex $widths $index]
+        lassign [lindex $gates $index] gx0 gx1
+        set left $x0
+        if {$index > 0} {
+            set left [lindex $gates [expr {$index - 1}] 1]
+            if {[lindex $widths [expr {$index - 1}]] < $width} {
+                set left [flank::grid [expr {$left + $poly_space}]]
+            }
+        }
+        set right $x1
+        if {$index < $count - 1} {
+            set right [lindex $gates [expr {$index + 1}] 0]
+            if {[lindex $widths [expr {$index + 1}]] < $width} {
+                set right [flank::grid [expr {$right - $poly_space}]]
+            }
+        }
+        set y1 [flank::grid [expr {$y0 + $width}]]
+        flank::rect $diff $left $y0 $right $y1
+        flank::rect $fet $gx0 $y0 $gx1 $y1
+        flank::rect poly $gx0 [expr {$y0 - $endcap}] $gx1 $y0
+        flank::rect poly $gx0 $y1 $gx1 [expr {$y1 + $endcap}]
+    }
+
+    # Contact each strip over the taller Activ beside it, clear of the rails
+    for {set index 0} {$index <= $count} {incr index} {
+        set width [lindex $widths [expr {max($index - 1, 0)}]]
+        if {$index < $count} {
+            set width [expr {max($width, [lindex $widths $index])}]
+        }
+        set cx [lindex $strips $index]
+        set cy0 [expr {max($y0 + $enclosure, $template(contact_margin))}]
+        set cy1 [flank::grid [expr {min($y0 + $width - $enclosure, $template(height) - $template(contact_margin))}]]
+        if {[dict exists $spans $index]} {
+            lassign [dict get $spans $index] cy0 cy1
+        }
+        flank::rect $contact $cx $cy0 [expr {$cx + $cut}] $cy1
+        flank::rect m1 $cx [expr {$cy0 - 0.05}] [expr {$cx + $cut}] [expr {$cy1 + 0.05}]
+    }
+    return [list $gates $strips]
+}
+
+# Draw a poly wire at the GatPoly minimum width along a centre line
+#   Gat.a3 and Gat.a4 bind only the gate over Activ, so poly between devices
+#   is drawn at Gat.a (0.13 um) to keep its capacitance low.
+proc flank::poly_wire {x1 y1 x2 y2} {
+    set half 0.065
+    if {$x1 == $x2} {
+        flank::rect poly [flank::grid [expr {$x1 - $half}]] [expr {min($y1, $y2)}] \
+            [flank::grid [expr {$x1 + $half}]] [expr {max($y1, $y2)}]
+    } elseif {$y1 == $y2} {
+        flank::rect poly [expr {min($x1, $x2)}] [flank::grid [expr {$y1 - $half}]] \
+            [expr {max($x1, $x2)}] [flank::grid [expr {$y1 + $half}]]
+    } else {
+        error "poly_wire: ($x1, $y1) to ($x2, $y2) is neither vertical nor horizontal"
+    }
+}
+
+# Run a contact strip's Metal1 between two heights
+proc flank::strap {x y1 y2} {
+    flank::rect m1 $x [expr {min($y1, $y2)}] [expr {$x + 0.16}] [expr {max($y1, $y2)}]
+}
