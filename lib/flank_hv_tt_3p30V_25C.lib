@@ -167,6 +167,226 @@ library (flank_hv_tt_3p30V_25C) {
       }
     }
   }
+  cell (BUF_X2) {
+    area : 25.8048;
+    cell_leakage_power : 1.04374;
+    leakage_power () {
+      value : 1.32426;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.763221;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00687555;
+      rise_capacitance : 0.00687561;
+      fall_capacitance : 0.00687549;
+      max_transition : 3;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.4;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.112387, 0.165294, 0.213654, 0.260307, 0.48973, 1.03704", \
+            "0.133496, 0.186027, 0.23422, 0.280836, 0.510311, 1.05775", \
+            "0.19334, 0.249046, 0.297279, 0.343805, 0.572728, 1.12005", \
+            "0.232409, 0.29332, 0.342778, 0.38924, 0.618048, 1.16516", \
+            "0.255859, 0.321106, 0.372408, 0.419486, 0.648564, 1.19586", \
+            "0.283052, 0.35577, 0.411276, 0.460239, 0.692957, 1.24191", \
+            "0.292148, 0.370535, 0.429657, 0.480635, 0.71727, 1.27201" \
+          );
+        }
+        rise_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.0278786, 0.0821195, 0.143927, 0.207394, 0.5294, 1.30423", \
+            "0.0279036, 0.0822169, 0.143982, 0.207414, 0.529426, 1.30426", \
+            "0.0350466, 0.0881926, 0.147608, 0.209633, 0.529653, 1.30424", \
+            "0.0426603, 0.0968256, 0.15343, 0.213675, 0.531407, 1.30467", \
+            "0.0488673, 0.104745, 0.160249, 0.219109, 0.533656, 1.30561", \
+            "0.0604025, 0.11978, 0.174981, 0.232174, 0.542623, 1.31009", \
+            "0.0694026, 0.132382, 0.187999, 0.244426, 0.553538, 1.319" \
+          );
+        }
+        cell_fall (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.119221, 0.171307, 0.215039, 0.25581, 0.453169, 0.923402", \
+            "0.144595, 0.19631, 0.239954, 0.280711, 0.47811, 0.948413", \
+            "0.232065, 0.286933, 0.331409, 0.372368, 0.569253, 1.03915", \
+            "0.312364, 0.372161, 0.418502, 0.459982, 0.657481, 1.12694", \
+            "0.378124, 0.442077, 0.490774, 0.53323, 0.730864, 1.2006", \
+            "0.501638, 0.572973, 0.62643, 0.671617, 0.873599, 1.34363", \
+            "0.607759, 0.684702, 0.741852, 0.789797, 0.996902, 1.47176" \
+          );
+        }
+        fall_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.0267637, 0.0729421, 0.121589, 0.171878, 0.432189, 1.06501", \
+            "0.0267906, 0.0730809, 0.121675, 0.171925, 0.432176, 1.06502", \
+            "0.0339872, 0.0802804, 0.126695, 0.175191, 0.432566, 1.06508", \
+            "0.042113, 0.0899298, 0.134528, 0.181178, 0.435004, 1.06548", \
+            "0.0489325, 0.0987633, 0.142848, 0.188025, 0.437412, 1.06659", \
+            "0.0611462, 0.115772, 0.160295, 0.204433, 0.446732, 1.07013", \
+            "0.0709849, 0.129716, 0.175607, 0.219645, 0.458955, 1.07776" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.0823685, 0.0843408, 0.0872347, 0.0889506, 0.0919343, 0.0932999", \
+            "0.0821294, 0.0831698, 0.0856887, 0.0873888, 0.0907526, 0.0924181", \
+            "0.115688, 0.109467, 0.10877, 0.109009, 0.110935, 0.112827", \
+            "0.167212, 0.155473, 0.152095, 0.150726, 0.149713, 0.150613", \
+            "0.219559, 0.203703, 0.198386, 0.19573, 0.19198, 0.191443", \
+            "0.336642, 0.313831, 0.305346, 0.300478, 0.291258, 0.287099", \
+            "0.452265, 0.42433, 0.413342, 0.406798, 0.392951, 0.385163" \
+          );
+        }
+        fall_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          values ( \
+            "0.157738, 0.158127, 0.16004, 0.16116, 0.1631, 0.16402", \
+            "0.156853, 0.156256, 0.157989, 0.159155, 0.161369, 0.162514", \
+            "0.190355, 0.182887, 0.181753, 0.181694, 0.182752, 0.18379", \
+            "0.241638, 0.228834, 0.224978, 0.223328, 0.221551, 0.221687", \
+            "0.293714, 0.277108, 0.271193, 0.26823, 0.263688, 0.262408", \
+            "0.410311, 0.387742, 0.378269, 0.372962, 0.362863, 0.358086", \
+            "0.525577, 0.49892, 0.48663, 0.479472, 0.464543, 0.456205" \
+          );
+        }
+      }
+    }
+  }
+  cell (BUF_X3) {
+    area : 35.4816;
+    cell_leakage_power : 1.57812;
+    leakage_power () {
+      value : 1.98381;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1.17244;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0100599;
+      rise_capacitance : 0.0100596;
+      fall_capacitance : 0.0100602;
+      max_transition : 3;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.109784, 0.161656, 0.20986, 0.2565, 0.485925, 1.03331", \
+            "0.130958, 0.182392, 0.230395, 0.276988, 0.506501, 1.05404", \
+            "0.189034, 0.243452, 0.291367, 0.337801, 0.566747, 1.11419", \
+            "0.226485, 0.285818, 0.334785, 0.381129, 0.609867, 1.15713", \
+            "0.248585, 0.312078, 0.362747, 0.409635, 0.638633, 1.18605", \
+            "0.273258, 0.343917, 0.398512, 0.44713, 0.6797, 1.22908", \
+            "0.28014, 0.356227, 0.41431, 0.464774, 0.701165, 1.25648" \
+          );
+        }
+        rise_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.0284537, 0.0825187, 0.144652, 0.208276, 0.530568, 1.30546", \
+            "0.0284869, 0.0826328, 0.144697, 0.208323, 0.530546, 1.30557", \
+            "0.0357739, 0.0884436, 0.148202, 0.21044, 0.530863, 1.30558", \
+            "0.0433834, 0.0968698, 0.153763, 0.21433, 0.532575, 1.3061", \
+            "0.0495717, 0.104661, 0.160353, 0.219548, 0.534904, 1.30705", \
+            "0.0611296, 0.119348, 0.174669, 0.232236, 0.54395, 1.31174", \
+            "0.070309, 0.131889, 0.187554, 0.244287, 0.55475, 1.32072" \
+          );
+        }
+        cell_fall (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.116407, 0.166673, 0.209315, 0.249214, 0.442751, 0.904077", \
+            "0.141943, 0.191811, 0.234339, 0.27422, 0.467819, 0.929235", \
+            "0.2285, 0.281507, 0.324856, 0.364956, 0.557975, 1.01912", \
+            "0.30817, 0.365937, 0.411066, 0.451595, 0.645155, 1.10587", \
+            "0.37359, 0.435333, 0.482769, 0.524243, 0.717977, 1.17887", \
+            "0.496772, 0.565612, 0.617723, 0.661804, 0.859823, 1.32141", \
+            "0.602923, 0.677139, 0.732909, 0.779638, 0.982612, 1.44925" \
+          );
+        }
+        fall_transition (delay_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.0269268, 0.0717274, 0.119578, 0.169016, 0.424672, 1.04528", \
+            "0.0269727, 0.0718825, 0.119646, 0.169087, 0.424658, 1.04538", \
+            "0.0343759, 0.0791681, 0.124688, 0.172417, 0.425027, 1.0454", \
+            "0.0425832, 0.0886819, 0.13239, 0.178136, 0.427388, 1.04586", \
+            "0.0494606, 0.0975421, 0.140628, 0.184935, 0.429834, 1.04699", \
+            "0.0617261, 0.114383, 0.157938, 0.201164, 0.439197, 1.05054", \
+            "0.0717409, 0.12835, 0.172801, 0.215793, 0.451392, 1.05829" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.119453, 0.123319, 0.127933, 0.130622, 0.135185, 0.137217", \
+            "0.119493, 0.121737, 0.125723, 0.128396, 0.133602, 0.136148", \
+            "0.170947, 0.162324, 0.161411, 0.161857, 0.164987, 0.167923", \
+            "0.249397, 0.23263, 0.227747, 0.225795, 0.224449, 0.22614", \
+            "0.329083, 0.306193, 0.298418, 0.294532, 0.28901, 0.288601", \
+            "0.507374, 0.474027, 0.461523, 0.454368, 0.440563, 0.434951", \
+            "0.683515, 0.642405, 0.626133, 0.616483, 0.595707, 0.584922" \
+          );
+        }
+        fall_power (energy_7x6) {
+          index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+          index_2 ("0.003, 0.03, 0.06, 0.09, 0.24, 0.6");
+          values ( \
+            "0.236964, 0.238359, 0.2414, 0.243129, 0.246134, 0.247552", \
+            "0.235939, 0.235839, 0.238613, 0.240409, 0.243885, 0.245645", \
+            "0.287668, 0.277112, 0.275663, 0.275703, 0.277345, 0.279058", \
+            "0.366057, 0.347417, 0.341903, 0.339592, 0.337161, 0.337502", \
+            "0.445549, 0.421115, 0.412518, 0.408251, 0.401767, 0.400036", \
+            "0.62339, 0.589839, 0.575877, 0.568109, 0.553448, 0.546488", \
+            "0.799127, 0.759295, 0.741086, 0.730535, 0.70871, 0.696475" \
+          );
+        }
+      }
+    }
+  }
   cell (BUFBD_X2) {
     area : 77.4144;
     cell_leakage_power : 80.3936;
