@@ -8,7 +8,7 @@
 # Site and row
 set template(site_width)      0.48 ;# Metal2 pitch of the kit's technology LEF, so every pin column is a vertical routing track
 set template(track_pitch)     0.42 ;# Metal1 pitch of the kit's technology LEF
-set template(tracks)          16   ;# holds the BUFBD_X2 floorplan (tests/cases/BUFBD_FLOORPLAN.tcl) with 2.0 um MP fingers, and INV_X1's 2.0 um PMOS in one finger
+set template(tracks)          16   ;# holds BUFBD_X2's island and notched band with the NW.b1 clearances, and a 2.0 um PMOS in one finger above the NWell line
 set template(height)          [expr {$template(tracks) * $template(track_pitch)}] ;# tracks times the Metal1 pitch
 
 # Supply rails on Metal1, centred on the bottom (VSS) and top (VDD) edges

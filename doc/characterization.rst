@@ -208,6 +208,12 @@ corners. A run of ``make lib`` held to 2 cores (``taskset -c 0,1``) on
 and 4 operating points, which is 0.17 core-seconds per transient with the
 ngspice start included.
 
+With BUF_X2, BUF_X3 and BUFBD_X2 added, a run held to 2 cores on 2026-12-19
+(``taskset -c 0,1 tclsh scripts/characterize.tcl -jobs 2``) took 113.7 s for
+673 transients and 16 operating points at tt and ss. A transient cost 0.14
+core-seconds for INV_X1 and 0.28 to 0.54 for the buffers, which have 6 to 9
+MOS in their extracted netlists against INV_X1's 2.
+
 The cost grows with the device count. One ngspice run of 10 transients took
 1.26 s for INV_X1 alone and 3.13 s for four inverters in parallel (8 MOS)
 with the same windows, on 2026-12-19. About 0.4 s of each is the start with
@@ -265,4 +271,6 @@ and 26 minutes for two corners. That is well over the 10-minute budget, and
 it. Halving the time-step count to 500 cut the run time by 35 % in a trial on
 2026-12-19. That run changed no delay by more than 0.5 ps and no slew by more
 than 2.2 ps (0.8 %) against 2,000 steps. It is the first measure to take
-when the release-2 cells exist.
+when the release-2 cells exist. The buffers measured above cost more per
+transient than the device count alone predicts, so 38 minutes is a low
+estimate.

@@ -70,27 +70,27 @@ layout.
      - Source-island junction (pA)
    * - tt, 3.3 V, 25 C
      - low
-     - 2.9377
+     - 2.9277
      - 0.0000
-     - 0.2679
+     - 0.3071
    * - tt, 3.3 V, 25 C
      - high
      - 3.3000
      - 3.3000
-     - 1.2e-13
+     - 1.1e-13
    * - ss, 3.0 V, 125 C
      - low
-     - 2.8505
+     - 2.8447
      - 0.0000
      - 21.34
    * - ss, 3.0 V, 125 C
      - high
      - 3.0000
      - 3.0000
-     - 4.5e-7
+     - 4.2e-7
 
 With A high, TP ties the island to Y at VDD and the junction carries nothing.
-With A low, the island floats 0.36 V below VDD at tt and 0.15 V below at ss.
+With A low, the island floats 0.37 V below VDD at tt and 0.16 V below at ss.
 MP's drain junction toward Y at 0 V and TP's leakage toward Y pull the island
 down, and MP's source junction feeds it from VDD, so the island settles where
 these currents balance.
@@ -103,13 +103,14 @@ netlist gives them, VDD on its VDD terminals, its gate at the bench's gate
 voltage, and its bulk and its other terminal both at the bench's island
 voltage. The source on the bulk then carries the VDD junction's current and
 nothing else. The script stops when the two figures differ by more than 1 %.
-In the run above MP alone drew 0.2679 pA, 0.0003 % from the bench's sum.
+In the run above MP alone drew 0.3071 pA, 0.0006 % from the bench's sum.
 
-A hand calculation from the model card was tried first. JUNCAP2's ideal term,
-(AS Jbot + (PS - W) Jsti + W Jgat) (exp(V / phiT) - 1), gives 0.161 pA at
-this point. The card sets the gate-edge density Jgat to zero, so the
-gate-edge current is all recombination and trap-assisted current, and those
-terms add a sizeable share to the other two components at 0.36 V of forward
+A hand calculation from the model card was tried first, on the 24-site
+drawing of BUFBD_X2 that had MP in two 2.0 um fingers. JUNCAP2's ideal term,
+(AS Jbot + (PS - W) Jsti + W Jgat) (exp(V / phiT) - 1), gave 0.161 pA there
+against 0.268 pA simulated. The card sets the gate-edge density Jgat to zero,
+so the gate-edge current is all recombination and trap-assisted current, and
+those terms add a sizeable share to the other two components at this forward
 bias. The hand figure therefore falls 40 % short, and the second simulation
 is the check.
 

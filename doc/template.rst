@@ -100,8 +100,8 @@ on each rising edge, before they reach the NMOS sources.
 BUFBD_X2
 --------
 
-BUFBD_X2 is the widest row cell, 24 sites, because MP's NWell island needs
-room on every side. MP (two 2.0 um fingers) sits in an island of its own,
+BUFBD_X2 is the widest row cell, 28 sites, because MP's NWell island needs
+room on every side. MP (four 1.0 um fingers) sits in an island of its own,
 0.90 um above the VSS edge (``island_to_edge``), so that the island of a
 BUFBD_X2 mirrored across VSS keeps NW.b1 (1.80 um). The band is notched over
 the island and keeps 1.80 um from it on three sides (``island_to_band``). The
@@ -114,8 +114,23 @@ below them, and a ptap1 to VSS stands between MN and the island, 0.64 um from
 the island (NW.f1). That ptap1 collects the holes that MP's forward-biased
 source-island junction injects into the PWell on each rising edge, before
 they reach the NMOS sources. The first stage, N1 under P1, sits right of the
-notch. One poly line over the island carries the first stage's output to the
-gates of MP, MN and TP, and Metal1 joins TP's source to the island's ntap1.
+notch. One poly line over MP carries the first stage's output to the gates of
+MP, MN and TP, and Metal1 joins TP's source to the island's ntap1.
+
+MP's fingers are 1.0 um wide so that the notch stays shallow. The kit's DRC
+generates nBuLay 1.0 um inside every NWell that is at least 3.0 um wide
+(SG13G2 Layout Rules, section 4.2), and NBL.b keeps pieces of it on one net
+1.50 um apart. When a BUFBD_X2 and another BUFBD_X2 in the row mirrored
+across VDD have their notches side by side, the bands of the two rows merge
+into a step, and the nBuLay must pass through the height that both notched
+bands share. With two 2.0 um fingers the notch began 5.94 um above VSS, that
+height was 1.56 um, and the nBuLay broke into two pieces 0.71 um apart.
+``signoff run`` found this in its abutment array with the 24-site drawing on
+2026-12-19. The notch now begins 4.94 um above VSS and the shared height is
+3.56 um. A sweep of 240 placements of two BUFBD_X2 across VDD, every offset
+up to 28.8 um in both flips, run on 2026-12-19 with a KLayout script outside
+the project and the derivation of section 4.2, found 18 placements that break
+NBL.b with the 24-site drawing and none with the 28-site one.
 
 The row height of 16 tracks was set with a floorplan of this output stage
 before the cell was drawn. The kit's deck judged NW.b1 and NW.f1 on that
@@ -142,26 +157,32 @@ Row arrays
 ----------
 
 ``make arrays`` (``tests/row_array_drc.sh``) lays every row cell in an array
-of three rows (``tests/row_array.py``) and runs the kit's ``run_drc.py`` with
+of five rows (``tests/row_array.py``) and runs the kit's ``run_drc.py`` with
 its main and extra rules, density off. Each cell is placed after a TAP as
 drawn and after another TAP flipped in x. The second row is mirrored across
 VSS. The third row is mirrored across VDD and shifted right by one TAP width,
 so that its TAP cells meet those of the first row corner to corner and each
-side of each cell meets a TAP diagonally across VDD. The check passes only
+side of each cell meets a TAP diagonally across VDD. The fourth and fifth
+rows share the next VDD rail, and the fifth is shifted by 20 sites, so that
+notched bands meet across VDD with a partial overlap. The check passes only
 when the report holds no marker.
 
 The abutment check of ``signoff run`` lays every pair of cells side by side
 in every flip, but only a sample of cells above and below, so the array adds
-the corner-to-corner arrangement that broke pSD.a. A copy of the project with
-the old band (0.07 um above the top edge, ``vdd_margin`` 0.33 um) gave two
-pSD.a markers in ``tests/row_array_drc.sh`` on 2026-12-19, and the committed
-template gives none.
+the arrangements that broke pSD.a and NBL.b. A copy of the project with the
+old pSD band (0.07 um above the top edge, ``vdd_margin`` 0.33 um) gave two
+pSD.a markers in the three-row array of ``tests/row_array_drc.sh`` on
+2026-12-19, and the committed template gives none. The 24-site BUFBD_X2 gave
+two NBL.b markers in the five-row array on 2026-12-19, and the committed
+cells give none.
 
 Cell areas
 ----------
 
 The areas come from ``signoff run signoff/flank.toml`` (figures
-``CELL.area_um2``) on 2026-12-19. The kit's sg13g2_inv_1 is 5.44 um2 at 1.2 V.
+``CELL.area_um2``) on 2026-12-19. The kit's sg13g2_inv_1 is 5.44 um2 and its
+sg13g2_buf_2 9.07 um2, both at 1.2 V with thin-oxide devices (the kit's
+typical Liberty).
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +190,23 @@ The areas come from ``signoff run signoff/flank.toml`` (figures
    * - Cell
      - Sites
      - Area (um2)
-     - Against sg13g2_inv_1
+     - Against the kit's cell
    * - INV_X1
      - 4
      - 12.90
-     - 2.37
+     - 2.37 times sg13g2_inv_1
+   * - BUF_X2
+     - 8
+     - 25.81
+     - 2.84 times sg13g2_buf_2
+   * - BUF_X3
+     - 11
+     - 35.48
+     - 3.91 times sg13g2_buf_2
+   * - BUFBD_X2
+     - 28
+     - 90.32
+     - 9.96 times sg13g2_buf_2
    * - TAP
      - 2
      - 6.45
@@ -182,6 +215,11 @@ The areas come from ``signoff run signoff/flank.toml`` (figures
      - 1
      - 3.23
      -
+
+BUF_X3 has exactly 1.5 times every transistor width of BUFBD_X2, the paper's
+equal-area rule for the devices, yet its cell takes 0.39 of BUFBD_X2's area
+(35.48 against 90.32 um2). The island of BUFBD_X2 and its NW.b1 clearances
+cost far more area than the 50 % of device width that BUF_X3 adds.
 
 Corners
 -------

@@ -400,10 +400,10 @@ library (flank_hv_ss_3p00V_125C) {
     }
   }
   cell (BUFBD_X2) {
-    area : 77.4144;
-    cell_leakage_power : 507.369;
+    area : 90.3168;
+    cell_leakage_power : 582.249;
     leakage_power () {
-      value : 894.12;
+      value : 1043.88;
       when : "!A";
     }
     leakage_power () {
@@ -412,9 +412,9 @@ library (flank_hv_ss_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0070025;
-      rise_capacitance : 0.00700505;
-      fall_capacitance : 0.00699995;
+      capacitance : 0.00676353;
+      rise_capacitance : 0.00676612;
+      fall_capacitance : 0.00676093;
       max_transition : 3;
     }
     pin (Y) {
@@ -429,52 +429,52 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.188384, 0.257728, 0.372619, 0.63696, 1.26505", \
-            "0.210451, 0.279599, 0.394438, 0.658783, 1.28692", \
-            "0.299352, 0.369492, 0.483883, 0.747748, 1.37569", \
-            "0.37361, 0.450055, 0.568794, 0.833191, 1.4603", \
-            "0.426018, 0.507297, 0.630183, 0.895212, 1.52214", \
-            "0.509083, 0.598835, 0.730853, 0.999385, 1.62606", \
-            "0.567157, 0.663484, 0.80346, 1.07758, 1.70551" \
+            "0.188736, 0.257693, 0.371909, 0.633984, 1.25638", \
+            "0.211035, 0.279797, 0.393958, 0.656046, 1.2785", \
+            "0.300296, 0.369896, 0.48356, 0.745124, 1.36733", \
+            "0.375091, 0.450909, 0.568934, 0.830925, 1.4523", \
+            "0.427888, 0.508442, 0.630682, 0.893321, 1.51438", \
+            "0.511611, 0.600465, 0.731859, 0.998118, 1.61871", \
+            "0.570214, 0.665489, 0.804807, 1.07671, 1.6985" \
           );
         }
         rise_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0556881, 0.122499, 0.267805, 0.649698, 1.5803", \
-            "0.0556878, 0.122566, 0.267829, 0.649712, 1.58031", \
-            "0.0626976, 0.127986, 0.269823, 0.649945, 1.58036", \
-            "0.0753321, 0.142304, 0.279376, 0.652467, 1.58042", \
-            "0.0854853, 0.154014, 0.288197, 0.655788, 1.58137", \
-            "0.104098, 0.176027, 0.308833, 0.664794, 1.58404", \
-            "0.119565, 0.194117, 0.328245, 0.676957, 1.58893" \
+            "0.0572066, 0.123119, 0.26633, 0.643344, 1.56289", \
+            "0.0572043, 0.12318, 0.266364, 0.643337, 1.56285", \
+            "0.0643816, 0.128698, 0.26841, 0.643604, 1.56291", \
+            "0.0775607, 0.143474, 0.278291, 0.646111, 1.56296", \
+            "0.0881258, 0.155536, 0.287513, 0.649553, 1.56393", \
+            "0.107611, 0.178175, 0.308807, 0.658933, 1.56653", \
+            "0.12368, 0.196929, 0.328712, 0.671604, 1.57152" \
           );
         }
         cell_fall (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.250818, 0.333481, 0.469586, 0.779436, 1.51104", \
-            "0.27385, 0.356273, 0.492343, 0.802188, 1.53382", \
-            "0.375276, 0.455781, 0.590792, 0.900739, 1.63259", \
-            "0.481091, 0.565304, 0.701649, 1.01085, 1.74227", \
-            "0.56377, 0.650726, 0.78801, 1.09799, 1.8288", \
-            "0.713587, 0.806094, 0.947511, 1.25608, 1.98748", \
-            "0.836609, 0.933819, 1.08022, 1.39047, 2.12066" \
+            "0.253547, 0.336115, 0.472491, 0.782679, 1.51454", \
+            "0.276865, 0.359201, 0.495539, 0.805725, 1.53762", \
+            "0.37856, 0.458938, 0.594187, 0.90447, 1.63657", \
+            "0.485522, 0.569328, 0.705651, 1.01508, 1.74674", \
+            "0.569021, 0.655458, 0.792675, 1.1027, 1.83377", \
+            "0.720339, 0.812069, 0.953313, 1.26181, 1.99322", \
+            "0.84458, 0.940858, 1.08699, 1.39701, 2.12714" \
           );
         }
         fall_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0562949, 0.128591, 0.284016, 0.691875, 1.68669", \
-            "0.0563238, 0.128643, 0.284035, 0.691882, 1.68665", \
-            "0.0582887, 0.130309, 0.284645, 0.691902, 1.68664", \
-            "0.0694717, 0.141276, 0.29043, 0.692808, 1.68658", \
-            "0.0780803, 0.150368, 0.296271, 0.695742, 1.68675", \
-            "0.0949629, 0.169308, 0.309836, 0.700854, 1.68978", \
-            "0.109885, 0.1864, 0.325364, 0.708036, 1.69262" \
+            "0.0580771, 0.130199, 0.285606, 0.693428, 1.6882", \
+            "0.0581053, 0.130248, 0.285633, 0.693424, 1.6882", \
+            "0.0599276, 0.131863, 0.28622, 0.693447, 1.68816", \
+            "0.0712748, 0.142753, 0.291814, 0.694309, 1.68812", \
+            "0.0801399, 0.151958, 0.297706, 0.697157, 1.68829", \
+            "0.0973944, 0.171046, 0.311343, 0.702221, 1.69105", \
+            "0.112637, 0.188356, 0.327065, 0.709465, 1.69388" \
           );
         }
       }
@@ -484,26 +484,26 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.115186, 0.114378, 0.116483, 0.118133, 0.118951", \
-            "0.112087, 0.111974, 0.114044, 0.115834, 0.116725", \
-            "0.126934, 0.121554, 0.12072, 0.121592, 0.122414", \
-            "0.154785, 0.144527, 0.139942, 0.13833, 0.138206", \
-            "0.183133, 0.169321, 0.161859, 0.157846, 0.1565", \
-            "0.246514, 0.226712, 0.214258, 0.205439, 0.200992", \
-            "0.308773, 0.28452, 0.268079, 0.255112, 0.247515" \
+            "0.119553, 0.118551, 0.120569, 0.122198, 0.12303", \
+            "0.116579, 0.116335, 0.118315, 0.120092, 0.121006", \
+            "0.131905, 0.126285, 0.125271, 0.126044, 0.126834", \
+            "0.160318, 0.149697, 0.144801, 0.142962, 0.142683", \
+            "0.189134, 0.174867, 0.166997, 0.162638, 0.160975", \
+            "0.253418, 0.233024, 0.219984, 0.2106, 0.205625", \
+            "0.316459, 0.291544, 0.274356, 0.260636, 0.252383" \
           );
         }
         fall_power (energy_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.153636, 0.165315, 0.171262, 0.1761, 0.178951", \
-            "0.159378, 0.162785, 0.168754, 0.173703, 0.176629", \
-            "0.167675, 0.167148, 0.171567, 0.176985, 0.180671", \
-            "0.191055, 0.185283, 0.186306, 0.190468, 0.194404", \
-            "0.215908, 0.206337, 0.204517, 0.207025, 0.210618", \
-            "0.273739, 0.257713, 0.250538, 0.249084, 0.251129", \
-            "0.332107, 0.311285, 0.299555, 0.294276, 0.294307" \
+            "0.15426, 0.166644, 0.172853, 0.177989, 0.18105", \
+            "0.160777, 0.164324, 0.170548, 0.17579, 0.178927", \
+            "0.169144, 0.168706, 0.173362, 0.179086, 0.183014", \
+            "0.192618, 0.186804, 0.187983, 0.192425, 0.196644", \
+            "0.217591, 0.207866, 0.206137, 0.208883, 0.212762", \
+            "0.27572, 0.25933, 0.252126, 0.250817, 0.25312", \
+            "0.334405, 0.313052, 0.301168, 0.29596, 0.296201" \
           );
         }
       }

@@ -57,6 +57,18 @@ library (flank_hv_tt_3p30V_25C) {
     index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
     index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
   }
+  lu_table_template (delay_7x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+    index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
+  }
+  power_lut_template (energy_7x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
+    index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
+  }
   cell (INV_X1) {
     area : 12.9024;
     cell_leakage_power : 0.350598;
@@ -388,21 +400,21 @@ library (flank_hv_tt_3p30V_25C) {
     }
   }
   cell (BUFBD_X2) {
-    area : 77.4144;
-    cell_leakage_power : 80.3936;
+    area : 90.3168;
+    cell_leakage_power : 115.386;
     leakage_power () {
-      value : 160.024;
+      value : 230.009;
       when : "!A";
     }
     leakage_power () {
-      value : 0.763184;
+      value : 0.763231;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00728691;
-      rise_capacitance : 0.00728688;
-      fall_capacitance : 0.00728694;
+      capacitance : 0.00704787;
+      rise_capacitance : 0.00704796;
+      fall_capacitance : 0.00704778;
       max_transition : 3;
     }
     pin (Y) {
@@ -413,85 +425,85 @@ library (flank_hv_tt_3p30V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x6) {
+        cell_rise (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.125401, 0.170337, 0.209074, 0.24487, 0.416614, 0.825021", \
-            "0.146146, 0.190812, 0.229407, 0.265154, 0.436901, 0.84537", \
-            "0.210044, 0.257656, 0.297162, 0.333039, 0.50391, 0.911546", \
-            "0.252271, 0.304587, 0.346811, 0.383725, 0.554705, 0.961626", \
-            "0.277713, 0.333745, 0.378456, 0.416863, 0.588916, 0.995368", \
-            "0.307499, 0.370001, 0.419055, 0.460739, 0.637914, 1.04537", \
-            "0.317894, 0.385223, 0.437667, 0.48208, 0.665068, 1.07637" \
+            "0.125295, 0.169728, 0.243088, 0.411434, 0.811478", \
+            "0.14619, 0.190349, 0.263517, 0.431842, 0.831991", \
+            "0.210257, 0.257389, 0.331639, 0.499033, 0.898354", \
+            "0.252564, 0.304428, 0.38263, 0.550139, 0.948617", \
+            "0.278028, 0.333586, 0.415871, 0.58462, 0.982444", \
+            "0.307774, 0.36971, 0.45978, 0.633886, 1.03263", \
+            "0.318115, 0.384766, 0.481011, 0.661172, 1.06366" \
           );
         }
-        rise_transition (delay_7x6) {
+        rise_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0368886, 0.0796713, 0.125301, 0.17246, 0.417765, 1.0156", \
-            "0.0369101, 0.0798081, 0.125427, 0.172544, 0.417785, 1.01564", \
-            "0.0468872, 0.0891792, 0.132644, 0.177607, 0.418699, 1.01569", \
-            "0.0581023, 0.101676, 0.144062, 0.186975, 0.422056, 1.01656", \
-            "0.0672991, 0.112152, 0.154824, 0.196803, 0.42609, 1.0176", \
-            "0.0843014, 0.13168, 0.175737, 0.217293, 0.439096, 1.02314", \
-            "0.0983371, 0.148011, 0.193178, 0.235517, 0.453566, 1.0326" \
+            "0.0376931, 0.0794302, 0.169636, 0.408671, 0.992146", \
+            "0.0377182, 0.0795773, 0.169714, 0.408685, 0.992146", \
+            "0.0480973, 0.0893566, 0.175039, 0.40966, 0.992173", \
+            "0.0598075, 0.102398, 0.184988, 0.413085, 0.993004", \
+            "0.0694293, 0.113264, 0.195194, 0.417482, 0.99416", \
+            "0.0871169, 0.133494, 0.216735, 0.431227, 0.999779", \
+            "0.101967, 0.150575, 0.235287, 0.446192, 1.00931" \
           );
         }
-        cell_fall (delay_7x6) {
+        cell_fall (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.163021, 0.216142, 0.2616, 0.303498, 0.50297, 0.974441", \
-            "0.187822, 0.24059, 0.285929, 0.327796, 0.5273, 0.99885", \
-            "0.286853, 0.339799, 0.384676, 0.426107, 0.624857, 1.09619", \
-            "0.382162, 0.437682, 0.48389, 0.525655, 0.724336, 1.1948", \
-            "0.460601, 0.518358, 0.565976, 0.608137, 0.805859, 1.27621", \
-            "0.608033, 0.670231, 0.72076, 0.764833, 0.963982, 1.43303", \
-            "0.734153, 0.799842, 0.85265, 0.898625, 1.10107, 1.57203" \
+            "0.164858, 0.217821, 0.305316, 0.505008, 0.97663", \
+            "0.189863, 0.242483, 0.32982, 0.529549, 1.00126", \
+            "0.289519, 0.342122, 0.428407, 0.627324, 1.09883", \
+            "0.385758, 0.440786, 0.52864, 0.727298, 1.19789", \
+            "0.464937, 0.522082, 0.611653, 0.809287, 1.27967", \
+            "0.613759, 0.675113, 0.769356, 0.96824, 1.43717", \
+            "0.740889, 0.805755, 0.904033, 1.10607, 1.57675" \
           );
         }
-        fall_transition (delay_7x6) {
+        fall_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0358195, 0.0815369, 0.129717, 0.179523, 0.438603, 1.07102", \
-            "0.0358687, 0.0816381, 0.129779, 0.179562, 0.438605, 1.07103", \
-            "0.0417547, 0.0869733, 0.133128, 0.181539, 0.438734, 1.07098", \
-            "0.0509878, 0.0970169, 0.141865, 0.188385, 0.441103, 1.07111", \
-            "0.0590138, 0.105847, 0.149929, 0.194887, 0.443495, 1.07229", \
-            "0.0744752, 0.123551, 0.167907, 0.211424, 0.451199, 1.07487", \
-            "0.0873464, 0.138968, 0.183785, 0.227251, 0.462641, 1.08071" \
+            "0.0369456, 0.0825493, 0.180504, 0.439507, 1.07192", \
+            "0.0369913, 0.082646, 0.180537, 0.439536, 1.07193", \
+            "0.0428008, 0.0878128, 0.182432, 0.439685, 1.07184", \
+            "0.0522168, 0.0979068, 0.189269, 0.441897, 1.0719", \
+            "0.0602448, 0.106748, 0.195822, 0.444316, 1.07309", \
+            "0.0760055, 0.124539, 0.212468, 0.452033, 1.07574", \
+            "0.0890868, 0.139984, 0.228068, 0.463459, 1.08147" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x6) {
+        rise_power (energy_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.148989, 0.146025, 0.146749, 0.1475, 0.149238, 0.150023", \
-            "0.149331, 0.144696, 0.144998, 0.145644, 0.147579, 0.148614", \
-            "0.192724, 0.178912, 0.174361, 0.172253, 0.169565, 0.168868", \
-            "0.256589, 0.234795, 0.226264, 0.221454, 0.212471, 0.208304", \
-            "0.319836, 0.292137, 0.280668, 0.2738, 0.259373, 0.251302", \
-            "0.458459, 0.421417, 0.404423, 0.394176, 0.369787, 0.353366", \
-            "0.593167, 0.550014, 0.527863, 0.515059, 0.482807, 0.458333" \
+            "0.155184, 0.151764, 0.152947, 0.154552, 0.155267", \
+            "0.155867, 0.150714, 0.151361, 0.153137, 0.154098", \
+            "0.200681, 0.186113, 0.17883, 0.175655, 0.174728", \
+            "0.26616, 0.24332, 0.22906, 0.219249, 0.214452", \
+            "0.330786, 0.301876, 0.28237, 0.266861, 0.257753", \
+            "0.472083, 0.433721, 0.404751, 0.37874, 0.360687", \
+            "0.609126, 0.564696, 0.527504, 0.493224, 0.466641" \
           );
         }
-        fall_power (energy_7x6) {
+        fall_power (energy_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
-          index_2 ("0.002, 0.02, 0.04, 0.06, 0.16, 0.4");
+          index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.204326, 0.206871, 0.210761, 0.213406, 0.218928, 0.22223", \
-            "0.202726, 0.20392, 0.207643, 0.210316, 0.216169, 0.219747", \
-            "0.232624, 0.225993, 0.226302, 0.227541, 0.232515, 0.23673", \
-            "0.28639, 0.271677, 0.268069, 0.267057, 0.268332, 0.271782", \
-            "0.34188, 0.321232, 0.314484, 0.311514, 0.308864, 0.310689", \
-            "0.467448, 0.437212, 0.424514, 0.417918, 0.40691, 0.40405", \
-            "0.591816, 0.555112, 0.5373, 0.527607, 0.509123, 0.501138" \
+            "0.205984, 0.208468, 0.215271, 0.221188, 0.224786", \
+            "0.204715, 0.205804, 0.212442, 0.218692, 0.222577", \
+            "0.234718, 0.227937, 0.229571, 0.234868, 0.239453", \
+            "0.288927, 0.273828, 0.269118, 0.270544, 0.274311", \
+            "0.344827, 0.323619, 0.313683, 0.311037, 0.313088", \
+            "0.471304, 0.440211, 0.420437, 0.409184, 0.406364", \
+            "0.59652, 0.558772, 0.530527, 0.511607, 0.50349" \
           );
         }
       }

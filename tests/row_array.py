@@ -1,15 +1,18 @@
 # Row cell abutment array
 
-"""Lays every row cell between TAP cells in three rows, mirrored across VSS
+"""Lays every row cell between TAP cells in five rows, mirrored across VSS
 and VDD, for the kit's DRC to judge the cells as they abut.
 
     python row_array.py OUT.gds TAP FILL CELL.gds...
 
 TAP and FILL name the tap and filler cells among the GDS files. Each other
 cell is placed after a TAP as drawn, then after a TAP flipped in x. The row
-mirrored across VDD starts one TAP width to the right, filled with FILL
-cells, so that its TAP cells sit corner to corner with those of the first
-row and each side of each cell meets a TAP diagonally across VDD.
+mirrored across VDD above the first starts one TAP width to the right,
+filled with FILL cells, so that its TAP cells sit corner to corner with
+those of the first row and each side of each cell meets a TAP diagonally
+across VDD. Two more rows share the next VDD rail, the upper one shifted by
+SHIFT_SITES filler widths, so that a notched band meets another notch
+partly overlapping it across VDD.
 Exit status 0 means the array was written; anything else fails.
 """
 
@@ -18,6 +21,11 @@ import sys
 import klayout.db as db
 
 BOUNDARY = (189, 4)
+
+# Shift of the fifth row in filler widths
+#   At 20 sites two BUFBD_X2 of the first, 24-site drawing broke NBL.b in the
+#   kit's generated nBuLay.
+SHIFT_SITES = 20
 
 
 def read(path):
@@ -84,12 +92,16 @@ def array(out_path, tap, fill, paths):
         raise SystemExit("row_array: no cell to place between the TAP cells")
     sequence = row_sequence(tap, logic)
     shifted = [(fill, False)] * round(fills) + sequence
+    far = [(fill, False)] * SHIFT_SITES + sequence
 
-    # Place three rows: as drawn, mirrored across VSS, mirrored across VDD and shifted
+    # Place five rows, each pair sharing a rail: the first as drawn, then
+    # mirrored across VSS, mirrored across VDD and shifted, as drawn on top of
+    # that, and mirrored across the next VDD with the far shift
     top = layout.create_cell("ROW_ARRAY")
     widest = 0.0
     for row, mirror, offset in ((sequence, False, 0.0), (sequence, True, 0.0),
-                                (shifted, True, 2 * height)):
+                                (shifted, True, 2 * height), (sequence, False, 2 * height),
+                                (far, True, 4 * height)):
         x = 0.0
         for name, flipped in row:
             width = sizes[name][0]
@@ -102,7 +114,7 @@ def array(out_path, tap, fill, paths):
         widest = max(widest, x)
     layout.write(out_path)
     print(f"row_array: wrote {out_path}, {top.child_instances()} instances, "
-          f"{widest:.3f} um by {3 * height:.3f} um")
+          f"{widest:.3f} um by {5 * height:.3f} um")
     return 0
 
 

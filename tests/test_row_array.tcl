@@ -65,13 +65,13 @@ proc check_case {name files pattern} {
         return $problems
     }
 
-    # Expect rows of TAP, CELLA, TAP, CELLA flipped and TAP, the third one
-    # shifted by two FILL cells, read back from the GDS
+    # Expect five rows of TAP, CELLA, TAP, CELLA flipped and TAP, the third
+    # shifted by two FILL cells and the fifth by twenty, read back from the GDS
     if {$status != 0} {
         return [list "exit status $status, expected 0"]
     }
     lassign [run_python $name.read [list -c $::reader $out]] status lines
-    set expected "17 instances, 7.680 um by 20.160 um, 3 TAP corners"
+    set expected "47 instances, 16.320 um by 33.600 um, 3 TAP corners"
     if {$status != 0 || [lindex $lines end] ne $expected} {
         lappend problems "the array holds '[lindex $lines end]', expected '$expected'"
     }

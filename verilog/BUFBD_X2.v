@@ -9,6 +9,6 @@ module BUFBD_X2 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.347, 0.484);
+    (A => Y) = (0.383, 0.529);
   endspecify
 endmodule
