@@ -64,7 +64,7 @@ Findings of the plan's review
        the band's side edges stay on the template line.
      - ``signoff run`` drc and abutment of BUFBD_X2, and ``make arrays``
        (``tests/row_array_drc.sh``), which runs the kit's ``run_drc.py`` on
-       every row cell in three rows. Before the cell was drawn, the kit's
+       every row cell in five rows. Before the cell was drawn, the kit's
        NWell table judged NW.b1 and NW.f1 on the floorplan, and a 20-site
        variant with the island 1.51 um from a neighbour's band failed with
        NW.b1 (``doc/template.rst``).
@@ -177,8 +177,10 @@ Cases from the second review
      - BUFBD_X2 injects current into the substrate on each rise but has no
        substrate tie.
      - high
-     - Fixed. A ptap1 to VSS sits between MP's island and MN, 0.64 um from
-       the island (NW.f1), in ``cells/BUFBD_X2/BUFBD_X2.tcl``.
+     - Fixed in the cell. A ptap1 to VSS sits on each side of MP's island,
+       between the island and MN and between the island and N1
+       (``cells/BUFBD_X2/BUFBD_X2.tcl``). Below the island there is no room
+       for a tie (case H).
      - ``signoff run`` drc of BUFBD_X2 and ``make arrays``.
    * - C
      - With a TAP at each end of a test array, both halves of a band cut
@@ -201,3 +203,83 @@ Cases from the second review
        its substrate.
      - ``signoff run`` for characterisation. The device-class deck is open,
        step 6.
+
+Third round: the buffers
+------------------------
+
+After BUF_X2, BUF_X3 and BUFBD_X2 were drawn, the changed design (the pSD band
+that ends below the VDD edge, BUFBD_X2 in 28 sites with MP in four fingers,
+the waiver marker on HeatRes, the five-row array and the DC bench) was given
+with the requirements and the plan to one more reviewer. It read the kit's
+decks and ``run_drc.py``, and ran KLayout scripts, the kit's DRC and ngspice
+operating points on the built cells. It found the waiver layer, the pSD band
+and the four-finger MP sound, the last with a sweep of 1,132 placements
+across VDD. The cases below were checked against the files and fixed or
+given a place in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Status
+     - Covered by
+   * - E
+     - ``run_drc.py`` logs a table whose KLayout run fails, or whose report
+       it cannot parse, and merges the other reports, so ``make arrays``
+       passed with the nBuLay table or the extra rules never run.
+     - medium
+     - Fixed. ``tests/row_array_drc.sh`` fails on either message and
+       requires each of the kit's 38 table logs to end with its completion
+       line.
+     - ``tests/test_row_array_drc.tcl``, seven cases with a KLayout
+       stand-in (``tests/cases/row_array_drc/klayout``).
+   * - F
+     - With A low, BUFBD_X2 draws 69.7 pA from VDD at tt against BUF_X2's
+       0.40 pA, nearly all through MP's channel, whose threshold the
+       forward-biased island lowers. The DC bench printed only the
+       junction current.
+     - medium
+     - Fixed in the bench. It prints the VDD current, and
+       ``doc/study_bufbd.rst`` states the standby penalty at tt and ss.
+     - ``tests/test_bufbd_dc.tcl`` compares the VDD current with the
+       typical Liberty's leakage within 2 %.
+   * - G
+     - The extracted netlist has no diode from the island to the substrate,
+       so the bench and the Liberty leave that leakage out.
+     - low
+     - Open. ``doc/study_bufbd.rst`` says so, and the study's leakage row in
+       ``signoff/pending`` adds the diode.
+     - Open, step 10.
+   * - H
+     - Holes that MP's source junction injects reach N1, which had no tie
+       between it and the island, and the NMOS of a cell mirrored across
+       VSS, 1.23 um below the island.
+     - medium
+     - A second ptap1 stands between the island and N1. There is no room for
+       a tie below the island, and the substrate current belongs to the
+       study's run with the pnpMPA card.
+     - ``signoff run`` drc and abutment and ``make arrays`` for the tie.
+       The substrate current is open, step 10.
+   * - I
+     - The schematic gave MP two fingers after the layout had four, and the
+       study page and README still spoke of two fingers and three rows.
+     - low
+     - Fixed.
+     - ``signoff run`` lvs of BUFBD_X2.
+   * - J
+     - The array stage took 220 s on 2 cores, because ``run_drc.py`` gives
+       every table process as many threads as the machine has cores.
+     - low
+     - Fixed. ``tests/row_array_drc.sh`` passes ``--density_thr=1``, one
+       thread for each table process.
+     - The stage time that ``.ci/run`` prints (item 5).
+   * - K
+     - Magic grew TP's pSD 0.06 um past BUFBD_X2's left edge, because TP sat
+       0.12 um from it, under pSD.c (0.18 um).
+     - low
+     - Fixed. TP sits 0.18 um from the edge, and the cell's pSD ends on it.
+     - The pSD of ``build/gds/BUFBD_X2.gds``, read with KLayout on
+       2026-12-19, spans x from 0 to 13.44 um.

@@ -44,7 +44,7 @@ DC operating points
 
 ``study/bufbd_dc.tcl`` finds MP in the extracted netlist
 (``build/extracted/BUFBD_X2.spice``) as the sg13_hv_pmos with VDD on a
-diffusion and its bulk on ``island``. Magic writes each of MP's two fingers as
+diffusion and its bulk on ``island``. Magic writes each of MP's four fingers as
 a device of its own, so several matches are one MP when they share the gate
 and both diffusion nets. The script then runs an ngspice operating point at
 each corner of ``signoff/flank.toml`` with A low and with A high, and prints
@@ -67,33 +67,55 @@ layout.
      - A
      - Island (V)
      - Y (V)
+     - VDD current (pA)
      - Source-island junction (pA)
    * - tt, 3.3 V, 25 C
      - low
      - 2.9277
      - 0.0000
+     - 69.7
      - 0.3071
    * - tt, 3.3 V, 25 C
      - high
      - 3.3000
      - 3.3000
+     - 0.2313
      - 1.1e-13
    * - ss, 3.0 V, 125 C
      - low
      - 2.8447
      - 0.0000
+     - 348
      - 21.34
    * - ss, 3.0 V, 125 C
      - high
      - 3.0000
      - 3.0000
+     - 40.21
      - 4.2e-7
 
 With A high, TP ties the island to Y at VDD and the junction carries nothing.
 With A low, the island floats 0.37 V below VDD at tt and 0.16 V below at ss.
-MP's drain junction toward Y at 0 V and TP's leakage toward Y pull the island
-down, and MP's source junction feeds it from VDD, so the island settles where
-these currents balance.
+Currents from the island toward Y at 0 V, through MP's drain side and through
+TP, pull it down, and MP's source junction and TP's source junction to the
+VDD band feed it, so the island settles where these currents balance.
+
+Standby leakage
+~~~~~~~~~~~~~~~
+
+The island's forward bias lowers MP's threshold, so BUFBD_X2 pays for its
+body drive in standby with A low. It draws 69.7 pA from VDD at tt, where
+BUF_X2 with the same widths draws 0.40 pA (1.32 pW in the committed typical
+Liberty), 174 times less. At ss BUFBD_X2 draws 348 pA against BUF_X2's
+68.8 pA (206 pW), 5 times more. The source-island junction itself carries
+only 0.31 pA of the 69.7 pA at tt, so nearly all of the penalty flows through
+MP's channel. With A high both cells leak alike.
+
+The extracted netlist holds no diode between the island and the substrate,
+because Magic extracts no well diode, so neither this bench nor the Liberty
+counts that junction. It leaks from the island to VSS and so pulls the island
+further below VDD in standby, most at ss. The study's leakage row in
+``signoff/pending`` adds it.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -116,7 +138,9 @@ is the check.
 
 ``tests/test_bufbd_dc.tcl`` runs the script on the extracted netlist, on the
 schematic and on a netlist in which one finger has its source and drain the
-other way round. It recomputes the agreement from the printed figures, and
+other way round. It compares the VDD current at tt with the leakage of the
+committed typical Liberty, which the characteriser works out in runs of its
+own and ``signoff run`` simulates again, within 2 %. It recomputes the agreement from the printed figures, and
 checks that a missing netlist, a garbled device line, a netlist without an
 island PMOS, two island PMOS that are no fingers of one device and a failing
 ngspice run each stop the script.

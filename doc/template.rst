@@ -110,12 +110,20 @@ the band of a neighbouring cell overhangs into the cell by
 ``nwell_overhang``.
 
 TP and the band's own ntap1 sit in the band left of the notch, MN sits by VSS
-below them, and a ptap1 to VSS stands between MN and the island, 0.64 um from
-the island (NW.f1). That ptap1 collects the holes that MP's forward-biased
-source-island junction injects into the PWell on each rising edge, before
-they reach the NMOS sources. The first stage, N1 under P1, sits right of the
-notch. One poly line over MP carries the first stage's output to the gates of
-MP, MN and TP, and Metal1 joins TP's source to the island's ntap1.
+below them, and the first stage, N1 under P1, sits right of the notch. One
+poly line over MP carries the first stage's output to the gates of MP, MN and
+TP, and Metal1 joins TP's source to the island's ntap1.
+
+A
+ptap1 to VSS stands on each side of the island, 0.62 um or more from it
+(NW.f1), between the island and MN and between the island and N1. These ties
+take up holes that MP's forward-biased source-island junction injects into
+the PWell on each rising edge. The island keeps only 0.90 um from the VSS
+edge, too little for a tie below it, so a cell mirrored across VSS has its
+NMOS 1.23 um below the island with no tie between them. The nearest ties
+there are the two ptap1 and the TAP cells of the row. The current that
+reaches the substrate belongs to the study's run with the pnpMPA card, which
+is not built yet.
 
 MP's fingers are 1.0 um wide so that the notch stays shallow. The kit's DRC
 generates nBuLay 1.0 um inside every NWell that is at least 3.0 um wide
@@ -127,10 +135,11 @@ bands share. With two 2.0 um fingers the notch began 5.94 um above VSS, that
 height was 1.56 um, and the nBuLay broke into two pieces 0.71 um apart.
 ``signoff run`` found this in its abutment array with the 24-site drawing on
 2026-12-19. The notch now begins 4.94 um above VSS and the shared height is
-3.56 um. A sweep of 240 placements of two BUFBD_X2 across VDD, every offset
-up to 28.8 um in both flips, run on 2026-12-19 with a KLayout script outside
-the project and the derivation of section 4.2, found 18 placements that break
-NBL.b with the 24-site drawing and none with the 28-site one.
+3.56 um. A sweep of 240 placements of two BUFBD_X2 across VDD, offsets from
+-14.4 um to 13.9 um in 0.48 um steps in all four flips, run on 2026-12-19
+with a KLayout script outside the project and the derivation of section 4.2,
+found 18 placements that break NBL.b with the 24-site drawing and none with
+the 28-site one.
 
 The row height of 16 tracks was set with a floorplan of this output stage
 before the cell was drawn. The kit's deck judged NW.b1 and NW.f1 on that

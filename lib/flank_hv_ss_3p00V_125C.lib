@@ -412,9 +412,9 @@ library (flank_hv_ss_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00676353;
-      rise_capacitance : 0.00676612;
-      fall_capacitance : 0.00676093;
+      capacitance : 0.00682259;
+      rise_capacitance : 0.00682526;
+      fall_capacitance : 0.00681992;
       max_transition : 3;
     }
     pin (Y) {
@@ -429,52 +429,52 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.188736, 0.257693, 0.371909, 0.633984, 1.25638", \
-            "0.211035, 0.279797, 0.393958, 0.656046, 1.2785", \
-            "0.300296, 0.369896, 0.48356, 0.745124, 1.36733", \
-            "0.375091, 0.450909, 0.568934, 0.830925, 1.4523", \
-            "0.427888, 0.508442, 0.630682, 0.893321, 1.51438", \
-            "0.511611, 0.600465, 0.731859, 0.998118, 1.61871", \
-            "0.570214, 0.665489, 0.804807, 1.07671, 1.6985" \
+            "0.189331, 0.258313, 0.372557, 0.63464, 1.25703", \
+            "0.211572, 0.28036, 0.394551, 0.656651, 1.2791", \
+            "0.300847, 0.370468, 0.484161, 0.745731, 1.36792", \
+            "0.375707, 0.451551, 0.569623, 0.83164, 1.45303", \
+            "0.42856, 0.509142, 0.631422, 0.894108, 1.51519", \
+            "0.512393, 0.601262, 0.732705, 0.999011, 1.61963", \
+            "0.57108, 0.666366, 0.805742, 1.07769, 1.6995" \
           );
         }
         rise_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0572066, 0.123119, 0.26633, 0.643344, 1.56289", \
-            "0.0572043, 0.12318, 0.266364, 0.643337, 1.56285", \
-            "0.0643816, 0.128698, 0.26841, 0.643604, 1.56291", \
-            "0.0775607, 0.143474, 0.278291, 0.646111, 1.56296", \
-            "0.0881258, 0.155536, 0.287513, 0.649553, 1.56393", \
-            "0.107611, 0.178175, 0.308807, 0.658933, 1.56653", \
-            "0.12368, 0.196929, 0.328712, 0.671604, 1.57152" \
+            "0.0572334, 0.123165, 0.266372, 0.643349, 1.56289", \
+            "0.0572314, 0.123235, 0.266397, 0.643349, 1.56285", \
+            "0.0643864, 0.128728, 0.268441, 0.643615, 1.56289", \
+            "0.077542, 0.143479, 0.27835, 0.646148, 1.56297", \
+            "0.0881362, 0.15557, 0.287561, 0.649619, 1.5639", \
+            "0.107526, 0.1782, 0.308853, 0.658959, 1.56656", \
+            "0.123608, 0.196934, 0.328793, 0.671614, 1.57153" \
           );
         }
         cell_fall (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.253547, 0.336115, 0.472491, 0.782679, 1.51454", \
-            "0.276865, 0.359201, 0.495539, 0.805725, 1.53762", \
-            "0.37856, 0.458938, 0.594187, 0.90447, 1.63657", \
-            "0.485522, 0.569328, 0.705651, 1.01508, 1.74674", \
-            "0.569021, 0.655458, 0.792675, 1.1027, 1.83377", \
-            "0.720339, 0.812069, 0.953313, 1.26181, 1.99322", \
-            "0.84458, 0.940858, 1.08699, 1.39701, 2.12714" \
+            "0.254219, 0.336822, 0.473226, 0.78341, 1.51525", \
+            "0.277468, 0.359839, 0.496208, 0.806388, 1.53826", \
+            "0.379128, 0.459545, 0.594825, 0.905103, 1.6372", \
+            "0.486146, 0.57, 0.706378, 1.01582, 1.74748", \
+            "0.569675, 0.656161, 0.793447, 1.10351, 1.83455", \
+            "0.721053, 0.812849, 0.954164, 1.26271, 1.99414", \
+            "0.845374, 0.94171, 1.08791, 1.39798, 2.12813" \
           );
         }
         fall_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0580771, 0.130199, 0.285606, 0.693428, 1.6882", \
-            "0.0581053, 0.130248, 0.285633, 0.693424, 1.6882", \
-            "0.0599276, 0.131863, 0.28622, 0.693447, 1.68816", \
-            "0.0712748, 0.142753, 0.291814, 0.694309, 1.68812", \
-            "0.0801399, 0.151958, 0.297706, 0.697157, 1.68829", \
-            "0.0973944, 0.171046, 0.311343, 0.702221, 1.69105", \
-            "0.112637, 0.188356, 0.327065, 0.709465, 1.69388" \
+            "0.0581146, 0.13026, 0.285651, 0.693437, 1.68815", \
+            "0.0581423, 0.130311, 0.285665, 0.693435, 1.68815", \
+            "0.0599357, 0.131921, 0.286254, 0.693435, 1.68815", \
+            "0.0712927, 0.14282, 0.291881, 0.694281, 1.6881", \
+            "0.0801433, 0.152026, 0.297794, 0.697189, 1.6882", \
+            "0.0973964, 0.171118, 0.311448, 0.70226, 1.69109", \
+            "0.112616, 0.188413, 0.327135, 0.709505, 1.6939" \
           );
         }
       }
@@ -484,26 +484,26 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.119553, 0.118551, 0.120569, 0.122198, 0.12303", \
-            "0.116579, 0.116335, 0.118315, 0.120092, 0.121006", \
-            "0.131905, 0.126285, 0.125271, 0.126044, 0.126834", \
-            "0.160318, 0.149697, 0.144801, 0.142962, 0.142683", \
-            "0.189134, 0.174867, 0.166997, 0.162638, 0.160975", \
-            "0.253418, 0.233024, 0.219984, 0.2106, 0.205625", \
-            "0.316459, 0.291544, 0.274356, 0.260636, 0.252383" \
+            "0.119424, 0.118411, 0.12042, 0.122047, 0.122868", \
+            "0.116393, 0.116148, 0.118121, 0.119894, 0.120804", \
+            "0.131656, 0.126039, 0.125021, 0.125791, 0.126589", \
+            "0.160038, 0.149427, 0.14453, 0.142689, 0.142408", \
+            "0.188832, 0.174583, 0.166715, 0.162354, 0.160689", \
+            "0.253084, 0.232723, 0.219685, 0.210302, 0.205327", \
+            "0.3161, 0.291219, 0.274046, 0.260337, 0.252077" \
           );
         }
         fall_power (energy_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.15426, 0.166644, 0.172853, 0.177989, 0.18105", \
-            "0.160777, 0.164324, 0.170548, 0.17579, 0.178927", \
-            "0.169144, 0.168706, 0.173362, 0.179086, 0.183014", \
-            "0.192618, 0.186804, 0.187983, 0.192425, 0.196644", \
-            "0.217591, 0.207866, 0.206137, 0.208883, 0.212762", \
-            "0.27572, 0.25933, 0.252126, 0.250817, 0.25312", \
-            "0.334405, 0.313052, 0.301168, 0.29596, 0.296201" \
+            "0.15479, 0.167301, 0.173487, 0.178605, 0.18165", \
+            "0.161395, 0.164931, 0.171135, 0.17636, 0.179484", \
+            "0.169717, 0.169263, 0.173898, 0.179604, 0.183522", \
+            "0.193173, 0.187354, 0.18851, 0.192931, 0.197134", \
+            "0.218131, 0.20841, 0.206661, 0.209384, 0.213246", \
+            "0.276235, 0.259867, 0.252647, 0.251314, 0.253595", \
+            "0.334904, 0.313583, 0.30169, 0.296458, 0.296674" \
           );
         }
       }

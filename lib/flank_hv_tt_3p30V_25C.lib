@@ -407,14 +407,14 @@ library (flank_hv_tt_3p30V_25C) {
       when : "!A";
     }
     leakage_power () {
-      value : 0.763231;
+      value : 0.763211;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00704787;
-      rise_capacitance : 0.00704796;
-      fall_capacitance : 0.00704778;
+      capacitance : 0.00710697;
+      rise_capacitance : 0.00710703;
+      fall_capacitance : 0.00710692;
       max_transition : 3;
     }
     pin (Y) {
@@ -429,52 +429,52 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.125295, 0.169728, 0.243088, 0.411434, 0.811478", \
-            "0.14619, 0.190349, 0.263517, 0.431842, 0.831991", \
-            "0.210257, 0.257389, 0.331639, 0.499033, 0.898354", \
-            "0.252564, 0.304428, 0.38263, 0.550139, 0.948617", \
-            "0.278028, 0.333586, 0.415871, 0.58462, 0.982444", \
-            "0.307774, 0.36971, 0.45978, 0.633886, 1.03263", \
-            "0.318115, 0.384766, 0.481011, 0.661172, 1.06366" \
+            "0.125667, 0.170115, 0.243496, 0.411842, 0.811901", \
+            "0.146521, 0.190696, 0.263889, 0.432208, 0.832353", \
+            "0.210631, 0.257773, 0.332052, 0.499452, 0.898769", \
+            "0.252989, 0.304861, 0.38309, 0.550627, 0.949137", \
+            "0.278492, 0.334065, 0.416378, 0.585153, 0.983001", \
+            "0.308328, 0.370283, 0.460364, 0.634519, 1.03327", \
+            "0.31871, 0.3854, 0.481668, 0.661865, 1.06436" \
           );
         }
         rise_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0376931, 0.0794302, 0.169636, 0.408671, 0.992146", \
-            "0.0377182, 0.0795773, 0.169714, 0.408685, 0.992146", \
-            "0.0480973, 0.0893566, 0.175039, 0.40966, 0.992173", \
-            "0.0598075, 0.102398, 0.184988, 0.413085, 0.993004", \
-            "0.0694293, 0.113264, 0.195194, 0.417482, 0.99416", \
-            "0.0871169, 0.133494, 0.216735, 0.431227, 0.999779", \
-            "0.101967, 0.150575, 0.235287, 0.446192, 1.00931" \
+            "0.0377101, 0.0794612, 0.169649, 0.408674, 0.992125", \
+            "0.0377334, 0.0796064, 0.169737, 0.408678, 0.992139", \
+            "0.0481051, 0.0893642, 0.175064, 0.409673, 0.992195", \
+            "0.0597853, 0.1024, 0.184999, 0.413193, 0.992952", \
+            "0.0694184, 0.113261, 0.195253, 0.417511, 0.994194", \
+            "0.0871026, 0.133506, 0.216718, 0.43122, 0.999789", \
+            "0.101878, 0.150544, 0.235416, 0.446211, 1.0093" \
           );
         }
         cell_fall (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.164858, 0.217821, 0.305316, 0.505008, 0.97663", \
-            "0.189863, 0.242483, 0.32982, 0.529549, 1.00126", \
-            "0.289519, 0.342122, 0.428407, 0.627324, 1.09883", \
-            "0.385758, 0.440786, 0.52864, 0.727298, 1.19789", \
-            "0.464937, 0.522082, 0.611653, 0.809287, 1.27967", \
-            "0.613759, 0.675113, 0.769356, 0.96824, 1.43717", \
-            "0.740889, 0.805755, 0.904033, 1.10607, 1.57675" \
+            "0.16527, 0.218254, 0.305769, 0.505455, 0.977054", \
+            "0.19022, 0.24286, 0.330216, 0.529942, 1.00163", \
+            "0.289882, 0.342514, 0.428825, 0.627741, 1.09925", \
+            "0.386144, 0.441209, 0.529103, 0.727786, 1.19834", \
+            "0.46536, 0.522531, 0.612148, 0.809811, 1.28022", \
+            "0.614213, 0.675622, 0.769915, 0.968829, 1.43777", \
+            "0.741389, 0.806315, 0.904644, 1.10672, 1.57741" \
           );
         }
         fall_transition (delay_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.0369456, 0.0825493, 0.180504, 0.439507, 1.07192", \
-            "0.0369913, 0.082646, 0.180537, 0.439536, 1.07193", \
-            "0.0428008, 0.0878128, 0.182432, 0.439685, 1.07184", \
-            "0.0522168, 0.0979068, 0.189269, 0.441897, 1.0719", \
-            "0.0602448, 0.106748, 0.195822, 0.444316, 1.07309", \
-            "0.0760055, 0.124539, 0.212468, 0.452033, 1.07574", \
-            "0.0890868, 0.139984, 0.228068, 0.463459, 1.08147" \
+            "0.0369684, 0.0825912, 0.18052, 0.4395, 1.07191", \
+            "0.0370158, 0.0826888, 0.180557, 0.439527, 1.07185", \
+            "0.0428157, 0.0878632, 0.182437, 0.439671, 1.07187", \
+            "0.0522245, 0.0979584, 0.189321, 0.441916, 1.07195", \
+            "0.0602609, 0.106794, 0.195876, 0.444373, 1.0731", \
+            "0.076002, 0.124586, 0.212525, 0.452066, 1.07575", \
+            "0.0891451, 0.140037, 0.228166, 0.463524, 1.08148" \
           );
         }
       }
@@ -484,26 +484,26 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.155184, 0.151764, 0.152947, 0.154552, 0.155267", \
-            "0.155867, 0.150714, 0.151361, 0.153137, 0.154098", \
-            "0.200681, 0.186113, 0.17883, 0.175655, 0.174728", \
-            "0.26616, 0.24332, 0.22906, 0.219249, 0.214452", \
-            "0.330786, 0.301876, 0.28237, 0.266861, 0.257753", \
-            "0.472083, 0.433721, 0.404751, 0.37874, 0.360687", \
-            "0.609126, 0.564696, 0.527504, 0.493224, 0.466641" \
+            "0.155023, 0.1516, 0.152772, 0.154366, 0.155076", \
+            "0.155643, 0.150481, 0.151119, 0.152894, 0.153843", \
+            "0.200366, 0.185809, 0.178523, 0.175345, 0.174415", \
+            "0.265792, 0.242985, 0.228726, 0.218914, 0.214118", \
+            "0.330384, 0.301516, 0.282019, 0.26651, 0.257411", \
+            "0.471622, 0.433319, 0.404372, 0.378377, 0.360338", \
+            "0.608621, 0.564253, 0.527084, 0.492832, 0.466268" \
           );
         }
         fall_power (energy_7x5) {
           index_1 ("0.02, 0.1, 0.4, 0.8, 1.2, 2.1, 3");
           index_2 ("0.002, 0.02, 0.06, 0.16, 0.4");
           values ( \
-            "0.205984, 0.208468, 0.215271, 0.221188, 0.224786", \
-            "0.204715, 0.205804, 0.212442, 0.218692, 0.222577", \
-            "0.234718, 0.227937, 0.229571, 0.234868, 0.239453", \
-            "0.288927, 0.273828, 0.269118, 0.270544, 0.274311", \
-            "0.344827, 0.323619, 0.313683, 0.311037, 0.313088", \
-            "0.471304, 0.440211, 0.420437, 0.409184, 0.406364", \
-            "0.59652, 0.558772, 0.530527, 0.511607, 0.50349" \
+            "0.206784, 0.209254, 0.216027, 0.221924, 0.225493", \
+            "0.205458, 0.206517, 0.213127, 0.219354, 0.223217", \
+            "0.235392, 0.228602, 0.230208, 0.235481, 0.240046", \
+            "0.28957, 0.274481, 0.269748, 0.271145, 0.274874", \
+            "0.345448, 0.324265, 0.314312, 0.311636, 0.313659", \
+            "0.471891, 0.440847, 0.421066, 0.409784, 0.406933", \
+            "0.597086, 0.559399, 0.53116, 0.512211, 0.504061" \
           );
         }
       }

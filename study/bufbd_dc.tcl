@@ -18,8 +18,9 @@ namespace eval bufbd_dc {
     variable check_state low
     variable tolerance 0.01
 
-    # Figures that every bench run prints, the node voltages and each finger's junction currents
-    variable voltages {voltage_island voltage_output voltage_gate voltage_supply voltage_other}
+    # Figures that every bench run prints, the node voltages, the supply current
+    # and each finger's junction currents
+    variable voltages {voltage_island voltage_output voltage_gate voltage_supply voltage_other supply_current}
     variable junctions {ijsbot ijssti ijsgat ijdbot ijdsti ijdgat}
 }
 
@@ -165,6 +166,7 @@ proc bufbd_dc::bench_deck {netlist ports device corner state level} {
     append text "let voltage_output = v(Y)\n"
     append text "let voltage_gate = [voltage [dict get $device gate] $ports]\n"
     append text "let voltage_supply = v(VDD)\n"
+    append text "let supply_current = -i(vvdd)\n"
     append text "let voltage_other = [voltage [dict get $device other] $ports]\n"
     foreach finger [dict get $device fingers] {
         set name [string tolower [dict get $finger name]]
@@ -279,9 +281,9 @@ proc bufbd_dc::main {arguments} {
             flush stdout
             set values [run $folder [figures $device]]
             set current [junction $device $values]
-            puts [format "bufbd_dc: %s: island %.4f V, Y %.4f V, MP's source junction %s pA forward into the island" \
+            puts [format "bufbd_dc: %s: island %.4f V, Y %.4f V, VDD current %s pA, MP's source junction %s pA forward into the island" \
                 $label [dict get $values voltage_island] [dict get $values voltage_output] \
-                [picoamperes [dict get $current sum]]]
+                [picoamperes [dict get $values supply_current]] [picoamperes [dict get $current sum]]]
             flush stdout
             lappend rows [list $corner $state $values $current]
         }
@@ -326,14 +328,16 @@ proc bufbd_dc::main {arguments} {
 
     # Write the table
     set text "BUFBD_X2 DC operating points from $netlist\n"
-    append text "Junction currents flow forward from MP's VDD terminal into the island (pA), from PSP's ijsbot, ijssti and ijsgat.\n\n"
-    append text [format "%-6s %7s %8s %-5s %10s %8s %11s %11s %11s %11s\n" corner "VDD (V)" "temp (C)" A \
-        "island (V)" "Y (V)" "bottom" "STI edge" "gate edge" "sum"]
+    append text "VDD is the current that the cell draws from its supply (pA). Junction currents flow forward\n"
+    append text "from MP's VDD terminal into the island (pA), from PSP's ijsbot, ijssti and ijsgat.\n\n"
+    append text [format "%-6s %7s %8s %-5s %10s %8s %11s %11s %11s %11s %11s\n" corner "VDD (V)" "temp (C)" A \
+        "island (V)" "Y (V)" "VDD (pA)" "bottom" "STI edge" "gate edge" "sum"]
     foreach row $rows {
         lassign $row corner state values current
-        append text [format "%-6s %7.2f %8.0f %-5s %10.4f %8.4f %11s %11s %11s %11s\n" \
+        append text [format "%-6s %7.2f %8.0f %-5s %10.4f %8.4f %11s %11s %11s %11s %11s\n" \
             [dict get $corner name] [dict get $corner vdd] [dict get $corner temp] $state \
             [dict get $values voltage_island] [dict get $values voltage_output] \
+            [picoamperes [dict get $values supply_current]] \
             [picoamperes [dict get $current bottom]] [picoamperes [dict get $current sti]] \
             [picoamperes [dict get $current gate]] [picoamperes [dict get $current sum]]]
     }

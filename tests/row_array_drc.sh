@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${PYTHON_EXE:?PYTHON_EXE is not set}"
 run_drc="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+decks="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
 out=build/arrays
 cores=$(nproc)
 
@@ -26,7 +27,7 @@ for cell in "$@"; do
     gds+=("build/gds/$cell.gds")
 done
 
-# Lay the cells between TAP cells in three rows, mirrored across both rails
+# Lay the cells between TAP cells in five rows, mirrored across both rails
 rm -rf "$out"
 mkdir -p "$out"
 echo "row_array_drc: building the array of $*"
@@ -34,11 +35,33 @@ echo "row_array_drc: building the array of $*"
     || fail "row_array.py could not build the array"
 
 # Run the kit's DRC, main and extra rules, on the array
+#   run_drc.py exits non-zero on violations too, so its report decides. It
+#   gives every table process as many threads as --density_thr, by default
+#   the machine's core count, so one thread each keeps the processes to the
+#   cores.
 echo "row_array_drc: kit DRC of ROW_ARRAY"
-#   run_drc.py exits non-zero on violations too, so its report decides.
 status=0
 "$PYTHON_EXE" "$run_drc" --path="$out/array.gds" --topcell=ROW_ARRAY \
-    --run_dir="$out/drc" --no_density --mp="$cores" > "$out/drc.out" 2>&1 || status=$?
+    --run_dir="$out/drc" --no_density --mp="$cores" --density_thr=1 > "$out/drc.out" 2>&1 || status=$?
+
+# Check that every table of the kit's deck ran to its end
+#   run_drc.py logs a table whose KLayout run failed, or whose report it cannot
+#   parse, and merges the reports of the others, so such a table shows only in
+#   the logs.
+grep -q "generated an exception" "$out/drc.out" && fail "a table of run_drc.py failed (see $out/drc.out)"
+grep -q "Error parsing" "$out/drc.out" && fail "run_drc.py could not read a table's report (see $out/drc.out)"
+tables=(sg13g2_maximal)
+for deck in "$decks"/{feol,beol,forbidden,geometry,pin}/*.drc; do
+    name=$(basename "$deck" .drc)
+    name=${name#*_}
+    tables+=("${name#*_}")
+done
+for table in "${tables[@]}"; do
+    log="$out/drc/array_ROW_ARRAY_$table.log"
+    [ -s "$log" ] || fail "run_drc.py wrote no log of table $table"
+    tail -n 1 "$log" | grep -q "completed in" || fail "table $table did not run to its end (see $log)"
+done
+echo "row_array_drc: ${#tables[@]} tables ran to their end"
 
 # Count the markers in the one report
 reports=("$out"/drc/*_full.lyrdb)

@@ -66,6 +66,43 @@ proc agreement_case {name netlist} {
     return $problems
 }
 
+# Compare the supply current at tt with the leakage of the committed typical Liberty
+#   The characteriser works its leakage out in runs of its own, so the two
+#   figures come from two simulations of the same netlist.
+source [file join $root scripts liberty.tcl]
+proc leakage_case {} {
+    global root
+    lassign [run_bench leakage [file join $root build extracted BUFBD_X2.spice]] status output message table
+    if {$status != 0} {
+        return [list "exit status $status: $message"]
+    }
+    set library [liberty::read [file join $root lib flank_hv_tt_3p30V_25C.lib]]
+    set cell [liberty::group $library cell BUFBD_X2]
+    set problems {}
+    foreach {state when} {low !A high A} {
+        if {![regexp -line "^tt +3.30 +25 +$state +\\S+ +\\S+ +(\\S+) " [read_text $table] -> bench]} {
+            lappend problems "the table holds no tt row with A $state"
+            continue
+        }
+        set liberty ""
+        foreach group [liberty::groups $cell leakage_power] {
+            if {[string trim [liberty::attr $group when] "\""] eq $when} {
+                set liberty [expr {[liberty::attr $group value] / 3.3}]
+            }
+        }
+        if {$liberty eq ""} {
+            lappend problems "the Liberty has no leakage_power when $when"
+            continue
+        }
+        puts [format "test_bufbd_dc: leakage: A %s, bench %s pA, Liberty %.4g pA" $state $bench $liberty]
+        if {abs($bench - $liberty) > 0.02 * $liberty} {
+            lappend problems "A $state: the bench draws $bench pA from VDD, the Liberty gives $liberty pA"
+        }
+    }
+    return $problems
+}
+report_case bufbd_dc leakage/liberty [leakage_case]
+
 # Second simulation on the extracted netlist, the schematic and MP drawn as two fingers
 report_case bufbd_dc second_simulation/extracted \
     [agreement_case extracted [file join $root build extracted BUFBD_X2.spice]]

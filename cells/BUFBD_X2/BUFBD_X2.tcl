@@ -14,10 +14,13 @@ flank::frame no_band 1 psd_top 0
 #   MP has four 1.0 um fingers so that the island stays low. The notch over it
 #   then leaves enough band for the kit's generated nBuLay to run through
 #   unbroken when a row mirrored across VDD has a notch elsewhere (NBL.b).
-set mp_left 4.89
+set tp_left 0.18
+set tp_right [expr {$tp_left + 1.18}]
+set island_left [expr {$tp_right + 0.62 + $template(island_to_band)}]
+set island_tap_left [expr {$island_left + 0.62}]
+set mp_left [expr {$island_tap_left + 0.55}]
 set mp_bottom 1.52
 set mp_width 1.00
-set island_left 3.72
 set island_bottom $template(island_to_edge)
 set island_top [expr {$mp_bottom + $mp_width + 0.62}]
 set mp [flank::mos p $mp_left $mp_bottom $mp_width $template(pmos_length) 4]
@@ -25,7 +28,7 @@ set mp_right [expr {[lindex $mp 1 end] + 0.23}]
 set island_right [expr {$mp_right + 0.62}]
 flank::rect nwell $island_left $island_bottom $island_right $island_top
 flank::waiver $island_left $island_bottom $island_right $island_top
-flank::tie ntap 4.34 $mp_bottom 4.64 [expr {$mp_bottom + $mp_width}]
+flank::tie ntap $island_tap_left $mp_bottom [expr {$island_tap_left + 0.30}] [expr {$mp_bottom + $mp_width}]
 
 # Notch the band over the island, keeping NW.b1 to it on three sides
 set notch_left [expr {$island_left - $template(island_to_band)}]
@@ -40,12 +43,14 @@ set band_tap_bottom 5.99
 flank::hint PSD 0 $template(psd_line) $notch_left [expr {$band_tap_bottom - 0.03}]
 flank::hint PSD $notch_right $template(psd_line) $width [expr {$height - $template(psd_top_gap)}]
 
-# Draw MN by VSS and the ptap1 between MN and the island
+# Draw MN by VSS and a ptap1 on each side of the island
 set mn [flank::mos n 0.31 $template(vss_margin) 1.00 $template(nmos_length) 2]
+set right_tap [expr {$island_right + 0.62}]
 flank::tie ptap 2.78 $template(vss_margin) 3.08 2.32
+flank::tie ptap $right_tap $template(vss_margin) [expr {$right_tap + 0.30}] 2.32
 
 # Draw TP in the band and the band's own ntap1 above it
-set tp [flank::mos p 0.12 3.56 2.00 $template(pmos_length)]
+set tp [flank::mos p $tp_left 3.56 2.00 $template(pmos_length)]
 flank::tie ntap 0.30 $band_tap_bottom 0.90 6.29
 
 # Draw the first stage right of the island, N1 under P1
@@ -57,7 +62,9 @@ set p1 [flank::mos p $stage_left 3.56 2.00 $template(pmos_length)]
 foreach strip [list [lindex $mn 1 0] [lindex $mn 1 2] [lindex $n1 1 1]] {
     flank::rect m1 $strip 0 [expr {$strip + 0.16}] 0.50
 }
-flank::rect m1 2.85 0 3.01 0.50
+foreach strip [list 2.85 [expr {$right_tap + 0.07}]] {
+    flank::rect m1 $strip 0 [expr {$strip + 0.16}] 0.50
+}
 
 # Tie MP's sources, the band ntap1 and P1's source to VDD
 foreach strip [list [lindex $mp 1 0] [lindex $mp 1 2] [lindex $mp 1 4]] {
@@ -69,8 +76,9 @@ flank::rect m1 0.37 6.20 0.83 $height
 
 # Link TP's source to the island's ntap1
 set tp_source [lindex $tp 1 1]
-flank::rect m1 $tp_source 4.30 4.57 4.50
-flank::rect m1 4.41 2.40 4.57 4.50
+set link [expr {$island_tap_left + 0.07}]
+flank::rect m1 $tp_source 4.30 [expr {$link + 0.16}] 4.50
+flank::rect m1 $link 2.40 [expr {$link + 0.16}] 4.50
 
 # Join the gates of N1 and P1 and bring them to the input contact
 set a_track 26

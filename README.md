@@ -32,7 +32,7 @@ The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are commi
 Run `make test` to test the library. It runs these stages in order:
 
 1. the unit tests, with `tclsh tests/run.tcl`
-2. the kit's DRC on an array of every row cell in three rows (`make arrays`)
+2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
 3. the DC operating points of BUFBD_X2 (`make study`)
 4. `signoff run signoff/flank.toml`, exactly once
 
