@@ -89,46 +89,7 @@ proc flank::waiver {x1 y1 x2 y2} {
 #   fingers the number of gates. Returns the x edges of each gate and the left
 #   x of each contact strip, source and drain strips alternating from the left.
 proc flank::mos {kind x0 y0 w l {fingers 1}} {
-    set diff hv${kind}diff
-    set fet hv${kind}fet
-    set contact hv${kind}dc
-    set enclosure 0.07
-    set cut 0.16
-    set gap 0.11
-    set strip [expr {$enclosure + $cut + $gap}]
-    set inner [expr {$gap + $cut + $gap}]
-    set x1 [flank::grid [expr {$x0 + 2 * $strip + $fingers * $l + ($fingers - 1) * $inner}]]
-    set y1 [flank::grid [expr {$y0 + $w}]]
-    flank::rect $diff $x0 $y0 $x1 $y1
-
-    set gates {}
-    set x [expr {$x0 + $strip}]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set gx0 [flank::grid $x]
-        set gx1 [flank::grid [expr {$x + $l}]]
-        flank::rect $fet $gx0 $y0 $gx1 $y1
-        flank::rect poly $gx0 [expr {$y0 - 0.18}] $gx1 $y0
-        flank::rect poly $gx0 $y1 $gx1 [expr {$y1 + 0.18}]
-        lappend gates [list $gx0 $gx1]
-        set x [expr {$x + $l + $inner}]
-    }
-
-    # Place contact strips left of the first gate and right of every gate
-    set strips {}
-    lappend strips [flank::grid [expr {$x0 + $enclosure}]]
-    foreach gate $gates {
-        lappend strips [flank::grid [expr {[lindex $gate 1] + $gap}]]
-    }
-
-    # Keep contacts clear of the rails
-    global template
-    set cy0 [expr {max($y0 + $enclosure, $template(contact_margin))}]
-    set cy1 [expr {min($y1 - $enclosure, $template(height) - $template(contact_margin))}]
-    foreach cx $strips {
-        flank::rect $contact $cx $cy0 [expr {$cx + $cut}] $cy1
-        flank::rect m1 $cx [expr {$cy0 - 0.05}] [expr {$cx + $cut}] [expr {$cy1 + 0.05}]
-    }
-    return [list $gates $strips]
+    return [flank::mos_chain $kind $x0 $y0 $l [lrepeat $fingers $w]]
 }
 
 # Draw a poly contact centred on (x, y) with its Metal1 pad
