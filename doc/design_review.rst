@@ -27,8 +27,9 @@ Findings of the plan's review
      - Fixed. BUFBD_X2 carries its own ntap1 to VDD in its band, left of
        the notch over MP's island (``cells/BUFBD_X2/BUFBD_X2.tcl``). The
        other row cells stay tapless.
-     - ``signoff run signoff/flank.toml`` on 2026-12-19 passed the lvs and
-       pex items of BUFBD_X2, and ``signoff extract`` wrote its netlist with
+     - ``signoff run signoff/flank.toml`` in the 2-core run of ``.ci/run``
+       under item 5 passed the lvs and pex items of BUFBD_X2, and
+       ``signoff extract`` wrote its netlist with
        MP's body on ``island`` and TP's on VDD, which the characteriser and
        ``study/bufbd_dc.tcl`` simulate.
    * - 2
@@ -76,8 +77,9 @@ Findings of the plan's review
        ``make test`` runs ``signoff run signoff/flank.toml``, once.
      - The time of each stage, which ``.ci/run`` prints. A run of
        ``.ci/run`` on a clean clone held to 2 cores (``taskset -c 0,1``)
-       took 350 s on 2026-12-19, 259 s of it in ``make floorplan`` and 19 s
-       in characterisation.
+       took 332 s on 2026-12-19 with six cells: 113 s to build, 103 s of it
+       in characterisation, 40 s of unit tests, 117 s for the row array,
+       3 s for the DC bench and 54 s for ``signoff run``.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
@@ -137,11 +139,11 @@ Findings of the plan's review
        (``doc/characterization.rst``).
      - ``scripts/characterize.tcl`` prints each cell's transient count and
        ngspice time, and ``scripts/stage.sh`` prints the stage time in the
-       CI log. A run of ``make lib`` held to 2 cores on 2026-12-19 made 196
-       transients for INV_X1 at tt and ss in 16.6 s, and the same stage took
-       19 s in the 2-core run of ``.ci/run`` under item 5. The extrapolation for
-       release 2 is 38 minutes at three corners, over the budget, and stands
-       as a row in ``signoff/pending``.
+       CI log. A run of the characteriser held to 2 cores on 2026-12-19 made
+       673 transients for the six cells at tt and ss in 113.7 s, and the
+       same stage took 103 s in the 2-core run of ``.ci/run`` under item 5.
+       The extrapolation for release 2 is at least 38 minutes at three
+       corners, over the budget, and stands as a row in ``signoff/pending``.
    * - 12
      - A TAP at least every 40 um meets LU.a only at its edge, and OpenROAD's
        tapcell distance may mean twice the spacing within a row.
