@@ -1135,6 +1135,20 @@ proc characterize::library_text {corner keys} {
     return "$text\}\n"
 }
 
+# Set command-line options over their defaults; returns the options
+proc characterize::options {defaults arguments usage} {
+    if {[llength $arguments] % 2 != 0} {
+        fail "usage: $usage"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            fail "unknown option $option"
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
+}
+
 # Characterise every cell at every corner and write the Liberty files
 proc characterize::main {arguments} {
     variable root
@@ -1154,15 +1168,8 @@ proc characterize::main {arguments} {
         -cells [file join $root cells library.tcl] -netlists [file join $root build extracted] \
         -lef [file join $root build lef] -out [file join $root build lib] \
         -work [file join $root build characterize] -jobs "" -only {}]
-    if {[llength $arguments] % 2 != 0} {
-        fail "usage: characterize.tcl ?-config FILE? ?-cells FILE? ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-work DIR? ?-jobs N? ?-only CELLS?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            fail "unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [options $options $arguments \
+        "characterize.tcl ?-config FILE? ?-cells FILE? ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-work DIR? ?-jobs N? ?-only CELLS?"]
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
         set jobs [exec nproc]

@@ -243,15 +243,8 @@ proc bufbd_dc::main {arguments} {
     set options [dict create -netlist [file join $root build extracted BUFBD_X2.spice] \
         -config [file join $root signoff flank.toml] -work [file join $root build study bufbd_dc] \
         -out [file join $root build study bufbd_dc.txt]]
-    if {[llength $arguments] % 2 != 0} {
-        fail "usage: bufbd_dc.tcl ?-netlist FILE? ?-config FILE? ?-work DIR? ?-out FILE?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            fail "unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [characterize::options $options $arguments \
+        "bufbd_dc.tcl ?-netlist FILE? ?-config FILE? ?-work DIR? ?-out FILE?"]
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }

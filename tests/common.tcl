@@ -60,3 +60,16 @@ proc expect_error {label script pattern} {
     }
     return {}
 }
+
+# Judge a command that must refuse its input; returns the problems
+#   status is its exit status, message what it said, pattern what it must say.
+proc expect_refusal {status message pattern} {
+    set problems {}
+    if {$status == 0} {
+        lappend problems "exit status 0, expected a failure"
+    }
+    if {![string match $pattern $message]} {
+        lappend problems "message '$message' does not match '$pattern'"
+    }
+    return $problems
+}

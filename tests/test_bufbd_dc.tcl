@@ -21,13 +21,7 @@ proc run_bench {name netlist} {
 proc refused_case {name netlist pattern} {
     lassign [run_bench $name $netlist] status output message table
     puts "test_bufbd_dc: $name: exit status $status, $message"
-    set problems {}
-    if {$status == 0} {
-        lappend problems "exit status 0, expected a failure"
-    }
-    if {![string match $pattern $message]} {
-        lappend problems "message '$message' does not match '$pattern'"
-    }
+    set problems [expect_refusal $status $message $pattern]
     if {[file exists $table]} {
         lappend problems "wrote a table all the same"
     }

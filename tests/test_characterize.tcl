@@ -144,13 +144,7 @@ proc refused_case {name pattern arguments} {
         -work [file join $scratch work_$name] {*}$arguments] $log $log.err]
     set message [string trim [read_text $log.err]]
     puts "test_characterize: $name: exit status $status, $message"
-    set problems {}
-    if {$status == 0} {
-        lappend problems "exit status 0, expected a failure"
-    }
-    if {![string match $pattern $message]} {
-        lappend problems "message '$message' does not match '$pattern'"
-    }
+    set problems [expect_refusal $status $message $pattern]
     if {[llength [glob -nocomplain -directory $out *.lib]] > 0} {
         lappend problems "wrote a Liberty file all the same"
     }

@@ -53,12 +53,7 @@ proc check_case {name files pattern} {
 
     # Expect a refusal that says why, and no array
     if {$pattern ne ""} {
-        if {$status == 0} {
-            lappend problems "exit status 0, expected a failure"
-        }
-        if {![string match $pattern [lindex $lines end]]} {
-            lappend problems "message '[lindex $lines end]' does not match '$pattern'"
-        }
+        set problems [expect_refusal $status [lindex $lines end] $pattern]
         if {[file exists $out]} {
             lappend problems "wrote $out all the same"
         }
