@@ -658,6 +658,59 @@ proc characterize::check_log {path status} {
     return $text
 }
 
+# Write the start file and the deck of one run folder
+proc characterize::write_run {folder deck} {
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts -nonewline $handle [spiceinit]
+    close $handle
+    set handle [open [file join $folder job.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+}
+
+# Run ngspice in a folder and read the figures it printed in values.txt
+proc characterize::run_values {folder names} {
+    set status 0
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b job.sp > job.log 2>&1"} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "could not run ngspice in $folder: $message"
+        }
+        set status [lindex $code 2]
+    }
+    check_log [file join $folder job.log] $status
+    return [read_values [file join $folder values.txt] $names]
+}
+
+# Read the figures of a values file that ngspice printed
+#   Every line must be a named figure, and every figure must be there.
+proc characterize::read_values {path names} {
+    if {![file readable $path]} {
+        fail "ngspice wrote no $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set values [dict create]
+    foreach line $lines {
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $text -> name value] || $name ni $names} {
+            fail "$path: cannot read '$text'"
+        }
+        dict set values $name [number $value "$path: $name"]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path holds no value of $name"
+        }
+    }
+    return $values
+}
+
 # Start the next jobs on free workers
 proc characterize::dispatch {} {
     variable queue

@@ -89,55 +89,6 @@ proc bufbd_dc::voltage {node ports} {
     return "v(xdut.$node)"
 }
 
-# Write the start file and the deck of one run folder
-proc bufbd_dc::write_run {folder deck} {
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts -nonewline $handle [characterize::spiceinit]
-    close $handle
-    set handle [open [file join $folder job.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-}
-
-# Run ngspice in a folder and read the figures it printed
-#   Every line of values.txt must be a named figure, and every figure must be there.
-proc bufbd_dc::run {folder names} {
-    set status 0
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b job.sp > job.log 2>&1"} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            fail "could not run ngspice in $folder: $message"
-        }
-        set status [lindex $code 2]
-    }
-    characterize::check_log [file join $folder job.log] $status
-    set path [file join $folder values.txt]
-    if {![file readable $path]} {
-        fail "ngspice wrote no $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set values [dict create]
-    foreach line $lines {
-        set text [string trim $line]
-        if {$text eq ""} {
-            continue
-        }
-        if {![regexp {^(\S+) = (\S+)$} $text -> name value] || $name ni $names} {
-            fail "$path: cannot read '$text'"
-        }
-        dict set values $name [characterize::number $value "$path: $name"]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            fail "$path holds no value of $name"
-        }
-    }
-    return $values
-}
-
 # List the figures of a bench run
 proc bufbd_dc::figures {device} {
     variable voltages
@@ -269,10 +220,10 @@ proc bufbd_dc::main {arguments} {
         foreach {state level} $states {
             set label "[dict get $corner name], A $state"
             set folder [file join $work "[dict get $corner name]_$state"]
-            write_run $folder [bench_deck $netlist $ports $device $corner $state $level]
+            characterize::write_run $folder [bench_deck $netlist $ports $device $corner $state $level]
             puts "bufbd_dc: $label: running ngspice in $folder"
             flush stdout
-            set values [run $folder [figures $device]]
+            set values [characterize::run_values $folder [figures $device]]
             set current [junction $device $values]
             puts [format "bufbd_dc: %s: island %.4f V, Y %.4f V, VDD current %s pA, MP's source junction %s pA forward into the island" \
                 $label [dict get $values voltage_island] [dict get $values voltage_output] \
@@ -301,10 +252,10 @@ proc bufbd_dc::main {arguments} {
     }
     lassign $found corner state values current
     set folder [file join $work alone]
-    write_run $folder [alone_deck $device $corner $values]
+    characterize::write_run $folder [alone_deck $device $corner $values]
     puts "bufbd_dc: [dict get $corner name], A $state: running MP alone in $folder"
     flush stdout
-    set alone [dict get [run $folder bulk_current] bulk_current]
+    set alone [dict get [characterize::run_values $folder bulk_current] bulk_current]
     set bench [dict get $current sum]
     if {$bench == 0.0} {
         fail "the bench gives no current through MP's source junction at [dict get $corner name], A $state"
