@@ -17,6 +17,8 @@ set template(rail_width)      0.44 ;# one width for every cell, that of the kit'
 # Signal pins on Metal1, centred on site edges in x and on Metal1 tracks in y
 set template(pin_x_offset)    0.0  ;# the Metal2 track offset of the kit's technology LEF
 set template(pin_width)       0.22 ;# a Via1 (V1.a, 0.19 um) lands inside with V1.c (0.01 um) on both sides
+set template(pin_tracks)      3    ;# Metal1 tracks that each signal pin spans, so the router finds three places to drop a Via1
+set template(pin_end)         0.145 ;# half a Via1 (V1.a, 0.19 um) plus V1.c1 (0.05 um), how far a pin runs past its first and last track
 
 # NWell band from its line to beyond the top edge, overhanging every side
 set template(nwell_line)      2.94 ;# splits the cell height between NMOS and PMOS; NW.c1 and NW.d1 (0.62 um) apart from Activ on both sides

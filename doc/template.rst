@@ -69,6 +69,80 @@ specification (SG13G2 Process Specification, sections 2.4 and 2.5) rates
 VGS up to 3.3 V for these lengths. The shorter minimums of the layout rules
 (Gat.a3, 0.45 um, and Gat.a4, 0.40 um) are not used.
 
+Drawing a cell with the least wiring
+------------------------------------
+
+A cell's own wiring adds to every delay it has, and a capacitance on an input
+counts once for each input that a driver feeds. INV_X1 is drawn to keep its
+wiring low, and ``scripts/draw.tcl`` holds the procedures that it uses, so
+that you can draw every new cell the same way:
+
+* Place the NMOS and the PMOS against the NWell line, NW.d1 and NW.c1
+  (0.62 um) from it, so that the drains meet across the shortest gap and the
+  gates join over the least field.
+* Join the gates with poly no wider than it needs. ``flank::poly_wire``
+  draws Gat.a (0.13 um). Gat.a3 and Gat.a4 bind only the gate over Activ.
+  Where a contact pad meets a gate's end cap, draw the joining poly wide
+  enough that no neck narrower than Gat.a and no notch narrower than Gat.b
+  is left (INV_X1's column runs from MN's left gate edge to 0.13 um past
+  MP's).
+* Put only the cuts that a strip needs. ``flank::cuts`` gives the span of
+  a row of cuts at one end of an Activ, for the ``spans`` of
+  ``flank::mos_chain``. INV_X1 has two cuts on each strip, at the far end
+  of each source and at the near end of each drain. Two cuts of 17 ohm each
+  (SG13G2 Process Specification, section 2.14) put 8.5 ohm in series with a
+  terminal, which the extraction does not show and which is small beside a
+  channel that carries under 0.6 mA (sections 2.4 and 2.5 give 560 uA/um
+  for the NMOS at 0.45 um and 240 uA/um for the PMOS at 0.40 um, and
+  INV_X1's channels are 1 um and 2 um wide and longer). The specification's limit of 0.3 mA per
+  contact (section 2.15) is a limit on the average current. At FO4 and
+  100 MHz a drain's average current is about C VDD f = 27 fF x 3.3 V x
+  100 MHz = 9 uA.
+* Draw each signal pin with ``flank::track_pin``. It spans ``pin_tracks``
+  tracks and runs ``pin_end`` past the first and last, so that a Via1 on
+  either end keeps V1.c1, and no further.
+* Keep an input pin away from the output. INV_X1's A pin stands on the first
+  site edge and its Y pin on the third. The coupling between them fell from
+  0.34 fF to 0.09 fF, and the Miller effect makes it count about twice.
+
+``doc/characterization.rst`` describes the FO4 bench that measures the
+result. This table gives INV_X1 before the repair (commit e2ebec4) and after
+it. The area and wiring come from ``signoff run signoff/flank.toml`` (figures
+``INV_X1.area_um2`` and ``INV_X1.wiring_fF``), and the FO4 delays from
+``signoff sim signoff/flank.toml inv_fo4``, all at tt on 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - INV_X1
+     - Area
+     - Wiring
+     - FO4, extracted
+     - FO4, devices only
+     - Ratio
+   * - before
+     - 12.90 um\ :sup:`2`
+     - 1.872 fF
+     - 217.95 ps
+     - 173.10 ps
+     - 1.259
+   * - after
+     - 12.90 um\ :sup:`2`
+     - 1.029 fF
+     - 194.89 ps
+     - 173.10 ps
+     - 1.126
+
+The wiring on A fell from 0.81 fF to 0.58 fF towards the rails and from
+0.34 fF to 0.09 fF towards Y, and the wiring on Y towards the rails from
+0.54 fF to 0.19 fF. Of the 0.58 fF on A, 0.14 fF is the extraction's charge
+for the gate area, which ``doc/characterization.rst`` explains.
+
+BUF_X2, BUF_X3 and BUFBD_X2 are not redrawn, and no FO4 bench judges them.
+BUF_X2 and BUF_X3 already place their devices against the NWell line and
+give some strips two cuts, but their pins are drawn by hand, most of them
+1.26 um long. BUFBD_X2 keeps MN and N1 against the VSS rail.
+
 DigiBnd
 -------
 

@@ -82,9 +82,9 @@ library (flank_hv_ss_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00711612;
-      rise_capacitance : 0.00711616;
-      fall_capacitance : 0.00711608;
+      capacitance : 0.00637952;
+      rise_capacitance : 0.0063795;
+      fall_capacitance : 0.00637954;
       max_transition : 3;
     }
     pin (Y) {
@@ -99,52 +99,52 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0489458, 0.118561, 0.190795, 0.262247, 0.440126, 0.617697, 1.46936", \
-            "0.0715233, 0.141074, 0.214026, 0.286078, 0.464762, 0.642708, 1.49486", \
-            "0.0969686, 0.190368, 0.263642, 0.335113, 0.513423, 0.691348, 1.54363", \
-            "0.116251, 0.22785, 0.314848, 0.386829, 0.564102, 0.741535, 1.59316", \
-            "0.15604, 0.302712, 0.416289, 0.510772, 0.703929, 0.879819, 1.72789", \
-            "0.187819, 0.361403, 0.494355, 0.604585, 0.832592, 1.02117, 1.86553", \
-            "0.296068, 0.553015, 0.747472, 0.90645, 1.23158, 1.50313, 2.50135" \
+            "0.0415483, 0.111111, 0.183241, 0.254642, 0.432464, 0.610012, 1.46164", \
+            "0.0628881, 0.134259, 0.206951, 0.278852, 0.457348, 0.635205, 1.48724", \
+            "0.0860586, 0.183069, 0.257, 0.328299, 0.506339, 0.684113, 1.53613", \
+            "0.103595, 0.219728, 0.307846, 0.380222, 0.557237, 0.734499, 1.58577", \
+            "0.1398, 0.292964, 0.408061, 0.503258, 0.697359, 0.873107, 1.72077", \
+            "0.16884, 0.350329, 0.485219, 0.596323, 0.8254, 1.0146, 1.85859", \
+            "0.268743, 0.537599, 0.73522, 0.895692, 1.22258, 1.49495, 2.49475" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0362131, 0.127105, 0.228235, 0.329376, 0.582231, 0.835091, 2.04881", \
-            "0.0468851, 0.127073, 0.228236, 0.329379, 0.582235, 0.835095, 2.04881", \
-            "0.0725539, 0.149956, 0.236132, 0.330697, 0.582238, 0.835091, 2.04882", \
-            "0.0918621, 0.183667, 0.26171, 0.347566, 0.583488, 0.8351, 2.04883", \
-            "0.136019, 0.251194, 0.34609, 0.426372, 0.631452, 0.856431, 2.04882", \
-            "0.173889, 0.309071, 0.415993, 0.508628, 0.708748, 0.915955, 2.04919", \
-            "0.31227, 0.519265, 0.670025, 0.793701, 1.05548, 1.28402, 2.26096" \
+            "0.0300895, 0.12093, 0.222061, 0.323201, 0.576058, 0.828917, 2.04263", \
+            "0.0433377, 0.120844, 0.222061, 0.323203, 0.576056, 0.828915, 2.04264", \
+            "0.0651903, 0.145281, 0.230801, 0.324939, 0.576062, 0.828921, 2.04264", \
+            "0.0833456, 0.178153, 0.256842, 0.342322, 0.577601, 0.828925, 2.04265", \
+            "0.124705, 0.244706, 0.340553, 0.421615, 0.626305, 0.85092, 2.04265", \
+            "0.160169, 0.301772, 0.409884, 0.50309, 0.703894, 0.910839, 2.04311", \
+            "0.290653, 0.508608, 0.661945, 0.786643, 1.04949, 1.27858, 2.25583" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0455795, 0.104817, 0.166634, 0.227786, 0.380015, 0.531985, 1.26085", \
-            "0.0655166, 0.126658, 0.18906, 0.250684, 0.403542, 0.555798, 1.28506", \
-            "0.0840854, 0.170714, 0.236359, 0.297466, 0.449921, 0.602085, 1.33124", \
-            "0.0955343, 0.201023, 0.281444, 0.346678, 0.498156, 0.64983, 1.37823", \
-            "0.113944, 0.255013, 0.362592, 0.450803, 0.629889, 0.781373, 1.50617", \
-            "0.12423, 0.292154, 0.419599, 0.523975, 0.736824, 0.912043, 1.63694", \
-            "0.135782, 0.385997, 0.574978, 0.728853, 1.04102, 1.29842, 2.22961" \
+            "0.0392098, 0.0983738, 0.16011, 0.221222, 0.373407, 0.52536, 1.2542", \
+            "0.0578847, 0.120696, 0.182898, 0.244407, 0.397121, 0.54931, 1.27847", \
+            "0.0737923, 0.164065, 0.230542, 0.291511, 0.44375, 0.595799, 1.32475", \
+            "0.0834428, 0.193468, 0.275028, 0.340899, 0.492161, 0.643697, 1.37183", \
+            "0.0982723, 0.245717, 0.354889, 0.443854, 0.623874, 0.775511, 1.49996", \
+            "0.105858, 0.281489, 0.410914, 0.516222, 0.730176, 0.905966, 1.63088", \
+            "0.109204, 0.371004, 0.563082, 0.718488, 1.03246, 1.29075, 2.22352" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0281643, 0.102713, 0.18569, 0.268678, 0.476158, 0.683647, 1.6796", \
-            "0.0393871, 0.102909, 0.185692, 0.268679, 0.476163, 0.683652, 1.67959", \
-            "0.0647573, 0.130236, 0.1973, 0.272477, 0.476167, 0.683649, 1.6796", \
-            "0.0849108, 0.164629, 0.227778, 0.294207, 0.481031, 0.683658, 1.6796", \
-            "0.130095, 0.236603, 0.317573, 0.385638, 0.543155, 0.718974, 1.67962", \
-            "0.168645, 0.297225, 0.391791, 0.470495, 0.635092, 0.792844, 1.6869", \
-            "0.309698, 0.51406, 0.657068, 0.770779, 1.00135, 1.19553, 1.96665" \
+            "0.0231471, 0.0976474, 0.180623, 0.263611, 0.471091, 0.678583, 1.67452", \
+            "0.0353146, 0.098346, 0.180625, 0.263613, 0.471092, 0.678584, 1.67453", \
+            "0.0582414, 0.126775, 0.193141, 0.267926, 0.471101, 0.678587, 1.67454", \
+            "0.0769773, 0.160283, 0.224161, 0.290187, 0.476382, 0.678592, 1.67453", \
+            "0.119023, 0.231065, 0.313155, 0.381768, 0.539254, 0.71471, 1.67455", \
+            "0.154984, 0.290684, 0.386728, 0.46604, 0.631521, 0.788992, 1.6821", \
+            "0.28764, 0.503869, 0.64963, 0.764555, 0.996398, 1.19117, 1.96284" \
           );
         }
       }
@@ -154,26 +154,26 @@ library (flank_hv_ss_3p00V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0473803, 0.0510303, 0.05183, 0.0521441, 0.0524499, 0.0525694, 0.0527241", \
-            "0.0464968, 0.0484815, 0.0497905, 0.050517, 0.0513897, 0.0517741, 0.0522986", \
-            "0.0519071, 0.0504709, 0.0504661, 0.0506978, 0.0512269, 0.051565, 0.0521458", \
-            "0.0585004, 0.0549732, 0.0536155, 0.0530463, 0.0526015, 0.0525182, 0.0525381", \
-            "0.0774497, 0.070552, 0.0665426, 0.0640287, 0.0605249, 0.0587112, 0.0556174", \
-            "0.0970739, 0.0880764, 0.0822077, 0.0781898, 0.0719086, 0.0682206, 0.060993", \
-            "0.187442, 0.173508, 0.162782, 0.154477, 0.13942, 0.128875, 0.102171" \
+            "0.0407907, 0.0443659, 0.0450994, 0.0453787, 0.0456544, 0.0457595, 0.0458945", \
+            "0.0406945, 0.0422718, 0.0433982, 0.0440211, 0.0447655, 0.0450898, 0.0455312", \
+            "0.0465082, 0.0446234, 0.0444083, 0.0445046, 0.0448373, 0.0450696, 0.045465", \
+            "0.0532981, 0.0493049, 0.0477397, 0.0470343, 0.0463761, 0.0461655, 0.0459402", \
+            "0.0725312, 0.0651394, 0.0609244, 0.0582816, 0.0545679, 0.052614, 0.0491992", \
+            "0.0923203, 0.0828155, 0.0767358, 0.0725903, 0.0661055, 0.062282, 0.0547121", \
+            "0.183062, 0.168595, 0.157646, 0.149205, 0.133944, 0.123276, 0.0962428" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "-0.0152315, -0.0119819, -0.0112099, -0.0109035, -0.0105964, -0.0104768, -0.0103146", \
-            "-0.0164785, -0.0143063, -0.0130341, -0.0123475, -0.0115272, -0.011159, -0.010611", \
-            "-0.0113246, -0.0123207, -0.0121792, -0.0119226, -0.0114356, -0.0111472, -0.010636", \
-            "-0.00474887, -0.0078074, -0.00894538, -0.00941942, -0.00983195, -0.00995846, -0.0100866", \
-            "0.0142871, 0.00803138, 0.00426388, 0.00190494, -0.00140927, -0.00318417, -0.00645717", \
-            "0.0340088, 0.025881, 0.0203155, 0.0164601, 0.0104222, 0.00684312, -0.000469615", \
-            "0.1247, 0.112409, 0.102522, 0.0946596, 0.0800665, 0.0697261, 0.043365" \
+            "-0.0159086, -0.0127593, -0.0120437, -0.0117645, -0.011489, -0.0113824, -0.0112355", \
+            "-0.0165276, -0.0146943, -0.0135797, -0.0129811, -0.0122727, -0.0119554, -0.0114844", \
+            "-0.010965, -0.0123712, -0.0124267, -0.0122928, -0.01198, -0.0117834, -0.0114301", \
+            "-0.00420303, -0.00767536, -0.00901619, -0.00962071, -0.0102305, -0.0104698, -0.0108106", \
+            "0.0150853, 0.00842167, 0.00445653, 0.00196728, -0.00155586, -0.00346334, -0.00702679", \
+            "0.0349471, 0.0264142, 0.0206547, 0.0166736, 0.0104313, 0.00671721, -0.000918308", \
+            "0.125944, 0.113243, 0.103172, 0.0951924, 0.0804101, 0.0699446, 0.0432512" \
           );
         }
       }

@@ -82,9 +82,9 @@ library (flank_hv_tt_3p30V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00739813;
-      rise_capacitance : 0.00739822;
-      fall_capacitance : 0.00739804;
+      capacitance : 0.00666154;
+      rise_capacitance : 0.00666158;
+      fall_capacitance : 0.00666149;
       max_transition : 3;
     }
     pin (Y) {
@@ -99,52 +99,52 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0328809, 0.0781338, 0.124933, 0.171014, 0.285433, 0.399529, 0.946422", \
-            "0.0538355, 0.102894, 0.149364, 0.195585, 0.310417, 0.424766, 0.972092", \
-            "0.0785376, 0.147655, 0.202052, 0.247606, 0.361171, 0.474996, 1.0216", \
-            "0.0984482, 0.181102, 0.245815, 0.299866, 0.414499, 0.527457, 1.07243", \
-            "0.142274, 0.252251, 0.336064, 0.405734, 0.551187, 0.672355, 1.21211", \
-            "0.179923, 0.310799, 0.409666, 0.490943, 0.659474, 0.802014, 1.3557", \
-            "0.323167, 0.517929, 0.664396, 0.783508, 1.02528, 1.22557, 1.9703" \
+            "0.0283027, 0.0734513, 0.120156, 0.166184, 0.280546, 0.394614, 0.941466", \
+            "0.0478515, 0.0987361, 0.145022, 0.191124, 0.305787, 0.42005, 0.967236", \
+            "0.0707126, 0.142628, 0.197697, 0.243442, 0.356823, 0.470531, 1.01689", \
+            "0.089193, 0.175479, 0.240979, 0.295433, 0.410308, 0.523147, 1.06784", \
+            "0.130185, 0.245321, 0.330367, 0.40057, 0.546655, 0.668242, 1.20774", \
+            "0.165725, 0.302808, 0.403224, 0.485215, 0.654522, 0.797443, 1.35145", \
+            "0.30261, 0.506557, 0.65546, 0.775758, 1.01894, 1.21991, 1.96573" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0227925, 0.080831, 0.145382, 0.209941, 0.371339, 0.532738, 1.30745", \
-            "0.0373902, 0.084134, 0.145367, 0.20994, 0.371341, 0.532732, 1.30745", \
-            "0.0570667, 0.114935, 0.164799, 0.220162, 0.371759, 0.53274, 1.30746", \
-            "0.0741384, 0.140863, 0.196481, 0.246315, 0.384982, 0.535713, 1.30745", \
-            "0.112487, 0.19896, 0.267294, 0.327029, 0.455444, 0.587545, 1.30804", \
-            "0.145314, 0.249131, 0.327171, 0.393803, 0.538765, 0.664709, 1.33477", \
-            "0.267459, 0.429768, 0.546202, 0.639543, 0.830421, 0.994761, 1.64423" \
+            "0.0188546, 0.0768899, 0.141441, 0.205998, 0.367392, 0.528796, 1.30349", \
+            "0.0331036, 0.0808143, 0.141409, 0.205998, 0.367394, 0.528789, 1.30351", \
+            "0.0517392, 0.111428, 0.161633, 0.216775, 0.367971, 0.528803, 1.30351", \
+            "0.0677479, 0.136941, 0.193493, 0.243165, 0.381516, 0.53201, 1.3035", \
+            "0.103671, 0.194305, 0.263373, 0.323428, 0.452319, 0.584242, 1.30419", \
+            "0.134526, 0.243703, 0.322867, 0.389864, 0.53536, 0.661579, 1.33119", \
+            "0.250475, 0.421482, 0.540038, 0.634282, 0.82614, 0.990904, 1.64107" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0304619, 0.0690969, 0.1092, 0.14874, 0.246995, 0.345018, 0.814963", \
-            "0.0436728, 0.0897897, 0.129667, 0.169287, 0.267773, 0.365921, 0.836071", \
-            "0.0512679, 0.118146, 0.169869, 0.212439, 0.309897, 0.407559, 0.876873", \
-            "0.053928, 0.134586, 0.196881, 0.24838, 0.354129, 0.451068, 0.918864", \
-            "0.0518796, 0.159515, 0.241649, 0.309267, 0.44852, 0.564813, 1.03453", \
-            "0.0438311, 0.171706, 0.268906, 0.3486, 0.511856, 0.64813, 1.15363", \
-            "-0.0174823, 0.171512, 0.315014, 0.432158, 0.670167, 0.866711, 1.58414" \
+            "0.0264093, 0.0649889, 0.105023, 0.144527, 0.242742, 0.340748, 0.810672", \
+            "0.0379114, 0.0860588, 0.125786, 0.165319, 0.263688, 0.361782, 0.831837", \
+            "0.0436493, 0.113318, 0.165709, 0.208701, 0.306009, 0.403584, 0.872729", \
+            "0.0449102, 0.129118, 0.192253, 0.244146, 0.350357, 0.447208, 0.914798", \
+            "0.0401345, 0.1527, 0.236079, 0.304274, 0.444186, 0.5608, 1.03062", \
+            "0.0300675, 0.163834, 0.262571, 0.342989, 0.507095, 0.643761, 1.14982", \
+            "-0.0372125, 0.160388, 0.306228, 0.424499, 0.66393, 0.861163, 1.57977" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0174243, 0.0648254, 0.117566, 0.170318, 0.302195, 0.434074, 1.06713", \
-            "0.0316251, 0.0702747, 0.118271, 0.17032, 0.302202, 0.434081, 1.06713", \
-            "0.0530193, 0.104027, 0.145261, 0.187494, 0.305946, 0.434077, 1.06713", \
-            "0.0710971, 0.132185, 0.18021, 0.221237, 0.326964, 0.444486, 1.06715", \
-            "0.111703, 0.19511, 0.256133, 0.307326, 0.417096, 0.516999, 1.07693", \
-            "0.14669, 0.24878, 0.321183, 0.38014, 0.504414, 0.612366, 1.12585", \
-            "0.277941, 0.44237, 0.555911, 0.644894, 0.820942, 0.96585, 1.52156" \
+            "0.0142018, 0.0616058, 0.114347, 0.167098, 0.298977, 0.430854, 1.06389", \
+            "0.0281806, 0.0676913, 0.115333, 0.167095, 0.298982, 0.430856, 1.06391", \
+            "0.047985, 0.101176, 0.142894, 0.184898, 0.303002, 0.430856, 1.06391", \
+            "0.0648123, 0.12892, 0.177503, 0.218889, 0.324294, 0.441606, 1.06392", \
+            "0.10275, 0.190899, 0.252846, 0.304407, 0.414592, 0.514552, 1.07394", \
+            "0.135602, 0.243696, 0.317362, 0.376854, 0.501624, 0.609827, 1.1231", \
+            "0.260222, 0.43419, 0.549999, 0.640028, 0.817252, 0.962625, 1.51903" \
           );
         }
       }
@@ -154,26 +154,26 @@ library (flank_hv_tt_3p30V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "0.0572516, 0.0623295, 0.063838, 0.064479, 0.065138, 0.0654031, 0.0657709", \
-            "0.0602068, 0.0604273, 0.0614894, 0.0623043, 0.0634919, 0.0640943, 0.0650455", \
-            "0.0740385, 0.0693059, 0.0673511, 0.0664807, 0.0657439, 0.0655733, 0.0655052", \
-            "0.0891593, 0.0816631, 0.0775115, 0.0750211, 0.0717588, 0.0701916, 0.0677252", \
-            "0.131008, 0.119187, 0.111208, 0.105585, 0.0964581, 0.0908862, 0.0794829", \
-            "0.173614, 0.159192, 0.148656, 0.140829, 0.127228, 0.118158, 0.0971672", \
-            "0.367686, 0.34727, 0.33053, 0.316877, 0.290484, 0.270668, 0.213757" \
+            "0.049526, 0.0543998, 0.0557915, 0.0563704, 0.0569581, 0.0571945, 0.0575197", \
+            "0.0535462, 0.0532217, 0.0540257, 0.0546818, 0.0556511, 0.0561423, 0.0569146", \
+            "0.0678454, 0.0625399, 0.0603301, 0.0592925, 0.0582854, 0.057952, 0.0575599", \
+            "0.0831968, 0.0751038, 0.0707052, 0.0680551, 0.0645281, 0.0627875, 0.0599319", \
+            "0.125378, 0.112939, 0.104701, 0.098924, 0.0895541, 0.0838184, 0.0719833", \
+            "0.168177, 0.15313, 0.142327, 0.134341, 0.120501, 0.111276, 0.0898638", \
+            "0.362694, 0.341622, 0.324615, 0.310796, 0.284148, 0.264176, 0.206888" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.1, 0.25, 0.4, 0.8, 1.2, 3");
           index_2 ("0.001, 0.01, 0.02, 0.03, 0.055, 0.08, 0.2");
           values ( \
-            "-0.0213212, -0.0168488, -0.0155706, -0.0150335, -0.0144901, -0.0142695, -0.013968", \
-            "-0.0188304, -0.0181003, -0.0170763, -0.0163987, -0.0154833, -0.0150346, -0.0143277", \
-            "-0.00533122, -0.00953202, -0.0111633, -0.0118983, -0.012638, -0.0129291, -0.0133508", \
-            "0.00973475, 0.00270977, -0.00114509, -0.00341008, -0.00642304, -0.00797008, -0.0107358", \
-            "0.0516087, 0.0404018, 0.0325837, 0.0270895, 0.0183275, 0.0130172, 0.0018471", \
-            "0.0942789, 0.0806652, 0.0703527, 0.0625862, 0.0491722, 0.0403717, 0.0200486", \
-            "0.288601, 0.269626, 0.253611, 0.240321, 0.214124, 0.194207, 0.137671" \
+            "-0.0220337, -0.0177083, -0.0165216, -0.0160328, -0.0155429, -0.015346, -0.0150759", \
+            "-0.0186347, -0.0183915, -0.0175859, -0.0170361, -0.0162887, -0.0159234, -0.0153487", \
+            "-0.00465398, -0.00939281, -0.0112757, -0.0121688, -0.0131439, -0.0135678, -0.0142368", \
+            "0.0106344, 0.0030724, -0.00103643, -0.00346442, -0.00672928, -0.00842931, -0.0115078", \
+            "0.0528194, 0.0410816, 0.0330126, 0.0273577, 0.0183409, 0.0128662, 0.00130749", \
+            "0.0956644, 0.0815193, 0.0709632, 0.0630391, 0.0493731, 0.0404095, 0.0196776", \
+            "0.290375, 0.270858, 0.254607, 0.241169, 0.214734, 0.194661, 0.137724" \
           );
         }
       }

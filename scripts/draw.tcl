@@ -133,6 +133,30 @@ proc flank::pin {name index direction track y1 y2} {
     flank::label_port $name $index signal [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $direction
 }
 
+# Label a signal pin that spans pin_tracks Metal1 tracks and no more
+#   centre is the number of the middle track, counted from the bottom edge;
+#   the strip ends pin_end past the first and last track, so that a Via1 on
+#   either keeps its end enclosure. Returns the strip's y range.
+proc flank::track_pin {name index direction track centre} {
+    global template
+    set middle [expr {$centre * $template(track_pitch)}]
+    set reach [expr {($template(pin_tracks) - 1) / 2.0 * $template(track_pitch) + $template(pin_end)}]
+    set y1 [flank::grid [expr {$middle - $reach}]]
+    set y2 [flank::grid [expr {$middle + $reach}]]
+    flank::pin $name $index $direction $track $y1 $y2
+    return [list $y1 $y2]
+}
+
+# Give the y range of a row of diffusion contacts at one end of an Activ
+#   edge is the Activ edge, sense 1 to run up from it and -1 to run down, and
+#   count the number of cuts (Cnt.a 0.16 um, Cnt.b 0.18 um apart, Cnt.c 0.07 um
+#   inside the Activ). Returns {low high} for the spans of flank::mos_chain.
+proc flank::cuts {edge sense count} {
+    set near [expr {$edge + $sense * 0.07}]
+    set far [expr {$near + $sense * ($count * 0.16 + ($count - 1) * 0.18)}]
+    return [list [flank::grid [expr {min($near, $far)}]] [flank::grid [expr {max($near, $far)}]]]
+}
+
 # Label the rails as the supply ports
 proc flank::rails {vdd_index vss_index} {
     variable cell_width

@@ -9,6 +9,6 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.300, 0.248);
+    (A => Y) = (0.295, 0.244);
   endspecify
 endmodule

@@ -1,82 +1,84 @@
 magic
 tech ihp-sg13g2
-timestamp 1797720556
+magscale 1 2
+timestamp 1797735517
 << checkpaint >>
-rect -1052 -706 1244 1724
-rect -1000 -1022 1192 -706
+rect -2104 -1412 2488 3448
+rect -2000 -2044 2384 -1412
 << nwell >>
-rect -52 294 244 724
+rect -104 588 488 1448
 << hvnmos >>
-rect 65 33 125 133
+rect 126 264 246 464
 << hvpmos >>
-rect 75 416 125 616
+rect 146 712 246 1112
 << hvndiff >>
-rect 31 126 65 133
-rect 31 45 38 126
-rect 54 45 65 126
-rect 31 33 65 45
-rect 125 126 159 133
-rect 125 45 136 126
-rect 152 45 159 126
-rect 125 33 159 45
+rect 58 378 126 464
+rect 58 278 72 378
+rect 104 278 126 378
+rect 58 264 126 278
+rect 246 450 314 464
+rect 246 350 268 450
+rect 300 350 314 450
+rect 246 264 314 350
 << hvpdiff >>
-rect 41 609 75 616
-rect 41 423 48 609
-rect 64 423 75 609
-rect 41 416 75 423
-rect 125 609 159 616
-rect 125 423 136 609
-rect 152 423 159 609
-rect 125 416 159 423
+rect 78 1098 146 1112
+rect 78 998 92 1098
+rect 124 998 146 1098
+rect 78 712 146 998
+rect 246 826 314 1112
+rect 246 726 268 826
+rect 300 726 314 826
+rect 246 712 314 726
 << hvndiffc >>
-rect 38 45 54 126
-rect 136 45 152 126
+rect 72 278 104 378
+rect 268 350 300 450
 << hvpdiffc >>
-rect 48 423 64 609
-rect 136 423 152 609
+rect 92 998 124 1098
+rect 268 726 300 826
 << poly >>
-rect 75 616 125 634
-rect 75 260 125 416
-rect 75 244 88 260
-rect 104 244 125 260
-rect 75 151 125 244
-rect 65 133 125 151
-rect 65 15 125 33
+rect 146 1112 246 1148
+rect 146 676 246 712
+rect 126 538 172 676
+rect 66 524 172 538
+rect 66 492 80 524
+rect 112 500 172 524
+rect 112 492 246 500
+rect 66 478 246 492
+rect 126 464 246 478
+rect 126 228 246 264
 << polycont >>
-rect 88 244 104 260
+rect 80 492 112 524
 << metal1 >>
-rect 0 650 192 694
-rect 48 609 64 650
-rect 48 418 64 423
-rect 133 609 155 632
-rect 133 423 136 609
-rect 152 423 155 609
-rect 85 260 107 336
-rect 85 244 88 260
-rect 104 244 107 260
-rect 85 168 107 244
-rect 38 126 54 131
-rect 38 22 54 45
-rect 133 126 155 423
-rect 133 45 136 126
-rect 152 45 155 126
-rect 133 40 155 45
-rect 0 -22 192 22
+rect 0 1300 384 1388
+rect 92 1098 124 1300
+rect 92 988 124 998
+rect 268 826 300 836
+rect 268 701 300 726
+rect 74 524 118 701
+rect 74 492 80 524
+rect 112 492 118 524
+rect 74 475 118 492
+rect 266 475 310 701
+rect 268 450 300 475
+rect 72 378 104 388
+rect 268 340 300 350
+rect 72 44 104 278
+rect 0 -44 384 44
 << labels >>
-rlabel metal1 85 168 107 336 0 A
+rlabel metal1 74 475 118 701 0 A
 port 1 nsew signal input
-rlabel metal1 133 40 155 632 0 Y
+rlabel metal1 266 475 310 701 0 Y
 port 2 nsew signal output
-rlabel metal1 0 650 192 694 0 VDD
+rlabel metal1 0 1300 384 1388 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -22 192 22 0 VSS
+rlabel metal1 0 -44 384 44 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 192 672
+string FIXED_BBOX 0 0 384 1344
 string generated_by cells/INV_X1/INV_X1.tcl
 string LEFclass CORE
 string LEFsite FlankHvSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 294 192 656
-string MASKHINTS_THKOX -27 -27 219 699
+string MASKHINTS_PSD 0 588 384 1312
+string MASKHINTS_THKOX -54 -54 438 1398
 << end >>

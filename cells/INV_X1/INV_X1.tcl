@@ -6,25 +6,52 @@ source [file join $here .. .. scripts draw.tcl]
 set width [flank::start INV_X1 4]
 flank::frame
 set height $template(height)
+set site $template(site_width)
+set middle $template(nwell_line)
+set centre [expr {round($middle / $template(track_pitch))}]
+set half_wire 0.065
+set enclosure 0.07
+set endcap 0.18
 
-# Draw the NMOS by VSS and the PMOS by VDD
-set nmos [flank::mos n 0.31 $template(vss_margin) 1.00 $template(nmos_length)]
-set pmos_bottom [expr {$height - $template(vdd_margin) - 2.00}]
-set pmos [flank::mos p 0.41 $pmos_bottom 2.00 $template(pmos_length)]
+# Place both devices against the NWell line
+#   NW.d1 and NW.c1 (0.62 um) are kept from the line, so the drains meet
+#   across the shortest gap and the gates join over the least field.
+set nmos_top [expr {$middle - 0.62}]
+set nmos_bottom [expr {$nmos_top - 1.00}]
+set pmos_bottom [expr {$middle + 0.62}]
+set pmos_top [expr {$pmos_bottom + 2.00}]
 
-# Join the gates and bring them to the input contact
-flank::rect poly 0.75 [expr {$template(vss_margin) + 1.00}] 1.25 $pmos_bottom
-flank::polycontact 0.96 2.52
+# Put two cuts at the far end of each source and the near end of each drain
+#   The shorter strips leave the gap to the pins and couple less to the gates.
+set nmos_spans [dict create 0 [flank::cuts $nmos_bottom 1 2] 1 [flank::cuts $nmos_top -1 2]]
+set pmos_spans [dict create 0 [flank::cuts $pmos_top -1 2] 1 [flank::cuts $pmos_bottom 1 2]]
+
+# Draw MN and MP with their drain strips on the Y pin's site edge
+#   MN's gate is 0.10 um longer, so it starts 0.10 um further left.
+lassign [flank::mos_chain n 0.29 $nmos_bottom $template(nmos_length) {1.00} $nmos_spans] ngates nstrips
+lassign [flank::mos_chain p 0.39 $pmos_bottom $template(pmos_length) {2.00} $pmos_spans] pgates pstrips
 
 # Tie the sources to the rails
-set nsource [lindex $nmos 1 0]
-flank::rect m1 $nsource 0 [expr {$nsource + 0.16}] 0.60
-set psource [lindex $pmos 1 0]
-flank::rect m1 $psource [expr {$height - 0.60}] [expr {$psource + 0.16}] $height
+flank::strap [lindex $nstrips 0] 0 [expr {$nmos_bottom + $enclosure}]
+flank::strap [lindex $pstrips 0] [expr {$pmos_top - $enclosure}] $height
 
-# Join the drains with the output pin
-flank::pin A 1 input 2 1.68 3.36
-flank::pin Y 2 output 3 0.40 [expr {$height - 0.40}]
+# Join the gates with a column from MN's left gate edge to Gat.a past MP's
+#   The A contact's pad meets the column's left side over its whole height,
+#   and the column meets MP's end cap over Gat.a (0.13 um), so no neck or
+#   notch narrower than Gat.a and Gat.b is left where they join.
+set column_left [lindex $ngates 0 0]
+set column_right [expr {[lindex $pgates 0 0] + 2 * $half_wire}]
+flank::rect poly $column_left [expr {$nmos_top + $endcap}] $column_right [expr {$pmos_bottom - $endcap}]
+
+# Contact A beside MN's end cap, under the A pin on the first site edge
+#   Cnt.e keeps the cut 0.14 um above MN's Activ, and the pad's side meets the
+#   end cap. The A pin stands two sites from the Y pin, so the two couple little.
+flank::polycontact $site [expr {$nmos_top + 0.14 + 0.08}]
+flank::track_pin A 1 input 1 $centre
+
+# Join the drains with the Y pin
+flank::strap [lindex $nstrips 1] [expr {$nmos_top - $enclosure}] [expr {$pmos_bottom + $enclosure}]
+flank::track_pin Y 2 output 3 $centre
 flank::rails 3 4
 
 property generated_by "cells/INV_X1/INV_X1.tcl"

@@ -10,7 +10,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lef/` | one LEF per cell and `flank_hv_site.lef`, written by Magic and committed |
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
-| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty) and `verilog.tcl` (Verilog from Liberty) |
+| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls) |
 | `decks/` | the FLANK decks and `template.tcl`, which holds every value of the row template |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 benches and the study report |
@@ -36,7 +36,7 @@ Run `make test` to test the library. It runs these stages in order:
 3. the DC operating points of BUFBD_X2 (`make study`)
 4. `signoff run signoff/flank.toml`, exactly once
 
-`doc/template.rst` describes the row array, and `doc/study_bufbd.rst` the BUFBD_X2 benches.
+`doc/template.rst` describes the row array, `doc/study_bufbd.rst` the BUFBD_X2 benches, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
