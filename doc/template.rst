@@ -78,8 +78,8 @@ wiring low, and ``scripts/draw.tcl`` holds the procedures that it uses, so
 that you can draw every new cell the same way:
 
 * Place the NMOS and the PMOS against the NWell line, NW.d1 and NW.c1
-  (0.62 um) from it, so that the drains meet across the shortest gap and the
-  gates join over the least field.
+  (0.62 um) from it, with ``flank::against_line``, so that the drains meet
+  across the shortest gap and the gates join over the least field.
 * Join the gates with poly no wider than it needs. ``flank::poly_wire``
   draws Gat.a (0.13 um). Gat.a3 and Gat.a4 bind only the gate over Activ.
   Where a contact pad meets a gate's end cap, draw the joining poly wide

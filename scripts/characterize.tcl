@@ -51,15 +51,21 @@ proc characterize::number {text where} {
     return [expr {double($text)}]
 }
 
+# Read a whole file as a list of lines
+proc characterize::file_lines {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [split $text "\n"]
+}
+
 # Read the corners of a signoff configuration
 #   Only the [[corner]] tables are read; each line in them must be key = value.
 proc characterize::read_corners {path} {
     if {![file readable $path]} {
         fail "no configuration $path"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [file_lines $path]
     set corners {}
     set inside 0
     set current {}
@@ -216,9 +222,7 @@ proc characterize::read_netlist {path cell} {
     if {![file readable $path]} {
         fail "no netlist $path; run signoff extract first"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [file_lines $path]
     set ports ""
     set ended 0
     set devices 0
@@ -689,9 +693,7 @@ proc characterize::read_values {path names} {
     if {![file readable $path]} {
         fail "ngspice wrote no $path"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [file_lines $path]
     set values [dict create]
     foreach line $lines {
         set text [string trim $line]

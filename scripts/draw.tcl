@@ -256,6 +256,17 @@ proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
     return [list $gates $strips]
 }
 
+# Place an NMOS and a PMOS against the NWell line
+#   Each Activ keeps NW.d1 (NMOS) or NW.c1 (PMOS), 0.62 um, from the line, so
+#   the drains meet across the shortest gap and the gates join over the least
+#   field. Returns the NMOS bottom and top and the PMOS bottom and top.
+proc flank::against_line {nmos_width pmos_width} {
+    global template
+    set nmos_top [expr {$template(nwell_line) - 0.62}]
+    set pmos_bottom [expr {$template(nwell_line) + 0.62}]
+    return [list [expr {$nmos_top - $nmos_width}] $nmos_top $pmos_bottom [expr {$pmos_bottom + $pmos_width}]]
+}
+
 # Draw a poly wire at the GatPoly minimum width along a centre line
 #   Gat.a3 and Gat.a4 bind only the gate over Activ, so poly between devices
 #   is drawn at Gat.a (0.13 um) to keep its capacitance low.

@@ -36,9 +36,7 @@ proc fo4::fail {message} {
 #   and the sum in farads of the capacitors dropped.
 proc fo4::device_netlist {path cell out} {
     characterize::read_netlist $path $cell
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [characterize::file_lines $path]
     set kept {}
     set count 0
     set sum 0.0

@@ -17,3 +17,19 @@ foreach {edge sense count expected} {
     }
 }
 report_case draw cuts $problems
+
+# Devices against the NWell line: 0.62 um below and above it, at two sizes
+set problems {}
+foreach {widths expected} {
+    {1.00 2.00} {1.32 2.32 3.56 5.56}
+    {1.50 2.00} {0.82 2.32 3.56 5.56}
+} {
+    set got [flank::against_line {*}$widths]
+    foreach value $got reference $expected {
+        if {abs($value - $reference) > 1e-9} {
+            lappend problems "against_line $widths gave '$got', expected '$expected'"
+            break
+        }
+    }
+}
+report_case draw against_line $problems

@@ -14,12 +14,8 @@ set poly_to_activ 0.07
 set enclosure 0.07
 
 # Place both devices against the NWell line
-#   NW.d1 and NW.c1 (0.62 um) are kept from the line, so the drains of the two
-#   stages meet across the shortest gap.
-set nmos_top [expr {$middle - 0.62}]
-set nmos_bottom [expr {$nmos_top - 1.00}]
-set pmos_bottom [expr {$middle + 0.62}]
-set pmos_top [expr {$pmos_bottom + 2.00}]
+#   The drains of the two stages meet across the shortest gap.
+lassign [flank::against_line 1.00 2.00] nmos_bottom nmos_top pmos_bottom pmos_top
 set low [expr {$nmos_top + 0.18}]
 set high [expr {$pmos_bottom - 0.18}]
 

@@ -14,13 +14,9 @@ set poly_to_activ 0.07
 set enclosure 0.07
 
 # Place both devices against the NWell line
-#   NW.d1 and NW.c1 (0.62 um) are kept from the line, so the drains of the two
-#   stages meet across the shortest gap.
-set nmos_top [expr {$middle - 0.62}]
-set nmos_bottom [expr {$nmos_top - 1.50}]
-set pmos_bottom [expr {$middle + 0.62}]
+#   The drains of the two stages meet across the shortest gap.
+lassign [flank::against_line 1.50 2.00] nmos_bottom nmos_top pmos_bottom mp_top
 set p1_top [expr {$pmos_bottom + 1.50}]
-set mp_top [expr {$pmos_bottom + 2.00}]
 set low [expr {$nmos_top + 0.18}]
 set high [expr {$pmos_bottom - 0.18}]
 

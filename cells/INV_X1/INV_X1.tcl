@@ -14,12 +14,7 @@ set enclosure 0.07
 set endcap 0.18
 
 # Place both devices against the NWell line
-#   NW.d1 and NW.c1 (0.62 um) are kept from the line, so the drains meet
-#   across the shortest gap and the gates join over the least field.
-set nmos_top [expr {$middle - 0.62}]
-set nmos_bottom [expr {$nmos_top - 1.00}]
-set pmos_bottom [expr {$middle + 0.62}]
-set pmos_top [expr {$pmos_bottom + 2.00}]
+lassign [flank::against_line 1.00 2.00] nmos_bottom nmos_top pmos_bottom pmos_top
 
 # Put two cuts at the far end of each source and the near end of each drain
 #   The shorter strips leave the gap to the pins and couple less to the gates.
