@@ -25,6 +25,12 @@ namespace eval characterize {
     # Transients in one ngspice run at most
     variable chunk_points 25
 
+    # Simulator settings of every transient
+    variable transient_options ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17"
+
+    # A SPICE number: mantissa, exponent and scale suffix
+    variable spice_number {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
+
     # Run state
     variable queue {}
     variable free {}
@@ -49,6 +55,20 @@ proc characterize::number {text where} {
         fail "$where: '$text' is not a number"
     }
     return [expr {double($text)}]
+}
+
+# Read a SPICE number with an optional scale suffix, or fail naming where it came from
+proc characterize::spice_value {text where} {
+    variable spice_number
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase $spice_number $text -> mantissa suffix]} {
+        fail "$where: '$text' is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {double($mantissa) * $scale}]
 }
 
 # Read a whole file as a list of lines
@@ -227,7 +247,7 @@ proc characterize::read_netlist {path cell} {
     set ended 0
     set devices 0
     set number 0
-    set spice_number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[tgkmunpfa])?$}
+    variable spice_number
     foreach line $lines {
         incr number
         set text [string trim $line]
@@ -598,6 +618,7 @@ proc characterize::deck_head {job title} {
 
 # Write a transient deck for a list of points of one arc, side state and edge
 proc characterize::transient_deck {job} {
+    variable transient_options
     set vdd [dict get $job corner vdd]
     set input [dict get $job input]
     set output [dict get $job output]
@@ -607,7 +628,7 @@ proc characterize::transient_deck {job} {
     }
     append text "vin $input 0 pwl([pwl $job [lindex [dict get $job points] 0 0]])\n"
     append text "cload $output 0 1f\n"
-    append text ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17\n.control\n"
+    append text "$transient_options\n.control\n"
     set index 0
     foreach point [dict get $job points] {
         lassign $point slew load window

@@ -17,9 +17,6 @@ namespace eval fo4 {
     variable stop 11.0
     variable step 0.001
 
-    # Simulator settings of both runs, those of the characteriser
-    variable settings ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17"
-
     # Figures that each run prints, in seconds: the measured stage's delays to
     # its rising and falling output, and the 20 to 80 percent slews of its input
     variable names {rise_s fall_s input_fall_s input_rise_s}
@@ -49,7 +46,7 @@ proc fo4::device_netlist {path cell out} {
         }
         if {$first eq "c"} {
             set value [lindex [regexp -all -inline {\S+} $line] 3]
-            set sum [expr {$sum + [spice_value $value "$path:$number"]}]
+            set sum [expr {$sum + [characterize::spice_value $value "$path:$number"]}]
             incr count
             continue
         }
@@ -60,19 +57,6 @@ proc fo4::device_netlist {path cell out} {
     puts -nonewline $handle [join $kept "\n"]
     close $handle
     return [list $count $sum]
-}
-
-# Read a SPICE number with an optional scale suffix
-proc fo4::spice_value {text where} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> mantissa suffix]} {
-        fail "$where: '$text' is not a number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {double($mantissa) * $scale}]
 }
 
 # Name the instance line of one inverter
@@ -100,7 +84,6 @@ proc fo4::deck {title header netlist cell ports input output vdd} {
     variable ramp
     variable stop
     variable step
-    variable settings
     variable names
     set text "* $cell FO4 chain, $title\n.include $header\n.include $netlist\n"
     append text "vvdd VDD 0 $vdd\nvvss VSS 0 0\n"
@@ -121,7 +104,7 @@ proc fo4::deck {title header netlist cell ports input output vdd} {
     set half [expr {$vdd / 2.0}]
     set before n[expr {$measured - 1}]
     set after n$measured
-    append text "$settings\n.control\nset numdgt=10\ntran ${step}n ${stop}n\n"
+    append text "$characterize::transient_options\n.control\nset numdgt=10\ntran ${step}n ${stop}n\n"
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
     append text "meas tran rise_s trig v($before) val=$half fall=1 targ v($after) val=$half rise=1\n"

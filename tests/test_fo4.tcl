@@ -25,12 +25,12 @@ proc within {label value reference share} {
 # SPICE numbers: each suffix scales, and a garbled number is refused
 set problems {}
 foreach {text value} {1.5f 1.5e-15 2meg 2e6 2MEG 2e6 3.4239e-16 3.4239e-16 1e-3p 1e-15 7 7.0 .5u 5e-7} {
-    set got [fo4::spice_value $text test]
+    set got [characterize::spice_value $text test]
     if {abs($got - $value) > 1e-9 * abs($value)} {
         lappend problems "$text read as $got, expected $value"
     }
 }
-lappend problems {*}[expect_error "1.2x" {fo4::spice_value 1.2x test} "*'1.2x' is not a number*"]
+lappend problems {*}[expect_error "1.2x" {characterize::spice_value 1.2x test} "*'1.2x' is not a number*"]
 report_case fo4 spice_value $problems
 
 # Device-only copy: both capacitors dropped and summed, the devices kept
