@@ -84,7 +84,11 @@ Findings of the plan's review
        84 s to build, 46 s of it in characterisation and 33 s for the
        block, 22 s of unit tests, 54 s for the row array, 1 s for the DC
        bench and 86 s for ``signoff run``, 48 s of it for the fault
-       ``sparse_taps``.
+       ``sparse_taps``. The same run of commit 98248e0, with the FO4 bench
+       of INV_X1 and the fault ``pmos_at_rail``, took 326 s on 2026-12-20:
+       98 s to build, 52 s of it in characterisation and 39 s for the
+       block, 45 s of unit tests, 58 s for the row array, 1 s for the DC
+       bench and 120 s for ``signoff run``, 67 s of it for the two faults.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
