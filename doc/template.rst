@@ -92,12 +92,12 @@ that you can draw every new cell the same way:
   of each source and at the near end of each drain. Two cuts of 17 ohm each
   (SG13G2 Process Specification, section 2.14) put 8.5 ohm in series with a
   terminal, which the extraction does not show and which is small beside a
-  channel that carries under 0.6 mA (sections 2.4 and 2.5 give 560 uA/um
+  channel that carries under 0.6 mA. Sections 2.4 and 2.5 give 560 uA/um
   for the NMOS at 0.45 um and 240 uA/um for the PMOS at 0.40 um, and
-  INV_X1's channels are 1 um and 2 um wide and longer). The specification's limit of 0.3 mA per
-  contact (section 2.15) is a limit on the average current. At FO4 and
-  100 MHz a drain's average current is about C VDD f = 27 fF x 3.3 V x
-  100 MHz = 9 uA.
+  INV_X1's channels are 1 um and 2 um wide and 0.60 um and 0.50 um long.
+  The specification's limit of 0.3 mA per contact (section 2.15) is a limit
+  on the average current. At FO4 and 100 MHz a drain's average current is
+  about C VDD f = 27 fF x 3.3 V x 100 MHz = 9 uA.
 * Draw each signal pin with ``flank::track_pin``. It spans ``pin_tracks``
   tracks and runs ``pin_end`` past the first and last, so that a Via1 on
   either end keeps V1.c1, and no further.
