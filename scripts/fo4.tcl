@@ -147,14 +147,15 @@ proc fo4::figure {name value} {
 proc fo4::main {arguments} {
     global env
     set defaults [dict create -cell INV_X1 -input A -output Y -header "" -netlist "" -work "" -vdd ""]
-    foreach {option variable} {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD} {
+    set from_signoff {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD}
+    foreach {option variable} $from_signoff {
         if {[info exists env($variable)]} {
             dict set defaults $option $env($variable)
         }
     }
     set options [characterize::options $defaults $arguments \
         "fo4.tcl ?-cell NAME? ?-input PIN? ?-output PIN? ?-header FILE? ?-netlist FILE? ?-work DIR? ?-vdd VOLTS?"]
-    foreach {option variable} {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD} {
+    foreach {option variable} $from_signoff {
         if {[dict get $options $option] eq ""} {
             fail "no $option and no $variable; run this from signoff or name it"
         }

@@ -71,6 +71,14 @@ proc write_text {path text} {
     close $handle
 }
 
+# Compare a figure with a reference within a share
+proc within {label value reference share} {
+    if {abs($value - $reference) > $share * abs($reference)} {
+        return [list [format "%s is %.5g, expected %.5g within %.0f%%" $label $value $reference [expr {$share * 100}]]]
+    }
+    return {}
+}
+
 # Run a script that must fail with a message matching a pattern; returns the problems
 proc expect_error {label script pattern} {
     if {![catch {uplevel 1 $script} message]} {

@@ -9,14 +9,6 @@ set scratch [file join $root build tests characterize.[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Compare a figure with a reference within a share
-proc within {label value reference share} {
-    if {abs($value - $reference) > $share * abs($reference)} {
-        return [list [format "%s is %.5g, expected %.5g within %.0f%%" $label $value $reference [expr {$share * 100}]]]
-    }
-    return {}
-}
-
 # Make three points whose bend departs from the chord by a share of the largest value
 #   For x = 0, 1, 2 and y = 1, 1, 1 + d the departure share is d / 8 / (1 + d).
 proc bent_values {share} {

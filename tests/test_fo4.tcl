@@ -14,14 +14,6 @@ set tt [dict create name tt process tt vdd 3.3 temp 25]
 set header [file join $scratch header.spice]
 write_text $header "* tt\n[characterize::model_lines $tt]\n.temp 25\n"
 
-# Compare a figure with a reference within a share
-proc within {label value reference share} {
-    if {abs($value - $reference) > $share * abs($reference)} {
-        return [list [format "%s is %.5g, expected %.5g within %.0f%%" $label $value $reference [expr {$share * 100}]]]
-    }
-    return {}
-}
-
 # SPICE numbers: each suffix scales, and a garbled number is refused
 set problems {}
 foreach {text value} {1.5f 1.5e-15 2meg 2e6 2MEG 2e6 3.4239e-16 3.4239e-16 1e-3p 1e-15 7 7.0 .5u 5e-7} {
