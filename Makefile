@@ -20,7 +20,7 @@ VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/flank_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
-.PHONY: all gds lef extract lib verilog block pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays study clean
+.PHONY: all gds lef extract lib verilog block pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks study clean
 .SECONDEXPANSION:
 
 all: gds lef lib verilog block
@@ -88,6 +88,10 @@ verilog-commit: verilog
 arrays: gds
 	bash tests/row_array_drc.sh TAP FILL $(CELLS)
 
+# Well-tie deck on every row cell's abutment arrays and on the routed block
+decks: $(GDS) $(BLOCK)
+	bash scripts/decks.sh TAP INV_X1 $(CELLS)
+
 unit-tests: all
 	$(TCLSH) tests/run.tcl
 
@@ -98,10 +102,11 @@ signoff: all
 study: build/extracted/BUFBD_X2.spice
 	$(TCLSH) study/bufbd_dc.tcl
 
-# Unit tests, the row array, the study, then signoff exactly once
+# Unit tests, the row array, the decks, the study, then signoff exactly once
 test: all
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
 	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
+	scripts/stage.sh decks bash scripts/decks.sh TAP INV_X1 $(CELLS)
 	scripts/stage.sh study $(TCLSH) study/bufbd_dc.tcl
 	scripts/stage.sh signoff signoff run signoff/flank.toml
 

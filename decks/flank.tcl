@@ -1,0 +1,219 @@
+# FLANK deck harness
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc cannot_judge {message} {
+    puts "flank: cannot judge: $message"
+    exit 2
+}
+
+proc read_file {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        cannot_judge "cannot read the $what $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Read the supplies: one 'supply NAME VOLTS' to a line
+proc read_supplies {path} {
+    set supplies {}
+    set number 0
+    foreach line [split [read_file $path "supplies file"] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^supply\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(-?[0-9]+(?:\.[0-9]+)?)$} $line -> name volts]} {
+            cannot_judge "$path line $number: cannot read '$line'; expected 'supply NAME VOLTS'"
+        }
+        if {[dict exists $supplies $name]} {
+            cannot_judge "$path line $number: supply $name is named twice"
+        }
+        dict set supplies $name $volts
+    }
+    if {[dict size $supplies] == 0} {
+        cannot_judge "$path names no supply"
+    }
+    return $supplies
+}
+
+# Read the categories that a deck declares in its header
+proc read_categories {path} {
+    set categories {}
+    foreach line [split [read_file $path deck] "\n"] {
+        if {[regexp {^# category (\w+)\s+\S} $line -> name]} {
+            lappend categories $name
+        }
+    }
+    if {[llength $categories] == 0} {
+        cannot_judge "the deck $path declares no '# category' line"
+    }
+    return $categories
+}
+
+# Read the cell names of a GDS stream from its STRNAME records
+proc gds_cells {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set cells {}
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucucu length record type
+        if {$length < 4 || $offset + $length > $size} {
+            cannot_judge "$path is no GDS stream (a record of $length bytes at byte $offset)"
+        }
+        if {$record == 0x06} {
+            lappend cells [string trimright [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]] "\0"]
+        } elseif {$record == 0x04} {
+            return $cells
+        }
+        incr offset $length
+    }
+    cannot_judge "$path is no GDS stream (no ENDLIB record)"
+}
+
+# Read the markers of a report; returns a list of {category cell x y text}
+proc read_report {path categories} {
+    if {![file isfile $path]} {
+        cannot_judge "the deck wrote no report $path"
+    }
+    if {[catch {dom parse [read_file $path report]} document]} {
+        cannot_judge "cannot parse the report $path: [regsub -all {\s+} $document { }]"
+    }
+    set top [$document documentElement]
+    if {[$top nodeName] ne "report-database"} {
+        cannot_judge "$path is no KLayout report database"
+    }
+
+    # Require every declared category
+    set present {}
+    foreach node [$top selectNodes {categories/category/name}] {
+        lappend present [string trim [$node text] "' "]
+    }
+    foreach name $categories {
+        if {$name ni $present} {
+            cannot_judge "category $name is missing from the report $path"
+        }
+    }
+
+    set markers {}
+    set number 0
+    foreach item [$top selectNodes {items/item}] {
+        incr number
+        set category [string trim [[$item selectNodes {category}] text] "' "]
+        set cell [string trim [[$item selectNodes {cell}] text] "' "]
+        if {$category ni $categories} {
+            cannot_judge "item $number of $path has the undeclared category '$category'"
+        }
+        set box ""
+        set text ""
+        foreach value [$item selectNodes {values/value}] {
+            set said [$value text]
+            if {[regexp {^box: \(([-0-9.e]+),([-0-9.e]+);([-0-9.e]+),([-0-9.e]+)\)$} $said -> x1 y1 x2 y2]} {
+                set box [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            } elseif {[regexp {^text: '(.*)'$} $said -> said_text]} {
+                set text $said_text
+            }
+        }
+        if {$box eq ""} {
+            cannot_judge "item $number of $path ($category) has no box"
+        }
+        lappend markers [list $category $cell {*}$box $text]
+    }
+    $document delete
+    return $markers
+}
+
+# Run one deck on one GDS and print its markers; returns the marker count
+proc judge {deck gds top supplies_path} {
+    global root
+
+    # Check the tools and inputs
+    if {[catch {package require tdom}]} {
+        cannot_judge "tDOM is not installed (Debian package tdom)"
+    }
+    if {[auto_execok klayout] eq ""} {
+        cannot_judge "klayout is not on PATH"
+    }
+    set categories [read_categories $deck]
+    if {![file isfile $gds] || ![file readable $gds] || [file size $gds] == 0} {
+        cannot_judge "cannot read the GDS $gds"
+    }
+    if {![regexp {^[A-Za-z0-9_$.-]+$} $top]} {
+        cannot_judge "cannot use '$top' as a top cell name"
+    }
+    if {$top ni [gds_cells $gds]} {
+        cannot_judge "$gds has no cell $top"
+    }
+    set supplies [read_supplies $supplies_path]
+    set supply_list {}
+    dict for {name volts} $supplies {
+        lappend supply_list "$name=$volts"
+    }
+
+    # Run the deck with a fresh report
+    set deck_name [file rootname [file tail $deck]]
+    set reports [file join $root build decks reports]
+    file mkdir $reports
+    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] $deck_name]
+    set report [file join $reports $stem.lyrdb]
+    set log [file join $reports $stem.log]
+    file delete -force $report $log
+    puts "flank: running $deck_name on $gds ($top)"
+    flush stdout
+    set start [clock milliseconds]
+    set status 0
+    if {[catch {exec klayout -b -r [file normalize $deck] -rd input=[file normalize $gds] -rd top=$top \
+            -rd supplies=[join $supply_list " "] -rd report=$report < /dev/null > $log 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            cannot_judge "could not run klayout: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "flank: %s took %.1f s" $deck_name $seconds]
+
+    # Judge the run before its report
+    set lines [split [string trim [read_file $log "KLayout log"]] "\n"]
+    foreach line $lines {
+        if {[string match "ERROR*" $line]} {
+            cannot_judge "KLayout stopped: [string range $line 0 400] (log $log)"
+        }
+    }
+    if {$status != 0} {
+        cannot_judge "klayout exited with status $status (log $log)"
+    }
+    if {![regexp {^flank: finished} [lindex $lines end]]} {
+        cannot_judge "the deck did not run to its end (log $log)"
+    }
+
+    # Print the markers
+    set markers [read_report $report $categories]
+    foreach marker $markers {
+        lassign $marker category cell x y text
+        puts [format "flank: %s in %s at (%.3f, %.3f) %s" $category $cell $x $y $text]
+    }
+    if {[llength $markers] > 0} {
+        puts "flank: $deck_name found [llength $markers] markers on $gds"
+    } else {
+        puts "flank: $deck_name found nothing on $gds; categories [join $categories {, }] are empty"
+    }
+    return [llength $markers]
+}
+
+if {$argc != 4} {
+    cannot_judge "usage: tclsh decks/flank.tcl DECK GDS TOP SUPPLIES; exit 0 clean, 1 findings, 2 cannot judge"
+}
+
+# Count a harness error as a run that cannot be judged
+if {[catch {judge {*}$argv} count]} {
+    cannot_judge "harness error: [regsub -all {\s+} $count { }]"
+}
+exit [expr {$count > 0 ? 1 : 0}]

@@ -1,0 +1,131 @@
+# Abutment arrays for the well-tie deck
+
+"""Writes, for each row cell, the arrays in which the well-tie deck judges it.
+
+    python well_arrays.py OUT_DIR SUPPLIES TAP END CELL.gds...
+
+SUPPLIES is a comma-separated list of supply net names (VDD,VSS). TAP names
+the tap cell and END the cell that closes a row without a tap (INV_X1); both
+must be among the GDS files. Each cell C gets six arrays in OUT_DIR:
+TAP-C-TAP, TAP-C-END and END-C-TAP, each as drawn and with every cell
+flipped in x, and each with a second row mirrored across VSS below the first.
+The top cell of each is WELL_ARRAY. Every placed cell's labels are copied to
+the top cell, supplies under their own name and other pins as NAME_N, where N
+counts the placed cells from 1, so that the deck still finds each net after
+flattening.
+Exit status 0 means every array was written; anything else fails.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+BOUNDARY = (189, 4)
+TOP = "WELL_ARRAY"
+SEQUENCES = {
+    "tap_cell_tap": ("tap", "cell", "tap"),
+    "tap_cell_end": ("tap", "cell", "end"),
+    "end_cell_tap": ("end", "cell", "tap"),
+}
+
+
+def read_cells(layout, paths):
+    cells = {}
+    for path in paths:
+        source = db.Layout()
+        try:
+            source.read(path)
+        except Exception as error:
+            raise SystemExit(f"well_arrays: cannot read {path}: {error}")
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise SystemExit(f"well_arrays: {path} has no single top cell ({len(tops)} top cells)")
+        source_top = tops[0]
+        if source_top.name in cells or source_top.name == TOP:
+            raise SystemExit(f"well_arrays: cell {source_top.name} is given twice or named {TOP}")
+        target = layout.create_cell(source_top.name)
+        target.copy_tree(source_top)
+        cells[source_top.name] = target
+    return cells
+
+
+def cell_width(layout, cell):
+    boundary = cell.dbbox_per_layer(layout.layer(*BOUNDARY))
+    if boundary.empty():
+        raise SystemExit(f"well_arrays: {cell.name} has no prBoundary (189/4)")
+    return boundary.width()
+
+
+def cell_labels(layout, cell):
+    labels = []
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.append((index, shape.text))
+    return labels
+
+
+def placement(x, width, flipped, mirrored):
+    # Flip about the cell's own vertical centre line, mirror across VSS at y = 0
+    if flipped:
+        return db.DCplxTrans(1.0, 180.0, not mirrored, x + width, 0.0)
+    return db.DCplxTrans(1.0, 0.0, mirrored, x, 0.0)
+
+
+def write_array(path, sources, names, flipped, supplies):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = read_cells(layout, sorted({sources[name] for name in names}))
+    top = layout.create_cell(TOP)
+    number = 0
+    for mirrored in (False, True):
+        x = 0.0
+        for name in names:
+            cell = cells[name]
+            width = cell_width(layout, cell)
+            transform = placement(x, width, flipped, mirrored)
+            top.insert(db.DCellInstArray(cell.cell_index(), transform))
+            number += 1
+
+            # Copy the labels, numbering every pin that is not a supply
+            for index, text in cell_labels(layout, cell):
+                label = text.string if text.string in supplies else f"{text.string}_{number}"
+                placed = text.transformed(transform.to_itrans(layout.dbu))
+                placed.string = label
+                top.shapes(index).insert(placed)
+            x += width
+    layout.write(path)
+
+
+def main(arguments):
+    if len(arguments) < 5:
+        print(__doc__, file=sys.stderr)
+        return 2
+    out_dir, supplies, tap, end = arguments[0], [name.strip() for name in arguments[1].split(",")], arguments[2], arguments[3]
+    paths = arguments[4:]
+
+    # Name the cells once to check the tap and end cells are given
+    layout = db.Layout()
+    cells = read_cells(layout, paths)
+    sources = dict(zip(cells, paths))
+    for role, name in (("tap", tap), ("end", end)):
+        if name not in cells:
+            raise SystemExit(f"well_arrays: no {role} cell {name} among the inputs")
+    os.makedirs(out_dir, exist_ok=True)
+
+    # Write six arrays for each cell
+    count = 0
+    for cell in sorted(cells):
+        for label, roles in SEQUENCES.items():
+            names = [{"tap": tap, "end": end, "cell": cell}[role] for role in roles]
+            for flipped in (False, True):
+                path = os.path.join(out_dir, f"{cell}.{label}{'.flipped' if flipped else ''}.gds")
+                write_array(path, sources, names, flipped, supplies)
+                count += 1
+    print(f"well_arrays: wrote {count} arrays of {len(cells)} cells into {out_dir}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

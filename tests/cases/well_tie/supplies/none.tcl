@@ -1,0 +1,2 @@
+# Supplies file that names no supply
+

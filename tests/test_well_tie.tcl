@@ -1,0 +1,320 @@
+# Well-tie deck tests
+
+# Find the project, the deck, its harness and the case drawer
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+require_env PDK_ROOT well_tie
+set python [require_env PYTHON_EXE well_tie]
+set harness [file join $root decks flank.tcl]
+set deck [file join $root decks well_tie.lvs]
+set supplies [file join $root decks supplies flank.tcl]
+set case_dir [file join $root tests cases well_tie]
+set stand_in [file join $case_dir stand_in.lvs]
+set scratch_root [file join $root build tests well_tie.[pid]]
+set gds_dir [file join $scratch_root gds]
+set start [clock milliseconds]
+set most_runs 4
+file delete -force $scratch_root
+file mkdir $scratch_root
+
+# Require the built cells
+foreach cell {TAP INV_X1 BUF_X2 BUF_X3 BUFBD_X2} {
+    if {![file isfile [file join $root build gds $cell.gds]]} {
+        puts "fail: well_tie/cells: no GDS at build/gds/$cell.gds; run make gds first"
+        exit 1
+    }
+}
+
+# Draw the cases
+puts "test_well_tie: drawing the cases into $gds_dir"
+flush stdout
+set status [run_status [list $python [file join $case_dir draw_cases.py] $gds_dir] \
+    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
+if {$status != 0} {
+    puts "fail: well_tie/draw: draw_cases.py exited with status $status:\
+        [string trim [read_text [file join $scratch_root draw.err]]]"
+    exit 1
+}
+
+# List the deck cases: name, exit status, the categories it must print and no other, and a check on its markers
+#   A marker check is count N, right_of X or left_of X, where X is where the band cut is in the array.
+set deck_cases {
+    floating_well                1 floating_well          {}
+    floating_well_twin           0 {}                     {}
+    floating_substrate           1 floating_substrate     {count 1}
+    floating_substrate_twin      0 {}                     {}
+    waiver_misplaced             1 waiver_misplaced       {}
+    waiver_misplaced_twin        0 {}                     {}
+    waiver_not_body_drive        1 waiver_not_body_drive  {}
+    waiver_not_body_drive_twin   0 {}                     {}
+    band_cut_tap_cell_end        1 floating_well          {right_of 2.62}
+    band_cut_end_cell_tap        1 floating_well          {left_of 3.30}
+    band_cut_tap_cell_tap        0 {}                     {}
+    waiver_renamed_cell          1 waiver_misplaced       {}
+    waiver_in_top                1 waiver_misplaced       {}
+    waiver_off_island            1 waiver_misplaced       {}
+    waiver_touching_island       1 {floating_well waiver_misplaced} {}
+    body_drive_clean             0 {}                     {}
+    body_drive_nmos              1 waiver_not_body_drive  {}
+    body_drive_other_gate        1 waiver_not_body_drive  {}
+    body_drive_tp_on_vdd         1 waiver_not_body_drive  {}
+    labelled_ntap                0 {}                     {}
+    labelled_ptap                0 {}                     {}
+    isolated_pwell               1 floating_substrate     {count 2}
+    isolated_pwell_tied          0 {}                     {}
+    pin_wired                    0 {}                     {}
+    stand_in_clean               0 {}                     {}
+}
+
+# List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say
+#   The stand-in deck never reads the GDS, so in missing_top_quiet_deck only the harness can notice
+#   that the top cell is missing.
+set missing [file join $scratch_root missing]
+set refusals [list \
+    no_top_labels $deck "" WELL_ARRAY $supplies {*has no top-level label VDD*} \
+    no_vss_label $deck "" WELL_ARRAY $supplies {*has no top-level label VSS*} \
+    dropped_pin $deck "" WELL_ARRAY $supplies {*pin A of INV_X1 at (1.44, 2.94) has no top-level label or wiring*} \
+    pin_in_array_member $deck "" WELL_ARRAY $supplies {*pin ? of INV_X1 at (3.* has no top-level label or wiring*} \
+    label_off_conductor $deck "" WELL_ARRAY $supplies {*label STRAY of WELL_ARRAY at (0.48, 4.0) lies on no conductor*} \
+    missing_gds $deck $missing.gds WELL_ARRAY $supplies "*cannot read the GDS $missing.gds" \
+    garbled_gds $deck "" WELL_ARRAY $supplies {*garbled_gds.gds is no GDS stream*} \
+    missing_deck $missing.lvs "" WELL_ARRAY $supplies "*cannot read the deck $missing.lvs" \
+    missing_supplies $deck "" WELL_ARRAY $missing.tcl "*cannot read the supplies file $missing.tcl" \
+    garbled_supplies $deck "" WELL_ARRAY [file join $case_dir supplies garbled.tcl] \
+        {*garbled.tcl line 4: cannot read 'supply VSS zero'*} \
+    supply_twice $deck "" WELL_ARRAY [file join $case_dir supplies twice.tcl] \
+        {*twice.tcl line 5: supply VDD is named twice*} \
+    no_supply $deck "" WELL_ARRAY [file join $case_dir supplies none.tcl] {*none.tcl names no supply*} \
+    missing_top $deck "" NOPE $supplies {*has no cell NOPE*} \
+    missing_top_quiet_deck $stand_in "" NOPE $supplies {*NOPE*} \
+    deck_error $stand_in "" WELL_ARRAY $supplies {*KLayout stopped: ERROR*stand_in: deliberate failure*} \
+    deck_unfinished $stand_in "" WELL_ARRAY $supplies {*the deck did not run to its end*} \
+    deck_no_report $stand_in "" WELL_ARRAY $supplies {*the deck wrote no report*} \
+    report_garbled $stand_in "" WELL_ARRAY $supplies {*cannot parse the report*} \
+    report_missing_category $stand_in "" WELL_ARRAY $supplies {*category second is missing from the report*} \
+    report_undeclared_category $stand_in "" WELL_ARRAY $supplies {*has the undeclared category 'stray'*} \
+    report_no_box $stand_in "" WELL_ARRAY $supplies {*(first) has no box*} \
+    klayout_status $stand_in "" WELL_ARRAY $supplies {*klayout exited with status 3*} \
+]
+
+# Queue every harness run; the clean stand-in runs its own deck
+set runs {}
+foreach {name expected categories check} $deck_cases {
+    set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
+    lappend runs $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $supplies] \
+        [list judge_markers $expected $categories $check]
+}
+foreach {name case_deck gds top case_supplies pattern} $refusals {
+    if {$gds eq ""} {
+        set gds [file join $gds_dir $name.gds]
+    }
+    lappend runs $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
+}
+
+# Read the marker lines of a harness run; returns a list of {category x y}
+proc markers {output} {
+    set found {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^flank: (\w+) in \S+ at \(([-0-9.]+), ([-0-9.]+)\)} $line -> category x y]} {
+            lappend found [list $category $x $y]
+        }
+    }
+    return $found
+}
+
+# Judge a run that must finish with the given categories and nothing else
+proc judge_markers {expected categories check status output} {
+    set problems {}
+    if {$status != $expected} {
+        lappend problems "exit status $status, expected $expected"
+    }
+    set found [markers $output]
+    set printed [lsort -unique [lmap marker $found {lindex $marker 0}]]
+    if {$printed ne [lsort $categories]} {
+        lappend problems "printed categories {$printed}, expected {$categories}"
+    }
+    lassign $check kind value
+    switch -- $kind {
+        count {
+            if {[llength $found] != $value} {
+                lappend problems "[llength $found] markers, expected $value"
+            }
+        }
+        right_of - left_of {
+            foreach marker $found {
+                set x [lindex $marker 1]
+                if {($kind eq "right_of") != ($x > $value)} {
+                    lappend problems "marker at x = $x is not [string map {_ { }} $kind] the cut at $value"
+                }
+            }
+        }
+    }
+    if {$status == 2} {
+        lappend problems "cannot judge: [cannot_judge_line $output]"
+    }
+    return $problems
+}
+
+# Judge a run that must refuse with a cannot-judge line matching a pattern
+proc judge_refusal {pattern status output} {
+    set problems {}
+    if {$status != 2} {
+        lappend problems "exit status $status, expected 2"
+    }
+    set said [cannot_judge_line $output]
+    if {$said eq ""} {
+        lappend problems "printed no cannot-judge line, expected '$pattern'"
+    } elseif {![string match $pattern $said]} {
+        lappend problems "'$said' does not match '$pattern'"
+    }
+    return $problems
+}
+
+# Find the cannot-judge line of a run, or nothing
+proc cannot_judge_line {output} {
+    foreach line [split $output "\n"] {
+        if {[string match "flank: cannot judge:*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# Start the next queued run as a pipe
+proc start_next {} {
+    global queue running harness
+    set queue [lassign $queue name arguments judge]
+    set pipe [open |[list [info nameofexecutable] $harness {*}$arguments < /dev/null 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list collect $pipe $name $judge]
+    incr running
+}
+
+# Gather a run's output and judge it when it ends
+proc collect {pipe name judge} {
+    global run_output running
+    append run_output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error ($message)"}]
+    }
+    set said [cannot_judge_line $run_output($name)]
+    if {$said eq ""} {
+        set said [lindex [split [string trim $run_output($name)] "\n"] end]
+    }
+    puts "test_well_tie: $name: exit status $status, $said"
+    if {[catch {{*}$judge $status $run_output($name)} problems]} {
+        set problems [list "error: $problems"]
+    }
+    report_case well_tie $name $problems
+    incr running -1
+}
+
+# Run the harness cases, a few at a time
+puts "test_well_tie: running [expr {[llength $runs] / 3}] harness cases, $most_runs at a time"
+flush stdout
+set queue $runs
+set running 0
+while {[llength $queue] > 0 || $running > 0} {
+    while {[llength $queue] > 0 && $running < $most_runs} {
+        start_next
+    }
+    vwait running
+}
+
+# Run the array builder on TAP and INV_X1
+set builder [file join $root scripts well_arrays.py]
+set cells [lmap cell {TAP INV_X1} {file join $root build gds $cell.gds}]
+
+# Run the builder into a folder of the case's name; returns its status and last message
+proc run_builder {name arguments} {
+    global python builder scratch_root
+    set output [file join $scratch_root $name.out]
+    return [run_said [list $python $builder [file join $scratch_root $name] {*}$arguments] \
+        $output $output.err "well_arrays: *" "test_well_tie: $name"]
+}
+
+# Refuse a missing input GDS, a missing TAP cell and a GDS with two top cells
+set two_tops [file join $gds_dir two_top_cells.gds]
+foreach {name arguments pattern} [list \
+    builder_missing_gds [list VDD,VSS TAP INV_X1 {*}$cells $missing.gds] "*cannot read $missing.gds*" \
+    builder_missing_tap [list VDD,VSS TAP INV_X1 [lindex $cells 1]] {*no tap cell TAP among the inputs*} \
+    builder_two_top_cells [list VDD,VSS TAP INV_X1 $two_tops [lindex $cells 1]] "*$two_tops has no single top cell*" \
+] {
+    lassign [run_builder $name $arguments] status said
+    report_case well_tie $name [expect_refusal $status $said $pattern]
+}
+
+# Read the top-level pin labels of written arrays
+#   Prints one line per array: its file name, then NAME@X,Y for each label
+#   that is not a supply, sorted, and the count of supply labels.
+set label_reader {
+import sys
+import klayout.db as db
+for path in sys.argv[1:]:
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell("WELL_ARRAY")
+    pins = []
+    supplies = 0
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            if shape.text.string in ("VDD", "VSS"):
+                supplies += 1
+            else:
+                pins.append(f"{shape.text.string}@{shape.dtext.x:.2f},{shape.dtext.y:.2f}")
+    print(path.split("/")[-1], " ".join(sorted(pins)), supplies)
+}
+
+# Number the pins by placed cell, counting across both rows
+puts "test_well_tie: case builder_labels"
+set arrays [file join $scratch_root builder_labels]
+lassign [run_builder builder_labels [list VDD,VSS TAP INV_X1 {*}$cells]] status said
+set expected_labels {
+    INV_X1.tap_cell_tap.gds {A_2@1.44,2.94 A_5@1.44,-2.94 Y_2@2.40,2.94 Y_5@2.40,-2.94} 12
+    INV_X1.tap_cell_tap.flipped.gds {A_2@2.40,2.94 A_5@2.40,-2.94 Y_2@1.44,2.94 Y_5@1.44,-2.94} 12
+    INV_X1.end_cell_tap.gds {A_1@0.48,2.94 A_2@2.40,2.94 A_4@0.48,-2.94 A_5@2.40,-2.94
+        Y_1@1.44,2.94 Y_2@3.36,2.94 Y_4@1.44,-2.94 Y_5@3.36,-2.94} 12
+}
+set problems {}
+if {$status != 0} {
+    lappend problems "well_arrays.py exited with status $status"
+} else {
+    set paths [lmap {file pins count} $expected_labels {file join $arrays $file}]
+    set labels_out [file join $scratch_root labels.out]
+    set status [run_status [list $python -c $label_reader {*}$paths] $labels_out $labels_out.err]
+    set lines [split [string trim [read_text $labels_out]] "\n"]
+    if {$status != 0 || [llength $lines] != [llength $paths]} {
+        lappend problems "cannot read the arrays: [string trim [read_text $labels_out.err]]"
+    } else {
+        foreach {file pins count} $expected_labels line $lines {
+            set found [lrange $line 1 end-1]
+            set supplies_found [lindex $line end]
+            puts "test_well_tie: $file: $found, $supplies_found supply labels"
+            if {$found ne [lsort $pins]} {
+                lappend problems "$file has pins {$found}, expected {[lsort $pins]}"
+            }
+            if {$supplies_found != $count} {
+                lappend problems "$file has $supplies_found supply labels, expected $count"
+            }
+        }
+    }
+}
+report_case well_tie builder_labels $problems
+
+# Remove the scratch folder and the harness's reports
+#   The harness names each report after the GDS, a CRC of its full path and the deck.
+foreach {name arguments judge} $runs {
+    lassign $arguments case_deck gds
+    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
+        [file rootname [file tail $case_deck]]]
+    file delete [file join $root build decks reports $stem.lyrdb] [file join $root build decks reports $stem.log]
+}
+file delete -force $scratch_root
+puts [format "test_well_tie: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
