@@ -95,11 +95,16 @@ Findings of the plan's review
        geometry flags clean arrays and the block, because their top cell is
        not BUFBD_X2.
      - high
-     - The well-tie deck judges row cells in arrays with TAP cells, and each
-       waiver shape is judged on the cell tree, inside a cell named BUFBD_X2.
-       Case C below changes the arrays.
-     - Open, step 5 (well-tie tests with ``ntap_removed`` and
-       ``body_link_cut``).
+     - Fixed. The well-tie deck judges row cells in arrays with TAP cells,
+       and each waiver shape is judged on the cell tree, inside a cell named
+       BUFBD_X2. Case C below changes the arrays.
+     - The faults ``ntap_removed`` (``floating_well`` on
+       ``INV_X1.tap_cell_tap``) and ``body_link_cut``
+       (``waiver_not_body_drive`` on ``BUFBD_X2.tap_cell_tap``) in
+       ``signoff run``, ``make decks`` (no finding on the 36 arrays and the
+       routed block), and ``tests/test_well_tie.tcl``, which has a waiver in
+       BUFBD_X2_COPY and one in a top cell that places BUFBD_X2
+       (``doc/decks.rst``).
    * - 7
      - The ff corner at 3.6 V sets every hv gate 9 % above its 3.3 V rating,
        and the decks never see it because their supplies say 3.3 V.
@@ -207,10 +212,11 @@ Cases from the second review
      - With a TAP at each end of a test array, both halves of a band cut
        inside a cell are still tied, so the well-tie deck passes the cut.
      - medium
-     - Not built yet. The well-tie deck's row in ``signoff/pending`` names
-       arrays with a TAP at one end only and INV_X1 at the other, once for
-       each end.
-     - Open, step 5.
+     - Fixed. ``scripts/well_arrays.py`` builds TAP-CELL-INV_X1 and
+       INV_X1-CELL-TAP beside TAP-CELL-TAP for every row cell, each also
+       flipped in x and with a second row mirrored across VSS.
+     - ``make decks`` and the band-cut cases of ``tests/test_well_tie.tcl``,
+       in which the cut is found in both arrays with one TAP.
    * - D
      - A tapless cell has no defined well voltage when it is characterised or
        checked alone.

@@ -11,7 +11,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
 | `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls) |
-| `decks/` | the FLANK decks and `template.tcl`, which holds every value of the row template |
+| `decks/` | the FLANK decks (`well_tie.lvs`), the harness `flank.tcl` that runs them, the supplies file `supplies/flank.tcl`, and `template.tcl`, which holds every value of the row template |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 benches and the study report |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
@@ -33,10 +33,11 @@ Run `make test` to test the library. It runs these stages in order:
 
 1. the unit tests, with `tclsh tests/run.tcl`
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
-3. the DC operating points of BUFBD_X2 (`make study`)
-4. `signoff run signoff/flank.toml`, exactly once
+3. the well-tie deck on the abutment arrays of every row cell and on the routed block (`make decks`)
+4. the DC operating points of BUFBD_X2 (`make study`)
+5. `signoff run signoff/flank.toml`, exactly once
 
-`doc/template.rst` describes the row array, `doc/study_bufbd.rst` the BUFBD_X2 benches, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
+`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness and the abutment arrays, `doc/study_bufbd.rst` the BUFBD_X2 benches, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
@@ -51,7 +52,7 @@ CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools tha
 | ngspice | characterisation and the benches, with the kit's device models |
 | OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and Yosys, installed in `$FLOW_HOME` with its ihp-sg13g2 platform |
 | Icarus Verilog | compiling the Verilog models in the unit tests |
-| tclsh 8.6 with tcllib | the unit tests |
+| tclsh 8.6 with tcllib and tDOM | the deck harness, which reads KLayout's reports with tDOM, and the unit tests |
 | GNU make | the build and test commands |
 | IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment |
 | `signoff` | the project's sign-off command, configured by `signoff/flank.toml` |
