@@ -89,6 +89,11 @@ Findings of the plan's review
        98 s to build, 52 s of it in characterisation and 39 s for the
        block, 45 s of unit tests, 58 s for the row array, 1 s for the DC
        bench and 120 s for ``signoff run``, 67 s of it for the two faults.
+       The same run of commit 085a55d, with the well-tie deck, its tests and
+       the faults ``ntap_removed`` and ``body_link_cut``, took 475 s on
+       2026-12-20: 99 s to build, 119 s of unit tests, 58 s for the row
+       array, 72 s for ``make decks``, 2 s for the DC bench and 122 s for
+       ``signoff run``, 65 s of it for the four faults.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
