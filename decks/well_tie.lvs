@@ -126,14 +126,10 @@ def own_labels(layout, cell, conductors)
   labels
 end
 
-def probe(l2n, conductor, point)
-  l2n.probe_net(conductor.data, point)
-end
-
 # Find the net of each top-level label
 label_nets = Hash.new { |hash, key| hash[key] = Set.new }
 own_labels(layout, top_cell, conductors).each do |name, point, conductor|
-  net = probe(l2n, conductor, point)
+  net = l2n.probe_net(conductor.data, point)
   unless net
     raise "well_tie: the label #{name} of #{$top} at (#{point.x * dbu}, #{point.y * dbu}) lies on no conductor"
   end
@@ -166,7 +162,7 @@ top_cell.each_inst do |instance|
 end
 
 placed_pins.each do |cell_name, name, placed, conductor|
-  net = probe(l2n, conductor, placed)
+  net = l2n.probe_net(conductor.data, placed)
   next if net && labelled.include?(net.cluster_id)
   wired = net && top_wiring.any? do |wire_conductor, own|
     !own.is_empty? && !l2n.shapes_of_net(net, wire_conductor.data, true).interacting(own).is_empty?

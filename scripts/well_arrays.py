@@ -73,16 +73,14 @@ def placement(x, width, flipped, mirrored):
     return db.DCplxTrans(1.0, 0.0, mirrored, x, 0.0)
 
 
-def write_array(path, sources, names, flipped, supplies):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cells = read_cells(layout, sorted({sources[name] for name in names}))
+def place_rows(layout, cells, supplies, flipped=False):
+    """Places the cells in a row as drawn and again mirrored across VSS in a new
+    top cell, with every placed cell's labels copied to it; returns the top cell."""
     top = layout.create_cell(TOP)
     number = 0
     for mirrored in (False, True):
         x = 0.0
-        for name in names:
-            cell = cells[name]
+        for cell in cells:
             width = cell_width(layout, cell)
             transform = placement(x, width, flipped, mirrored)
             top.insert(db.DCellInstArray(cell.cell_index(), transform))
@@ -95,6 +93,14 @@ def write_array(path, sources, names, flipped, supplies):
                 placed.string = label
                 top.shapes(index).insert(placed)
             x += width
+    return top
+
+
+def write_array(path, sources, names, flipped, supplies):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = read_cells(layout, sorted({sources[name] for name in names}))
+    place_rows(layout, [cells[name] for name in names], supplies, flipped)
     layout.write(path)
 
 

@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
-TOP = "WELL_ARRAY"
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import well_arrays  # noqa: E402
 SUPPLIES = ("VDD", "VSS")
 LAYERS = {
     "activ": (1, 0),
@@ -74,36 +75,15 @@ def clear(cell, layer, x1, y1, x2, y2):
     shapes.insert(kept)
 
 
-def width(cell):
-    return cell.dbbox_per_layer(index(cell.layout(), "boundary")).width()
-
-
 def place_rows(layout, cells, labels=True, dropped=()):
-    """Places the cells side by side as drawn and again mirrored across VSS.
-
-    Copies the labels to the top cell as scripts/well_arrays.py does, leaving
-    out the top-level names in dropped.
-    """
-    top = layout.create_cell(TOP)
-    number = 0
-    for mirrored in (False, True):
-        x = 0.0
-        for cell in cells:
-            transform = db.DCplxTrans(1.0, 0.0, mirrored, x, 0.0)
-            top.insert(db.DCellInstArray(cell.cell_index(), transform))
-            number += 1
-            for layer_index in layout.layer_indexes():
-                for shape in cell.shapes(layer_index).each():
-                    if not shape.is_text():
-                        continue
-                    name = shape.text.string
-                    placed_name = name if name in SUPPLIES else f"{name}_{number}"
-                    if not labels or placed_name in dropped:
-                        continue
-                    placed = shape.text.transformed(transform.to_itrans(layout.dbu))
-                    placed.string = placed_name
-                    top.shapes(layer_index).insert(placed)
-            x += width(cell)
+    """Places the cells as scripts/well_arrays.py does, then removes every
+    top-level label, or those named in dropped."""
+    top = well_arrays.place_rows(layout, cells, SUPPLIES)
+    for layer_index in layout.layer_indexes():
+        shapes = top.shapes(layer_index)
+        for shape in list(shapes.each()):
+            if shape.is_text() and (not labels or shape.text.string in dropped):
+                shapes.erase(shape)
     return top
 
 
@@ -251,7 +231,7 @@ def pin_in_array_member(layout):
     # Place INV_X1 as one array instance of two and label only the first member's pins
     tap = load(layout, "TAP")
     inverter = load(layout, "INV_X1")
-    top = layout.create_cell(TOP)
+    top = layout.create_cell(well_arrays.TOP)
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.0, 0.0)))
     top.insert(db.DCellInstArray(inverter.cell_index(), db.DTrans(0.96, 0.0),
                                  db.DVector(1.92, 0.0), db.DVector(0.0, 0.0), 2, 1))
