@@ -17,9 +17,11 @@ proc read_file {path what} {
     return $text
 }
 
-# Read the supplies: one 'supply NAME VOLTS' to a line
+# Read the supplies file: 'supply NAME VOLTS' and 'domain PORT SUPPLY REASON' lines
+#   Returns a dict of supplies and a list of {port supply reason}, one for each domain line.
 proc read_supplies {path} {
     set supplies {}
+    set domains {}
     set number 0
     foreach line [split [read_file $path "supplies file"] "\n"] {
         incr number
@@ -27,18 +29,36 @@ proc read_supplies {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^supply\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(-?[0-9]+(?:\.[0-9]+)?)$} $line -> name volts]} {
-            cannot_judge "$path line $number: cannot read '$line'; expected 'supply NAME VOLTS'"
+        if {[regexp {^supply\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(-?[0-9]+(?:\.[0-9]+)?)$} $line -> name volts]} {
+            if {[dict exists $supplies $name]} {
+                cannot_judge "$path line $number: supply $name is named twice"
+            }
+            dict set supplies $name $volts
+        } elseif {[regexp {^domain\s+(\S+)\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(\S.*)$} $line -> port supply reason]} {
+            if {$port in [lmap domain $domains {lindex $domain 0}]} {
+                cannot_judge "$path line $number: port $port is given two domains"
+            }
+            lappend domains [list $port $supply $reason $number]
+        } else {
+            cannot_judge "$path line $number: cannot read '$line';\
+                expected 'supply NAME VOLTS' or 'domain PORT SUPPLY REASON'"
         }
-        if {[dict exists $supplies $name]} {
-            cannot_judge "$path line $number: supply $name is named twice"
-        }
-        dict set supplies $name $volts
     }
     if {[dict size $supplies] == 0} {
         cannot_judge "$path names no supply"
     }
-    return $supplies
+
+    # Require each domain's supply, and no domain on a supply
+    foreach domain $domains {
+        lassign $domain port supply reason number
+        if {![dict exists $supplies $supply]} {
+            cannot_judge "$path line $number: domain supply $supply is not a supply"
+        }
+        if {[dict exists $supplies $port]} {
+            cannot_judge "$path line $number: $port is a supply and takes no domain"
+        }
+    }
+    return [list $supplies [lmap domain $domains {lrange $domain 0 2}]]
 }
 
 # Read the categories that a deck declares in its header
@@ -78,7 +98,7 @@ proc gds_cells {path} {
     cannot_judge "$path is no GDS stream (no ENDLIB record)"
 }
 
-# Read the markers of a report; returns a list of {category cell x y text}
+# Read a report; returns its description and a list of markers {category cell x y text}
 proc read_report {path categories} {
     if {![file isfile $path]} {
         cannot_judge "the deck wrote no report $path"
@@ -89,6 +109,12 @@ proc read_report {path categories} {
     set top [$document documentElement]
     if {[$top nodeName] ne "report-database"} {
         cannot_judge "$path is no KLayout report database"
+    }
+
+    # Read the description, where a deck writes the domain lines it applied
+    set description ""
+    foreach node [$top selectNodes {description}] {
+        append description [$node text]
     }
 
     # Require every declared category
@@ -127,7 +153,7 @@ proc read_report {path categories} {
         lappend markers [list $category $cell {*}$box $text]
     }
     $document delete
-    return $markers
+    return [list $description $markers]
 }
 
 # Run one deck on one GDS and print its markers; returns the marker count
@@ -151,11 +177,7 @@ proc judge {deck gds top supplies_path} {
     if {$top ni [gds_cells $gds]} {
         cannot_judge "$gds has no cell $top"
     }
-    set supplies [read_supplies $supplies_path]
-    set supply_list {}
-    dict for {name volts} $supplies {
-        lappend supply_list "$name=$volts"
-    }
+    lassign [read_supplies $supplies_path] supplies domains
 
     # Run the deck with a fresh report
     set deck_name [file rootname [file tail $deck]]
@@ -170,7 +192,7 @@ proc judge {deck gds top supplies_path} {
     set start [clock milliseconds]
     set status 0
     if {[catch {exec klayout -b -r [file normalize $deck] -rd input=[file normalize $gds] -rd top=$top \
-            -rd supplies=[join $supply_list " "] -rd report=$report < /dev/null > $log 2>@1} message options]} {
+            -rd supplies=[file normalize $supplies_path] -rd report=$report < /dev/null > $log 2>@1} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             cannot_judge "could not run klayout: $message"
@@ -194,8 +216,20 @@ proc judge {deck gds top supplies_path} {
         cannot_judge "the deck did not run to its end (log $log)"
     }
 
+    # Print the domain lines, which the report must list as the supplies file gives them
+    lassign [read_report $report $categories] description markers
+    set applied [lsort [lmap line [split [string trim $description] "\n"] {string trim $line}]]
+    set given [lsort [lmap domain $domains {join [list domain {*}$domain] " "}]]
+    if {$applied ne $given} {
+        cannot_judge "the report lists the domain lines {[join $applied {; }]}, the supplies file\
+            {[join $given {; }]}"
+    }
+    foreach domain $domains {
+        lassign $domain port supply reason
+        puts "flank: domain line: $port takes the range up to $supply, because $reason"
+    }
+
     # Print the markers
-    set markers [read_report $report $categories]
     foreach marker $markers {
         lassign $marker category cell x y text
         puts [format "flank: %s in %s at (%.3f, %.3f) %s" $category $cell $x $y $text]

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Well-tie deck on the abutment arrays and the routed block
+# Well-tie and device-class decks on the cells, the abutment arrays and the routed block
 
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -42,31 +42,36 @@ mkdir -p "$arrays" "$runs"
 "$PYTHON_EXE" scripts/well_arrays.py "$arrays" "$names" "$tap" "$end" "${gds[@]}" \
     || fail "well_arrays.py could not build the arrays"
 
-# List the targets: GDS and top cell
+# List the targets: deck, GDS and top cell
+#   Both decks judge every array and the block; the device-class deck also
+#   judges every cell alone, and -only ARRAY runs both decks on one array.
 targets=()
 if [ -n "$only" ]; then
     [ -s "$arrays/$only.gds" ] || fail "no array $only among $(ls "$arrays" | tr '\n' ' ')"
-    targets+=("$arrays/$only.gds WELL_ARRAY")
+    targets+=("well_tie $arrays/$only.gds WELL_ARRAY" "device_class $arrays/$only.gds WELL_ARRAY")
 else
     for path in "$arrays"/*.gds; do
-        targets+=("$path WELL_ARRAY")
+        targets+=("well_tie $path WELL_ARRAY" "device_class $path WELL_ARRAY")
     done
     [ -s "$block" ] || fail "the routed block $block is missing; run make block first"
-    targets+=("$block flank_block")
+    targets+=("well_tie $block flank_block" "device_class $block flank_block")
+    for cell in "$@"; do
+        targets+=("device_class build/gds/$cell.gds $cell")
+    done
 fi
 
 # Run the harness on every target, one process per core
-echo "decks: running the well-tie deck on ${#targets[@]} targets"
+echo "decks: running the well-tie and device-class decks on ${#targets[@]} targets"
 printf '%s\n' "${targets[@]}" | xargs -P "$(nproc)" -L 1 sh -c '
-    name=$(basename "$0" .gds)
-    tclsh decks/flank.tcl decks/well_tie.lvs "$0" "$1" "'"$supplies"'" > "'"$runs"'/$name.out" 2>&1
+    name=$0.$(basename "$1" .gds)
+    tclsh decks/flank.tcl "decks/$0.lvs" "$1" "$2" "'"$supplies"'" > "'"$runs"'/$name.out" 2>&1
     echo $? > "'"$runs"'/$name.status"'
 
 # Report each target and fail on any finding or unjudged run
 failed=0
 for target in "${targets[@]}"; do
-    path=${target% *}
-    name=$(basename "$path" .gds)
+    read -r deck path top <<< "$target"
+    name=$deck.$(basename "$path" .gds)
     status=$(cat "$runs/$name.status" 2> /dev/null || echo "none")
     if [ "$status" = "0" ]; then
         echo "decks: $name: clean"

@@ -36,7 +36,8 @@ if {$status != 0} {
 }
 
 # List the deck cases: name, exit status, the categories it must print and no other, and a check on its markers
-#   A marker check is count N, right_of X or left_of X, where X is where the band cut is in the array.
+#   A marker check is count N, right_of X or left_of X, where X is where the band cut is in the array,
+#   or names PATTERN, which every marker's text must match.
 set deck_cases {
     floating_well                1 floating_well          {}
     floating_well_twin           0 {}                     {}
@@ -63,6 +64,20 @@ set deck_cases {
     isolated_pwell_tied          0 {}                     {}
     pin_wired                    0 {}                     {}
     stand_in_clean               0 {}                     {}
+    wrong_rail                   1 wrong_rail             {names {*tied to VLO (3.29 V)*on net VDD (3.3 V)}}
+    wrong_rail_equal             0 {}                     {}
+    wrong_rail_supply_highest    1 wrong_rail             {names {*tied to VLO (3.29 V)*on net VDD (3.3 V)}}
+    wrong_rail_port              1 wrong_rail             {names {*tied to VDD (3.3 V)*on net Y*(0 to 3.4 V)}}
+    wrong_rail_two_rails         1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
+    wrong_rail_two_rails_swapped 1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
+}
+
+# Give the wrong-rail cases their own supplies
+#   Each case has a GDS of its own, because the harness names a report after the GDS and the deck.
+set case_supplies {}
+foreach name {wrong_rail wrong_rail_equal wrong_rail_supply_highest wrong_rail_port
+        wrong_rail_two_rails wrong_rail_two_rails_swapped} {
+    dict set case_supplies $name [file join $case_dir supplies $name.tcl]
 }
 
 # List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say
@@ -100,7 +115,8 @@ set refusals [list \
 set runs {}
 foreach {name expected categories check} $deck_cases {
     set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
-    lappend runs $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $supplies] \
+    set run_supplies [expr {[dict exists $case_supplies $name] ? [dict get $case_supplies $name] : $supplies}]
+    lappend runs $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $run_supplies] \
         [list judge_markers $expected $categories $check]
 }
 foreach {name case_deck gds top case_supplies pattern} $refusals {
@@ -110,12 +126,12 @@ foreach {name case_deck gds top case_supplies pattern} $refusals {
     lappend runs $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
 }
 
-# Read the marker lines of a harness run; returns a list of {category x y}
+# Read the marker lines of a harness run; returns a list of {category x y text}
 proc markers {output} {
     set found {}
     foreach line [split $output "\n"] {
-        if {[regexp {^flank: (\w+) in \S+ at \(([-0-9.]+), ([-0-9.]+)\)} $line -> category x y]} {
-            lappend found [list $category $x $y]
+        if {[regexp {^flank: (\w+) in \S+ at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category x y text]} {
+            lappend found [list $category $x $y $text]
         }
     }
     return $found
@@ -137,6 +153,13 @@ proc judge_markers {expected categories check status output} {
         count {
             if {[llength $found] != $value} {
                 lappend problems "[llength $found] markers, expected $value"
+            }
+        }
+        names {
+            foreach marker $found {
+                if {![string match $value [lindex $marker 3]]} {
+                    lappend problems "marker '[lindex $marker 3]' does not match '$value'"
+                }
             }
         }
         right_of - left_of {

@@ -137,6 +137,43 @@ def tap_bufbd_tap(layout):
     place_rows(layout, tap_row(layout, "BUFBD_X2"))
 
 
+# NWell tied to a rail below its P+ diffusion
+def lift_rail(tap):
+    # Lift a TAP's rail clear of its ntap1, leaving the ntap1's Metal1 apart
+    clear(tap, "metal1", 0.0, 6.27, 0.96, 6.94)
+    draw(tap, "metal1", 0.0, 6.70, 0.96, 6.94)
+    draw(tap, "metal1", 0.26, 6.27, 0.70, 6.555)
+
+
+def label_lifted(top, name):
+    # Label the ntap1 Metal1 of every placed cell called name VLO
+    for instance in top.each_inst():
+        if instance.cell.name == name:
+            placed = instance.dcplx_trans * db.DPoint(0.48, 6.40)
+            text(top, "label", "VLO", placed.x, placed.y)
+
+
+def wrong_rail(layout):
+    row = tap_row(layout, "INV_X1")
+    lift_rail(row[0])
+    label_lifted(place_rows(layout, row), "TAP")
+
+
+def wrong_rail_two_rails(layout):
+    # Tie the band to VLO through the left TAP and to VDD through the right one
+    row = tap_row(layout, "INV_X1")
+    row[0] = load(layout, "TAP", rename="TAP_VLO")
+    lift_rail(row[0])
+    label_lifted(place_rows(layout, row), "TAP_VLO")
+
+
+def wrong_rail_port(layout):
+    # Add a VHI supply on a Metal1 stub beside TAP-INV_X1-TAP
+    top = place_rows(layout, tap_row(layout, "INV_X1"))
+    draw(top, "metal1", 6.0, 1.0, 7.0, 2.0)
+    text(top, "label", "VHI", 6.5, 1.5)
+
+
 # Waivers out of place
 def waiver_renamed_cell(layout):
     tap = load(layout, "TAP")
@@ -380,6 +417,12 @@ CASES = {
     "pin_in_array_member": pin_in_array_member,
     "isolated_pwell": isolated_pwell(False),
     "isolated_pwell_tied": isolated_pwell(True),
+    "wrong_rail": wrong_rail,
+    "wrong_rail_equal": wrong_rail,
+    "wrong_rail_supply_highest": wrong_rail,
+    "wrong_rail_port": wrong_rail_port,
+    "wrong_rail_two_rails": wrong_rail_two_rails,
+    "wrong_rail_two_rails_swapped": wrong_rail_two_rails,
 }
 CASES.update({name: tap_inv_tap for name in HARNESS_CASES})
 

@@ -1,0 +1,381 @@
+# FLANK net voltages
+#
+# Both LVS decks include this file after they set DECK_NAME and DECK_PATH:
+#   DECK_NAME = 'device_class'
+#   DECK_PATH = File.expand_path(__FILE__)
+#   # %include net_voltages.rb
+# It reads the run's settings and the supplies file, extracts the layout flat
+# with the kit's LVS rules, finds the supply and port nets from the top cell's
+# labels and gives every net its lowest and highest reachable voltage:
+#   net_range[cluster_id] = [low, high]
+# The rules are those of doc/decks.rst, section "Net voltages":
+#   - a supply net takes its voltage from the supplies file;
+#   - every other top-level label is a port and takes the lowest to the highest
+#     supply, or the lowest supply to its domain supply when the supplies file
+#     gives it a domain line;
+#   - an NWell that reaches no ntap1 takes the highest supply, and a PWell or
+#     the substrate that reaches no ptap1 the lowest, as in a tapped row;
+#   - every other net takes the lowest and highest voltage that it reaches
+#     through MOS sources and drains, resistors, inductors, diodes and taps,
+#     never through gates, bulks, capacitors or bipolar transistors, and never
+#     through a net that has a voltage of its own.
+# The deck then uses these names: supplies, domains, circuit, l2n, layout,
+# top_cell, dbu, conductors, supply_nets, tap_links, tied, net_range,
+# range_text, span, net_of, marker_cell, terminal_box and write_report.
+
+require 'set'
+
+DECK_DIR = File.dirname(DECK_PATH)
+LIMIT_TOLERANCE = 1e-9
+
+# Read the run's settings
+{ 'input' => $input, 'top' => $top, 'supplies' => $supplies, 'report' => $report }.each do |name, value|
+  raise "#{DECK_NAME}: no -rd #{name}=..." if value.nil? || value.to_s.strip.empty?
+end
+raise "#{DECK_NAME}: cannot read the GDS #{$input}" unless File.file?($input) && File.readable?($input)
+raise "#{DECK_NAME}: cannot read the supplies file #{$supplies}" unless File.file?($supplies) && File.readable?($supplies)
+
+# Read the supplies file: 'supply NAME VOLTS' and 'domain PORT SUPPLY REASON'
+supplies = {}
+domains = {}
+File.readlines($supplies).each_with_index do |raw, number|
+  line = raw.strip
+  next if line.empty? || line.start_with?('#')
+  where = "#{$supplies} line #{number + 1}"
+  if (match = /\Asupply\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(-?\d+(?:\.\d+)?)\z/.match(line))
+    raise "#{DECK_NAME}: #{where}: supply #{match[1]} is named twice" if supplies.key?(match[1])
+    supplies[match[1]] = match[2].to_f
+  elsif (match = /\Adomain\s+(\S+)\s+([A-Za-z_][A-Za-z0-9_!]*)\s+(\S.*)\z/.match(line))
+    raise "#{DECK_NAME}: #{where}: port #{match[1]} is given two domains" if domains.key?(match[1])
+    domains[match[1]] = { supply: match[2], reason: match[3], where: where }
+  else
+    raise "#{DECK_NAME}: #{where}: cannot read '#{line}'; expected 'supply NAME VOLTS' or 'domain PORT SUPPLY REASON'"
+  end
+end
+raise "#{DECK_NAME}: #{$supplies} names no supply" if supplies.empty?
+domains.each do |port, domain|
+  raise "#{DECK_NAME}: #{domain[:where]}: domain supply #{domain[:supply]} is not a supply" unless supplies.key?(domain[:supply])
+  raise "#{DECK_NAME}: #{domain[:where]}: #{port} is a supply and takes no domain" if supplies.key?(port)
+end
+lowest_supply = supplies.values.min
+highest_supply = supplies.values.max
+
+# Quiet the kit's progress messages
+class DeckLog
+  def info(_message); end
+
+  def warn(message)
+    puts "#{DECK_NAME}: kit warning: #{message}"
+  end
+
+  def error(message)
+    raise "#{DECK_NAME}: kit error: #{message}"
+  end
+end
+logger = DeckLog.new
+
+# Set the kit's device-combining switches as its own LVS run does
+SERIES_RES = true
+PARALLEL_RES = true
+
+# Load the layout flat
+$run_mode = 'flat'
+layout_check = RBA::Layout.new
+layout_check.read($input)
+raise "#{DECK_NAME}: #{$input} has no cell #{$top}" unless layout_check.has_cell?($top)
+source($input, $top)
+flat
+verbose(false)
+
+# Pull in the kit's layers, connections and device extraction
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/custom_classes.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/mos_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/rfmos_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/bjt_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/diode_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/res_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/cap_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/esd_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/ind_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/tap_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/devices_connections.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/mos_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/rfmos_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/bjt_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/diode_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/res_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/cap_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/esd_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/ind_extraction.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/tap_extraction.lvs
+
+# Extract the netlist
+circuit = netlist.top_circuit
+raise "#{DECK_NAME}: the extracted netlist has no top circuit" unless circuit
+l2n = l2n_data
+layout = source.layout
+top_cell = layout.cell(source.cell_obj.cell_index)
+dbu = layout.dbu
+
+# Map each metal's GDS layer to its conductor; labels are on datatype 25
+conductors = {
+  8 => metal1_con, 10 => metal2_con, 30 => metal3_con, 50 => metal4_con, 67 => metal5_con,
+  126 => topmetal1_con, 134 => topmetal2_con
+}
+
+def own_labels(layout, cell, conductors)
+  labels = []
+  layout.layer_indexes.each do |index|
+    info = layout.get_info(index)
+    conductor = conductors[info.layer]
+    next unless conductor && info.datatype == 25
+    cell.shapes(index).each do |shape|
+      labels << [shape.text.string, RBA::Point.new(shape.text.x, shape.text.y), conductor] if shape.is_text?
+    end
+  end
+  labels
+end
+
+# Find the net of each top-level label
+label_nets = Hash.new { |hash, key| hash[key] = Set.new }
+own_labels(layout, top_cell, conductors).each do |name, point, conductor|
+  net = l2n.probe_net(conductor.data, point)
+  unless net
+    raise "#{DECK_NAME}: the label #{name} of #{$top} at (#{point.x * dbu}, #{point.y * dbu}) lies on no conductor"
+  end
+  label_nets[name] << net.cluster_id
+end
+
+supply_nets = {}
+supplies.each_key do |name|
+  unless label_nets.key?(name)
+    raise "#{DECK_NAME}: #{$top} has no top-level label #{name}; label every supply and pin of every placed cell"
+  end
+  label_nets[name].each { |id| (supply_nets[id] ||= []) << name }
+end
+labelled = label_nets.values.reduce(Set.new, :|)
+domains.each_key do |port|
+  puts "#{DECK_NAME}: the domain line of #{port} applies to no top-level label of #{$top}" unless label_nets.key?(port)
+end
+
+# Require a top-level label or top-level wiring on every pin of every placed cell
+top_wiring = conductors.map do |layer, conductor|
+  index = layout.find_layer(layer, 0)
+  [conductor, index ? RBA::Region.new(top_cell.shapes(index)) : RBA::Region.new]
+end
+
+placed_pins = []
+top_cell.each_inst do |instance|
+  child = layout.cell(instance.cell_index)
+  instance.cell_inst.each_cplx_trans do |transform|
+    own_labels(layout, child, conductors).each do |name, point, conductor|
+      placed_pins << [child.name, name, transform * point, conductor] unless supplies.key?(name)
+    end
+  end
+end
+
+placed_pins.each do |cell_name, name, placed, conductor|
+  net = l2n.probe_net(conductor.data, placed)
+  next if net && labelled.include?(net.cluster_id)
+  wired = net && top_wiring.any? do |wire_conductor, own|
+    !own.is_empty? && !l2n.shapes_of_net(net, wire_conductor.data, true).interacting(own).is_empty?
+  end
+  next if wired
+  raise "#{DECK_NAME}: pin #{name} of #{cell_name} at (#{placed.x * dbu}, #{placed.y * dbu}) has no top-level " \
+        "label or wiring; label every pin of every placed cell"
+end
+
+# Name the terminals between which each device class passes a voltage
+MOS_CLASSES = %w[sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos rfnmos rfpmos rfnmoshv rfpmoshv].freeze
+
+def passing_terminals(device)
+  device_class = device.device_class
+  names = device_class.terminal_definitions.map(&:name)
+  passing = case device_class.name
+            when *MOS_CLASSES then %w[S D]
+            when 'ntap1', 'ptap1' then %w[TIE WELL]
+            when /\Ares_(metal[1-5]|topmetal[12])\z/ then %w[A B]
+            when 'rsil', 'rppd', 'rhigh', 'inductor', 'inductor3' then names.reject { |name| name.end_with?('_sub') }
+            when 'dantenna', 'dpantenna', 'nmoscl_2', 'nmoscl_4', 'schottky_nbl1', 'isolbox',
+                 /\Ai?diodev(dd|ss)_[24]kv\z/ then names
+            when 'cap_cmim', 'rfcmim', 'sg13_hv_svaricap', 'pnpMPA', /\Anpn13G2[lv]?\z/ then []
+            else
+              raise "#{DECK_NAME}: device class #{device_class.name} (device #{device.expanded_name}) is not " \
+                    'one that decks/net_voltages.rb knows'
+            end
+  missing = passing - names
+  unless missing.empty?
+    raise "#{DECK_NAME}: device class #{device_class.name} has no terminal #{missing.join(', ')}"
+  end
+  passing
+end
+
+# Link each well net to the nets that a tap device ties it to
+tap_links = Hash.new { |hash, key| hash[key] = Set.new }
+circuit.each_device do |device|
+  next unless device.device_class.name =~ /\A[np]tap1\z/
+  tie = device.net_for_terminal('TIE')
+  well = device.net_for_terminal('WELL')
+  next unless tie && well
+  tap_links[well.cluster_id] << tie.cluster_id
+  tap_links[tie.cluster_id] << well.cluster_id
+end
+
+tied = lambda do |net|
+  supply_nets.key?(net.cluster_id) || tap_links[net.cluster_id].any? { |id| supply_nets.key?(id) }
+end
+
+# Find a point just inside a polygon, to the right of its first hull edge
+def inner_point(polygon)
+  edge = polygon.each_edge.first
+  dx = edge.p2.x - edge.p1.x
+  dy = edge.p2.y - edge.p1.y
+  length = Math.sqrt(dx * dx + dy * dy)
+  RBA::Point.new(((edge.p1.x + edge.p2.x) / 2.0 + dy / length).round,
+                 ((edge.p1.y + edge.p2.y) / 2.0 - dx / length).round)
+end
+
+net_of = lambda do |layer, polygon|
+  net = l2n.probe_net(layer.data, inner_point(polygon))
+  raise "#{DECK_NAME}: no net under the polygon at #{polygon.bbox}" unless net
+  net
+end
+
+# Give every net its fixed voltages: supplies, ports, then untied wells
+fixed = {}
+supply_nets.each do |id, names|
+  volts = names.map { |name| supplies[name] }
+  fixed[id] = [volts.min, volts.max]
+end
+label_nets.each do |name, ids|
+  next if supplies.key?(name)
+  high = domains.key?(name) ? supplies[domains[name][:supply]] : highest_supply
+  ids.each { |id| fixed[id] ||= [lowest_supply, high] }
+end
+
+# Give an NWell that reaches no ntap1 the highest supply and a PWell or the
+# substrate that reaches no ptap1 the lowest
+tap_wells = Set.new
+circuit.each_device do |device|
+  next unless device.device_class.name =~ /\A[np]tap1\z/
+  well = device.net_for_terminal('WELL')
+  tap_wells << well.cluster_id if well
+end
+[[nwell_drw, ntap, highest_supply], [pwell, ptap, lowest_supply]].each do |well_layer, tap_layer, volts|
+  well_layer.data.merged.each do |polygon|
+    net = net_of.call(well_layer, polygon)
+    next if fixed.key?(net.cluster_id) || tap_wells.include?(net.cluster_id)
+    next unless l2n.shapes_of_net(net, tap_layer.data, true).is_empty?
+    fixed[net.cluster_id] = [volts, volts]
+  end
+end
+
+# Join the nets that pass a voltage, never through a fixed net
+parent = {}
+find = lambda do |id|
+  parent[id] = id unless parent.key?(id)
+  root = id
+  root = parent[root] while parent[root] != root
+  parent[id] = root
+  root
+end
+reached = Hash.new { |hash, key| hash[key] = [] }
+terminal_nets = Set.new
+circuit.each_device do |device|
+  device.device_class.terminal_definitions.each do |definition|
+    net = device.net_for_terminal(definition.id)
+    terminal_nets << net.cluster_id if net
+  end
+  ids = passing_terminals(device).map { |name| (net = device.net_for_terminal(name)) ? net.cluster_id : nil }.compact.uniq
+  free, held = ids.partition { |id| !fixed.key?(id) }
+  free.each_cons(2) { |a, b| parent[find.call(a)] = find.call(b) }
+  free.each { |id| held.each { |source| reached[id] << source } }
+end
+
+# Give each joined group the lowest and highest voltage of the fixed nets it reaches
+group_range = {}
+reached.each do |id, sources|
+  root = find.call(id)
+  sources.each do |source|
+    low, high = fixed[source]
+    group_range[root] = group_range.key?(root) ? [[group_range[root][0], low].min, [group_range[root][1], high].max] : [low, high]
+  end
+end
+net_range = {}
+net_count = 0
+circuit.each_net do |net|
+  id = net.cluster_id
+  net_count += 1
+  if fixed.key?(id)
+    net_range[id] = fixed[id]
+  elsif group_range.key?(find.call(id))
+    net_range[id] = group_range[find.call(id)]
+  end
+end
+puts "#{DECK_NAME}: #{net_count} nets, #{fixed.size} with a voltage of their own, " \
+     "#{net_range.size - fixed.size} ranged through devices, #{net_count - net_range.size} with no range"
+
+# Write a range as text, such as '3.3 V' or '0 to 3.3 V'
+def volts_text(value)
+  format('%g', value.round(6))
+end
+
+range_text = lambda do |net|
+  range = net && net_range[net.cluster_id]
+  return 'no range' unless range
+  range[0] == range[1] ? "#{volts_text(range[0])} V" : "#{volts_text(range[0])} to #{volts_text(range[1])} V"
+end
+
+# Find the largest difference between any voltage of one range and any of the other
+def span(first, second)
+  [(first[1] - second[0]).abs, (second[1] - first[0]).abs, (first[0] - second[1]).abs, (second[0] - first[1]).abs].max
+end
+
+# Name the placed cell under a marker, or the top cell
+marker_cell = lambda do |box|
+  centre = box.center
+  instance = top_cell.each_inst.find { |candidate| candidate.dbbox.contains?(centre) }
+  instance ? layout.cell(instance.cell_index).name : $top
+end
+
+# Find the box of one device terminal in um
+terminal_box = lambda do |device, name|
+  net = device.net_for_terminal(name)
+  terminal_id = device.device_class.terminal_id(name)
+  box = RBA::Box.new
+  net&.each_terminal do |reference|
+    next unless reference.device.id == device.id && reference.terminal_id == terminal_id
+    l2n.shapes_of_terminal(reference, RBA::ICplxTrans.new).each_value { |region| box += region.bbox }
+  end
+  raise "#{DECK_NAME}: no shape for terminal #{name} of #{device.expanded_name}" if box.empty?
+  box.to_dtype(dbu)
+end
+
+# Write the report: findings are [category, cell, box, text]; the domain lines go into its description
+write_report = lambda do |title, findings|
+  categories = File.readlines(DECK_PATH).map do |line|
+    /\A# category (\w+)\s+(.+)\z/.match(line.strip)
+  end.compact.map { |match| [match[1], match[2]] }
+  report_db = RBA::ReportDatabase.new(title)
+  report_db.generator = "decks/#{DECK_NAME}.lvs"
+  report_db.original_file = $input
+  report_db.top_cell_name = $top
+  report_db.description = domains.map { |port, domain| "domain #{port} #{domain[:supply]} #{domain[:reason]}" }.join("\n")
+  category_ids = {}
+  categories.each do |name, description|
+    category = report_db.create_category(name)
+    category.description = description
+    category_ids[name] = category.rdb_id
+  end
+  findings.each do |name, cell_name, box, text|
+    raise "#{DECK_NAME}: category #{name} is not declared" unless category_ids.key?(name)
+    cell = report_db.cell_by_qname(cell_name) || report_db.create_cell(cell_name)
+    item = report_db.create_item(cell.rdb_id, category_ids[name])
+    item.add_value(box)
+    item.add_value(text)
+  end
+  report_db.save($report)
+  puts "flank: finished, #{findings.size} markers"
+end
