@@ -4,10 +4,14 @@ The FLANK decks
 The FLANK decks find faults in a 3.3 V cell library that the kit's
 ``run_drc.py`` and LVS deck let through. Each deck is a KLayout DSL script in
 ``decks/``, and the harness ``decks/flank.tcl`` runs it on one layout, reads
-the report and prints its verdict. The first deck is the well-tie deck,
-``decks/well_tie.lvs``. It tells BUFBD_X2's deliberate body drive, in which
-TP's source drives MP's NWell island, apart from a well that has lost its
-tie.
+the report and prints its verdict. Two decks are built. The well-tie deck,
+``decks/well_tie.lvs``, tells BUFBD_X2's deliberate body drive, in which TP's
+source drives MP's NWell island, apart from a well that has lost its tie or
+is tied to the wrong rail. The device-class deck, ``decks/device_class.lvs``,
+finds a thin-oxide gate on a 3.3 V net from the layout alone, which neither
+the kit's DRC (it sees ThickGateOx only as a layer) nor its LVS (it only
+matches devices) can do. Both decks share the net voltages of
+``decks/net_voltages.rb``.
 
 Running a deck
 --------------
@@ -47,43 +51,124 @@ The exit status gives the verdict.
        supplies line (with its line number), a missing top cell, an error
        line or a non-zero status from KLayout, a deck that did not print its
        finish line, a missing or unreadable report, a declared category that
-       the report lacks, or an item that the harness cannot read.
+       the report lacks, an item that the harness cannot read, or a report
+       that does not list the supplies file's domain lines.
 
 A deck declares its categories in its header, one ``# category NAME
 description`` line each, and prints ``flank: finished`` as its last line.
 The harness never passes a run that lacks either. The report and KLayout's
-log are kept in ``build/decks/reports/``, named after the GDS, so you can open
-the report in KLayout's marker browser.
+log are kept in ``build/decks/reports/``, named after the GDS and the deck, so
+you can open the report in KLayout's marker browser. The device-class deck's
+log also lists the spans of every MOS.
 
 The supplies file
 -----------------
 
 A supplies file names each supply net of a library and its voltage, one
 ``supply NAME VOLTS`` line each. Blank lines and lines that start with ``#``
-are skipped, and any other line stops the run. FLANK's own file,
-``decks/supplies/flank.tcl``, holds the rated 3.3 V, never the 3.6 V of the ff
-corner:
+are skipped. FLANK's own file, ``decks/supplies/flank.tcl``, holds the rated
+3.3 V, never the 3.6 V of the ff corner:
 
 .. code-block:: tcl
 
    supply VDD 3.3
    supply VSS 0
 
+A ``domain PORT SUPPLY REASON`` line puts one port that is not a supply into
+the domain of one supply, so that it ranges from the lowest supply to that
+supply instead of the library's full range. The reason is required and must
+come from that library's own documentation or Liberty. A library of 1.2 V
+core-side pins beside 3.3 V pads needs such lines, for example:
+
+.. code-block:: tcl
+
+   domain c2p vdd core-side input, a 1.2 V signal (quote the library's document here)
+
+FLANK's own file has no domain line. The harness prints every domain line,
+and the deck writes them into the report's description, where the harness
+requires the same lines as the file gives. A domain line applies by the
+label's name. One whose port the layout lacks changes nothing, and the deck's
+log names it.
+
+The harness refuses a garbled line (with its line number), a supply named
+twice, a file with no supply, a domain whose supply is not named in the file,
+a domain on a supply and a port given two domains.
+
 A deck finds the supply nets by top-level labels only, which are texts in the
 top cell itself on a metal's text layer (8/25 for Metal1, 10/25 for Metal2
 and so on up to TopMetal2). A supply with no such label stops the run.
 
-The well-tie deck
------------------
+Net voltages
+------------
 
-The deck pulls the kit's LVS rule files in where they lie in
+Both decks include ``decks/net_voltages.rb``. It pulls the kit's LVS rule
+files in where they lie in
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/`` with
 ``# %include`` and copies none of them. It reads the layout flat, derives the
 kit's layers, makes the kit's connections and extracts the kit's devices.
-Nets are joined by metal, contacts and diffusion only, never through a
-device. The kit extracts an ntap1 or ptap1 as a plain connection, except
-under a ``well`` or ``sub!`` label, where it makes a tap device with TIE and
-WELL terminals. The deck counts both forms as a tie.
+Nets are joined by metal, contacts and diffusion only. The kit extracts an
+ntap1 or ptap1 as a plain connection, except under a ``well`` or ``sub!``
+label, where it makes a tap device with TIE and WELL terminals.
+
+Each net then gets its lowest and highest reachable voltage, its range. These
+nets have a voltage of their own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Net
+     - Range
+   * - a supply net, found by its top-level label
+     - the supply's voltage
+   * - a port, which is any other top-level label
+     - from the lowest to the highest supply (0 to 3.3 V in FLANK), or from
+       the lowest supply to its domain supply when a domain line names it
+   * - an NWell that reaches no ntap1
+     - the highest supply
+   * - the substrate or a PWell that reaches no ptap1
+     - the lowest supply
+
+A port keeps its full range whatever supplies it also reaches through
+devices, so a grounded-gate thin-oxide NMOS on an input never pins the input
+to 0 V. The well rules judge a tapless cell alone as it sits in a tapped row.
+Every other net takes the lowest and highest voltage of the nets with a
+voltage of their own that it reaches through these device terminals, and
+never passes a voltage on through such a net:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Devices
+     - Terminals that pass a voltage
+   * - MOS (sg13_lv, sg13_hv and the rf MOS)
+     - source and drain, never gate or bulk
+   * - resistors (rsil, rppd, rhigh, the metal resistors) and inductors
+     - both ends, never the substrate terminal
+   * - diodes (dantenna, dpantenna, the ESD diodes and clamps, schottky_nbl1,
+       isolbox) and the tap devices
+     - every terminal
+   * - capacitors (cap_cmim, rfcmim, sg13_hv_svaricap) and bipolar
+       transistors (npn13G2, pnpMPA)
+     - none
+
+A device class that the file does not know stops the run, so a new kit
+device is never passed over in silence. A net that is on a device terminal
+and reaches no voltage has no range, and the device-class deck reports it.
+In INV_X1 alone, A and Y are ports from 0 to 3.3 V, VSS is 0 V, VDD and the
+untied NWell band are 3.3 V and the untied substrate is 0 V.
+
+Before it judges, the file checks the labels. Flattening loses the names of
+nets inside placed cells, so every pin of every placed cell, and of every
+member of an arrayed instance, must carry a top-level label or be wired by
+metal drawn in the top cell, as the pins of the routed block are. A pin with
+neither stops the run and is named, and so does a supply with no top-level
+label or a cell with no supply label at all. A layout whose labels are
+missing is therefore never read as a floating well or an unranged net.
+
+The well-tie deck
+-----------------
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +193,11 @@ WELL terminals. The deck counts both forms as a tie.
        second PMOS (TP) must have its gate on MP's gate net, one source or
        drain on the island's net and the other on MP's drain, which is a
        source or drain net of MP that is not a supply.
+   * - ``wrong_rail``
+     - An NWell region that an ntap1 ties to a supply, where that supply
+       (the lowest, if there are several) is below the highest voltage of a
+       P+ source or drain net inside the region. The kit's LVS passes an
+       ntap1 wired to the wrong rail.
 
 A waiver covers an island only where the two overlap, and a waiver that
 shares no more than an edge with an island covers nothing. A marker of a
@@ -118,11 +208,56 @@ A cut from TP's source to the island's ntap1 leaves the island with no drive
 and gives ``waiver_not_body_drive``. A waiver never hides a floating well that
 lies outside BUFBD_X2, because that waiver is misplaced.
 
-Before it judges, the deck checks the labels. Flattening loses the names of
-nets inside placed cells, so every pin of every placed cell, and of every member of an arrayed
-instance, must carry a top-level label or be wired by metal drawn in the top cell, as the pins of the
-routed block are. A pin with neither stops the run and is named. A layout
-whose labels are missing is therefore never read as a floating well.
+BUFBD_X2's island reaches 0 V through TP and the output while MP's source
+sits at VDD, which is the forward bias that the body drive wants. An island
+is tied to no supply, so ``wrong_rail`` never judges it. A waived island is
+left to ``waiver_not_body_drive``, and an island without a waiver is a
+``floating_well``. The clean TAP, BUFBD_X2, TAP array is the clean twin of
+the ``wrong_rail`` tests.
+
+The device-class deck
+---------------------
+
+The deck judges every MOS by its largest span from gate to source, drain or
+bulk. A span between two nets is the largest difference between any voltage
+of one and any of the other, so a gate on a 0 to 3.3 V port has a 3.3 V span
+to a source on either rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 32
+
+   * - Category
+     - Finding
+     - Limit and its source
+   * - ``lv_overstress``
+     - a thin-oxide MOS (sg13_lv_nmos, sg13_lv_pmos, rfnmos, rfpmos) whose
+       largest span exceeds the limit
+     - 1.65 V, the largest VGS of the thin-oxide MOS (process specification,
+       sections 2.1 to 2.3)
+   * - ``hv_short_channel``
+     - a thick-oxide MOS shorter than its rated length whose largest span
+       exceeds 1.65 V
+     - 0.60 um for sg13_hv_nmos and rfnmoshv, 0.50 um for sg13_hv_pmos and
+       rfpmoshv, the lengths rated for VGS to 3.3 V (process specification,
+       sections 2.4 and 2.5)
+   * - ``unranged_net``
+     - a net on a device terminal that reaches no voltage
+     - none
+
+A span exactly at 1.65 V and a length exactly at its rating pass. The kit's
+LVS rules call a MOS thin-oxide wherever ThickGateOx does not cover its gate.
+Each marker names the device, the net and range of each terminal, and the
+largest span with its terminal:
+
+.. code-block:: text
+
+   flank: lv_overstress in INV_X1 at (0.980, 4.560) sg13_lv_pmos $2: G on A (0 to 3.3 V),
+   S on VDD (3.3 V), D on Y (0 to 3.3 V), B on $6 (3.3 V); largest span 3.3 V from G to S, above 1.65 V
+
+The deck's log lists every MOS with its three spans, such as
+``device_class: sg13_hv_pmos $2 at (0.980, 4.560): spans G-S 3.3, G-D 3.3,
+G-B 3.3 V`` for INV_X1's clean PMOS, so that you can check a run by hand.
 
 The waiver layer
 ----------------
@@ -163,18 +298,19 @@ is ``WELL_ARRAY``, and the builder copies each placed cell's labels into it,
 supplies under their own names and other pins as ``NAME_N``, where N counts
 the placed cells from 1 (``A_2`` is A of the second cell).
 
-``make decks`` builds the arrays and runs the well-tie deck on every array of
-every row cell and on the routed block (``6_final.gds``, top cell
-``flank_block``), one run per core. FLANK's own cells must give no finding,
-and ``make test`` runs the same stage and prints its time.
+``make decks`` builds the arrays and runs both decks on every array of every
+row cell and on the routed block (``6_final.gds``, top cell
+``flank_block``), and the device-class deck on every cell alone, one run per
+core. FLANK's own cells must give no finding, and ``make test`` runs the same
+stage and prints its time.
 
 Proofs
 ------
 
-Two planted faults in ``signoff/flank.toml`` prove the deck. Each is a patch
-in ``tests/faults/`` that ``signoff run`` applies to a copy of the project.
-Its command rebuilds the GDS and runs the deck on one array, and the command
-must fail and print the category.
+Three planted faults in ``signoff/flank.toml`` prove the decks. Each is a
+patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
+project. Its build and command rebuild the GDS and run the deck on one array
+or cell, and the command must fail and print the category.
 
 .. list-table::
    :header-rows: 1
@@ -190,36 +326,83 @@ must fail and print the category.
      - cuts the Metal1 from TP's source to the ntap1 of MP's island in
        BUFBD_X2
      - ``waiver_not_body_drive`` on ``BUFBD_X2.tap_cell_tap``
+   * - ``hv_pmos_to_lv``
+     - draws INV_X1's PMOS with Magic's pfet, pdiff and pdc instead of the hv
+       types, and ends the THKOX mask-hint cover 0.3 um below the NWell line
+     - ``lv_overstress`` on INV_X1 alone
 
 The kit's LVS in ``signoff run`` also fails on the cut link, because the
 island no longer matches the schematic. That failure does not prove the deck,
 so the fault's command runs the deck itself.
 
+Magic has no drawable ThickGateOx and grows it around hv diffusion and from
+the cell's THKOX mask hint. A patch that only changes the device types leaves
+ThickGateOx over the gate, so the kit's rules still extract sg13_hv_pmos and
+the deck finds nothing. A run of such a patch on 2026-12-20 showed exactly
+that. The build of ``hv_pmos_to_lv`` therefore keeps the clean GDS and runs
+``scripts/gate_oxide.py`` on the clean and the patched INV_X1, which fails
+unless the ThickGateOx over a PMOS gate changed (from 1.0 um2 to 0 in that
+run).
+
 ``tests/test_well_tie.tcl`` holds a planted case and a clean twin for each
-category, the arrays with a band cut inside a cell, the waiver cases and
-every way in which the harness must refuse to judge.
+category, the arrays with a band cut inside a cell, the waiver cases, the
+``wrong_rail`` cases (a rail 10 mV low and one equal to VDD, the highest P+
+net being a supply and then a port, and a band tied to two rails in both
+orders of the supplies file) and every way in which the harness must refuse
+to judge.
+
+``tests/test_device_class.tcl`` holds case A, a grounded-gate sg13_lv NMOS
+on INV_X1's input drawn in layout and schematic, which the kit's LVS matches
+and the deck flags. It also holds spans just under and over 1.65 V, hv
+lengths just under and at their ratings, the largest span found from gate to
+source, to drain and to bulk, resistors and a diode that carry a supply's
+voltage and a gate and a capacitor that do not, INV_X1 alone with every span
+compared with a hand calculation, a port with and without a domain line, the
+refusals of garbled or incomplete supplies, and the cases of
+``scripts/gate_oxide.py``.
 
 What the deck does not judge
 ----------------------------
 
-The deck judges whether each well and the substrate reach a supply, and where
-the waiver stands. It does not judge these:
+The well-tie deck judges whether each well and the substrate reach a supply,
+whether a tied well's rail is high enough, and where the waiver stands. The
+device-class deck judges DC voltage ranges. Neither judges these:
 
 * how far a tie is from the diffusion that it protects, which the kit's LU.a
   rule judges in the routed block;
-* whether an ntap1 is wired to the highest supply of the P+ diffusion in its
-  well (``wrong_rail``), which needs the net voltages of the device-class
-  deck and is listed in ``signoff/pending``;
 * the resistance of a tie, or whether an island's standby voltage is safe,
   which belong to the BUFBD study;
-* any layout that it cannot flatten with its labels, which it refuses rather
-  than judges.
+* a gate voltage that only a transient reaches (overshoot, coupling or a
+  bootstrapped node), because the ranges come from DC paths;
+* the voltage that a stack of devices divides, because every net in a path
+  takes the full range of what it reaches;
+* a voltage passed through a bipolar transistor, and the headroom of an
+  npn13G2, which the HBT headroom deck of release 2 will judge;
+* a P+ diffusion in an NWell that is not a MOS source or drain (a dpantenna
+  anode), which ``wrong_rail`` does not read;
+* the ff corner's 3.6 V, because the supplies keep the rated 3.3 V;
+* any layout that they cannot flatten with its labels, which they refuse
+  rather than judge.
 
 Time
 ----
 
-The well-tie deck is fast beside the kit's DRC. On
+Both decks are fast beside the kit's DRC. On
 ``BUFBD_X2.tap_cell_tap.gds``, five runs each of the harness and of
 ``run_drc.py`` (``--no_density --mp=2 --density_thr=1``), taken in turn on two
-cores on 2026-12-20, gave a median wall-time ratio of 0.063 (deck over kit
-DRC), and 0.032 in CPU time.
+cores on 2026-12-20, after the net voltages were added, gave these median ratios
+(deck over kit DRC):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15
+
+   * - Deck
+     - Wall time
+     - CPU time
+   * - well-tie
+     - 0.059
+     - 0.031
+   * - device-class
+     - 0.073
+     - 0.032

@@ -38,23 +38,36 @@ Findings of the plan's review
        ThickGateOx over the gate, the kit's LVS rules still extract
        sg13_hv_pmos, and the device-class deck finds nothing.
      - high
-     - Every cell carries a THKOX mask hint cover, drawn by ``flank::frame``
-       in ``scripts/draw.tcl``. The ``hv_pmos_to_lv`` patch opens that cover
-       over the PMOS as well, and its test first compares ThickGateOx in the
-       clean and the patched GDS.
-     - Open, step 6 (the ``hv_pmos_to_lv`` patch and its test).
+     - Fixed. Every cell carries a THKOX mask hint cover, drawn by
+       ``flank::frame`` in ``scripts/draw.tcl``. The ``hv_pmos_to_lv`` patch
+       draws MP with Magic's thin-oxide types and ends that cover 0.3 um
+       below the NWell line. Its build keeps the clean GDS and runs
+       ``scripts/gate_oxide.py``, which fails unless the ThickGateOx over a
+       PMOS gate changed.
+     - The fault ``hv_pmos_to_lv`` in ``signoff run`` (``--only faults`` on
+       2026-12-20: the build printed a cover of 1.0 um2 clean and 0 patched,
+       and the command printed ``lv_overstress``). A patch of the types alone,
+       run the same day, left the cover at 1.0 um2, and the deck found
+       nothing. The five ``oxide_*`` cases of ``tests/test_device_class.tcl``
+       test ``gate_oxide.py``.
    * - 3
      - A cell input touches only gates, so propagation through sources,
        drains, resistors and diodes gives it no voltage and the gates on it
        are never judged. Gates fed from a pad through ESD diodes and a
        resistor in sg13g2_io are missed in the same way.
      - high
-     - A port that reaches no supply takes the library's full range, diodes
-       pass a voltage, each MOS is judged by its largest span from gate to
-       source, drain or bulk, and a net with no range is a finding. Case A
-       below widens the port rule.
-     - Open, step 6 (device-class tests on INV_X1 alone, clean and patched,
-       and on sg13g2_IOPadIn).
+     - Fixed in ``decks/net_voltages.rb`` and ``decks/device_class.lvs``.
+       Every port that is not a supply takes the library's full range (case
+       A), resistors and diodes pass a voltage, each MOS is judged by its
+       largest span from gate to source, drain or bulk, and a net with no
+       range is ``unranged_net``.
+     - ``tests/test_device_class.tcl``: ``inv_x1_spans`` (INV_X1 alone, every
+       span equal to the hand calculation of 3.3 V), the carry cases
+       (``resistor_rppd_carries``, ``resistor_rsil_carries``,
+       ``diode_carries``) and the blocking cases (``gate_blocks``,
+       ``capacitor_blocks``), and the fault ``hv_pmos_to_lv`` for INV_X1
+       patched. sg13g2_IOPadIn is judged with the kit findings, still open
+       in step 10.
    * - 4
      - MP's island needs 1.80 um to the band (NW.b1) and 0.90 um to the VSS
        edge, because the cell mirrored across VSS brings its own island. With
@@ -126,7 +139,7 @@ Findings of the plan's review
      - A second study run adds an assumed lateral pnp (collector at MP's
        drain) with the pnpMPA card. The vertical pnpMPA current is reported
        apart as a loss to VSS.
-     - Open, step 10.
+     - Open, step 9.
    * - 9
      - A power check against C VDD\ :sup:`2` f (3.27 mW) fails a correct
        design, because the output swings only 1.73 V into 3 pF at 100 MHz
@@ -134,7 +147,7 @@ Findings of the plan's review
      - high
      - The power is compared with C x swing x VDD x f (1.71 mW), and the
        swing is reported beside it.
-     - Open, step 10.
+     - Open, step 9.
    * - 10
      - At 3.3 V, 5 pF and 100 MHz the output stays between 0.28 V and
        1.35 V and never crosses 1.65 V, so the 50 % delay has no value.
@@ -142,7 +155,7 @@ Findings of the plan's review
      - Delay and settled swing come from single edges with 60 ns or more to
        settle, and the 100 MHz swing is a row of its own. A delay that is
        never reached is reported as not reached, and the load is kept.
-     - Open, step 10.
+     - Open, step 9.
    * - 11
      - An ngspice start with the kit's models takes 0.05 s and a transient
        0.1 s to 0.9 s. One process per cell and corner makes AOI22_X1 a
@@ -183,6 +196,117 @@ Findings of the plan's review
        LU.a. The tap positions of the run of ``make block`` on 2026-12-20,
        read from its ``6_final.def``, are those of the derivation.
 
+Later rounds of the plan's review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Flattening an array renames the nets of placed cells, so a clean
+       array without top-level labels gives floating wells and unranged
+       nets.
+     - high
+     - Fixed. ``scripts/well_arrays.py`` writes top-level labels for the
+       supplies and every pin of every placed cell, and
+       ``decks/net_voltages.rb`` refuses a layout with an unlabelled pin or
+       supply.
+     - ``no_top_labels``, ``no_vss_label``, ``dropped_pin`` and
+       ``pin_in_array_member`` of ``tests/test_well_tie.tcl``, and the clean
+       copies of the faults in ``signoff run``.
+   * - 14
+     - BUFBD_X2's island reaches 0 V through TP and the output while MP's
+       source is at VDD, so a ``wrong_rail`` rule over ranges flags the
+       clean cell.
+     - high
+     - Fixed. ``wrong_rail`` compares the P+ nets of an NWell with the supply
+       that its ntap1 is wired to. An island is tied to no supply, so a
+       waived island is left to ``waiver_not_body_drive`` and one without a
+       waiver is ``floating_well``.
+     - The ``wrong_rail`` cases of ``tests/test_well_tie.tcl``, with the
+       clean TAP, BUFBD_X2, TAP array (``waiver_not_body_drive_twin``) as
+       their clean twin, and ``make decks``.
+   * - 15
+     - A band raised 5 nm between two TAP cells shows on the merged layer
+       only as an inner notch, so ``nwell_edge_up`` is not caught.
+     - high
+     - The template deck judges each placed cell on its own shapes.
+     - Open, step 7.
+   * - 16
+     - With every port at the full range, the 1.2 V core-side pins of
+       sg13g2_io put 3.3 V on the thin-oxide gates behind them.
+     - medium
+     - Fixed. A supplies file may give a port a domain line with its reason.
+       FLANK's file has none, and the harness prints every such line.
+     - ``port_no_domain``, ``port_domain`` and the domain refusals of
+       ``tests/test_device_class.tcl``. The kit findings are open, step 10.
+   * - 17
+     - The template deck with FLANK's template flags every sg13g2_stdcell
+       cell, and the IO pads are no row cells.
+     - medium
+     - The template is an argument of the deck, and sg13g2_io is not judged
+       by it.
+     - Open, steps 7 and 10.
+   * - 18
+     - BUF_X2 at 2.2 V and 5 pF settles within 1 % only 63 ns after its
+       edge at tt, so a 60 ns window fails the settle check.
+     - high
+     - Each edge's window grows with its load, and a window that does not
+       settle fails the run.
+     - Open, step 9.
+   * - 19
+     - signoff's ``at`` key runs every supply at every corner, so a 2.2 V
+       row would be judged at ss and 2.2 V.
+     - high
+     - The 2.2 V benches run at tt only.
+     - Open, step 9.
+   * - 20
+     - The standby current of BUFBD_X2 equals the Liberty leakage, because
+       both come from an operating point, so that check is no second
+       calculation.
+     - medium
+     - The standby current is checked against a transient from the DC
+       island voltage or a hand estimate.
+     - Open, step 9.
+   * - 21
+     - pnpMPA's base-emitter diode is the junction that the PSP model already
+       carries, so adding it counts the junction twice.
+     - medium
+     - The pnp runs remove that junction from a study copy or model the pnp
+       as a collector current.
+     - Open, step 9.
+   * - 22
+     - The well-tie deck's waiver check walks every cell of the GDS file,
+       not only the cells under the top cell.
+     - medium
+     - Every deck will judge only the top cell and the cells that it places.
+     - Open, step 10.
+   * - 23
+     - Magic writes a text on HeatRes over each resistor, and the deck counts
+       it as a waiver shape.
+     - medium
+     - Only polygons on the waiver layer will be judged.
+     - Open, step 10.
+   * - 24
+     - Lifting renames pins such as ``c2p`` to ``c2p_1``, so domain lines no
+       longer apply in a library run.
+     - medium
+     - The builder will keep each lifted label's original pin name.
+     - Open, step 10.
+   * - 25
+     - A pad's guard ring is tied beside some neighbours and floats beside
+       others, and a region merged across pads is charged to one cell only.
+     - medium
+     - Fixed segments by name, and a merged marker charged to every placed
+       cell that it overlaps.
+     - Open, step 10.
+
 Cases from the second review
 ----------------------------
 
@@ -199,11 +323,13 @@ Cases from the second review
      - A port that reaches one supply only is given that supply's 0 V, so an
        overstressed thin-oxide device on it passes the device-class deck.
      - high
-     - Not built yet. The device-class deck's row in ``signoff/pending``
-       states the rule. Every port that is not a supply takes the library's
-       full range, whatever supplies it also reaches, and the range
-       propagates inward.
-     - Open, step 6.
+     - Fixed. Every port that is not a supply takes the library's full
+       range, whatever supplies it also reaches, and the range propagates
+       inward (``decks/net_voltages.rb``).
+     - ``case_a`` of ``tests/test_device_class.tcl``: a grounded-gate
+       sg13_lv NMOS on A beside INV_X1, drawn in layout and schematic. The
+       kit's LVS matches the two (``case_a_kit_lvs``), and the deck flags the
+       NMOS with a 3.3 V span from gate to drain.
    * - B
      - BUFBD_X2 injects current into the substrate on each rise but has no
        substrate tie.
@@ -230,11 +356,15 @@ Cases from the second review
        tapless band after VDD. The extracted INV_X1 netlist
        (``build/signoff/flank/netlists/INV_X1.spice``, written by
        ``signoff run``) has the PMOS body on VDD and the NMOS body on VSS.
-       The device-class deck is not built yet. Its row in ``signoff/pending``
-       states that a cell judged alone takes VDD on its NWell band and VSS on
-       its substrate.
-     - ``signoff run`` for characterisation. The device-class deck is open,
-       step 6.
+       In the decks, an NWell that reaches no ntap1 takes the highest supply
+       and a substrate that reaches no ptap1 the lowest
+       (``decks/net_voltages.rb``), so a tapless cell alone is judged as it
+       sits in a tapped row.
+     - ``signoff run`` for characterisation. For the decks, ``inv_x1_spans``
+       of ``tests/test_device_class.tcl`` (the bulk spans of INV_X1 alone
+       with its band at 3.3 V and its substrate at 0 V), and ``make decks``,
+       which runs the device-class deck on every cell alone with no
+       finding.
 
 Third round: the buffers
 ------------------------
@@ -284,7 +414,7 @@ given a place in ``signoff/pending``.
      - low
      - Open. ``doc/study_bufbd.rst`` says so, and the study's leakage row in
        ``signoff/pending`` adds the diode.
-     - Open, step 10.
+     - Open, step 9.
    * - H
      - Holes that MP's source junction injects reach N1, which had no tie
        between it and the island, and the NMOS of a cell mirrored across
