@@ -102,3 +102,126 @@ proc expect_refusal {status message pattern} {
     }
     return $problems
 }
+
+# Find the harness's cannot-judge line in a run's output, or nothing
+proc cannot_judge_line {output} {
+    foreach line [split $output "\n"] {
+        if {[string match "flank: cannot judge:*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# Judge a harness run that must refuse with a cannot-judge line matching a pattern
+proc judge_refusal {pattern status output} {
+    set problems {}
+    if {$status != 2} {
+        lappend problems "exit status $status, expected 2"
+    }
+    set said [cannot_judge_line $output]
+    if {$said eq ""} {
+        lappend problems "printed no cannot-judge line, expected '$pattern'"
+    } elseif {![string match $pattern $said]} {
+        lappend problems "'$said' does not match '$pattern'"
+    }
+    return $problems
+}
+
+# Name the report and log of a harness run, without their extensions
+#   The harness names them after the GDS, a CRC of its full path and the deck.
+proc report_stem {deck gds} {
+    global root
+    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
+        [file rootname [file tail $deck]]]
+    return [file join $root build decks reports $stem]
+}
+
+namespace eval queued {
+    variable queue {}
+    variable running 0
+    variable output
+    variable busy
+    variable label
+    variable prefix
+}
+
+# Run queued commands a few at a time and judge each one as it ends
+#   label starts each progress line and prefix each case name. runs holds a
+#   name, a command, a report stem and a judge for each run. Two runs with one
+#   stem never overlap, because the harness names its report after the GDS and
+#   the deck only, and an empty stem is free. The judge is called with the exit
+#   status and the output and returns the problems.
+proc run_queued {label prefix runs most_runs} {
+    set queued::label $label
+    set queued::prefix $prefix
+    set queued::queue $runs
+    set queued::running 0
+    puts "$label: running [expr {[llength $runs] / 4}] cases, $most_runs at a time"
+    flush stdout
+    while {[llength $queued::queue] > 0 || $queued::running > 0} {
+        while {$queued::running < $most_runs && [queued::start_next]} {}
+        if {$queued::running > 0} {
+            vwait ::queued::running
+        }
+    }
+}
+
+# Start the first queued run whose report stem is free; returns 1 if one started
+proc queued::start_next {} {
+    variable queue
+    variable running
+    variable busy
+    variable label
+    variable prefix
+    set index 0
+    foreach {name command stem judge} $queue {
+        if {$stem eq "" || ![info exists busy($stem)]} {
+            set queue [lreplace $queue $index [expr {$index + 3}]]
+            if {[catch {open |[list {*}$command < /dev/null 2>@1] r} pipe]} {
+                puts "$label: $name: could not start [lindex $command 0]"
+                report_case $prefix $name [list "could not start: $pipe"]
+                return 1
+            }
+            if {$stem ne ""} {
+                set busy($stem) 1
+            }
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list queued::collect $pipe $name $stem $judge]
+            incr running
+            return 1
+        }
+        incr index 4
+    }
+    return 0
+}
+
+# Gather a run's output and judge it when it ends
+proc queued::collect {pipe name stem judge} {
+    variable output
+    variable running
+    variable busy
+    variable label
+    variable prefix
+    append output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error ($message)"}]
+    }
+    set said [cannot_judge_line $output($name)]
+    if {$said eq ""} {
+        set said [lindex [split [string trim $output($name)] "\n"] end]
+    }
+    puts "$label: $name: exit status $status, $said"
+    if {[catch {{*}$judge $status $output($name)} problems]} {
+        set problems [list "error: $problems"]
+    }
+    report_case $prefix $name $problems
+    unset -nocomplain busy($stem)
+    incr running -1
+}

@@ -184,15 +184,6 @@ proc supplies_path {name} {
     return [file join $supplies_dir $name.tcl]
 }
 
-# Name a run's report and log
-#   The harness names them after the GDS, a CRC of its full path and the deck.
-proc report_stem {case_deck gds} {
-    global root
-    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
-        [file rootname [file tail $case_deck]]]
-    return [file join $root build decks reports $stem]
-}
-
 # Queue a harness run
 proc queue_harness {name case_deck gds top supplies judge} {
     global runs harness reports
@@ -341,21 +332,6 @@ proc judge_deck {expected categories requirements log status output} {
     return $problems
 }
 
-# Judge a run that must refuse with a cannot-judge line matching a pattern
-proc judge_refusal {pattern status output} {
-    set problems {}
-    if {$status != 2} {
-        lappend problems "exit status $status, expected 2"
-    }
-    set said [cannot_judge_line $output]
-    if {$said eq ""} {
-        lappend problems "printed no cannot-judge line, expected '$pattern'"
-    } elseif {![string match $pattern $said]} {
-        lappend problems "'$said' does not match '$pattern'"
-    }
-    return $problems
-}
-
 # Judge a script's exit status and message
 proc judge_exit {expected pattern status output} {
     set problems {}
@@ -388,80 +364,8 @@ proc judge_kit_lvs {status output} {
     return $problems
 }
 
-# Find the cannot-judge line of a run, or nothing
-proc cannot_judge_line {output} {
-    foreach line [split $output "\n"] {
-        if {[string match "flank: cannot judge:*" $line]} {
-            return $line
-        }
-    }
-    return ""
-}
-
-# Start the first queued run whose report is free; returns 1 if one started
-#   The harness names its report after the GDS and the deck alone, so two runs of one GDS with two
-#   supplies files would overwrite each other's report.
-proc start_next {} {
-    global queue running busy
-    set index 0
-    foreach {name command stem judge} $queue {
-        if {$stem eq "" || ![info exists busy($stem)]} {
-            set queue [lreplace $queue $index [expr {$index + 3}]]
-            if {[catch {open |[list {*}$command < /dev/null 2>@1] r} pipe]} {
-                puts "test_device_class: $name: could not start [lindex $command 0]"
-                report_case device_class $name [list "could not start: $pipe"]
-                return 1
-            }
-            if {$stem ne ""} {
-                set busy($stem) 1
-            }
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list collect $pipe $name $stem $judge]
-            incr running
-            return 1
-        }
-        incr index 4
-    }
-    return 0
-}
-
-# Gather a run's output and judge it when it ends
-proc collect {pipe name stem judge} {
-    global run_output running busy
-    append run_output($name) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error ($message)"}]
-    }
-    set said [cannot_judge_line $run_output($name)]
-    if {$said eq ""} {
-        set said [lindex [split [string trim $run_output($name)] "\n"] end]
-    }
-    puts "test_device_class: $name: exit status $status, $said"
-    if {[catch {{*}$judge $status $run_output($name)} problems]} {
-        set problems [list "error: $problems"]
-    }
-    report_case device_class $name $problems
-    unset -nocomplain busy($stem)
-    incr running -1
-}
-
 # Run every case, a few at a time
-puts "test_device_class: running [expr {[llength $runs] / 4}] cases, $most_runs at a time"
-flush stdout
-set queue $runs
-set running 0
-while {[llength $queue] > 0 || $running > 0} {
-    while {$running < $most_runs && [start_next]} {}
-    if {$running > 0} {
-        vwait running
-    }
-}
+run_queued test_device_class device_class $runs $most_runs
 
 # Remove the scratch folder and the harness's reports
 foreach stem [dict keys $reports] {

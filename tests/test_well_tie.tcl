@@ -111,19 +111,26 @@ set refusals [list \
     klayout_status $stand_in "" WELL_ARRAY $supplies {*klayout exited with status 3*} \
 ]
 
+# Queue a harness run under its report's stem
+proc queue_harness {name arguments judge} {
+    global runs harness
+    lassign $arguments case_deck gds
+    lappend runs $name [list [info nameofexecutable] $harness {*}$arguments] [report_stem $case_deck $gds] $judge
+}
+
 # Queue every harness run; the clean stand-in runs its own deck
 set runs {}
 foreach {name expected categories check} $deck_cases {
     set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
     set run_supplies [expr {[dict exists $case_supplies $name] ? [dict get $case_supplies $name] : $supplies}]
-    lappend runs $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $run_supplies] \
+    queue_harness $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $run_supplies] \
         [list judge_markers $expected $categories $check]
 }
 foreach {name case_deck gds top case_supplies pattern} $refusals {
     if {$gds eq ""} {
         set gds [file join $gds_dir $name.gds]
     }
-    lappend runs $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
+    queue_harness $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
 }
 
 # Read the marker lines of a harness run; returns a list of {category x y text}
@@ -177,77 +184,8 @@ proc judge_markers {expected categories check status output} {
     return $problems
 }
 
-# Judge a run that must refuse with a cannot-judge line matching a pattern
-proc judge_refusal {pattern status output} {
-    set problems {}
-    if {$status != 2} {
-        lappend problems "exit status $status, expected 2"
-    }
-    set said [cannot_judge_line $output]
-    if {$said eq ""} {
-        lappend problems "printed no cannot-judge line, expected '$pattern'"
-    } elseif {![string match $pattern $said]} {
-        lappend problems "'$said' does not match '$pattern'"
-    }
-    return $problems
-}
-
-# Find the cannot-judge line of a run, or nothing
-proc cannot_judge_line {output} {
-    foreach line [split $output "\n"] {
-        if {[string match "flank: cannot judge:*" $line]} {
-            return $line
-        }
-    }
-    return ""
-}
-
-# Start the next queued run as a pipe
-proc start_next {} {
-    global queue running harness
-    set queue [lassign $queue name arguments judge]
-    set pipe [open |[list [info nameofexecutable] $harness {*}$arguments < /dev/null 2>@1] r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list collect $pipe $name $judge]
-    incr running
-}
-
-# Gather a run's output and judge it when it ends
-proc collect {pipe name judge} {
-    global run_output running
-    append run_output($name) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error ($message)"}]
-    }
-    set said [cannot_judge_line $run_output($name)]
-    if {$said eq ""} {
-        set said [lindex [split [string trim $run_output($name)] "\n"] end]
-    }
-    puts "test_well_tie: $name: exit status $status, $said"
-    if {[catch {{*}$judge $status $run_output($name)} problems]} {
-        set problems [list "error: $problems"]
-    }
-    report_case well_tie $name $problems
-    incr running -1
-}
-
 # Run the harness cases, a few at a time
-puts "test_well_tie: running [expr {[llength $runs] / 3}] harness cases, $most_runs at a time"
-flush stdout
-set queue $runs
-set running 0
-while {[llength $queue] > 0 || $running > 0} {
-    while {[llength $queue] > 0 && $running < $most_runs} {
-        start_next
-    }
-    vwait running
-}
+run_queued test_well_tie well_tie $runs $most_runs
 
 # Run the array builder on TAP and INV_X1
 set builder [file join $root scripts well_arrays.py]
@@ -332,12 +270,8 @@ if {$status != 0} {
 report_case well_tie builder_labels $problems
 
 # Remove the scratch folder and the harness's reports
-#   The harness names each report after the GDS, a CRC of its full path and the deck.
-foreach {name arguments judge} $runs {
-    lassign $arguments case_deck gds
-    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
-        [file rootname [file tail $case_deck]]]
-    file delete [file join $root build decks reports $stem.lyrdb] [file join $root build decks reports $stem.log]
+foreach {name command stem judge} $runs {
+    file delete $stem.lyrdb $stem.log
 }
 file delete -force $scratch_root
 puts [format "test_well_tie: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
