@@ -106,7 +106,12 @@ Findings of the plan's review
        the faults ``ntap_removed`` and ``body_link_cut``, took 475 s on
        2026-12-20: 99 s to build, 119 s of unit tests, 58 s for the row
        array, 72 s for ``make decks``, 2 s for the DC bench and 122 s for
-       ``signoff run``, 65 s of it for the four faults.
+       ``signoff run``, 65 s of it for the four faults. The same run of
+       commit e3dae8b, with the device-class deck, ``wrong_rail``, their
+       tests and the fault ``hv_pmos_to_lv``, took 728 s on 2026-12-20: 96 s
+       to build, 233 s of unit tests, 76 s for the row array, 185 s for
+       ``make decks`` (80 targets), 1 s for the DC bench and 133 s for
+       ``signoff run``, 83 s of it for the five faults.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
