@@ -247,6 +247,8 @@ to a source on either rail.
 
 A span exactly at 1.65 V and a length exactly at its rating pass. The kit's
 LVS rules call a MOS thin-oxide wherever ThickGateOx does not cover its gate.
+A MOS with a terminal on a net that has no range gets no span, and only the
+``unranged_net`` marker of that net reports it.
 Each marker names the device, the net and range of each terminal, and the
 largest span with its terminal:
 
