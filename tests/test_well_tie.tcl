@@ -74,10 +74,10 @@ set deck_cases {
 
 # Give the wrong-rail cases their own supplies
 #   Each case has a GDS of its own, because the harness names a report after the GDS and the deck.
-set case_supplies {}
+set own_supplies {}
 foreach name {wrong_rail wrong_rail_equal wrong_rail_supply_highest wrong_rail_port
         wrong_rail_two_rails wrong_rail_two_rails_swapped} {
-    dict set case_supplies $name [file join $case_dir supplies $name.tcl]
+    dict set own_supplies $name [file join $case_dir supplies $name.tcl]
 }
 
 # List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say
@@ -122,7 +122,7 @@ proc queue_harness {name arguments judge} {
 set runs {}
 foreach {name expected categories check} $deck_cases {
     set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
-    set run_supplies [expr {[dict exists $case_supplies $name] ? [dict get $case_supplies $name] : $supplies}]
+    set run_supplies [expr {[dict exists $own_supplies $name] ? [dict get $own_supplies $name] : $supplies}]
     queue_harness $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $run_supplies] \
         [list judge_markers $expected $categories $check]
 }
