@@ -88,7 +88,7 @@ verilog-commit: verilog
 arrays: gds
 	bash tests/row_array_drc.sh TAP FILL $(CELLS)
 
-# Well-tie deck on every row cell's abutment arrays and on the routed block
+# Well-tie, device-class and template decks on the row cells, their abutment arrays and the routed block
 decks: $(GDS) $(BLOCK)
 	bash scripts/decks.sh TAP INV_X1 $(CELLS)
 

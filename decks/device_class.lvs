@@ -4,6 +4,8 @@
 # category hv_short_channel  sg13_hv MOS shorter than its rated length whose largest span exceeds 1.65 V
 # category unranged_net      net on a device terminal that reaches no voltage
 #
+# reads domain lines
+#
 # Limits, from the process specification:
 #   1.65 V   the largest VGS of the thin-oxide MOS (sections 2.1 to 2.3)
 #   0.60 um  the sg13_hv_nmos length rated for VGS to 3.3 V (section 2.4)

@@ -75,6 +75,45 @@ proc read_categories {path} {
     return $categories
 }
 
+# Read what a deck declares that it reads besides the layout: 'domain lines' or 'template'
+proc read_inputs {path} {
+    set inputs {}
+    foreach line [split [read_file $path deck] "\n"] {
+        if {[regexp {^# reads (.+?)\s*$} $line -> input]} {
+            if {$input ni {{domain lines} template}} {
+                cannot_judge "the deck $path declares '# reads $input'; a deck reads 'domain lines' or 'template'"
+            }
+            lappend inputs $input
+        }
+    }
+    return $inputs
+}
+
+# Read a row template: 'set template(NAME) VALUE' lines, evaluated in a safe interpreter
+#   Returns a dict of every value, each a number.
+proc read_template {path} {
+    set text [read_file $path template]
+    set interpreter [interp create -safe]
+    if {[catch {$interpreter eval $text} message]} {
+        interp delete $interpreter
+        cannot_judge "cannot read the template $path: [regsub -all {\s+} $message { }]"
+    }
+    set values [$interpreter eval {if {[array exists template]} {array get template}}]
+    interp delete $interpreter
+    if {[llength $values] == 0} {
+        cannot_judge "the template $path sets no template(NAME) value"
+    }
+    foreach {name value} $values {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            cannot_judge "the template $path sets template($name), a name that the deck cannot take"
+        }
+        if {![string is double -strict $value]} {
+            cannot_judge "the template $path sets template($name) to '$value', which is no number"
+        }
+    }
+    return [dict create {*}[lsort -stride 2 $values]]
+}
+
 # Read the cell names of a GDS stream from its STRNAME records
 proc gds_cells {path} {
     set handle [open $path rb]
@@ -157,7 +196,7 @@ proc read_report {path categories} {
 }
 
 # Run one deck on one GDS and print its markers; returns the marker count
-proc judge {deck gds top supplies_path} {
+proc judge {deck gds top supplies_path template_path} {
     global root
 
     # Check the tools and inputs
@@ -168,6 +207,19 @@ proc judge {deck gds top supplies_path} {
         cannot_judge "klayout is not on PATH"
     }
     set categories [read_categories $deck]
+    set inputs [read_inputs $deck]
+    set settings {}
+    if {"template" in $inputs} {
+        if {$template_path eq ""} {
+            cannot_judge "the deck $deck reads a template; give it with -template FILE"
+        }
+        lappend settings -rd template=[file normalize $template_path]
+        dict for {name value} [read_template $template_path] {
+            lappend settings -rd template_$name=$value
+        }
+    } elseif {$template_path ne ""} {
+        cannot_judge "the deck $deck reads no template, yet -template $template_path is given"
+    }
     if {![file isfile $gds] || ![file readable $gds] || [file size $gds] == 0} {
         cannot_judge "cannot read the GDS $gds"
     }
@@ -192,7 +244,7 @@ proc judge {deck gds top supplies_path} {
     set start [clock milliseconds]
     set status 0
     if {[catch {exec klayout -b -r [file normalize $deck] -rd input=[file normalize $gds] -rd top=$top \
-            -rd supplies=[file normalize $supplies_path] -rd report=$report < /dev/null > $log 2>@1} message options]} {
+            -rd supplies=[file normalize $supplies_path] -rd report=$report {*}$settings < /dev/null > $log 2>@1} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             cannot_judge "could not run klayout: $message"
@@ -218,6 +270,9 @@ proc judge {deck gds top supplies_path} {
 
     # Print the domain lines, which the report must list as the supplies file gives them
     lassign [read_report $report $categories] description markers
+    if {"domain lines" ni $inputs} {
+        set domains {}
+    }
     set applied [lsort [lmap line [split [string trim $description] "\n"] {string trim $line}]]
     set given [lsort [lmap domain $domains {join [list domain {*}$domain] " "}]]
     if {$applied ne $given} {
@@ -242,12 +297,19 @@ proc judge {deck gds top supplies_path} {
     return [llength $markers]
 }
 
-if {$argc != 4} {
-    cannot_judge "usage: tclsh decks/flank.tcl DECK GDS TOP SUPPLIES; exit 0 clean, 1 findings, 2 cannot judge"
+# Read the arguments: an optional template, then the deck, the GDS, its top cell and the supplies file
+set template_path ""
+if {[lindex $argv 0] eq "-template" && $argc >= 2} {
+    set template_path [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] != 4} {
+    cannot_judge "usage: tclsh decks/flank.tcl ?-template FILE? DECK GDS TOP SUPPLIES;\
+        exit 0 clean, 1 findings, 2 cannot judge"
 }
 
 # Count a harness error as a run that cannot be judged
-if {[catch {judge {*}$argv} count]} {
+if {[catch {judge {*}$argv $template_path} count]} {
     cannot_judge "harness error: [regsub -all {\s+} $count { }]"
 }
 exit [expr {$count > 0 ? 1 : 0}]

@@ -354,28 +354,8 @@ terminal_box = lambda do |device, name|
 end
 
 # Write the report: findings are [category, cell, box, text]; the domain lines go into its description
+# %include report.rb
 write_report = lambda do |title, findings|
-  categories = File.readlines(DECK_PATH).map do |line|
-    /\A# category (\w+)\s+(.+)\z/.match(line.strip)
-  end.compact.map { |match| [match[1], match[2]] }
-  report_db = RBA::ReportDatabase.new(title)
-  report_db.generator = "decks/#{DECK_NAME}.lvs"
-  report_db.original_file = $input
-  report_db.top_cell_name = $top
-  report_db.description = domains.map { |port, domain| "domain #{port} #{domain[:supply]} #{domain[:reason]}" }.join("\n")
-  category_ids = {}
-  categories.each do |name, description|
-    category = report_db.create_category(name)
-    category.description = description
-    category_ids[name] = category.rdb_id
-  end
-  findings.each do |name, cell_name, box, text|
-    raise "#{DECK_NAME}: category #{name} is not declared" unless category_ids.key?(name)
-    cell = report_db.cell_by_qname(cell_name) || report_db.create_cell(cell_name)
-    item = report_db.create_item(cell.rdb_id, category_ids[name])
-    item.add_value(box)
-    item.add_value(text)
-  end
-  report_db.save($report)
-  puts "flank: finished, #{findings.size} markers"
+  description = domains.map { |port, domain| "domain #{port} #{domain[:supply]} #{domain[:reason]}" }.join("\n")
+  write_findings.call(title, description, findings)
 end

@@ -1,7 +1,8 @@
 # FLANK row template
 
-# Values are in um. The drawing scripts, the build script, the template deck
-# and doc/template.rst all read them from here. Each line is
+# Values are in um, counts and flags aside. The drawing scripts, the build
+# script, the template deck and doc/template.rst all read them from here.
+# Each line is
 #   set template(NAME) VALUE ;# reason
 # and scripts/template_doc.tcl turns the reasons into the table of doc/template.rst.
 
@@ -25,6 +26,7 @@ set template(nwell_line)      2.94 ;# splits the cell height between NMOS and PM
 set template(nwell_overhang)  0.52 ;# NW.c1 and NW.e1 (0.62 um) for P+Activ and ntap1 placed side_margin from a cell edge
 
 # ThickGateOx cover over the whole cell, overhanging every edge
+set template(thick_oxide_row) 1   ;# every device is sg13_hv, so the template deck requires the cover (1) rather than leaving it unjudged (0)
 set template(thkox_overhang)  0.27 ;# TGO.a, so the ThickGateOx that Magic grows around diffusion never leaves the cover
 
 # pSD band from its line to just short of the top edge

@@ -6,6 +6,8 @@
 # category waiver_not_body_drive  waived island that no PMOS drives from MP's drain as the body-driven pull-up does
 # category wrong_rail             NWell whose ntap1 is wired to a supply below the highest voltage of a P+ diffusion net inside it
 #
+# reads domain lines
+#
 # Run it through decks/flank.tcl, which passes
 #   -rd input=GDS -rd top=CELL -rd supplies=FILE -rd report=LYRDB
 # and reads the report. The deck prints "flank: finished" as its last line;

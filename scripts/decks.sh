@@ -1,10 +1,11 @@
 #!/bin/bash
-# Well-tie and device-class decks on the cells, the abutment arrays and the routed block
+# Well-tie, device-class and template decks on the cells, the abutment arrays and the routed block
 
 set -uo pipefail
 cd "$(dirname "$0")/.."
 : "${PYTHON_EXE:?PYTHON_EXE is not set}"
 supplies=decks/supplies/flank.tcl
+template=decks/template.tcl
 arrays=build/decks/arrays
 runs=build/decks/runs
 block=build/block/results/ihp-sg13g2/flank_block/base/6_final.gds
@@ -15,7 +16,7 @@ fail() {
     exit 1
 }
 
-# Read the options: -only ARRAY judges one array and leaves out the block
+# Read the options: -only ARRAY judges one array and the cells alone, and leaves out the block
 only=""
 if [ "${1:-}" = "-only" ]; then
     [ $# -ge 2 ] || fail "usage: decks.sh [-only ARRAY] TAP END CELL..."
@@ -43,28 +44,37 @@ mkdir -p "$arrays" "$runs"
     || fail "well_arrays.py could not build the arrays"
 
 # List the targets: deck, GDS and top cell
-#   Both decks judge every array and the block; the device-class deck also
-#   judges every cell alone, and -only ARRAY runs both decks on one array.
+#   All three decks judge every array, the device-class and template decks also
+#   judge every cell alone, and the LVS decks judge the routed block. -only
+#   ARRAY runs all three decks on one array and two on each cell alone.
 targets=()
+arrays_judged=("$arrays"/*.gds)
 if [ -n "$only" ]; then
     [ -s "$arrays/$only.gds" ] || fail "no array $only among $(ls "$arrays" | tr '\n' ' ')"
-    targets+=("well_tie $arrays/$only.gds WELL_ARRAY" "device_class $arrays/$only.gds WELL_ARRAY")
-else
-    for path in "$arrays"/*.gds; do
-        targets+=("well_tie $path WELL_ARRAY" "device_class $path WELL_ARRAY")
-    done
+    arrays_judged=("$arrays/$only.gds")
+fi
+for path in "${arrays_judged[@]}"; do
+    targets+=("well_tie $path WELL_ARRAY" "device_class $path WELL_ARRAY" "template $path WELL_ARRAY")
+done
+if [ -z "$only" ]; then
     [ -s "$block" ] || fail "the routed block $block is missing; run make block first"
     targets+=("well_tie $block flank_block" "device_class $block flank_block")
-    for cell in "$@"; do
-        targets+=("device_class build/gds/$cell.gds $cell")
-    done
 fi
+for cell in $(printf '%s\n' "$@" | sort -u); do
+    targets+=("device_class build/gds/$cell.gds $cell" "template build/gds/$cell.gds $cell")
+done
 
 # Run the harness on every target, one process per core
-echo "decks: running the well-tie and device-class decks on ${#targets[@]} targets"
+#   The template deck is a DRC deck and takes the row template; the others are LVS decks.
+echo "decks: running the well-tie, device-class and template decks on ${#targets[@]} targets"
 printf '%s\n' "${targets[@]}" | xargs -P "$(nproc)" -L 1 sh -c '
     name=$0.$(basename "$1" .gds)
-    tclsh decks/flank.tcl "decks/$0.lvs" "$1" "$2" "'"$supplies"'" > "'"$runs"'/$name.out" 2>&1
+    if [ "$0" = template ]; then
+        set -- -template "'"$template"'" decks/template.drc "$1" "$2"
+    else
+        set -- "decks/$0.lvs" "$1" "$2"
+    fi
+    tclsh decks/flank.tcl "$@" "'"$supplies"'" > "'"$runs"'/$name.out" 2>&1
     echo $? > "'"$runs"'/$name.status"'
 
 # Report each target and fail on any finding or unjudged run

@@ -42,7 +42,7 @@ foreach line $lines {
     if {![string is double -strict $value]} {
         fail "$name is not a number: $value"
     }
-    if {$name in {tracks waiver_layer waiver_datatype}} {
+    if {$name in {tracks pin_tracks thick_oxide_row waiver_layer waiver_datatype}} {
         set shown $value
     } else {
         set shown "[format %g $value] um"
