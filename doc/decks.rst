@@ -4,14 +4,17 @@ The FLANK decks
 The FLANK decks find faults in a 3.3 V cell library that the kit's
 ``run_drc.py`` and LVS deck let through. Each deck is a KLayout DSL script in
 ``decks/``, and the harness ``decks/flank.tcl`` runs it on one layout, reads
-the report and prints its verdict. Two decks are built. The well-tie deck,
+the report and prints its verdict. Three decks are built. The well-tie deck,
 ``decks/well_tie.lvs``, tells BUFBD_X2's deliberate body drive, in which TP's
 source drives MP's NWell island, apart from a well that has lost its tie or
 is tied to the wrong rail. The device-class deck, ``decks/device_class.lvs``,
 finds a thin-oxide gate on a 3.3 V net from the layout alone, which neither
 the kit's DRC (it sees ThickGateOx only as a layer) nor its LVS (it only
-matches devices) can do. Both decks share the net voltages of
-``decks/net_voltages.rb``.
+matches devices) can do. Both share the net voltages of
+``decks/net_voltages.rb``. The template deck, ``decks/template.drc``, holds
+every row cell to the row template of ``doc/template.rst``, alone and
+abutted, so that a band edge 5 nm off its line, a pin off its track or a
+rail off its width is found before a block places the cell.
 
 Running a deck
 --------------
@@ -56,7 +59,24 @@ The exit status gives the verdict.
 
 A deck declares its categories in its header, one ``# category NAME
 description`` line each, and prints ``flank: finished`` as its last line.
-The harness never passes a run that lacks either. The report and KLayout's
+The harness never passes a run that lacks either. A header line ``# reads
+domain lines`` says that the deck applies the supplies file's domain lines,
+and ``# reads template`` that it needs a row template. You give the template
+before the deck:
+
+.. code-block:: sh
+
+   tclsh decks/flank.tcl -template decks/template.tcl decks/template.drc \
+       build/gds/INV_X1.gds INV_X1 decks/supplies/flank.tcl
+
+The harness evaluates the template file in a safe Tcl interpreter, so a value
+computed with ``expr`` (``height``) arrives as its number, and passes every
+value to the deck as ``-rd template_NAME=VALUE``. No value is typed into a
+deck. The harness refuses a template that does not evaluate, one that sets no
+value, a value that is no number, a deck that reads a template run without
+one, and a template given to a deck that reads none. The deck itself refuses
+a value that it needs and the template lacks, and a length off the GDS
+database grid. The report and KLayout's
 log are kept in ``build/decks/reports/``, named after the GDS and the deck, so
 you can open the report in KLayout's marker browser. The device-class deck's
 log also lists the spans of every MOS.
@@ -261,6 +281,101 @@ The deck's log lists every MOS with its three spans, such as
 ``device_class: sg13_hv_pmos $2 at (0.980, 4.560): spans G-S 3.3, G-D 3.3,
 G-B 3.3 V`` for INV_X1's clean PMOS, so that you can check a run by hand.
 
+The template deck
+-----------------
+
+The template deck judges each placed cell. A top cell with an abutment box of
+its own (``prBoundary``, GDS 189/4) is judged alone, and any other top cell,
+such as an abutment array's ``WELL_ARRAY``, has every cell that it places
+judged. Every category but ``jog`` reads only the placed cell's own shapes,
+with its subcells, in the cell's own coordinates, and a cell placed many times
+is judged once and charged to every placement. A neighbour's band overhangs
+into a cell and would hide a raised edge on the merged layer, which is why
+the deck never judges ``nwell_line`` there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Category
+     - Finding
+     - Values read
+   * - ``height``
+     - an abutment box that is not exactly the row height
+     - ``height``
+   * - ``width``
+     - an abutment box that is no whole number of sites wide
+     - ``site_width``
+   * - ``rail``
+     - Metal1 that leaves part of the rail box uncovered (the cell's width,
+       ``rail_width`` high, centred on the bottom edge for VSS and the top
+       edge for VDD), a rail whose Metal1 at either side edge is not exactly
+       that height, or a rail that runs past a side edge
+     - ``rail_width``
+   * - ``pin_track``
+     - a signal pin (a Metal1 pin shape that crosses neither rail's edge)
+       that is no rectangle, whose centre lies on no inner site edge or off
+       the Metal1 track grid, that is narrower than ``pin_width``, or that
+       spans fewer than ``pin_tracks`` tracks with ``pin_end`` beyond the
+       first and last
+     - ``site_width``, ``pin_x_offset``, ``track_pitch``, ``pin_width``,
+       ``pin_tracks``, ``pin_end``
+   * - ``nwell_line``
+     - over either side overhang (from the side edge to ``nwell_overhang``
+       beyond it), NWell that is not exactly the band from the NWell line to
+       one overhang above the top edge, or a band that does not cover the
+       top overhang from one side overhang to the other
+     - ``nwell_line``, ``nwell_overhang``
+   * - ``psd_line``
+     - a pSD shape at a side edge that reaches above the pSD line and whose
+       lower edge is not on it
+     - ``psd_line``
+   * - ``thkox_cover``
+     - ThickGateOx that leaves part of the abutment box, grown by
+       ``thkox_overhang``, uncovered; judged only where
+       ``thick_oxide_row`` is 1
+     - ``thick_oxide_row``, ``thkox_overhang``
+   * - ``jog``
+     - a step in the lower edge of the merged NWell or pSD where two placed
+       cells abut
+     - ``nwell_overhang``, ``vss_margin``, ``vdd_margin``
+
+Inside a cell the band may be notched, as BUFBD_X2's is over its island, and
+nothing but ``jog`` looks there. A pSD shape that lies wholly below the line
+at a side edge, such as a ptap1 implant, is not judged by ``psd_line``.
+
+``jog`` reads the merged layers of the whole top cell. Two placed cells abut
+where one's right edge is the other's left edge over some height. Around
+each abutment the deck takes every vertical edge of the merged layer within
+``nwell_overhang`` of it for NWell and on it for pSD, between the keep-out
+strips of the two rails (``vss_margin`` above VSS and ``vdd_margin`` below
+VDD). A neighbour's overhang moves a step in the NWell band up to one overhang
+away from the abutment, which is why the NWell window is that wide. A step
+counts when no layer lies below it on either side, below in the placed
+cells' own sense, so it is a step of the lower edge. The pSD band ends lower
+under an ntap1 (TAP and BUFBD_X2), so its upper edge steps there on purpose,
+and that step has pSD below it on both sides. A ``jog`` marker is charged to
+every placed cell whose abutment box holds the step's midpoint.
+
+A marker's centre is in the top cell's coordinates, and its text gives the
+edge and the offset in the placed cell's own coordinates:
+
+.. code-block:: text
+
+   flank: nwell_line in INV_X1 at (0.700, 2.942) NWell lower edge at the left side edge at y = 2.945 um,
+   +0.005 um off the NWell line at 2.940 um
+   flank: jog in INV_X1 at (1.480, 2.942) NWell lower edge steps 0.005 um at x = 1.480 um
+   where TAP and INV_X1 at x = 0.960 um abut
+
+The deck reads the supplies file that the harness passes to every deck, and
+uses none of it. It does not judge these:
+
+* the rail's name, label or net, which LVS judges;
+* a NWell or pSD shape beyond the overhangs, and the pSD band's upper edge;
+* pins on a layer other than Metal1;
+* the routed block, whose top cell places cells with routing over them; the
+  arrays and the cells alone are the deck's targets.
+
 The waiver layer
 ----------------
 
@@ -300,16 +415,19 @@ is ``WELL_ARRAY``, and the builder copies each placed cell's labels into it,
 supplies under their own names and other pins as ``NAME_N``, where N counts
 the placed cells from 1 (``A_2`` is A of the second cell).
 
-``make decks`` builds the arrays and runs both decks on every array of every
-row cell and on the routed block (``6_final.gds``, top cell
-``flank_block``), and the device-class deck on every cell alone, one run per
-core. FLANK's own cells must give no finding, and ``make test`` runs the same
-stage and prints its time.
+``make decks`` builds the arrays and runs all three decks on every array of
+every row cell, the device-class and template decks on every cell alone, and
+the well-tie and device-class decks on the routed block (``6_final.gds``, top
+cell ``flank_block``), one run per core. That is 122 targets for the six
+cells. FLANK's own cells must give no finding, and ``make test`` runs the same
+stage and prints its time. ``scripts/decks.sh -only ARRAY`` runs the three
+decks on one array and the two on each cell that it names, which is what the
+proofs run.
 
 Proofs
 ------
 
-Three planted faults in ``signoff/flank.toml`` prove the decks. Each is a
+Six planted faults in ``signoff/flank.toml`` prove the decks. Each is a
 patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project. Its build and command rebuild the GDS and run the deck on one array
 or cell, and the command must fail and print the category.
@@ -332,6 +450,50 @@ or cell, and the command must fail and print the category.
      - draws INV_X1's PMOS with Magic's pfet, pdiff and pdc instead of the hv
        types, and ends the THKOX mask-hint cover 0.3 um below the NWell line
      - ``lv_overstress`` on INV_X1 alone
+   * - ``nwell_edge_up``
+     - draws INV_X1's NWell band with its lower edge 5 nm above the line
+     - ``nwell_line`` on INV_X1 alone and on ``INV_X1.tap_cell_tap``
+   * - ``nwell_edge_down``
+     - draws INV_X1's NWell band with its lower edge 5 nm below the line
+     - ``nwell_line`` on INV_X1 alone and on ``INV_X1.tap_cell_tap``
+   * - ``tap_nwell_edge_up``
+     - draws TAP's NWell band with its lower edge 5 nm above the line
+     - ``nwell_line`` on TAP alone and on ``INV_X1.tap_cell_tap``
+
+The three NWell faults run ``scripts/decks.sh -only INV_X1.tap_cell_tap``,
+so each is judged on the cell alone and in the array, and the array run also
+gives ``jog`` at both abutments. The faults check of ``signoff run`` on
+2026-12-20 printed the ``nwell_line`` markers of both runs for each fault.
+
+The kit's DRC catches both INV_X1 faults by itself. INV_X1 places its
+devices exactly NW.c1 and NW.d1 (0.62 um) from the line, so a band 5 nm
+higher no longer encloses the PMOS by NW.c1 and one 5 nm lower comes too
+close to the NMOS. Runs of ``signoff run signoff/flank.toml --only
+drc,abutment`` on patched copies on 2026-12-20 gave these verdicts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34
+
+   * - Patched copy
+     - drc
+     - abutment
+   * - ``nwell_edge_up``
+     - fails, INV_X1 NW.c1 (1 marker)
+     - fails, NW.c1 (19 markers)
+   * - ``nwell_edge_down``
+     - fails, INV_X1 NW.d1 (1 marker)
+     - fails, NW.d1 (26 markers)
+   * - ``tap_nwell_edge_up``
+     - passes
+     - passes
+
+TAP holds no Activ near the line, so nothing in the kit's rules measures its
+band edge, and only the template deck finds the raised band. That is the
+case for which the deck is needed, and ``tap_nwell_edge_up`` proves it. A
+TAP band 5 nm lower failed the kit's drc check in the same runs, because
+``signoff run`` judges each cell between TAP cells and TAP's band then came
+too close to the NMOS of INV_X1 and BUF_X2 (NW.d1).
 
 The kit's LVS in ``signoff run`` also fails on the cut link, because the
 island no longer matches the schematic. That failure does not prove the deck,

@@ -241,8 +241,12 @@ Later rounds of the plan's review
      - A band raised 5 nm between two TAP cells shows on the merged layer
        only as an inner notch, so ``nwell_edge_up`` is not caught.
      - high
-     - The template deck judges each placed cell on its own shapes.
-     - Open, step 7.
+     - Fixed. ``nwell_line`` and ``psd_line`` judge each placed cell on its
+       own shapes, over the band from one overhang left of the cell to one
+       overhang right of it, and only ``jog`` reads the merged edges.
+     - The raised and lowered INV_X1 between two TAP cells in
+       ``tests/test_template_deck.tcl``, and the faults ``nwell_edge_up``,
+       ``nwell_edge_down`` and ``tap_nwell_edge_up`` in ``signoff run``.
    * - 16
      - With every port at the full range, the 1.2 V core-side pins of
        sg13g2_io put 3.3 V on the thin-oxide gates behind them.
@@ -255,9 +259,12 @@ Later rounds of the plan's review
      - The template deck with FLANK's template flags every sg13g2_stdcell
        cell, and the IO pads are no row cells.
      - medium
-     - The template is an argument of the deck, and sg13g2_io is not judged
-       by it.
-     - Open, steps 7 and 10.
+     - The template is an argument of the harness, which passes each value to
+       the deck, and ``thkox_cover`` is judged only where the template sets
+       ``thick_oxide_row``. sg13g2_io is not judged by the template deck.
+     - The harness's template refusals in ``tests/test_template_deck.tcl`` and
+       the case with ``thick_oxide_row`` 0. The template of sg13g2_stdcell
+       and the kit findings are open, step 10.
    * - 18
      - BUF_X2 at 2.2 V and 5 pF settles within 1 % only 63 ns after its
        edge at tt, so a 60 ns window fails the settle check.
