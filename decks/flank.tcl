@@ -107,11 +107,18 @@ proc read_template {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
             cannot_judge "the template $path sets template($name), a name that the deck cannot take"
         }
-        if {![string is double -strict $value]} {
-            cannot_judge "the template $path sets template($name) to '$value', which is no number"
+        if {![string is double -strict $value] || [string match -nocase *inf* $value]
+                || [string match -nocase *nan* $value]} {
+            cannot_judge "the template $path sets template($name) to '$value', which is no finite number"
         }
     }
-    return [dict create {*}[lsort -stride 2 $values]]
+
+    # Pass each value in one form, so that '0.' and '0.0' reach the deck alike
+    set numbers {}
+    foreach {name value} [lsort -stride 2 $values] {
+        dict set numbers $name [expr {double($value)}]
+    }
+    return $numbers
 }
 
 # Read the cell names of a GDS stream from its STRNAME records
@@ -183,7 +190,7 @@ proc read_report {path categories} {
             if {[regexp {^box: \(([-0-9.e]+),([-0-9.e]+);([-0-9.e]+),([-0-9.e]+)\)$} $said -> x1 y1 x2 y2]} {
                 set box [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
             } elseif {[regexp {^text: '(.*)'$} $said -> said_text]} {
-                set text $said_text
+                set text [string map {\\' ' \\\\ \\} $said_text]
             }
         }
         if {$box eq ""} {

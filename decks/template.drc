@@ -141,7 +141,6 @@ judge_cell = lambda do |cell|
   end
 
   # Judge each signal pin, a Metal1 pin shape that crosses neither rail's edge
-  sites = box.width / grid['site_width']
   pitch = grid['track_pitch']
   own.call(cell, METAL1_PIN).each do |pin|
     shape = pin.bbox
@@ -153,7 +152,8 @@ judge_cell = lambda do |cell|
       next
     end
     column, column_rest = (shape.left + shape.right - 2 * (left + grid['pin_x_offset'])).divmod(2 * grid['site_width'])
-    unless column_rest.zero? && column >= 1 && column <= sites - 1
+    edge_x = left + grid['pin_x_offset'] + column * grid['site_width']
+    unless column_rest.zero? && edge_x > left && edge_x < right
       found << ['pin_track', shape, "#{where}: its centre lies on no inner site edge"]
     end
     unless ((shape.bottom + shape.top - 2 * bottom) % (2 * pitch)).zero?
@@ -283,9 +283,7 @@ end
     end
   end
   steps.each_value do |edge, meetings|
-    middle = edge.bbox.center
-    charged = boxes.select { |_name, box, _inner| box.contains?(middle) }.map(&:first)
-    charged = meetings.flat_map { |_x, name_a, name_b| [name_a, name_b] } if charged.empty?
+    charged = meetings.flat_map { |_x, name_a, name_b| [name_a, name_b] }
     meeting = meetings.map { |x, name_a, name_b| "#{name_a} and #{name_b} at x = #{um.call(x)} um" }.join(', ')
     charged.uniq.each do |name|
       findings << ['jog', name, edge.bbox.to_dtype(dbu),

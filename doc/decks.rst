@@ -74,7 +74,9 @@ computed with ``expr`` (``height``) arrives as its number, and passes every
 value to the deck as ``-rd template_NAME=VALUE``. No value is typed into a
 deck. The harness refuses a template that does not evaluate, one that sets no
 value, a value that is no number, a deck that reads a template run without
-one, and a template given to a deck that reads none. The deck itself refuses
+one, and a template given to a deck that reads none. It passes each value as
+a plain decimal number, so ``0.`` reaches the deck as ``0.0``, and it refuses
+``Inf`` and ``NaN``. The deck itself refuses
 a value that it needs and the template lacks, and a length off the GDS
 database grid. The report and KLayout's
 log are kept in ``build/decks/reports/``, named after the GDS and the deck, so
@@ -355,7 +357,8 @@ counts when no layer lies below it on either side, below in the placed
 cells' own sense, so it is a step of the lower edge. The pSD band ends lower
 under an ntap1 (TAP and BUFBD_X2), so its upper edge steps there on purpose,
 and that step has pSD below it on both sides. A ``jog`` marker is charged to
-every placed cell whose abutment box holds the step's midpoint.
+both cells of every abutment whose window holds the step, because a lowered
+band moves the step into the neighbour's box.
 
 A marker's centre is in the top cell's coordinates, and its text gives the
 edge and the offset in the placed cell's own coordinates:

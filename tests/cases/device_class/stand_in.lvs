@@ -2,6 +2,8 @@
 
 # category lv_overstress  stand-in category
 #
+# reads domain lines
+#
 # Writes an empty report with no description, whatever the supplies file
 # holds, so that the harness must notice the missing domain lines.
 

@@ -11,7 +11,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
 | `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls) |
-| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`) and the net voltages that both include (`net_voltages.rb`), the harness `flank.tcl` that runs them, the supplies file `supplies/flank.tcl`, and `template.tcl`, which holds every value of the row template |
+| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies file `supplies/flank.tcl`, and `template.tcl`, which holds every value of the row template |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 benches and the study report |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
@@ -33,7 +33,7 @@ Run `make test` to test the library. It runs these stages in order:
 
 1. the unit tests, with `tclsh tests/run.tcl`
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
-3. the well-tie and device-class decks on the abutment arrays of every row cell and on the routed block, and the device-class deck on every cell alone (`make decks`)
+3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
 4. the DC operating points of BUFBD_X2 (`make study`)
 5. `signoff run signoff/flank.toml`, exactly once
 
