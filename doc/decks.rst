@@ -374,7 +374,8 @@ The deck reads the supplies file that the harness passes to every deck, and
 uses none of it. It does not judge these:
 
 * the rail's name, label or net, which LVS judges;
-* a NWell or pSD shape beyond the overhangs, and the pSD band's upper edge;
+* NWell beyond the overhangs, the pSD band's upper edge, and a pSD band
+  that stops short of a side edge, which leaves no edge at the side to judge;
 * pins on a layer other than Metal1;
 * the routed block, whose top cell places cells with routing over them; the
   arrays and the cells alone are the deck's targets.
@@ -528,6 +529,20 @@ compared with a hand calculation, a port with and without a domain line, the
 refusals of garbled or incomplete supplies, and the cases of
 ``scripts/gate_oxide.py``.
 
+``tests/test_template_deck.tcl`` draws a clean row cell and, for each
+category, cases 5 nm past its limit in both senses or on both sides. The
+height and width are 5 nm over and under, each rail is 5 nm narrow, wide, off
+centre up and down and short of each side edge, and a pin is 5 nm off its
+site edge and track each way, 5 nm narrower than ``pin_width`` (and exactly
+at it), on the side edge, short of ``pin_end`` at each end or no rectangle.
+The NWell and pSD lower edges are 5 nm above and below their lines on both
+sides and on one side only, and the cover is 5 nm short at each edge. Clean
+twins hold a notched band, a ptap1 implant at a side edge and a short cover
+in a template with ``thick_oxide_row`` 0. The array cases place INV_X1 with
+its band raised and lowered 5 nm between two TAP cells, also with a second
+row mirrored across VSS, and a pair whose pSD lines differ, in both orders.
+Every refusal of the harness and the deck is tried as well.
+
 What the deck does not judge
 ----------------------------
 
@@ -554,11 +569,12 @@ device-class deck judges DC voltage ranges. Neither judges these:
 Time
 ----
 
-Both decks are fast beside the kit's DRC. On
+The decks are fast beside the kit's DRC. On
 ``BUFBD_X2.tap_cell_tap.gds``, five runs each of the harness and of
 ``run_drc.py`` (``--no_density --mp=2 --density_thr=1``), taken in turn on two
-cores on 2026-12-20, after the net voltages were added, gave these median ratios
-(deck over kit DRC):
+cores on 2026-12-20, gave these median ratios (deck over kit DRC). The LVS
+decks were timed after the net voltages were added, and the template deck
+after its tests had been written:
 
 .. list-table::
    :header-rows: 1
@@ -573,3 +589,6 @@ cores on 2026-12-20, after the net voltages were added, gave these median ratios
    * - device-class
      - 0.073
      - 0.032
+   * - template
+     - 0.038
+     - 0.020
