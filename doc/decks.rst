@@ -541,7 +541,9 @@ twins hold a notched band, a ptap1 implant at a side edge and a short cover
 in a template with ``thick_oxide_row`` 0. The array cases place INV_X1 with
 its band raised and lowered 5 nm between two TAP cells, also with a second
 row mirrored across VSS, and a pair whose pSD lines differ, in both orders.
-Every refusal of the harness and the deck is tried as well.
+The refusals of the harness and of the deck are tried as well, apart from
+the deck's own checks of its settings and of the GDS, which the harness makes
+first.
 
 What the deck does not judge
 ----------------------------

@@ -79,6 +79,9 @@ set templates [dict create \
     no_nwell_line [template_copy no_nwell_line nwell_line ""] \
     not_number [template_copy not_number pin_width wide] \
     infinite [template_copy infinite pin_width Inf] \
+    pin_tracks_half [template_copy pin_tracks_half pin_tracks 2.5] \
+    rail_width_odd [template_copy rail_width_odd rail_width 0.441] \
+    site_width_zero [template_copy site_width_zero site_width 0] \
     no_thkox_overhang [template_copy no_thkox_overhang thkox_overhang ""] \
     thick_oxide_row_two [template_copy thick_oxide_row_two thick_oxide_row 2] \
     thick_oxide_row_zero [template_copy thick_oxide_row_zero thick_oxide_row 0] \
@@ -241,6 +244,14 @@ set refusals [list \
         {*infinite.tcl sets template(pin_width) to 'Inf', which is no finite number} \
     no_abutment_box $deck no_abutment_box ROW_CELL default \
         {*KLayout stopped: ERROR*ROW_CELL has no abutment box (prBoundary, GDS 189/4)*} \
+    boundary_not_box $deck boundary_not_box ROW_CELL default \
+        {*KLayout stopped: ERROR*the abutment box of ROW_CELL is no single rectangle*} \
+    template_pin_tracks_half $deck template_pin_tracks_half ROW_CELL pin_tracks_half \
+        {*KLayout stopped: ERROR*template(pin_tracks) in * is 2.5, no whole number above 0*} \
+    template_rail_width_odd $deck template_rail_width_odd ROW_CELL rail_width_odd \
+        {*KLayout stopped: ERROR*template(rail_width) = 0.441 um is no even number of database units*} \
+    template_site_width_zero $deck template_site_width_zero ROW_CELL site_width_zero \
+        {*KLayout stopped: ERROR*template(site_width) is 0.0 um, not above 0*} \
     placed_no_abutment_box $deck placed_no_abutment_box ROW_ARRAY default \
         {*KLayout stopped: ERROR*ROW_CELL has no abutment box (prBoundary, GDS 189/4) (log *} \
     empty_top $deck empty_top EMPTY_TOP default \

@@ -29,7 +29,7 @@ STEP = 0.005
 COPY_CASES = (
     "template_trailing_point", "template_no_nwell_line", "template_not_number", "thkox_overhang_removed",
     "thick_oxide_row_two", "length_off_grid", "no_template_option", "template_to_well_tie", "template_missing",
-    "template_garbled",
+    "template_garbled", "template_pin_tracks_half", "template_rail_width_odd", "template_site_width_zero",
 )
 
 
@@ -191,6 +191,15 @@ def single(change=None, dbu=0.001, **size):
     return case
 
 
+def boundary_not_box(row):
+    # Cut one site by one track out of the box's upper right corner
+    box = row.boundary
+    corner_x, corner_y = box.right - row.site, box.top - row.pitch
+    row.boundary = db.Polygon([db.Point(box.left, box.bottom), db.Point(box.right, box.bottom),
+                               db.Point(box.right, corner_y), db.Point(corner_x, corner_y),
+                               db.Point(corner_x, box.top), db.Point(box.left, box.top)])
+
+
 def no_abutment_box(layout, values):
     row = Row(values)
     row.boundary = None
@@ -291,6 +300,7 @@ CASES = {
     "width_over": single(wider=1),
     "width_under": single(wider=-1),
     "no_abutment_box": no_abutment_box,
+    "boundary_not_box": single(boundary_not_box),
     "placed_no_abutment_box": placed_no_abutment_box,
     "empty_top": empty_top,
 
