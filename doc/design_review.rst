@@ -111,7 +111,13 @@ Findings of the plan's review
        tests and the fault ``hv_pmos_to_lv``, took 728 s on 2026-12-20: 96 s
        to build, 233 s of unit tests, 76 s for the row array, 185 s for
        ``make decks`` (80 targets), 1 s for the DC bench and 133 s for
-       ``signoff run``, 83 s of it for the five faults.
+       ``signoff run``, 83 s of it for the five faults. The same run of
+       commit 3dc02c4, with the template deck, its tests and the faults
+       ``nwell_edge_up``, ``nwell_edge_down`` and ``tap_nwell_edge_up``,
+       took 937 s on 2026-12-20: 94 s to build, 308 s of unit tests, 62 s
+       for the row array, 227 s for ``make decks`` (122 targets), 2 s for
+       the DC bench and 240 s for ``signoff run``, 182 s of it for the eight
+       faults.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
