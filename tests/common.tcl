@@ -46,6 +46,31 @@ proc run_said {command output errors pattern label} {
     return [list $status $said]
 }
 
+# Require the built GDS of some cells, or fail the test file
+proc require_built_gds {prefix cells} {
+    global root
+    foreach cell $cells {
+        if {![file isfile [file join $root build gds $cell.gds]]} {
+            puts "fail: $prefix/cells: no GDS at build/gds/$cell.gds; run make gds first"
+            exit 1
+        }
+    }
+}
+
+# Run a test's case drawer into a folder, or fail the test file
+#   The drawer's output and errors go into the scratch folder.
+proc draw_cases {prefix python case_dir gds_dir scratch_root args} {
+    puts "test_$prefix: drawing the cases into $gds_dir"
+    flush stdout
+    set errors [file join $scratch_root draw.err]
+    set status [run_status [list $python [file join $case_dir draw_cases.py] $gds_dir {*}$args] \
+        [file join $scratch_root draw.out] $errors]
+    if {$status != 0} {
+        puts "fail: $prefix/draw: draw_cases.py exited with status $status: [string trim [read_text $errors]]"
+        exit 1
+    }
+}
+
 # Print one case's verdict in the form that tests/run.tcl counts
 proc report_case {prefix name problems} {
     if {[llength $problems] == 0} {

@@ -21,25 +21,14 @@ file delete -force $scratch_root
 file mkdir $scratch_root
 
 # Require the built inverter and the kit's LVS
-if {![file isfile [file join $root build gds INV_X1.gds]]} {
-    puts "fail: device_class/cells: no GDS at build/gds/INV_X1.gds; run make gds first"
-    exit 1
-}
+require_built_gds device_class INV_X1
 if {![file isfile $kit_lvs]} {
     puts "fail: device_class/kit_lvs: no kit LVS at $kit_lvs"
     exit 1
 }
 
 # Draw the cases
-puts "test_device_class: drawing the cases into $gds_dir"
-flush stdout
-set status [run_status [list $python [file join $case_dir draw_cases.py] $gds_dir] \
-    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
-if {$status != 0} {
-    puts "fail: device_class/draw: draw_cases.py exited with status $status:\
-        [string trim [read_text [file join $scratch_root draw.err]]]"
-    exit 1
-}
+draw_cases device_class $python $case_dir $gds_dir $scratch_root
 
 # Find the span between two ranges
 proc span {first second} {

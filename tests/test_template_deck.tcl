@@ -19,12 +19,7 @@ file delete -force $scratch_root
 file mkdir $scratch_root
 
 # Require the built cells
-foreach cell {TAP INV_X1} {
-    if {![file isfile [file join $root build gds $cell.gds]]} {
-        puts "fail: template_deck/cells: no GDS at build/gds/$cell.gds; run make gds first"
-        exit 1
-    }
-}
+require_built_gds template_deck {TAP INV_X1}
 
 # Read the template values as the harness does, in a safe interpreter
 set interpreter [interp create -safe]
@@ -36,20 +31,12 @@ interp delete $interpreter
 array set template $values
 
 # Draw the cases with the values they need, and copy the built cells beside them
-puts "test_template_deck: drawing the cases into $gds_dir"
-flush stdout
 set settings {}
 foreach name {site_width track_pitch height rail_width pin_x_offset pin_width pin_tracks pin_end
         nwell_line nwell_overhang psd_line psd_top_gap thkox_overhang vdd_margin} {
     lappend settings $name=$template($name)
 }
-set status [run_status [list $python [file join $case_dir draw_cases.py] $gds_dir {*}$settings] \
-    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
-if {$status != 0} {
-    puts "fail: template_deck/draw: draw_cases.py exited with status $status:\
-        [string trim [read_text [file join $scratch_root draw.err]]]"
-    exit 1
-}
+draw_cases template_deck $python $case_dir $gds_dir $scratch_root {*}$settings
 foreach {cell name} {INV_X1 inv_x1 TAP tap} {
     file copy [file join $root build gds $cell.gds] [file join $gds_dir $name.gds]
 }

@@ -17,23 +17,10 @@ file delete -force $scratch_root
 file mkdir $scratch_root
 
 # Require the built cells
-foreach cell {TAP INV_X1 BUF_X2 BUF_X3 BUFBD_X2} {
-    if {![file isfile [file join $root build gds $cell.gds]]} {
-        puts "fail: well_tie/cells: no GDS at build/gds/$cell.gds; run make gds first"
-        exit 1
-    }
-}
+require_built_gds well_tie {TAP INV_X1 BUF_X2 BUF_X3 BUFBD_X2}
 
 # Draw the cases
-puts "test_well_tie: drawing the cases into $gds_dir"
-flush stdout
-set status [run_status [list $python [file join $case_dir draw_cases.py] $gds_dir] \
-    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
-if {$status != 0} {
-    puts "fail: well_tie/draw: draw_cases.py exited with status $status:\
-        [string trim [read_text [file join $scratch_root draw.err]]]"
-    exit 1
-}
+draw_cases well_tie $python $case_dir $gds_dir $scratch_root
 
 # List the deck cases: name, exit status, the categories it must print and no other, and a check on its markers
 #   A marker check is count N, right_of X or left_of X, where X is where the band cut is in the array,
