@@ -18,6 +18,9 @@ namespace eval characterize {
     variable start_ns 0.05
     variable settle_ohm 60e3
 
+    # Input slew of the side-state log (ns); its load is the middle one of the cell's loads
+    variable side_state_slew 0.4
+
     # Bend detection
     variable bend_limit 0.02
     variable bend_points 2
@@ -206,19 +209,53 @@ proc characterize::read_cells {path} {
                 }
             }
         }
-        if {[dict get $cell kind] eq "logic"} {
-            if {[dict size [dict get $cell function]] == 0 || [llength [dict get $cell loads]] < 2} {
-                close $handle
-                fail "$path:$number: logic cell [dict get $cell name] needs -function and -loads"
-            }
-            foreach load [dict get $cell loads] {
-                number $load "$path:$number: load"
-            }
+        if {[dict get $cell kind] eq "logic" && [catch {check_logic $cell} message]} {
+            close $handle
+            fail "$path:$number: $message"
         }
         lappend cells $cell
     }
     close $handle
     return $cells
+}
+
+# Check a logic cell's function and loads
+#   A tie cell, whose functions name no input, has no arc and so no loads.
+#   Any other cell needs an odd count of loads, because the side-state log
+#   reads its tables at the middle load.
+proc characterize::check_logic {cell} {
+    set name [dict get $cell name]
+    set loads [dict get $cell loads]
+    if {[dict size [dict get $cell function]] == 0} {
+        fail "logic cell $name needs -function"
+    }
+    if {[tie_cell $cell]} {
+        dict for {output function} [dict get $cell function] {
+            if {[string trim $function] ni {0 1}} {
+                fail "tie cell $name: function '$function' of $output names no input and is neither 0 nor 1"
+            }
+        }
+        if {[llength $loads] > 0} {
+            fail "tie cell $name has no arc, so it takes no -loads"
+        }
+        return
+    }
+    if {[llength $loads] < 3 || [llength $loads] % 2 == 0} {
+        fail "logic cell $name needs -loads with an odd count of 3 or more, so that one is the middle load"
+    }
+    foreach load $loads {
+        number $load "$name: load"
+    }
+}
+
+# Tell whether a logic cell is a tie cell, whose functions name no input
+proc characterize::tie_cell {cell} {
+    dict for {output function} [dict get $cell function] {
+        if {[regexp {[A-Za-z_]} $function]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Read a cell's area from its LEF
@@ -1007,6 +1044,84 @@ proc characterize::tables {key slews loads} {
     return $result
 }
 
+# Find the middle entry of a list of loads, or fail when an even count has none
+proc characterize::middle_load {loads} {
+    set count [llength $loads]
+    if {$count % 2 == 0} {
+        fail "the loads {$loads} have no middle entry"
+    }
+    return [lindex $loads [expr {$count / 2}]]
+}
+
+# Write the side-state log of a cell at one corner
+#   Every arc with more than one side state gets a line for each output edge
+#   with the delay of each state at the side-state slew and the middle load,
+#   and the slowest of them, which is the state that the Liberty takes there.
+proc characterize::side_state_lines {key} {
+    variable plan
+    variable results
+    variable side_state_slew
+    set cell [dict get $plan $key cell]
+    set where [join $key " at "]
+    set lines {}
+    foreach arc [dict get $plan $key arcs] {
+        if {[llength [dict get $arc states]] < 2} {
+            continue
+        }
+
+        # Find the point in the cell's tables
+        set slews [dict get $plan $key slews]
+        set index [lsearch -exact -real $slews $side_state_slew]
+        if {$index < 0} {
+            fail "$where: no slew of $side_state_slew ns for the side-state log in {$slews}"
+        }
+        set slew [lindex $slews $index]
+        if {[catch {middle_load [dict get $cell loads]} load]} {
+            fail "$where: $load, so the side-state log has no load"
+        }
+        set output [dict get $arc output]
+        set input [dict get $arc input]
+
+        foreach output_edge {rise fall} {
+            # Gather the delay of every state that gives this output edge
+            set entries {}
+            foreach state [dict get $arc states] {
+                foreach edge {rise fall} {
+                    set assignment [concat $state [list $input [expr {$edge eq "rise"}]]]
+                    set level [evaluate [dict get $cell expression $output] $assignment]
+                    if {($level ? "rise" : "fall") ne $output_edge} {
+                        continue
+                    }
+                    set name [list $output $input $state $edge]
+                    if {![dict exists $results $key transient $name [list $slew $load]]} {
+                        fail "$where: no transient of $output from $input $edge when [condition $state]\
+                            at $slew ns, $load pF for the side-state log"
+                    }
+                    set delay [dict get $results $key transient $name [list $slew $load] delay]
+                    lappend entries [list [condition $state] $edge [expr {$delay * 1e12}]]
+                }
+            }
+
+            # Name the input edge once, unless the states differ in it
+            set edges [lsort -unique [lmap entry $entries {lindex $entry 1}]]
+            set source [expr {[llength $edges] == 1 ? "$input [lindex $edges 0]" : $input}]
+            set texts {}
+            set slowest {}
+            foreach entry $entries {
+                lassign $entry condition edge delay
+                set label [expr {[llength $edges] == 1 ? $condition : "$input $edge when $condition"}]
+                lappend texts [format "%s %.1f ps" $label $delay]
+                if {$slowest eq "" || $delay > [lindex $slowest 1]} {
+                    set slowest [list $label $delay]
+                }
+            }
+            lappend lines "$where: $output $output_edge from $source at $slew ns, $load pF:\
+                [join $texts {, }]; slowest [lindex $slowest 0]"
+        }
+    }
+    return $lines
+}
+
 # Take leakage and the load's charge out of a transient's supply energy
 proc characterize::internal_energy {key figures state input edge output_edge load} {
     variable plan
@@ -1081,6 +1196,8 @@ proc characterize::cell_text {key templates} {
     }
 
     # Leakage of every input state (pW)
+    #   A tie cell has one state with no input, and its group takes no when,
+    #   because an empty condition is not valid Liberty.
     set sum 0.0
     set states [dict get $results $key leakage]
     dict for {state power} $states {
@@ -1089,7 +1206,18 @@ proc characterize::cell_text {key templates} {
     append text "    cell_leakage_power : [format %.6g [expr {$sum / [dict size $states] * 1e12}]];\n"
     dict for {state power} $states {
         append text "    leakage_power () \{\n      value : [format %.6g [expr {$power * 1e12}]];\n"
-        append text "      when : \"[condition $state]\";\n    \}\n"
+        if {[llength $state] > 0} {
+            append text "      when : \"[condition $state]\";\n"
+        }
+        append text "    \}\n"
+    }
+
+    # Output pins of a tie cell, with no tables
+    if {[llength [dict get $plan $key arcs]] == 0} {
+        dict for {output function} [dict get $cell function] {
+            append text "    pin ($output) \{\n      direction : output;\n      function : \"$function\";\n    \}\n"
+        }
+        return "$text  \}\n"
     }
 
     set slews [dict get $plan $key slews]
@@ -1187,7 +1315,7 @@ proc characterize::library_text {corner keys} {
     # Templates, one for each table size
     set templates [dict create]
     foreach key $keys {
-        if {[dict get $plan $key cell kind] ne "logic"} {
+        if {[dict get $plan $key cell kind] ne "logic" || [llength [dict get $plan $key arcs]] == 0} {
             continue
         }
         set slews [dict get $plan $key slews]
@@ -1229,6 +1357,7 @@ proc characterize::options {defaults arguments usage} {
 proc characterize::main {arguments} {
     variable root
     variable slews
+    variable side_state_slew
     variable queue
     variable free
     variable finished
@@ -1256,6 +1385,9 @@ proc characterize::main {arguments} {
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }
+    if {[lsearch -exact -real $slews $side_state_slew] < 0} {
+        fail "the side-state slew $side_state_slew ns is none of the table slews {$slews}"
+    }
 
     # Read the corners, the cells and their netlists
     set corners [read_corners [dict get $options -config]]
@@ -1282,6 +1414,19 @@ proc characterize::main {arguments} {
                 }
                 dict set cell expression $output \
                     [expression [dict get $cell function $output] $inputs]
+            }
+
+            # Refuse an input that moves no output, which would have no capacitance
+            set moving {}
+            dict for {output tcl_expression} [dict get $cell expression] {
+                foreach arc [arcs $inputs $output $tcl_expression] {
+                    lappend moving [dict get $arc input]
+                }
+            }
+            foreach input $inputs {
+                if {$input ni $moving} {
+                    fail "$netlist: input $input of $name moves no output"
+                }
             }
             dict set cell netlist $netlist
             dict set cell ports $ports
@@ -1337,6 +1482,12 @@ proc characterize::main {arguments} {
             lappend queue [dict create kind leakage cell $cell corner $corner \
                 states [assignments [dict get $cell inputs]]]
             dict incr pending $key
+
+            # Measure only the leakage of a tie cell, which has no arc
+            if {[llength $arcs] == 0} {
+                dict set plan $key phase done
+                continue
+            }
             queue_grid $key $slews [dict get $cell loads]
         }
     }
@@ -1364,6 +1515,13 @@ proc characterize::main {arguments} {
     }
     puts [format "characterize: %d transients in %.1f s on %d workers" $total \
         [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
+
+    # Report the delay of every side state at the side-state point
+    foreach key [dict keys $plan] {
+        foreach line [side_state_lines $key] {
+            puts "characterize: $line"
+        }
+    }
 
     # Write every Liberty file, only once all have their text
     set texts {}

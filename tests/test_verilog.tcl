@@ -273,6 +273,73 @@ run_case iverilog {
     set problems
 }
 
+# Write the tie cells in the characteriser's form, with a leakage group and no table
+set expected(TIEHI) {// TIEHI, written by scripts/verilog.tcl from tie.lib
+
+`timescale 1ns/1ps
+
+module TIEHI (Y);
+  output Y;
+
+  assign Y = 1'b1;
+endmodule
+}
+
+set expected(TIELO) {// TIELO, written by scripts/verilog.tcl from tie.lib
+
+`timescale 1ns/1ps
+
+module TIELO (Y);
+  output Y;
+
+  assign Y = 1'b0;
+endmodule
+}
+
+set tie_folder [file join $scratch tie]
+run_case tie_run {
+    lassign [run_writer tie [file join $cases tie.lib] $tie_folder] status output errors
+    set problems {}
+    if {$status != 0} {
+        lappend problems "exit status $status, expected 0 ($errors)"
+    }
+    set written [written_files $tie_folder]
+    if {$written ne {TIEHI.v TIELO.v}} {
+        lappend problems "wrote '$written', expected 'TIEHI.v TIELO.v'"
+    }
+    foreach cell {TIEHI TIELO} {
+        if {[lsearch -exact [split $output \n] "verilog.tcl: $cell: 0 arcs"] < 0} {
+            lappend problems "no progress line 'verilog.tcl: $cell: 0 arcs'"
+        }
+    }
+    set problems
+}
+
+foreach {name cell} {
+    tie_high TIEHI
+    tie_low TIELO
+} {
+    run_case $name [list compare_model $tie_folder $cell $expected($cell)]
+}
+
+run_case tie_iverilog {
+    set problems {}
+    foreach cell {TIEHI TIELO} {
+        set path [file join $tie_folder $cell.v]
+        if {![file exists $path]} {
+            lappend problems "no $cell.v to compile"
+            continue
+        }
+        set log [file join $scratch iverilog.tie.$cell]
+        set status [run_status [list iverilog -g2012 -gspecify -o /dev/null $path] $log.out $log.err]
+        puts "test_verilog: iverilog $cell.v: exit status $status"
+        if {$status != 0} {
+            lappend problems "$cell.v does not compile: [string trim [read_text $log.err]]"
+        }
+    }
+    set problems
+}
+
 # Refuse broken input with a message and no model
 proc check_failure {name pattern} {
     global cases scratch

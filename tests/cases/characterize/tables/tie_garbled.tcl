@@ -1,0 +1,2 @@
+# A tie cell whose function has lost its second operand, which it refuses
+cell TIEHI -function {Y "1 &"}
