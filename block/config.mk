@@ -20,7 +20,7 @@ export CORE_AREA = 20.16 20.16 141.12 141.12
 #   and the block must hold the row cells as instantiated.
 export GPL_TIMING_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.70
 
 # Metal fill and the final GDS
 export USE_FILL = 1

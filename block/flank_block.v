@@ -9,7 +9,10 @@ module flank_block (
 
     // Take lane i of each stage from lane i ^ 2^k of the stage before
     //   Each stage is then a permutation of its inputs, and its wires cross
-    //   up to half the block. Output y[i] carries a[i ^ 24].
+    //   up to half the block. Stage 5 also takes lane i ^ 17 into its even
+    //   lanes, so output y[i] carries a[i ^ 24] for even i and
+    //   a[i ^ 24] & a[i ^ 25] for odd i. The constant inputs are left for
+    //   scripts/block.tcl to tie to TIEHI and TIELO.
     genvar i;
     generate
         for (i = 0; i < 32; i = i + 1) begin : lane
@@ -26,14 +29,17 @@ module flank_block (
             // Stage 4: large buffers, lanes 8 apart
             BUF_X3 u4 (.A(s3[i ^ 8]), .Y(s4[i]));
 
-            // Stage 5: inverters, lanes 16 apart
-            INV_X1 u5 (.A(s4[i ^ 16]), .Y(s5[i]));
+            // Stage 5: NAND gates, lanes 16 apart
+            //   Even lanes join lanes i ^ 16 and i ^ 17. Odd lanes hold B at 1,
+            //   so their gate inverts.
+            NAND2_X1 u5 (.A(s4[i ^ 16]), .B(i % 2 ? 1'b1 : s4[i ^ 17]), .Y(s5[i]));
 
             // Stage 6: body-driven buffers, neighbour lanes
             BUFBD_X2 u6 (.A(s5[i ^ 1]), .Y(s6[i]));
 
-            // Stage 7: inverters, lanes 2 apart
-            INV_X1 u7 (.A(s6[i ^ 2]), .Y(s7[i]));
+            // Stage 7: AND-OR-inverters, lanes 2 apart
+            //   A2 is held at 1 and B at 0, so every gate inverts A1.
+            AOI21_X1 u7 (.A1(s6[i ^ 2]), .A2(1'b1), .B(1'b0), .Y(s7[i]));
 
             // Stage 8: buffers to the outputs, lanes 4 apart
             BUF_X2 u8 (.A(s7[i ^ 4]), .Y(y[i]));

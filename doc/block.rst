@@ -13,7 +13,21 @@ Design
 
 Each stage takes lane i from lane i XOR 2\ :sup:`k` of the stage before, so
 every stage is a permutation of its inputs and its wires cross up to half the
-block. The eight stages together pass ``a[i ^ 24]`` to ``y[i]``.
+block. Stage 5 also joins two lanes. Its NAND gates in the even lanes take
+lanes i XOR 16 and i XOR 17, and those in the odd lanes hold B at 1 and so
+invert. Every AOI21_X1 of stage 7 holds A2 at 1 and B at 0 and so inverts A1.
+The eight stages together give the function below.
+
+.. list-table:: Function of the block
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Output
+     - Value
+   * - ``y[i]``, i even
+     - ``a[i ^ 24]``
+   * - ``y[i]``, i odd
+     - ``a[i ^ 24] & a[i ^ 25]``
 
 .. list-table:: Cells of the block
    :header-rows: 1
@@ -23,30 +37,49 @@ block. The eight stages together pass ``a[i ^ 24]`` to ``y[i]``.
      - Count
      - Where
    * - INV_X1
-     - 128
-     - stages 1, 3, 5 and 7
+     - 64
+     - stages 1 and 3
    * - BUF_X2
      - 64
      - stages 2 and 8
    * - BUF_X3
      - 32
      - stage 4
+   * - NAND2_X1
+     - 32
+     - stage 5
    * - BUFBD_X2
      - 32
      - stage 6
+   * - AOI21_X1
+     - 32
+     - stage 7
+   * - TIEHI
+     - 48
+     - the inputs held at 1 in stages 5 and 7
+   * - TIELO
+     - 32
+     - the inputs held at 0 in stage 7
    * - TAP
      - 120
      - placed by ``tapcell``
    * - FILL
-     - 2024
+     - 1544
      - placed by the filler step
 
-The counts of TAP and FILL are those of the run of ``make block`` on
-2026-12-20. The die is 161.28 um square and the core 120.96 um square, 18
-rows of 252 sites. Both start on multiples of 3.36 um, which is a whole number
-of sites (0.48 um) and of Metal1 tracks (0.42 um), so the routing tracks lie
-over the pins of every cell. The logic cells and TAP cells fill 55 % of the
-core.
+The RTL writes the held inputs as constants (``1'b1``, ``1'b0``) and
+instantiates no tie cell. Elaboration ties every constant 1 to one TIEHI and
+every constant 0 to one TIELO, and the flow's tie fan-out repair
+(``repair_tie_fanout``, in the floorplan step) then gives each held input its
+own tie cell beside it. The counts of TIEHI, TIELO, TAP and FILL are those
+of the run of ``make block`` on 2026-12-20, read from its ``6_final.odb``.
+
+The die is 161.28 um square and the core 120.96 um square, 18 rows of 252
+sites. Both start on multiples of 3.36 um, which is a whole number of sites
+(0.48 um) and of Metal1 tracks (0.42 um), so the routing tracks lie over the
+pins of every cell. The logic cells, tie cells and TAP cells fill 66 % of the
+core in that run (the flow's ``Design area 9651 um^2 66% utilization``), and
+the block is placed at a density of 0.70.
 
 The ports ``a[31:0]`` and ``y[31:0]`` are timed against a virtual clock of
 10 ns in ``block/flank_block.sdc``. The inputs are driven by BUF_X2 and each
@@ -54,7 +87,7 @@ output carries 20 fF.
 
 When a new row cell joins the library, add its instances to
 ``block/flank_block.v``, because signoff's ``routed`` check requires every row
-cell in the block.
+cell in the block. TIEHI and TIELO enter through the constants of the RTL.
 
 Building the block
 ------------------
@@ -68,7 +101,12 @@ Run ``make block``. ``make`` runs it too, after the Liberty files. It runs
 2. It elaborates ``block/flank_block.v`` with Yosys into a flat netlist,
    ``build/block/flank_block.v``. The RTL instantiates library cells only, so
    elaboration is its whole synthesis, and OpenROAD-flow-scripts takes the
-   netlist as ``SYNTH_NETLIST_FILES``. Instance names from generate blocks
+   netlist as ``SYNTH_NETLIST_FILES``. Yosys ``hilomap`` maps the constants
+   onto the tie cells that ``TIEHI_CELL_AND_PORT`` and
+   ``TIELO_CELL_AND_PORT`` of ``block/platform/config.mk`` name (the options
+   ``-tiehi`` and ``-tielo`` override them). Each must name a cell of the
+   library whose output carries that constant, and after elaboration no cell
+   pin or net may be left on a constant. Instance names from generate blocks
    (``\lane[3].u1``) are written plain (``lane_3_u1``), because netgen, which
    judges LVS, can merge escaped names.
 3. It copies the kit's platform into ``build/platform/``, puts FLANK's files
@@ -96,8 +134,9 @@ into ``build/pictures/flank_block.png``.
 A bad configuration stops the build with one line that names the fault. For
 example, a missing LEF gives ``no LEF of INV_X1 at build/lef/INV_X1.lef``, and
 an instance of a cell that the library lacks gives ``flank_block instantiates
-NAND3_X1, which is not a cell of the library``. ``tests/test_block.tcl`` runs
-each such case.
+NAND3_X1, which is not a cell of the library``. An input left on x in the RTL
+gives ``the pin u1.B is left on the constant 1'hx, which no tie cell drives``.
+``tests/test_block.tcl`` runs each such case.
 
 The platform overlay
 --------------------
@@ -114,7 +153,7 @@ technology LEF). FLANK's files then replace or join it.
      - Source
    * - ``config.mk``
      - ``block/platform/config.mk``: FLANK's LEF, Liberty and GDS, the site,
-       the tap and filler cells, 3.3 V supplies
+       the tap, filler and tie cells, 3.3 V supplies
    * - ``lef/flank_hv.lef``
      - the site and every cell, joined from ``build/lef/``
    * - ``lib/``, ``gds/``
@@ -132,10 +171,9 @@ technology LEF). FLANK's files then replace or join it.
 
 The technology LEF, the KLayout technology and layer files, the metal fill
 rules, the extraction rules and the global routing settings stay the kit's.
-The library has no tie cells yet, so the flow's tie fan-out repair is
-skipped. The block's own ``config.mk`` turns off timing-driven placement and
-port buffering, because both would remove or add buffers and the block must
-hold the cells as the RTL instantiates them.
+The block's own ``config.mk`` turns off timing-driven placement and port
+buffering, because both would remove or add buffers and the block must hold
+the cells as the RTL instantiates them.
 
 The tap rule
 ------------

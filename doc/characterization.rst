@@ -50,10 +50,20 @@ Liberty function of each output and its load index in pF:
 .. code-block:: tcl
 
    cell INV_X1 -function {Y "!A"} -loads {0.001 0.01 0.03 0.08 0.2}
+   cell TIEHI -function {Y "1"}
    cell TAP -kind tap
 
 The inputs are the ports of the extracted netlist other than VDD, VSS and the
-outputs. TAP and FILL (``-kind tap`` and ``-kind fill``) are written as cells
+outputs. Every input must move an output in some state of the other inputs,
+otherwise the characteriser stops. The load index must hold an odd number of
+loads, at least three, because the side-state log reads every table at its
+middle load.
+
+A tie cell (TIEHI, TIELO) is a logic cell whose functions name no input. Each
+function must be exactly ``"0"`` or ``"1"``, the cell has no arc, and it takes
+no ``-loads``. Its netlist has only the ports Y, VDD and VSS.
+
+TAP and FILL (``-kind tap`` and ``-kind fill``) are written as cells
 with an area and no pins. FILL also carries ``is_filler_cell``, and both
 carry ``dont_use`` and ``dont_touch``.
 
@@ -94,7 +104,8 @@ The header's ``comment`` states the driver waveform.
        the mean of the two.
    * - ``leakage_power``
      - The VDD current at an operating point, times VDD, for every input
-       state, each with its ``when``. ``cell_leakage_power`` is their mean.
+       state, each with its ``when`` (a tie cell's one state has none).
+       ``cell_leakage_power`` is their mean.
 
 An arc exists from an input to an output for every side state of the other
 inputs in which that input moves the output. Each such side state is
@@ -102,6 +113,37 @@ simulated. The Liberty file has one timing group per arc, with no ``when``,
 and at every point it takes the slowest side state's delay and the slowest
 side state's slew. Its energy is the mean over the side states. The timing
 sense is found from the function over all side states.
+
+For every arc with more than one side state, the log gives the delay of each
+state at one table point, for each output edge and corner, and names the
+slowest, which is the state whose delay the Liberty takes there. The point is
+the input slew ``side_state_slew`` of the characteriser (0.4 ns) and the
+middle load of the cell's load index. AOI21_X1's B input has three side
+states, and the run of ``make`` on 2026-12-20 printed at tt:
+
+.. code-block:: text
+
+   characterize: AOI21_X1 at tt: Y rise from B fall at 0.4 ns, 0.03 pF: !A1 & !A2 316.5 ps, !A1 & A2 404.8 ps, A1 & !A2 369.7 ps; slowest !A1 & A2
+   characterize: AOI21_X1 at tt: Y fall from B rise at 0.4 ns, 0.03 pF: !A1 & !A2 254.2 ps, !A1 & A2 263.0 ps, A1 & !A2 254.4 ps; slowest !A1 & A2
+
+``tests/test_characterize.tcl`` checks the line with made-up delays.
+
+Delays are printed to 0.1 ps, and the slowest is chosen from the unrounded
+figures. Where the states of a non-unate arc reach one output edge from
+different input edges, each state is named with its input edge. An arc with a
+single side state (every arc of INV_X1 and NAND2_X1, and A1 and A2 of
+AOI21_X1) has no line.
+
+A tie cell has no arc, so only its leakage is measured. The operating-point
+deck holds no input source and one state. Its Liberty group gives the area,
+``cell_leakage_power`` and one ``leakage_power`` group without ``when``
+(an empty ``when`` is not valid Liberty), and the output pin with its
+direction and function. It has no timing, ``internal_power`` or
+``max_capacitance``, and no table template is written for it. A tie cell has
+no device with the full supply across it, so its leakage lies far below the
+operating point's current tolerance of 1 fA (3.3 fW at 3.3 V) and can come
+out with either sign. The hand netlists of the tests give between
+-2·10\ :sup:`-6` and 9·10\ :sup:`-5` pW.
 
 Grid and time steps
 -------------------
@@ -130,7 +172,8 @@ transients. The input ramp and the load are altered between them, so the
 kit's models are loaded once for all of them. The runs are spread over the
 workers, one ngspice thread each, and each worker has a run folder of its own
 in ``build/characterize/``. The script prints a line as each run ends, then
-each cell's transient count and ngspice time, and the stage's total.
+each cell's transient count and ngspice time, the stage's total, and the
+side-state log.
 
 Errors
 ------
@@ -139,8 +182,13 @@ The characteriser stops with a message on standard error and an exit status
 of 1, and writes no Liberty file, when any of these happens:
 
 * a netlist, LEF, cell table or configuration is missing;
+* a line of the cell table breaks one of the rules of "The cell table";
 * a netlist line is not a comment, the subcircuit's bounds or a device with
   numeric parameters;
+* an input of a netlist moves no output;
+* the side-state point is missing, because ``side_state_slew`` is not a table
+  slew, the load index has no middle entry, or a side state has no result
+  there;
 * an ngspice run exits with an error, prints an error line, or leaves no
   output file;
 * an output does not settle after three doublings.
@@ -151,8 +199,9 @@ Verilog models
 --------------
 
 ``scripts/verilog.tcl LIBERTY OUTDIR`` writes one module per cell. The
-``assign`` comes from the Liberty ``function``. Each arc gets one ``specify``
-line, whose rise and fall delays are the centre entries of the ``cell_rise``
+``assign`` comes from the Liberty ``function``, so a tie cell gets
+``assign Y = 1'b1;`` or ``assign Y = 1'b0;`` and no ``specify`` block. Each
+arc gets one ``specify`` line, whose rise and fall delays are the centre entries of the ``cell_rise``
 and ``cell_fall`` tables of the typical Liberty. For a 7 by 7 table that is
 the point at 0.4 ns and 30 fF. Where an output has several timing groups for
 one input, the greatest centre entry is taken. The reader it uses,
@@ -187,6 +236,31 @@ ngspice's own ``meas`` at 0.4 ns and 30 fF. The run of the test on
 
 The test allows 2 %. Rise and fall differ by 21 % at that point, so a
 swapped edge fails it, as does a factor of two.
+
+A second bench (``tests/cases/characterize/aoi21_b_states.sp``) checks that
+the Liberty takes the slowest side state. It runs AOI21_X1's B arc at the
+same point in the two slowest states, and the typical Liberty must give the
+slower state's delay within 1.5 %. The run of the test on 2026-12-20 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - AOI21_X1 from B, tt
+     - Liberty
+     - bench, !A1 & A2
+     - bench, A1 & !A2
+   * - ``cell_rise``
+     - 404.8 ps
+     - 404.81 ps
+     - 369.69 ps
+   * - ``cell_fall``
+     - 263.0 ps
+     - 263.00 ps
+     - 254.37 ps
+
+The test also requires the two states to lie more than twice the tolerance
+apart (9 % and 3.4 % here), so the faster state taken by mistake fails it.
 
 You can also check the capacitance by hand. The gate oxide of INV_X1 is
 7.76 fF:

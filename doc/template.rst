@@ -261,45 +261,123 @@ pSD.a markers in the three-row array of ``tests/row_array_drc.sh`` on
 two NBL.b markers in the five-row array on 2026-12-19, and the committed
 cells give none.
 
-Cell areas
-----------
+Cells with more than one input
+------------------------------
 
-The areas come from ``signoff run signoff/flank.toml`` (figures
-``CELL.area_um2``) on 2026-12-19. The kit's sg13g2_inv_1 is 5.44 um2 and its
-sg13g2_buf_2 9.07 um2, both at 1.2 V with thin-oxide devices (the kit's
-typical Liberty).
+NAND2_X1 and AOI21_X1 are drawn like INV_X1, with every device against the
+NWell line and every gate column straight across the gap. A series stack
+has no contact on its inner node, and its two gates stand Gat.b1 (0.25 um)
+apart, which ``flank::mos_chain`` draws when a strip's span is ``none``.
+Each input pin is centred on the NWell line's track, on its own site edge,
+so that a Metal2 track runs over every pin.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Sites
+     - NMOS (um)
+     - PMOS (um)
+     - Pins on site edges
+   * - NAND2_X1
+     - 6
+     - MNA, MNB 1.55 in series
+     - MPA, MPB 2.00
+     - A 1, Y 3, B 4
+   * - AOI21_X1
+     - 7
+     - MNA1, MNA2 1.55 in series, MNB 1.00
+     - MPA1, MPA2 2.60, MPB 2.60 in series with them
+     - A1 1, A2 3, B 5, Y 6
+
+The widths aim at INV_X1's drive in both directions, on the worst arc of
+each cell. The stacks were first drawn at 1.99 um, the most that
+``vss_margin`` allows below the NWell line, and NAND2_X1 then pulled down
+1.27 times as fast as INV_X1 (``scripts/drive.tcl`` on the characteriser's
+typical Liberty of 2026-12-20). At 1.55 um the stack is within 2 % of
+INV_X1. AOI21_X1 pulls up through two PMOS in series, which would need about
+4 um each, two fingers, to match INV_X1's 2.00 um. Five PMOS gates need
+4.70 um of Activ (0.34 + 5 x 0.50 + 4 x 0.38 + 0.34 um), and seven sites leave
+3.14 um between the side margins, so each PMOS is one finger as tall as
+``vdd_margin`` allows (2.60 um). AOI21_X1 therefore rises at 0.65 of
+INV_X1's drive, the most that its seven sites allow. Its B arc is slowest
+with A1 low and A2 high, where MPA2 is off and MNA2 adds the stack's inner
+node to Y.
+
+Tie cells
+---------
+
+TIEHI and TIELO drive a constant from a device whose gate sits on a node of
+the cell, never on a rail, so that a discharge on the supply does not reach
+a gate oxide through the tie's output. In TIEHI, MN is diode-connected and
+holds the gate of MP low, and MP drives Y from VDD. TIELO is the mirror
+image, with MP diode-connected and MN driving Y to VSS. Both keep INV_X1's
+widths and fit in four sites, with the poly contact of the tie node above
+MN's drain (TIEHI) or below MP's drain (TIELO) and the Y pin on the third
+site edge, clear of it. The block's flow ties its constant inputs with them
+(``doc/block.rst``).
+
+No device of a tie cell has the supply across its channel in the cell's one
+state, so the leakage in the Liberty is the operating point's noise, within
+1e-5 pW of zero and negative for TIELO at ss, rather than a figure of the
+devices. The extracted netlists hold no well or junction diode, so the
+leakage of those is missing from every cell alike.
+
+Cell areas and drive
+--------------------
+
+The table is written by ``scripts/drive.tcl`` from the committed typical
+Liberty and LEF files:
+
+.. code-block:: sh
+
+   tclsh scripts/drive.tcl lib/flank_hv_tt_3p30V_25C.lib lef doc/drive_values.rst
+
+A cell's drive resistance in one direction is the slope of its
+``cell_rise`` or ``cell_fall`` table between its two largest loads, at an
+input slew of 0.4 ns, on its slowest arc. The ratio is INV_X1's resistance
+over the cell's, so 1.00 is INV_X1's drive and a lower number a weaker
+cell. ``tests/test_drive.tcl`` compares the falling ratio of NAND2_X1 with
+a second ngspice bench and checks that the file matches the committed
+views.
+
+.. include:: drive_values.rst
+
+The kit's cells of the same function are far smaller, because they use
+thin-oxide devices at 1.2 V. Their areas come from the kit's typical
+Liberty, and FLANK's from ``signoff run signoff/flank.toml`` on 2026-12-20
+(figures ``CELL.area_um2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
      - Area (um2)
      - Against the kit's cell
    * - INV_X1
-     - 4
      - 12.90
      - 2.37 times sg13g2_inv_1
    * - BUF_X2
-     - 8
      - 25.81
      - 2.84 times sg13g2_buf_2
    * - BUF_X3
-     - 11
      - 35.48
      - 3.91 times sg13g2_buf_2
    * - BUFBD_X2
-     - 28
      - 90.32
      - 9.96 times sg13g2_buf_2
-   * - TAP
-     - 2
-     - 6.45
-     -
-   * - FILL
-     - 1
-     - 3.23
-     -
+   * - NAND2_X1
+     - 19.35
+     - 2.67 times sg13g2_nand2_1
+   * - AOI21_X1
+     - 22.58
+     - 2.49 times sg13g2_a21oi_1
+   * - TIEHI
+     - 12.90
+     - 1.78 times sg13g2_tiehi
+   * - TIELO
+     - 12.90
+     - 1.78 times sg13g2_tielo
 
 BUF_X3 has exactly 1.5 times every transistor width of BUFBD_X2, the paper's
 equal-area rule for the devices, yet its cell takes 0.39 of BUFBD_X2's area

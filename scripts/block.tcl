@@ -79,10 +79,74 @@ proc block::check_liberty {paths cells} {
     }
 }
 
+# Read a setting that a config.mk must make exactly once
+proc block::config_setting {path text name} {
+    set values {}
+    foreach {match value} [regexp -all -inline -line "^\\s*(?:export\\s+)?$name\\s*\[?:\]?=(.*)\$" $text] {
+        lappend values [string trim [regsub {#.*} $value ""]]
+    }
+    if {[llength $values] == 0} {
+        fail "$path sets no $name"
+    }
+    if {[llength $values] > 1} {
+        fail "$path sets $name [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+# Check a tie cell and its port against the cell table; returns the cell and port
+#   level is the constant that the port must carry, 1 or 0.
+proc block::tie_cell {cells setting value source level} {
+    set words [regexp -all -inline {\S+} $value]
+    if {[llength $words] != 2} {
+        fail "$source: $setting is '$value', expected a cell and its output"
+    }
+    lassign $words name port
+    set found 0
+    foreach cell $cells {
+        if {[dict get $cell name] eq $name} {
+            set function [dict get $cell function]
+            set found 1
+        }
+    }
+    if {!$found} {
+        fail "$source names the tie cell $name in $setting, which is not a cell of the library"
+    }
+    if {![dict exists $function $port]} {
+        fail "$source names $name $port in $setting, but $name has no output $port"
+    }
+    if {[string trim [dict get $function $port]] ne $level} {
+        fail "$source names $name $port in $setting, but $port of $name is not constant $level"
+    }
+    return $words
+}
+
+# Check that no cell pin and no net is left on a constant
+#   hilomap maps 0 and 1 only, so an x or z of the RTL remains here.
+proc block::check_constants {text path} {
+    set constant {[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ?_]+}
+    set instance ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\S+)\s+(\S+)\s*\($} $line -> cell name]} {
+            set instance $name
+        } elseif {[regexp {^\s*\);} $line]} {
+            set instance ""
+        } elseif {$instance ne "" && [regexp {^\s*\.([A-Za-z_][A-Za-z0-9_$]*)\((.*)\),?\s*$} $line -> pin net]} {
+            if {[regexp $constant $net value]} {
+                fail "$path: the pin $instance.$pin is left on the constant $value, which no tie cell drives"
+            }
+        } elseif {[regexp {^\s*assign\s+([^=]*)=(.*);\s*$} $line -> net driver]
+                && [regexp $constant $driver value]} {
+            fail "$path: the net [string trim $net] is left on the constant $value, which no tie cell drives"
+        }
+    }
+}
+
 # Elaborate the RTL into a flat netlist of library cells
 #   Yosys names a module that is neither in the RTL nor in the Liberty, which
-#   is reported as a cell that the library lacks.
-proc block::elaborate {rtl top liberty netlist cells} {
+#   is reported as a cell that the library lacks. tiehi and tielo each hold a
+#   tie cell and its output.
+proc block::elaborate {rtl top liberty netlist cells tiehi tielo} {
     if {![file isfile $rtl]} {
         fail "no RTL at $rtl"
     }
@@ -93,10 +157,11 @@ proc block::elaborate {rtl top liberty netlist cells} {
         "read_verilog -sv $rtl" \
         "hierarchy -check -top $top" \
         "flatten" \
+        "hilomap -singleton -hicell $tiehi -locell $tielo" \
         "opt_clean -purge" \
         "check -assert" \
         "write_verilog -noattr $netlist.part"] "; "]
-    puts "block: elaborating $rtl"
+    puts "block: elaborating $rtl, constants tied by $tiehi and $tielo"
     if {[catch {exec yosys -q -l $log -p $script < /dev/null 2>@1} message]} {
         set text [expr {[file exists $log] ? [read_file $log "Yosys log"] : $message}]
         if {[regexp {Module `\\?([^']+)' referenced in module `\\?([^']+)'} $text -> cell parent]} {
@@ -128,6 +193,7 @@ proc block::elaborate {rtl top liberty netlist cells} {
     dict for {plain name} $names {
         set text [string map [list "\\$name " "$plain "] $text]
     }
+    check_constants $text $netlist
     write_file $netlist $text
     file delete $netlist.part
 
@@ -201,20 +267,39 @@ proc block::platform {arguments} {
         -template [file join $root decks template.tcl] \
         -kit [file join $flow_home platforms ihp-sg13g2] \
         -out [file join $root build platform] \
-        -netlist [file join $root build block flank_block.v]]
+        -netlist [file join $root build block flank_block.v] -tiehi "" -tielo ""]
     set options [characterize::options $options $arguments \
-        "block.tcl platform ?-cells FILE? ?-build DIR? ?-rtl FILE? ?-top NAME? ?-overlay DIR? ?-template FILE? ?-kit DIR? ?-out DIR? ?-netlist FILE?"]
+        "block.tcl platform ?-cells FILE? ?-build DIR? ?-rtl FILE? ?-top NAME? ?-overlay DIR? ?-template FILE? ?-kit DIR? ?-out DIR? ?-netlist FILE? ?-tiehi {CELL PORT}? ?-tielo {CELL PORT}?"]
     dict with options {}
     if {![file isdirectory ${-kit}]} {
         fail "no ihp-sg13g2 platform at ${-kit}; is FLOW_HOME set?"
     }
 
     # Read the cell list
+    set table [characterize::read_cells ${-cells}]
     set cells {}
-    foreach cell [characterize::read_cells ${-cells}] {
+    foreach cell $table {
         lappend cells [dict get $cell name]
     }
     puts "block: [llength $cells] cells in ${-cells}"
+
+    # Read the tie cells from the overlay's config.mk unless given as options
+    set overlay [glob -nocomplain -directory ${-overlay} *]
+    set config [file join ${-overlay} config.mk]
+    if {$config ni $overlay} {
+        fail "no config.mk in ${-overlay}"
+    }
+    set config_text [read_file $config "platform config.mk"]
+    set ties {}
+    foreach {option setting level} {-tiehi TIEHI_CELL_AND_PORT 1 -tielo TIELO_CELL_AND_PORT 0} {
+        set value [dict get $options $option]
+        set source "the option $option"
+        if {$value eq ""} {
+            set value [config_setting $config $config_text $setting]
+            set source $config
+        }
+        lappend ties [tie_cell $table $setting $value $source $level]
+    }
 
     # Check every view of every cell before anything is written
     set lef_dir [file join ${-build} lef]
@@ -241,12 +326,7 @@ proc block::platform {arguments} {
     }
 
     # Elaborate the RTL
-    elaborate ${-rtl} ${-top} $typical ${-netlist} $cells
-
-    set overlay [glob -nocomplain -directory ${-overlay} *]
-    if {[file join ${-overlay} config.mk] ni $overlay} {
-        fail "no config.mk in ${-overlay}"
-    }
+    elaborate ${-rtl} ${-top} $typical ${-netlist} $cells {*}$ties
 
     # Copy the kit's platform and put FLANK's cells and files over it
     #   A failure removes the half-written copy.

@@ -179,7 +179,10 @@ proc flank::finish {name path} {
 #   widths holds one width per gate, all Activ from y0 up. A taller Activ starts
 #   Gat.d (0.07 um) from a shorter neighbour's end cap, and the strip between
 #   them keeps Cnt.c inside it. spans maps a strip's index to the y range of
-#   its contacts where it needs fewer. Returns what flank::mos returns.
+#   its contacts where it needs fewer, or to none for the inner node of a
+#   series stack, which is left without contacts and whose gates stand Gat.b1
+#   (0.25 um) apart. Returns what flank::mos returns, with the left edge of
+#   the gap as the x of a strip without contacts.
 proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
     global template
     set diff hv${kind}diff
@@ -189,6 +192,7 @@ proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
     set cut 0.16
     set gap 0.11
     set poly_space 0.07
+    set stack_space 0.25
     set endcap 0.18
     set count [llength $widths]
 
@@ -201,6 +205,15 @@ proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
         lappend gates [list [flank::grid $x] [flank::grid $gate_right]]
         set width [lindex $widths $index]
         set next [lindex $widths [expr {$index + 1}]]
+        set following [expr {$index + 1}]
+        if {[dict exists $spans $following] && [dict get $spans $following] eq "none"} {
+            if {$next eq "" || $next != $width} {
+                error "mos_chain: strip $following has no contacts, so it must lie between two gates of one width"
+            }
+            lappend strips [flank::grid $gate_right]
+            set x [expr {$gate_right + $stack_space}]
+            continue
+        }
         set strip [expr {$gate_right + $gap}]
         if {$next ne "" && $width < $next} {
             set strip [expr {$gate_right + $poly_space + $enclosure}]
@@ -248,6 +261,9 @@ proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
         set cy0 [expr {max($y0 + $enclosure, $template(contact_margin))}]
         set cy1 [flank::grid [expr {min($y0 + $width - $enclosure, $template(height) - $template(contact_margin))}]]
         if {[dict exists $spans $index]} {
+            if {[dict get $spans $index] eq "none"} {
+                continue
+            }
             lassign [dict get $spans $index] cy0 cy1
         }
         flank::rect $contact $cx $cy0 [expr {$cx + $cut}] $cy1

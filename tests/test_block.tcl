@@ -12,13 +12,62 @@ foreach view {lef gds lib} {
     }
 }
 
-# Copy the built views of every cell into a fresh build folder for one case
+# Cells that may not be built yet, and so get stand-in views
+set stand_in_cells {NAND2_X1 AOI21_X1 TIEHI TIELO}
+
+# Copy the built views of every cell into a build folder for one case
+#   A cell without a built LEF, GDS or Liberty group gets a stand-in from
+#   tests/cases/block, which serves the platform step but not the flow. The
+#   stand-in GDS is a copy of INV_X1's, because the platform step only copies it.
 proc make_build {case} {
-    global root scratch_root
+    global root scratch_root cases_dir stand_in_cells
     set build [file join $scratch_root $case build]
+    if {[file isdirectory $build]} {
+        return $build
+    }
     file mkdir $build
     foreach view {lef gds lib} {
         file copy [file join $root build $view] [file join $build $view]
+    }
+
+    # Add the stand-in views that the build lacks
+    set lef [read_text [file join $cases_dir stand_in.lef]]
+    set groups [read_text [file join $cases_dir stand_in.lib]]
+    set added {}
+    foreach cell $stand_in_cells {
+        set path [file join $build lef $cell.lef]
+        if {![file exists $path]} {
+            set start [string first "MACRO $cell\n" $lef]
+            set end [string first "END $cell\n" $lef $start]
+            if {$start < 0 || $end < 0} {
+                error "stand_in.lef holds no MACRO $cell"
+            }
+            set macro [string range $lef $start [expr {$end + [string length "END $cell"]}]]
+            write_text $path "VERSION 5.7 ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n$macro\nEND LIBRARY\n"
+            lappend added $cell
+        }
+        set path [file join $build gds $cell.gds]
+        if {![file exists $path]} {
+            file copy [file join $build gds INV_X1.gds] $path
+            lappend added $cell
+        }
+        set start [string first "  cell ($cell) \{" $groups]
+        set end [string first "\n  \}\n" $groups $start]
+        if {$start < 0 || $end < 0} {
+            error "stand_in.lib holds no cell $cell"
+        }
+        set group [string range $groups $start [expr {$end + 4}]]
+        foreach path [glob -directory [file join $build lib] *.lib] {
+            set text [read_text $path]
+            if {[string first "cell ($cell)" $text] < 0} {
+                set close [string last "\}" $text]
+                write_text $path "[string range $text 0 [expr {$close - 1}]]$group\}\n"
+                lappend added $cell
+            }
+        }
+    }
+    if {[llength $added] > 0} {
+        puts "test_block: $case: stand-in views of [join [lsort -unique $added] {, }]"
     }
     return $build
 }
@@ -34,11 +83,83 @@ proc run_block {case step arguments} {
         $output $errors "block: error:*" "test_block: $case"]
 }
 
-# Options that put every output of a platform run into the case's folder
+# Options that take the case's build folder and put every output of a platform run into the case's folder
 proc outputs {case} {
     global scratch_root
     set folder [file join $scratch_root $case]
-    return [list -out [file join $folder platform] -netlist [file join $folder netlist flank_block.v]]
+    return [list -build [make_build $case] -out [file join $folder platform] \
+        -netlist [file join $folder netlist flank_block.v]]
+}
+
+# Copy the overlay for one case and edit its config.mk; returns the overlay folder
+#   edit is a command that takes the text of config.mk and returns the new text.
+proc make_overlay {case edit} {
+    global root scratch_root
+    set overlay [file join $scratch_root $case overlay]
+    file mkdir [file dirname $overlay]
+    file copy [file join $root block platform] $overlay
+    set path [file join $overlay config.mk]
+    write_text $path [{*}$edit [read_text $path]]
+    return $overlay
+}
+
+# Drop one setting from a config.mk text
+proc drop_setting {name text} {
+    return [regsub -all -line "^export $name = .*\n" $text ""]
+}
+
+# Set one setting of a config.mk text to a value
+proc set_setting {name value text} {
+    return [regsub -all -line "^export $name = .*\$" $text "export $name = $value"]
+}
+
+# Read the instances of a netlist; returns a dict from instance name to its cell and pin connections
+proc netlist_instances {path} {
+    set instances [dict create]
+    set name ""
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^\s*(\S+)\s+(\S+)\s*\($} $line -> cell name]} {
+            dict set instances $name cell $cell
+            dict set instances $name pins {}
+        } elseif {$name ne "" && [regexp {^\s*\.(\w+)\((.*)\),?\s*$} $line -> pin net]} {
+            dict set instances $name pins $pin $net
+        } elseif {[regexp {^\s*\);} $line]} {
+            set name ""
+        }
+    }
+    return $instances
+}
+
+# Count the instances of each cell and the pins on each net
+proc netlist_counts {instances} {
+    set cells [dict create]
+    set loads [dict create]
+    dict for {name instance} $instances {
+        dict incr cells [dict get $instance cell]
+        dict for {pin net} [dict get $instance pins] {
+            dict incr loads $net
+        }
+    }
+    return [list $cells $loads]
+}
+
+# Name the net that a tie cell's output drives, or fail the case
+proc tie_net {instances cell} {
+    set nets {}
+    dict for {name instance} $instances {
+        if {[dict get $instance cell] eq $cell} {
+            lappend nets [dict get $instance pins Y]
+        }
+    }
+    if {[llength $nets] != 1} {
+        error "[llength $nets] instances of $cell, expected 1"
+    }
+    return [lindex $nets 0]
+}
+
+# Find the constants that a netlist leaves in it
+proc netlist_constants {path} {
+    return [regexp -all -inline {[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ]+} [read_text $path]]
 }
 
 # Check a refused run: a failure, the message, and no platform or part of one left behind
@@ -69,7 +190,7 @@ proc case_good {case} {
     if {[regexp -all {(?n)^SITE FlankHvSite$} $lef] != 1} {
         lappend problems "flank_hv.lef does not hold the site once"
     }
-    foreach cell {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 TAP FILL} {
+    foreach cell {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 TIEHI TIELO TAP FILL} {
         if {[regexp -all "(?n)^MACRO $cell\$" $lef] != 1} {
             lappend problems "flank_hv.lef does not hold $cell once"
         }
@@ -94,14 +215,101 @@ proc case_good {case} {
         lappend problems "kit cells copied: [join $kit_files {, }]"
     }
 
-    # Expect 256 instances with plain names
-    set netlist [read_text [file join $scratch_root $case netlist flank_block.v]]
-    set instances [regexp -all -line {^\s*(INV_X1|BUF_X2|BUF_X3|BUFBD_X2) \S+\s*\($} $netlist]
-    if {$instances != 256} {
-        lappend problems "$instances instances in the netlist, expected 256"
+    # Expect the tie cells in the platform's config.mk
+    set config [read_text [file join $platform config.mk]]
+    foreach {setting cell} {TIEHI_CELL_AND_PORT TIEHI TIELO_CELL_AND_PORT TIELO} {
+        if {![regexp "(?n)^export $setting = $cell Y\$" $config]} {
+            lappend problems "config.mk does not set $setting to $cell Y"
+        }
     }
-    if {[string first "\\" $netlist] >= 0} {
+    if {[string first SKIP_REPAIR_TIE_FANOUT $config] >= 0} {
+        lappend problems "config.mk still skips the tie fan-out repair"
+    }
+
+    # Expect the cells of the RTL with plain names, and one tie cell of each kind
+    set path [file join $scratch_root $case netlist flank_block.v]
+    set instances [netlist_instances $path]
+    lassign [netlist_counts $instances] cells loads
+    set expected {INV_X1 64 BUF_X2 64 BUF_X3 32 BUFBD_X2 32 NAND2_X1 32 AOI21_X1 32 TIEHI 1 TIELO 1}
+    if {[lsort -stride 2 $cells] ne [lsort -stride 2 $expected]} {
+        lappend problems "the netlist holds '$cells', expected '$expected'"
+    }
+    if {[string first "\\" [read_text $path]] >= 0} {
         lappend problems "the netlist keeps an escaped name"
+    }
+
+    # Expect 48 inputs tied high, 32 tied low, and no constant left
+    foreach {cell count} {TIEHI 48 TIELO 32} {
+        set driven [expr {[dict get $loads [tie_net $instances $cell]] - 1}]
+        if {$driven != $count} {
+            lappend problems "$cell drives $driven pins, expected $count"
+        }
+    }
+    set constants [netlist_constants $path]
+    if {[llength $constants] > 0} {
+        lappend problems "the netlist keeps the constants [join $constants {, }]"
+    }
+    return $problems
+}
+
+# Tie the constant inputs and a constant output to one TIEHI and one TIELO
+#   edit, if not empty, changes the overlay's config.mk, and arguments are
+#   further options.
+proc case_ties {case edit arguments} {
+    global scratch_root cases_dir
+    if {$edit ne ""} {
+        lappend arguments -overlay [make_overlay $case $edit]
+    }
+    set result [run_block $case platform [concat [outputs $case] \
+        [list -rtl [file join $cases_dir constants.v]] $arguments]]
+    if {[lindex $result 0] != 0} {
+        return [list "exit status [lindex $result 0]: [lindex $result 1]"]
+    }
+    set path [file join $scratch_root $case netlist flank_block.v]
+    set instances [netlist_instances $path]
+    set high [tie_net $instances TIEHI]
+    set low [tie_net $instances TIELO]
+    set problems {}
+
+    # Expect each constant pin on its tie cell's net
+    foreach {name pin net} [list u1 B $high u2 A2 $high u2 B $low] {
+        set found [dict get $instances $name pins $pin]
+        if {$found ne $net} {
+            lappend problems "$name.$pin is on '$found', expected the net $net of the tie cell"
+        }
+    }
+    if {$low ne "low" && ![regexp -line "^\\s*assign low = $low;\$" [read_text $path]]} {
+        lappend problems "the output low is not driven by TIELO"
+    }
+    set constants [netlist_constants $path]
+    if {[llength $constants] > 0} {
+        lappend problems "the netlist keeps the constants [join $constants {, }]"
+    }
+    return $problems
+}
+
+# Refuse a tie cell or port that the overlay's config.mk or an option names wrongly
+#   edit, if not empty, changes the overlay's config.mk, and arguments are
+#   further options.
+proc case_tie_refused {case edit arguments pattern} {
+    global scratch_root
+    if {$edit ne ""} {
+        lappend arguments -overlay [make_overlay $case $edit]
+    }
+    set result [run_block $case platform [concat [outputs $case] $arguments]]
+    set problems [check_refusal $case $result $pattern]
+    if {[file exists [file join $scratch_root $case netlist flank_block.v]]} {
+        lappend problems "a netlist was written"
+    }
+    return $problems
+}
+
+# Refuse RTL whose elaboration leaves a constant that no tie cell drives
+proc case_constant_left {case file pattern} {
+    global scratch_root
+    set problems [case_rtl $case $file $pattern]
+    if {[file exists [file join $scratch_root $case netlist flank_block.v]]} {
+        lappend problems "a netlist was written"
     }
     return $problems
 }
@@ -227,6 +435,42 @@ foreach {case body} {
     config_names_missing {case_config_names_missing config_names_missing}
     no_kit {case_no_kit no_kit}
     unknown_option {case_unknown_option unknown_option}
+    ties {case_ties ties {} {}}
+    tie_options {case_ties tie_options {drop_setting TIEHI_CELL_AND_PORT} \
+        {-tiehi {TIEHI Y} -tielo {TIELO Y}}}
+    tie_config_missing_cell {case_tie_refused tie_config_missing_cell \
+        {set_setting TIEHI_CELL_AND_PORT {NOTIE Y}} {} \
+        "*config.mk names the tie cell NOTIE in TIEHI_CELL_AND_PORT, which is not a cell of the library*"}
+    tie_option_missing_cell {case_tie_refused tie_option_missing_cell {} {-tielo {NOTIE Y}} \
+        "*the option -tielo names the tie cell NOTIE in TIELO_CELL_AND_PORT, which is not a cell of the library*"}
+    tie_missing_port {case_tie_refused tie_missing_port \
+        {set_setting TIELO_CELL_AND_PORT {TIELO Q}} {} \
+        "*names TIELO Q in TIELO_CELL_AND_PORT, but TIELO has no output Q*"}
+    tie_high_is_low {case_tie_refused tie_high_is_low {} {-tiehi {TIELO Y}} \
+        "*names TIELO Y in TIEHI_CELL_AND_PORT, but Y of TIELO is not constant 1*"}
+    tie_low_is_high {case_tie_refused tie_low_is_high {} {-tielo {TIEHI Y}} \
+        "*names TIEHI Y in TIELO_CELL_AND_PORT, but Y of TIEHI is not constant 0*"}
+    tie_logic_cell {case_tie_refused tie_logic_cell {} {-tiehi {INV_X1 Y}} \
+        "*names INV_X1 Y in TIEHI_CELL_AND_PORT, but Y of INV_X1 is not constant 1*"}
+    tie_no_output {case_tie_refused tie_no_output {} {-tielo {TAP Y}} \
+        "*names TAP Y in TIELO_CELL_AND_PORT, but TAP has no output Y*"}
+    tie_config_unset {case_tie_refused tie_config_unset {drop_setting TIELO_CELL_AND_PORT} {} \
+        "*config.mk sets no TIELO_CELL_AND_PORT*"}
+    tie_config_twice {case_tie_refused tie_config_twice \
+        {set_setting TIEHI_CELL_AND_PORT "TIEHI Y\nexport TIEHI_CELL_AND_PORT ?= TIEHI Y"} {} \
+        "*config.mk sets TIEHI_CELL_AND_PORT 2 times*"}
+    tie_config_one_word {case_tie_refused tie_config_one_word \
+        {set_setting TIEHI_CELL_AND_PORT TIEHI} {} \
+        "*TIEHI_CELL_AND_PORT is 'TIEHI', expected a cell and its output*"}
+    tie_config_three_words {case_tie_refused tie_config_three_words \
+        {set_setting TIELO_CELL_AND_PORT {TIELO Y Y}} {} \
+        "*TIELO_CELL_AND_PORT is 'TIELO Y Y', expected a cell and its output*"}
+    constant_x {case_constant_left constant_x constant_x.v \
+        "*the pin u1.B is left on the constant 1'hx, which no tie cell drives*"}
+    constant_z {case_constant_left constant_z constant_z.v \
+        "*the pin u1.B is left on the constant 1'hz, which no tie cell drives*"}
+    constant_port {case_constant_left constant_port constant_port.v \
+        "*the net spare is left on the constant 1'hx, which no tie cell drives*"}
     flow_fails {case_flow_fails flow_fails}
     flow_no_results {case_flow_no_results flow_no_results}
 } {

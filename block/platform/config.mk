@@ -14,8 +14,9 @@ export FILL_CELLS = FILL
 export DONT_USE_CELLS = TAP FILL
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 
-# Skip the tie fan-out repair, because the library has no tie cells yet
-export SKIP_REPAIR_TIE_FANOUT = 1
+# Tie cells
+export TIEHI_CELL_AND_PORT = TIEHI Y
+export TIELO_CELL_AND_PORT = TIELO Y
 
 # Floorplan
 export PLACE_SITE = FlankHvSite

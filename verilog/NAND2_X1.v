@@ -1,0 +1,16 @@
+// NAND2_X1, written by scripts/verilog.tcl from flank_hv_tt_3p30V_25C.lib
+
+`timescale 1ns/1ps
+
+module NAND2_X1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.328, 0.210);
+    (B => Y) = (0.307, 0.240);
+  endspecify
+endmodule

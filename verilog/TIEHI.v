@@ -1,0 +1,9 @@
+// TIEHI, written by scripts/verilog.tcl from flank_hv_tt_3p30V_25C.lib
+
+`timescale 1ns/1ps
+
+module TIEHI (Y);
+  output Y;
+
+  assign Y = 1'b1;
+endmodule
