@@ -465,13 +465,20 @@ each axis (49 points per edge):
      - 0
      - 2
 
-That is 3,626 transients per corner. Scaled by device count, they cost about
-1,530 core-seconds per corner, so 38 minutes on 2 cores for tt, ss and ff,
-and 26 minutes for two corners. That is well over the 10-minute budget, and
-``signoff/pending`` holds the row until it is met. AOI22_X1 alone is 40 % of
-it. Halving the time-step count to 500 cut the run time by 35 % in a trial on
-2026-12-19. That run changed no delay by more than 0.5 ps and no slew by more
-than 2.2 ps (0.8 %) against 2,000 steps. It is the first measure to take
-when the release-2 cells exist. The buffers measured above cost more per
-transient than the device count alone predicts, so 38 minutes is a low
-estimate.
+That is 3,626 transients per corner.
+
+With NAND2_X1, AOI21_X1, TIEHI and TIELO added, the characterisation stage
+of the 2-core run of ``.ci/run`` on commit c4c2ad4 (2026-12-20) took 150 s
+for 2,047 transients and 36 operating points at tt and ss, 286 s of ngspice
+over its two workers. A transient cost 0.085 s of ngspice for INV_X1,
+0.10 s for NAND2_X1 (4 MOS) and 0.15 s for AOI21_X1 (6 MOS) in that run,
+less than the 2026-12-19 runs above gave. Scaled by those costs, with
+0.19 s for the cells of 8 MOS, the five release-2 cells add about 435 s of
+ngspice per corner to the 143 s of today's cells. That is about 14.5
+minutes on 2 cores for tt, ss and ff, and 9.6 minutes for two corners, so
+release 2 is still over the 10-minute budget, and ``signoff/pending`` holds
+the row until it is met. AOI22_X1 alone is about half of the added time.
+Halving the time-step count to 500 cut the run time by 35 % in a trial on
+2026-12-19. That run changed no delay by more than 0.5 ps and no slew by
+more than 2.2 ps (0.8 %) against 2,000 steps. It is the first measure to
+take when the release-2 cells exist.

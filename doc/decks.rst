@@ -422,7 +422,7 @@ the placed cells from 1 (``A_2`` is A of the second cell).
 ``make decks`` builds the arrays and runs all three decks on every array of
 every row cell, the device-class and template decks on every cell alone, and
 the well-tie and device-class decks on the routed block (``6_final.gds``, top
-cell ``flank_block``), one run per core. That is 122 targets for the six
+cell ``flank_block``), one run per core. That is 202 targets for the ten
 cells. FLANK's own cells must give no finding, and ``make test`` runs the same
 stage and prints its time. ``scripts/decks.sh -only ARRAY`` runs the three
 decks on one array and the two on each cell that it names, which is what the

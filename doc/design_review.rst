@@ -117,7 +117,12 @@ Findings of the plan's review
        took 937 s on 2026-12-20: 94 s to build, 308 s of unit tests, 62 s
        for the row array, 227 s for ``make decks`` (122 targets), 2 s for
        the DC bench and 240 s for ``signoff run``, 182 s of it for the eight
-       faults.
+       faults. The same run of commit c4c2ad4, with NAND2_X1, AOI21_X1,
+       TIEHI, TIELO and the fault ``aoi21_pins_swapped``, took 1297 s on
+       2026-12-20: 198 s to build, 150 s of it in characterisation and 40 s
+       for the block, 338 s of unit tests, 82 s for the row array, 381 s for
+       ``make decks`` (202 targets), 1 s for the DC bench and 293 s for
+       ``signoff run``, 226 s of it for the nine faults.
    * - 6
      - The well-tie deck on a tapless cell alone fails a clean layout, so
        ``body_link_cut`` is no valid fault. A waiver judged on flattened
@@ -130,8 +135,8 @@ Findings of the plan's review
      - The faults ``ntap_removed`` (``floating_well`` on
        ``INV_X1.tap_cell_tap``) and ``body_link_cut``
        (``waiver_not_body_drive`` on ``BUFBD_X2.tap_cell_tap``) in
-       ``signoff run``, ``make decks`` (no finding on the 36 arrays and the
-       routed block), and ``tests/test_well_tie.tcl``, which has a waiver in
+       ``signoff run``, ``make decks`` (no finding on the 60 arrays of the
+       ten cells and the routed block), and ``tests/test_well_tie.tcl``, which has a waiver in
        BUFBD_X2_COPY and one in a top cell that places BUFBD_X2
        (``doc/decks.rst``).
    * - 7
@@ -185,8 +190,10 @@ Findings of the plan's review
        CI log. A run of the characteriser held to 2 cores on 2026-12-19 made
        673 transients for the six cells at tt and ss in 113.7 s, and the
        same stage took 103 s in the 2-core run of ``.ci/run`` under item 5.
-       The extrapolation for release 2 is at least 38 minutes at three
-       corners, over the budget, and stands as a row in ``signoff/pending``.
+       With the ten cells of commit c4c2ad4 the stage made 2,047 transients
+       in 150 s in that run. The extrapolation for release 2 is about 14.5
+       minutes at three corners, over the budget, and stands as a row in
+       ``signoff/pending``.
    * - 12
      - A TAP at least every 40 um meets LU.a only at its edge, and OpenROAD's
        tapcell distance may mean twice the spacing within a row.
