@@ -195,6 +195,11 @@ proc flank::mos_chain {kind x0 y0 l widths {spans {}}} {
     set stack_space 0.25
     set endcap 0.18
     set count [llength $widths]
+    foreach end [list 0 $count] {
+        if {[dict exists $spans $end] && [dict get $spans $end] eq "none"} {
+            error "mos_chain: strip $end ends the row, so it needs contacts"
+        }
+    }
 
     # Place the gates and the contact strips from the left
     set gates {}

@@ -33,3 +33,37 @@ foreach {widths expected} {
     }
 }
 report_case draw against_line $problems
+
+# Record what mos_chain paints instead of painting it
+proc flank::rect {layer x1 y1 x2 y2} {
+    lappend ::painted [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Series stack: the inner strip has no contact and the gates stand Gat.b1 apart
+set problems {}
+set painted {}
+lassign [flank::mos_chain n 0.41 0.77 0.6 {1.55 1.55} {1 none}] gates strips
+set gap [expr {[lindex $gates 1 0] - [lindex $gates 0 1]}]
+if {abs($gap - 0.25) > 1e-9} {
+    lappend problems "the stacked gates stand $gap um apart, expected 0.25"
+}
+if {abs([lindex $strips 1] - [lindex $gates 0 1]) > 1e-9} {
+    lappend problems "the inner strip's x is [lindex $strips 1], expected the gap's left edge [lindex $gates 0 1]"
+}
+set contacts [lsearch -all -inline -index 0 $painted hvndc]
+if {[llength $contacts] != 2} {
+    lappend problems "[llength $contacts] contact rows painted, expected 2 (the outer strips)"
+}
+foreach contact $contacts {
+    if {[lindex $contact 1] > [lindex $gates 0 1] && [lindex $contact 1] < [lindex $gates 1 0]} {
+        lappend problems "a contact is painted in the stack's gap: $contact"
+    }
+}
+report_case draw stack/inner_node $problems
+
+# Series stack refusals: unequal widths beside the inner node, and a row end without contacts
+set problems {}
+lappend problems {*}[expect_error "unequal widths" {flank::mos_chain n 0.41 0.77 0.6 {1.55 1.00} {1 none}} "*one width*"]
+lappend problems {*}[expect_error "left end" {flank::mos_chain n 0.41 0.77 0.6 {1.55 1.55} {0 none}} "*ends the row*"]
+lappend problems {*}[expect_error "right end" {flank::mos_chain n 0.41 0.77 0.6 {1.55 1.55} {2 none}} "*ends the row*"]
+report_case draw stack/refusals $problems
