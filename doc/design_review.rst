@@ -215,7 +215,7 @@ Findings of the plan's review
        read from its ``6_final.def``, are those of the derivation.
 
 Later rounds of the plan's review
---------------------------------
+---------------------------------
 
 .. list-table::
    :header-rows: 1
