@@ -320,7 +320,9 @@ site edge, clear of it. The block's flow ties its constant inputs with them
 No device of a tie cell has the supply across its channel in the cell's one
 state, so the leakage in the Liberty is the operating point's noise, within
 1e-5 pW of zero and negative for TIELO at ss, rather than a figure of the
-devices. The extracted netlists hold no well or junction diode, so the
+devices. ``tests/test_characterize.tcl`` bounds it by what the operating
+point resolves, 1 fA times VDD, so a tie wired with a path from VDD to VSS
+fails it. The extracted netlists hold no well or junction diode, so the
 leakage of those is missing from every cell alike.
 
 Cell areas and drive

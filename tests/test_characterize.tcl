@@ -542,6 +542,33 @@ if {$typical eq ""} {
 }
 report_case characterize tie/verilog $problems
 
+# Bound the committed leakage of the tie cells by hand
+#   In a tie cell's one state no device has the supply across its channel, so
+#   the hand figure is zero, and the operating point resolves no more than its
+#   abstol of 1 fA times VDD. A path from VDD to VSS through a wrongly wired
+#   tie shows as microwatts.
+set problems {}
+foreach {name vdd} {flank_hv_tt_3p30V_25C 3.3 flank_hv_ss_3p00V_125C 3.0} {
+    set path [file join $root lib $name.lib]
+    if {[catch {liberty::read $path} library]} {
+        lappend problems "cannot read $path: $library"
+        continue
+    }
+    set bound [expr {1e-15 * $vdd * 1e12}]
+    foreach cell {TIEHI TIELO} {
+        if {[catch {liberty::group $library cell $cell} group]} {
+            lappend problems "$name has no $cell"
+            continue
+        }
+        set leakage [liberty::attr $group cell_leakage_power {}]
+        puts "test_characterize: $cell at $name: leakage $leakage pW, bound $bound pW"
+        if {![string is double -strict $leakage] || abs($leakage) > $bound} {
+            lappend problems "$cell at $name leaks '$leakage' pW, more than the $bound pW that the operating point resolves"
+        }
+    }
+}
+report_case characterize tie/leakage_bound $problems
+
 # Compare the committed typical Liberty with a second, hand-written ngspice bench
 #   The bench measures with ngspice's own meas at slew 0.4 ns and 30 fF; rise
 #   and fall differ there by far more than the tolerance, so a swap shows.
