@@ -161,17 +161,27 @@ Findings of the plan's review
        design, because the output swings only 1.73 V into 3 pF at 100 MHz
        and 1.72 mW is simulated.
      - high
-     - The power is compared with C x swing x VDD x f (1.71 mW), and the
-       swing is reported beside it.
-     - Open, step 9.
+     - Fixed. ``study/checks.tcl`` holds the 100 MHz power of each buffer to
+       within 5 % of C x swing x VDD x f, and the study tables give the swing
+       beside the power.
+     - The stage ``study`` of ``make test`` (``study/checks.tcl``, where
+       BUF_X3 swung 1.690 V and drew 1.711 mW against 1.673 mW), the rows
+       ``*_power_100mhz`` and ``*_swing_100mhz`` of ``study_clock`` in
+       ``signoff run``, and the ``power/*`` cases of
+       ``tests/test_study.tcl``, 4.9 % and 5.1 % off either way and a
+       factor of 2.
    * - 10
      - At 3.3 V, 5 pF and 100 MHz the output stays between 0.28 V and
        1.35 V and never crosses 1.65 V, so the 50 % delay has no value.
      - high
-     - Delay and settled swing come from single edges with 60 ns or more to
-       settle, and the 100 MHz swing is a row of its own. A delay that is
-       never reached is reported as not reached, and the load is kept.
-     - Open, step 9.
+     - Fixed. Delay and settled levels come from single edges in
+       ``study/edges.sp``, and the 100 MHz swing and power are rows of their
+       own in ``study/clock.sp``, which measures no delay. A measure that
+       finds no crossing voids the run in signoff, and no load is reduced.
+     - The rows of ``study_edges``, ``study_edges_2v2`` and ``study_clock``
+       in ``signoff run`` (``doc/study_bufbd.rst``), and the ``edges/*`` and
+       ``clock/*`` cases of ``tests/test_study.tcl`` on switch buffers
+       worked by hand.
    * - 11
      - An ngspice start with the kit's models takes 0.05 s and a transient
        0.1 s to 0.9 s. One process per cell and corner makes AOI22_X1 a
@@ -282,23 +292,36 @@ Later rounds of the plan's review
      - BUF_X2 at 2.2 V and 5 pF settles within 1 % only 63 ns after its
        edge at tt, so a 60 ns window fails the settle check.
      - high
-     - Each edge's window grows with its load, and a window that does not
-       settle fails the run.
-     - Open, step 9.
+     - Fixed. Each window is 20 ns per pF of load (20 ns at least). The
+       bench measures each output's settling to 1 % and a binding row holds
+       the slowest to the window, and a settling that never comes voids the
+       run.
+     - The rows ``settle`` and ``settle_2v2`` in ``signoff run``; at ss,
+       3.0 V and 5 pF BUF_X2 took 0.675 of its 100 ns window
+       (``doc/study_bufbd.rst``). The case ``edges/high_gap_1.1`` of
+       ``tests/test_study.tcl`` stops the run on a level 1.1 % short.
    * - 19
      - signoff's ``at`` key runs every supply at every corner, so a 2.2 V
        row would be judged at ss and 2.2 V.
      - high
-     - The 2.2 V benches run at tt only.
-     - Open, step 9.
+     - Fixed. The 2.2 V rows run the bench ``study_edges_2v2`` with
+       ``corners = ["tt"]`` and a reason, and ``study_edges`` puts no VDD in
+       ``at``, so each corner runs at its own supply.
+     - The places of the study rows in ``spec/values.csv`` of
+       ``signoff run``: ``tt cload_pf=1 vdd=2.2`` and no ss at 2.2 V
+       (``tests/cases/study/values.csv``).
    * - 20
      - The standby current of BUFBD_X2 equals the Liberty leakage, because
        both come from an operating point, so that check is no second
        calculation.
      - medium
-     - The standby current is checked against a transient from the DC
-       island voltage or a hand estimate.
-     - Open, step 9.
+     - Fixed. ``study/standby.tcl`` runs BUFBD_X2 for 10 ms from the DC
+       island voltage and for 200 ms after A falls, and stops when either
+       current at its end differs from the DC current by more than 1 %.
+     - ``signoff run`` of ``study_standby`` at tt and ss, and the case
+       ``standby/tt`` of ``tests/test_study.tcl``, which works both
+       agreements out again from the printed currents (69.93 pA each at
+       tt).
    * - 21
      - pnpMPA's base-emitter diode is the junction that the PSP model already
        carries, so adding it counts the junction twice.
@@ -437,9 +460,15 @@ given a place in ``signoff/pending``.
      - The extracted netlist has no diode from the island to the substrate,
        so the bench and the Liberty leave that leakage out.
      - low
-     - Open. ``doc/study_bufbd.rst`` says so, and the study's leakage row in
-       ``signoff/pending`` adds the diode.
-     - Open, step 9.
+     - Fixed in the study. ``study/standby.tcl`` adds the kit's
+       ``ddnwpsub`` junction, sized from the island's area and perimeter
+       that ``study/island_well.py`` measures on the GDS. The Liberty still
+       leaves it out, as the extracted netlist does that signoff compares
+       it with, and ``signoff/pending`` lists that as
+       ``plan:view:bufbd_x2_leakage``.
+     - ``signoff run`` of ``study_standby``: 768 pA at ss with A low
+       against 348 pA without the diode. The ``island/*`` and ``diode/*``
+       cases of ``tests/test_study.tcl``.
    * - H
      - Holes that MP's source junction injects reach N1, which had no tie
        between it and the island, and the NMOS of a cell mirrored across
@@ -449,7 +478,7 @@ given a place in ``signoff/pending``.
        a tie below the island, and the substrate current belongs to the
        study's run with the pnpMPA card.
      - ``signoff run`` drc and abutment and ``make arrays`` for the tie.
-       The substrate current is open, step 10.
+       The substrate current is open, step 9.
    * - I
      - The schematic gave MP two fingers after the layout had four, and the
        study page and README still spoke of two fingers and three rows.
@@ -470,3 +499,47 @@ given a place in ``signoff/pending``.
      - Fixed. TP sits 0.18 um from the edge, and the cell's pSD ends on it.
      - The pSD of ``build/gds/BUFBD_X2.gds``, read with KLayout on
        2026-12-19, spans x from 0 to 13.44 um.
+
+Cases found while building the study
+------------------------------------
+
+The study's benches showed three more cases, each checked with ngspice runs
+on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L
+     - ngspice places its gmin, 1e-12 S by default, across each of the four
+       junctions of the kit's ``ddnwpsub`` card, so the island diode seemed
+       to carry 11 pA at tt, about 8,000 times its own 1.4 fA, and pulled
+       BUFBD_X2's standby current from 70 pA to 473 pA.
+     - high
+     - Fixed. The standby bench sets gmin to 1e-20, which the PSP models
+       ignore, so only the diode's current changes.
+     - The case ``standby/tt`` of ``tests/test_study.tcl``, which holds the
+       island diode's current at tt within 1.5 times the sum of the card's
+       saturation currents (1.42 fA against 1.62 fA).
+   * - M
+     - With abstol at 1e-18 A, the operating point of BUF_X3 with A low
+       converged only by ngspice's transient fallback, which left 76 nA of
+       supply current where the cell draws 0.60 pA.
+     - medium
+     - Fixed. The standby bench uses abstol 1e-16 A, and stops on any
+       operating point that ngspice reached only by its transient fallback.
+     - ``signoff run`` of ``study_standby`` at tt and ss. No test plants a
+       fallback.
+   * - N
+     - At ss the island diode carries 65 pA and raises BUFBD_X2's standby
+       current from 348 pA to 768 pA with A low, where the Liberty keeps
+       the figure without the diode.
+     - medium
+     - Open. ``doc/study_bufbd.rst`` gives both figures, and
+       ``signoff/pending`` lists the Liberty as ``plan:view:bufbd_x2_leakage``.
+     - The ``study_standby`` rows in ``signoff run``.

@@ -13,7 +13,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls) |
 | `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies file `supplies/flank.tcl`, and `template.tcl`, which holds every value of the row template |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
-| `study/` | the BUFBD_X2 benches and the study report |
+| `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the plot (`plots.tcl`) and the writer of the study tables (`report.tcl`) |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
 | `tests/` | unit tests, test cases that FLANK draws itself (`cases/`), fixtures and planted faults |
 | `doc/` | the template, deck, study and design review documents |
@@ -21,7 +21,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 
 ## Building
 
-Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Last, `scripts/block.tcl` copies the kit's OpenROAD-flow-scripts platform into `build/platform/` with FLANK's cells over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`). `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of the routed block (`build/pictures/flank_block.png`).
+Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Last, `scripts/block.tcl` copies the kit's OpenROAD-flow-scripts platform into `build/platform/` with FLANK's cells over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`). `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of the routed block (`build/pictures/flank_block.png`) and `make plots` for the rising outputs of the three study buffers (`build/plots/bufbd_rise_3pF.png`).
 
 The `.mag` files are committed, and each is drawn by the Tcl script beside it. After you change a drawing script or `decks/template.tcl`, run `make mag` to redraw every committed `.mag` file and then `make` to rebuild the views.
 
@@ -34,10 +34,10 @@ Run `make test` to test the library. It runs these stages in order:
 1. the unit tests, with `tclsh tests/run.tcl`
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
 3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
-4. the DC operating points of BUFBD_X2 (`make study`)
+4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation and its plot (`make study`)
 5. `signoff run signoff/flank.toml`, exactly once
 
-`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness and the abutment arrays, `doc/study_bufbd.rst` the BUFBD_X2 benches, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
+`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness and the abutment arrays, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
@@ -53,6 +53,7 @@ CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools tha
 | OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and Yosys, installed in `$FLOW_HOME` with its ihp-sg13g2 platform |
 | Icarus Verilog | compiling the Verilog models in the unit tests |
 | tclsh 8.6 with tcllib and tDOM | the deck harness, which reads KLayout's reports with tDOM, and the unit tests |
+| gnuplot | the study's plot |
 | GNU make | the build and test commands |
 | IHP SG13G2 kit | installed in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment |
 | `signoff` | the project's sign-off command, configured by `signoff/flank.toml` |
