@@ -731,8 +731,8 @@ proc characterize::write_run {folder deck} {
     close $handle
 }
 
-# Run ngspice in a folder and read the figures it printed in values.txt
-proc characterize::run_values {folder names} {
+# Run ngspice on job.sp in a folder; returns its checked log
+proc characterize::run_ngspice {folder} {
     set status 0
     if {[catch {exec sh -c "cd '$folder' && exec ngspice -b job.sp > job.log 2>&1"} message options]} {
         set code [dict get $options -errorcode]
@@ -741,7 +741,12 @@ proc characterize::run_values {folder names} {
         }
         set status [lindex $code 2]
     }
-    check_log [file join $folder job.log] $status
+    return [check_log [file join $folder job.log] $status]
+}
+
+# Run ngspice in a folder and read the figures it printed in values.txt
+proc characterize::run_values {folder names} {
+    run_ngspice $folder
     return [read_values [file join $folder values.txt] $names]
 }
 

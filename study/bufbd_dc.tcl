@@ -105,7 +105,6 @@ proc bufbd_dc::figures {device} {
 # Write the bench deck of one corner and input state
 proc bufbd_dc::bench_deck {netlist ports device corner state level} {
     variable settings
-    variable junctions
     set vdd [dict get $corner vdd]
     set text "* BUFBD_X2 DC operating point, [dict get $corner name], A $state\n"
     append text "[characterize::model_lines $corner]\n.temp [dict get $corner temp]\n"
@@ -119,13 +118,21 @@ proc bufbd_dc::bench_deck {netlist ports device corner state level} {
     append text "let voltage_supply = v(VDD)\n"
     append text "let supply_current = -i(vvdd)\n"
     append text "let voltage_other = [voltage [dict get $device other] $ports]\n"
+    append text [junction_lines $device]
+    append text "print [figures $device] > values.txt\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# Write the control lines that read each finger's junction figures from PSP
+proc bufbd_dc::junction_lines {device} {
+    variable junctions
+    set text ""
     foreach finger [dict get $device fingers] {
         set name [string tolower [dict get $finger name]]
         foreach figure $junctions {
             append text "let ${name}_$figure = @n.xdut.$name.nsg13_hv_pmos\[$figure\]\n"
         }
     }
-    append text "print [figures $device] > values.txt\nquit\n.endc\n.end\n"
     return $text
 }
 

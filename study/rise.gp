@@ -1,6 +1,6 @@
 # Rising output of the three buffers at 3 pF
 
-# Read the data, label and output files from the command line
+# Take the data files high and low and the picture out from the command line
 set terminal pngcairo size 1000,420 font ",10"
 set output out
 set multiplot layout 1,2

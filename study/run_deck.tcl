@@ -55,15 +55,7 @@ proc study::deck_text {title corner netlists body parameters {control ""}} {
 #   Every name asked for must be there with a number.
 proc study::run {folder deck names} {
     characterize::write_run $folder $deck
-    set status 0
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b job.sp > job.log 2>&1"} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            fail "could not run ngspice in $folder: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set text [characterize::check_log [file join $folder job.log] $status]
+    set text [characterize::run_ngspice $folder]
     set values [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {

@@ -93,12 +93,7 @@ proc standby::op_deck {header file cell device state level vdd diode} {
         append text "let voltage_gate = [bufbd_dc::voltage [dict get $device gate] {A Y VDD VSS}]\n"
         append text "let voltage_supply = v(vdd)\n"
         append text "let voltage_other = [bufbd_dc::voltage [dict get $device other] {A Y VDD VSS}]\n"
-        foreach finger [dict get $device fingers] {
-            set name [string tolower [dict get $finger name]]
-            foreach figure $bufbd_dc::junctions {
-                append text "let ${name}_$figure = @n.xdut.$name.nsg13_hv_pmos\[$figure\]\n"
-            }
-        }
+        append text [bufbd_dc::junction_lines $device]
         set names [bufbd_dc::figures $device]
     }
     if {$diode} {
