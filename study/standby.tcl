@@ -7,9 +7,10 @@ namespace eval standby {
     variable root $characterize::root
 
     # Simulator settings of every run
-    #   ngspice puts gmin across each junction of the kit's diode model, 1 pA
-    #   per volt at its default, four times the island diode's own leakage at
-    #   tt. It is set far below, and PSP ignores it.
+    #   ngspice puts gmin across each of the four junctions of the kit's
+    #   diode card, 1 pA per volt at its default, which would swamp the
+    #   island diode's own femtoamperes at tt. It is set far below, and PSP
+    #   ignores it.
     variable settings ".option reltol=1e-6 abstol=1e-16 gmin=1e-20"
 
     # Input states, each with A as a share of VDD
