@@ -731,6 +731,15 @@ proc characterize::write_run {folder deck} {
     close $handle
 }
 
+# Write a whole file through a temporary one, so a failed run leaves no half file
+proc characterize::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.tmp $path
+}
+
 # Run ngspice on job.sp in a folder; returns its checked log
 proc characterize::run_ngspice {folder} {
     set status 0
@@ -1533,13 +1542,9 @@ proc characterize::main {arguments} {
     foreach corner $corners {
         lappend texts [library_name $corner] [library_text $corner [dict get $keys_of [dict get $corner name]]]
     }
-    file mkdir [dict get $options -out]
     foreach {name text} $texts {
         set path [file join [dict get $options -out] $name.lib]
-        set handle [open $path.tmp w]
-        puts -nonewline $handle $text
-        close $handle
-        file rename -force $path.tmp $path
+        write_file $path $text
         puts "characterize: wrote $path"
     }
 }

@@ -112,21 +112,22 @@ proc bufbd_dc::bench_deck {netlist ports device corner state level} {
     append text "xdut [join $ports] BUFBD_X2\n"
     append text "vvdd VDD 0 $vdd\nvvss VSS 0 0\nva A 0 [expr {$level * $vdd}]\n"
     append text "$settings\n.control\nset numdgt=10\nop\n"
-    append text "let voltage_island = [voltage island $ports]\n"
+    append text [figure_lines $device $ports]
+    append text "print [figures $device] > values.txt\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# Write the control lines of every figure of an operating point
+#   The deck names its cell xdut, its supply source vvdd and its nodes after
+#   the ports, and PSP gives each finger's junction figures.
+proc bufbd_dc::figure_lines {device ports} {
+    variable junctions
+    set text "let voltage_island = [voltage island $ports]\n"
     append text "let voltage_output = v(Y)\n"
     append text "let voltage_gate = [voltage [dict get $device gate] $ports]\n"
     append text "let voltage_supply = v(VDD)\n"
     append text "let supply_current = -i(vvdd)\n"
     append text "let voltage_other = [voltage [dict get $device other] $ports]\n"
-    append text [junction_lines $device]
-    append text "print [figures $device] > values.txt\nquit\n.endc\n.end\n"
-    return $text
-}
-
-# Write the control lines that read each finger's junction figures from PSP
-proc bufbd_dc::junction_lines {device} {
-    variable junctions
-    set text ""
     foreach finger [dict get $device fingers] {
         set name [string tolower [dict get $finger name]]
         foreach figure $junctions {
@@ -294,11 +295,7 @@ proc bufbd_dc::main {arguments} {
     }
     append text "\n[string toupper [string index $check 0]][string range $check 1 end]\n"
     set path [dict get $options -out]
-    file mkdir [file dirname $path]
-    set handle [open $path.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.tmp $path
+    characterize::write_file $path $text
     puts -nonewline $text
     puts "bufbd_dc: wrote $path"
 }

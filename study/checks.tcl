@@ -106,11 +106,7 @@ proc checks::main {arguments} {
     set text "Power at 100 MHz against C x swing x VDD x f\n[power $work $config]\n"
     append text "Rise with the island's diode to the substrate\n[diode_rise [file join $work diode] $config [dict get $options -gds]]"
     set path [dict get $options -out]
-    file mkdir [file dirname $path]
-    set handle [open $path.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.tmp $path
+    characterize::write_file $path $text
     puts -nonewline $text
     puts "checks: wrote $path"
 }

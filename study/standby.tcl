@@ -83,19 +83,15 @@ proc standby::op_deck {header file cell device state level vdd diode} {
     variable settings
     set text "* $cell standby operating point, A $state[expr {$diode ? ", island diode" : ""}]\n"
     append text ".include $header\n.include $file\n"
-    append text "xdut A Y vdd VSS $cell\nvvdd vdd 0 $vdd\nvvss VSS 0 0\n"
+    append text "xdut A Y VDD VSS $cell\nvvdd VDD 0 $vdd\nvvss VSS 0 0\n"
     append text [format "va A 0 %.10g\n" [expr {$level * $vdd}]]
     append text "$settings\n.control\nset numdgt=10\nop\n"
-    append text "let supply_current = -i(vvdd)\n"
-    set names supply_current
     if {$cell eq "BUFBD_X2"} {
-        append text "let voltage_island = v(xdut.island)\n"
-        append text "let voltage_output = v(Y)\n"
-        append text "let voltage_gate = [bufbd_dc::voltage [dict get $device gate] {A Y VDD VSS}]\n"
-        append text "let voltage_supply = v(vdd)\n"
-        append text "let voltage_other = [bufbd_dc::voltage [dict get $device other] {A Y VDD VSS}]\n"
-        append text [bufbd_dc::junction_lines $device]
+        append text [bufbd_dc::figure_lines $device {A Y VDD VSS}]
         set names [bufbd_dc::figures $device]
+    } else {
+        append text "let supply_current = -i(vvdd)\n"
+        set names supply_current
     }
     if {$diode} {
         append text "let diode_current = i(v.xdut.$study::diode_source)\n"
@@ -110,12 +106,10 @@ proc standby::op_deck {header file cell device state level vdd diode} {
 #   may leave the island unsettled, so it stops the bench.
 proc standby::run {folder deck names} {
     characterize::write_run $folder $deck
-    set values [characterize::run_values $folder $names]
-    set log [join [characterize::file_lines [file join $folder job.log]] "\n"]
-    if {[string match "*Transient op started*" $log]} {
+    if {[string match "*Transient op started*" [characterize::run_ngspice $folder]]} {
         fail "the operating point in $folder converged only by ngspice's transient fallback"
     }
-    return $values
+    return [characterize::read_values [file join $folder values.txt] $names]
 }
 
 # Write the deck of BUFBD_X2 alone in a long transient
@@ -283,26 +277,21 @@ proc standby::main {arguments} {
         flush stdout
     }
 
-    # Decay of the island after A falls, and its end against DC
+    # Run the decay after A falls and the hold at the DC island voltage, each ending at the DC current
     set low [dict get $results low bufbd diode]
     set island [dict get $low voltage_island]
-    lassign [transient_deck $header $diode_file $vdd 1 $island $decay_stop $decay_step] deck names
-    set folder [file join $work decay]
-    puts "standby: running the decay after A falls in $folder"
-    flush stdout
-    set decay [run $folder $deck $names]
-    set decay_check [agreement "decay run" [dict get $decay end_current] [dict get $low supply_current]]
-    puts "standby: check, $decay_check"
-
-    # Hold the island at its DC voltage with A low, and compare the current
-    lassign [transient_deck $header $diode_file $vdd 0 $island $hold_stop $hold_step] deck names
-    set folder [file join $work hold]
-    puts "standby: running from the DC island voltage in $folder"
-    flush stdout
-    set hold [run $folder $deck $names]
-    set hold_check [agreement "run from the DC island voltage" [dict get $hold end_current] [dict get $low supply_current]]
-    puts "standby: check, $hold_check"
-    flush stdout
+    set transients [dict create]
+    foreach {name edge stop step label} [list decay 1 $decay_stop $decay_step "decay run" \
+            hold 0 $hold_stop $hold_step "run from the DC island voltage"] {
+        lassign [transient_deck $header $diode_file $vdd $edge $island $stop $step] deck names
+        set folder [file join $work $name]
+        puts "standby: running the $label in $folder"
+        flush stdout
+        dict set transients $name [run $folder $deck $names]
+        puts "standby: check, [agreement $label [dict get $transients $name end_current] [dict get $low supply_current]]"
+        flush stdout
+    }
+    set decay [dict get $transients decay]
 
     # Print the figures
     foreach state {low high} {
