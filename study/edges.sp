@@ -70,4 +70,13 @@ cb2 yb2 0 {cload_pf*1e-12}
 .meas tran bufbd_island_min_v min v(xbd.island) from={edge} to={edge+ramp+window}
 .meas tran bufbd_forward_v param='vdd-bufbd_island_min_v'
 
+* Waveforms of the rises for the rise-model fit
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata rise.txt v(vdd) v(a) v(xbd.inner) v(ybd) v(xb3.inner) v(yb3) v(xb2.inner) v(yb2) v(xbd.island)
+quit
+.endc
+
 .end

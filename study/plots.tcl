@@ -16,16 +16,14 @@ proc plots::fail {message} {
     characterize::fail $message
 }
 
-# Run the edge deck at one supply and write its waveforms; returns the data file
+# Run the edge deck at one supply; returns the waveform file that the deck writes
 proc plots::waveforms {work config label vdd} {
     variable corner
     variable load_pf
     set point [study::corner $config $corner]
     dict set point vdd $vdd
     set body [study::deck_body [file join $study::root study edges.sp]]
-    set control ".control\nrun\nwrdata rise.txt v(a) v(ybd) v(yb3) v(yb2)\nquit\n.endc\n"
-    set deck [study::deck_text "edges at $vdd V for the plot" $point [study::netlists] $body \
-        [list cload_pf $load_pf] $control]
+    set deck [study::deck_text "edges at $vdd V for the plot" $point [study::netlists] $body [list cload_pf $load_pf]]
     set folder [file join $work $label]
     puts "plots: running study/edges.sp at $corner, $vdd V, $load_pf pF"
     flush stdout

@@ -100,6 +100,7 @@ proc report::edge_points {corners} {
 
 # Write every table of the study
 proc report::text {values corners lef_dir source} {
+    variable loads
     variable frequency
     variable clock_load_pf
     set cells $study::buffers
@@ -185,6 +186,67 @@ proc report::text {values corners lef_dir source} {
     }
     append text [table "BUFBD_X2's island after A falls: its peak, and the time until it stays within 1 % of its DC voltage" \
         {Corner "Peak (V)" "Decay (us)"} $rows]
+
+    # Rise-model fit
+    set rows {}
+    foreach point [edge_points $corners] {
+        lassign $point where suffix corner vdd load
+        foreach {cell prefix} $cells {
+            set row [list $corner [format %.1f $vdd] $load $cell]
+            foreach figure {a0 t1 tau vf drop} {
+                lappend row [shown [value $values ${prefix}_fit_$figure$suffix $where]]
+            }
+            lappend row [shown [value $values ${prefix}_fit_rms$suffix $where] 3]
+            lappend rows $row
+        }
+    }
+    append text [table "Rise-model fit of equations 2 and 6 over the rise to 90 % of the swing" \
+        {Corner "VDD (V)" "Load (pF)" Cell "A0 (V/ns)" "T1 (ns)" "tau (ns)" "Vf (V)" "VGS2 - VT2 (V)" "RMS error (mV)"} $rows]
+
+    # Parasitic pnp runs
+    set delays {}
+    set substrate {}
+    set split {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach load $loads {
+            set where "$name cload_pf=$load"
+            set first [list $name [format %.1f [dict get $corner vdd]] $load]
+            set row $first
+            foreach run {plain lateral vertical card_lateral card_vertical} {
+                lappend row [shown [value $values pnp_${run}_rise $where]]
+            }
+            foreach run {lateral vertical card_lateral card_vertical} {
+                lappend row [format %.1f [value $values pnp_${run}_change $where]]
+            }
+            lappend delays $row
+            lappend substrate [concat $first [list \
+                [shown [value $values pnp_substrate_peak $where] 3] [shown [value $values pnp_substrate_charge $where] 3] \
+                [shown [value $values pnp_card_substrate_peak $where] 3] [shown [value $values pnp_card_substrate_charge $where] 3]]]
+            set row $first
+            foreach figure {plain_tp_share_50 plain_mp_share_50 plain_tp_share_90 plain_mp_share_90
+                    lateral_tp_share_50 lateral_mp_share_50 lateral_collector_share_50 lateral_collector_share_90} {
+                lappend row [format %.1f [value $values pnp_$figure $where]]
+            }
+            lappend split $row
+        }
+    }
+    append text [table "BUFBD_X2's rise delay with and without a parasitic pnp (ns), and each run's change over the plain run (ps)" \
+        [concat $lead {Plain Lateral "Collector on VSS" "Card, lateral" "Card, collector on VSS" \
+            "Lateral change" "Collector on VSS change" "Card, lateral change" "Card, collector on VSS change"}] $delays]
+    append text [table "Substrate current of the collector-on-VSS runs during a rise" \
+        [concat $lead {"Peak (mA)" "Charge per rise (pC)" "Card, peak (mA)" "Card, charge per rise (pC)"}] $substrate]
+    append text [table "Share of the load's charge through each device up to the output's 50 % and 90 % points (%)" \
+        [concat $lead {"TP to 50 %" "MP to 50 %" "TP to 90 %" "MP to 90 %" "Lateral run, TP to 50 %" "Lateral run, MP to 50 %" \
+            "Lateral run, collector to 50 %" "Lateral run, collector to 90 %"}] $split]
+    set rows {}
+    foreach corner $corners {
+        set where "[dict get $corner name] cload_pf=3"
+        lappend rows [list [dict get $corner name] [shown [value $values pnp_beta $where] 3] \
+            [shown [value $values pnp_emitter_area $where] 3]]
+    }
+    append text [table "The pnp's forward gain bf from the kit's pnpMPA card and its emitter, MP's VDD terminals in the extracted netlist" \
+        {Corner bf "Emitter area (um2)"} $rows]
     return [string trimright $text]\n
 }
 

@@ -12,13 +12,13 @@ set key bottom right
 set grid
 set xrange [0:25]
 set title "3.3 V, 3 pF, tt"
-plot high using (($1-1e-9)*1e9):3 with lines title "BUFBD\\_X2", \
-     high using (($1-1e-9)*1e9):4 with lines title "BUF\\_X3", \
-     high using (($1-1e-9)*1e9):5 with lines title "BUF\\_X2", \
-     high using (($1-1e-9)*1e9):2 with lines dashtype 2 title "input"
+plot high using (($1-1e-9)*1e9):5 with lines title "BUFBD\\_X2", \
+     high using (($1-1e-9)*1e9):7 with lines title "BUF\\_X3", \
+     high using (($1-1e-9)*1e9):9 with lines title "BUF\\_X2", \
+     high using (($1-1e-9)*1e9):3 with lines dashtype 2 title "input"
 set title "2.2 V, 3 pF, tt"
-plot low using (($1-1e-9)*1e9):3 with lines title "BUFBD\\_X2", \
-     low using (($1-1e-9)*1e9):4 with lines title "BUF\\_X3", \
-     low using (($1-1e-9)*1e9):5 with lines title "BUF\\_X2", \
-     low using (($1-1e-9)*1e9):2 with lines dashtype 2 title "input"
+plot low using (($1-1e-9)*1e9):5 with lines title "BUFBD\\_X2", \
+     low using (($1-1e-9)*1e9):7 with lines title "BUF\\_X3", \
+     low using (($1-1e-9)*1e9):9 with lines title "BUF\\_X2", \
+     low using (($1-1e-9)*1e9):3 with lines dashtype 2 title "input"
 unset multiplot

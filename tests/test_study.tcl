@@ -203,6 +203,53 @@ foreach share {0.051 -0.051 1.0 -0.5} {
 report_case study power/negative_swing [refused negative_swing {checks::power_agreement case 1.5 -1.5 3.3 3 1e8} "*must both be positive*"]
 report_case study power/zero_power [refused zero_power {checks::power_agreement case 0 1.5 3.3 3 1e8} "*must both be positive*"]
 
+# Fitted A0 against the drain current over the load, just inside and just past 25 % either way
+#   1.05 mA into 3 pF gives 0.35 V/ns.
+proc slope_case {share} {
+    return [checks::slope_agreement case [expr {0.35 * (1.0 + $share)}] 1.05e-3 3]
+}
+foreach share {0.249 -0.249} {
+    set problems {}
+    if {[catch {slope_case $share} message]} {
+        set problems [list "refused an A0 [expr {$share * 100}]% off: $message"]
+    }
+    report_case study slope/inside_$share $problems
+}
+foreach share {0.251 -0.251 1.0 -0.5} {
+    report_case study slope/outside_$share [refused slope_$share [list slope_case $share] "*apart (limit 25%)*"]
+}
+report_case study slope/negative_current [refused negative_current {checks::slope_agreement case 0.35 -1.05e-3 3} "*must both be positive*"]
+report_case study slope/zero_slope [refused zero_slope {checks::slope_agreement case 0 1.05e-3 3} "*must both be positive*"]
+
+# Summed drain currents against the current into Y, just inside and just past 2 % either way
+foreach share {0.019 -0.019} {
+    set problems {}
+    if {[catch {checks::sum_agreement case [expr {1e-3 * (1.0 + $share)}] 1e-3} message]} {
+        set problems [list "refused a sum [expr {$share * 100}]% off: $message"]
+    }
+    report_case study sum/inside_$share $problems
+}
+foreach share {0.021 -0.021} {
+    report_case study sum/outside_$share [refused sum_$share \
+        [list checks::sum_agreement case [expr {1e-3 * (1.0 + $share)}] 1e-3] "*flows into Y (limit 2%)*"]
+}
+report_case study sum/no_output [refused no_output {checks::sum_agreement case 1e-3 0.0} "*flows into Y*"]
+
+# TP in the extracted netlist, and netlists with none or two
+proc transmission_case {} {
+    global root
+    if {[catch {checks::transmission_pmos [file join $root build extracted BUFBD_X2.spice] Y} name]} {
+        return [list "transmission_pmos failed: $name"]
+    }
+    puts "test_study: TP of BUFBD_X2 is $name"
+    return {}
+}
+report_case study transmission/found [transmission_case]
+write_text [file join $scratch no_tp.spice] ".subckt BUFBD_X2 A Y VDD VSS\nX0 Y inner VDD island sg13_hv_pmos w=1u l=0.5u\n.ends BUFBD_X2\n"
+report_case study transmission/none [refused no_tp {checks::transmission_pmos [file join $scratch no_tp.spice] Y} "*holds 0 sg13_hv_pmos between island and Y*"]
+write_text [file join $scratch two_tp.spice] ".subckt BUFBD_X2 A Y VDD VSS\nX0 island inner Y VDD sg13_hv_pmos w=1u l=0.5u\nX1 Y inner island VDD sg13_hv_pmos w=1u l=0.5u\n.ends BUFBD_X2\n"
+report_case study transmission/two [refused two_tp {checks::transmission_pmos [file join $scratch two_tp.spice] Y} "*holds 2 sg13_hv_pmos between island and Y*"]
+
 # Standby transients against DC, just inside and just past 1 % either way
 foreach share {0.009 -0.009} {
     set problems {}
