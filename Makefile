@@ -98,10 +98,11 @@ unit-tests: all
 signoff: all
 	signoff run signoff/flank.toml
 
-# BUFBD_X2 DC operating points, the study's checks against a second calculation, and its plot
+# BUFBD_X2 DC operating points, the study's checks against a second calculation, the SOA count and its plot
 study: $(EXTRACTED) build/gds/BUFBD_X2.gds
 	$(TCLSH) study/bufbd_dc.tcl
 	$(TCLSH) study/checks.tcl
+	$(TCLSH) study/soa.tcl
 	$(TCLSH) study/plots.tcl
 
 # Rising outputs of the three buffers at 3 pF
