@@ -152,10 +152,14 @@ Findings of the plan's review
        lateral pnp of the body-driven buffer collects at MP's drain. That run could add supply
        current but never charging current.
      - medium
-     - A second study run adds an assumed lateral pnp (collector at MP's
-       drain) with the pnpMPA card. The vertical pnpMPA current is reported
-       apart as a loss to VSS.
-     - Open, step 9.
+     - Fixed. ``study/pnp.tcl`` adds an assumed lateral pnp with its
+       collector at Y, as a collector current of the pnpMPA card's bf times
+       MP's junction current and, beside it, as the card itself. A third
+       run takes the collector to VSS and reports the substrate current as a
+       loss.
+     - The bench ``study_pnp`` in ``signoff run`` at tt and ss, 1, 3 and
+       5 pF, with the plain and pnp runs side by side
+       (``doc/study_bufbd.rst``), and ``tests/test_pnp.tcl``.
    * - 9
      - A power check against C VDD\ :sup:`2` f (3.27 mW) fails a correct
        design, because the output swings only 1.73 V into 3 pF at 100 MHz
@@ -326,9 +330,17 @@ Later rounds of the plan's review
      - pnpMPA's base-emitter diode is the junction that the PSP model already
        carries, so adding it counts the junction twice.
      - medium
-     - The pnp runs remove that junction from a study copy or model the pnp
-       as a collector current.
-     - Open, step 9.
+     - Fixed. The pnp is a collector current of the card's bf times PSP's
+       own junction current, which a zero-volt source on MP's bulk senses, so
+       the junction is counted once. The bench stops when the
+       collector-on-VSS run is faster than the plain run by more than 1e-4
+       of the rise. The card form, with PSP's VDD-side junction taken off a
+       study copy, is run beside it and fails that test at tt by up to
+       27 ps, because the card's diode is not PSP's junction, so it is shown
+       as a comparison only.
+     - ``signoff run`` of ``study_pnp`` on commit ea435e3: the
+       collector-on-VSS change is 0 ps at all six points. The
+       ``counted_once/*`` cases of ``tests/test_pnp.tcl``.
    * - 22
      - The well-tie deck's waiver check walks every cell of the GDS file,
        not only the cells under the top cell.
@@ -475,10 +487,12 @@ given a place in ``signoff/pending``.
        VSS, 1.23 um below the island.
      - medium
      - A second ptap1 stands between the island and N1. There is no room for
-       a tie below the island, and the substrate current belongs to the
-       study's run with the pnpMPA card.
-     - ``signoff run`` drc and abutment and ``make arrays`` for the tie.
-       The substrate current is open, step 9.
+       a tie below the island. The study's collector-on-VSS run sizes the
+       substrate current at a peak of 0.12 mA at tt and 0.74 pC per rise
+       into 3 pF.
+     - ``signoff run`` drc and abutment and ``make arrays`` for the tie, and
+       the ``study_pnp`` rows ``pnp_substrate_peak`` and
+       ``pnp_substrate_charge``.
    * - I
      - The schematic gave MP two fingers after the layout had four, and the
        study page and README still spoke of two fingers and three rows.
@@ -503,7 +517,7 @@ given a place in ``signoff/pending``.
 Cases found while building the study
 ------------------------------------
 
-The study's benches showed three more cases, each checked with ngspice runs
+The study's benches showed five more cases, each checked with ngspice runs
 on the extracted netlists.
 
 .. list-table::
@@ -543,3 +557,23 @@ on the extracted netlists.
      - Open. ``doc/study_bufbd.rst`` gives both figures, and
        ``signoff/pending`` lists the Liberty as ``plan:view:bufbd_x2_leakage``.
      - The ``study_standby`` rows in ``signoff run``.
+   * - O
+     - With SWSOA on, ngspice's operating-point search prints about 2,000
+       SOA warnings a run at Newton iterates of up to 44.5 V, on the same
+       devices whose waveforms peak at 3.4 V, so the largest warned value
+       could never match the waveforms.
+     - medium
+     - Fixed. ``study/soa.tcl`` counts the warnings before ngspice's
+       ``Initial Transient Solution`` line apart, leaves them out of the
+       tables and the waveform check, and stops on a log without that line.
+     - The ``count/*`` and ``agreement/*`` cases of ``tests/test_soa.tcl``
+       and the check at tt and 3 pF in ``make study``.
+   * - P
+     - The hv PSP cards' SOA limits are 3.0 V for the gate kinds and Vds and
+       1.6 V for Vdb and Vsb, below the 3.3 V rating, so every switching hv
+       device warns at its rated supply.
+     - low
+     - Open, a finding in the kit's files. ``doc/study_bufbd.rst`` reports
+       the counts as they are beside the ratings, and ``signoff/pending``
+       lists ``kit:model:hv_soa_limits``.
+     - ``make study`` (``study/soa.tcl``).

@@ -161,6 +161,27 @@ proc count_case {} {
 }
 report_case soa count/fixture [count_case]
 
+# Write the fixture's transient counts as a list-table
+proc rst_case {} {
+    global warnings_log instances devices limits
+    lassign [soa::read_log $warnings_log bufbd_rise_ns $instances $devices $limits] figures tally total
+    set text [soa::rst_table "fixture" $tally $devices]
+    set problems {}
+    foreach pattern {
+        "\\* - BUF_X2\n     - X5\n     - nmos\n     - Y, inner, VSS, VSS\n     - 2 \\(3\\.250\\)\n"
+        "\\* - BUFBD_X2\n     - X3\n(     - [^\n]*\n){6}     - 2 \\(3\\.300\\)\n"
+    } {
+        if {![regexp $pattern $text]} {
+            lappend problems "no row matching '$pattern'"
+        }
+    }
+    if {[regexp {44\.27|37\.10} $text]} {
+        lappend problems "the table holds a warning of the operating point search"
+    }
+    return $problems
+}
+report_case soa report/rst_table [rst_case]
+
 proc broken_log {name from to pattern} {
     global warnings_log scratch instances devices limits
     set text [read_text $warnings_log]

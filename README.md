@@ -13,7 +13,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls) |
 | `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies file `supplies/flank.tcl`, and `template.tcl`, which holds every value of the row template |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
-| `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the plot (`plots.tcl`) and the writer of the study tables (`report.tcl`) |
+| `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`, `pnp.tcl`) and the rise-model fit that runs after each edge run (`rise_fit.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the count of the models' SOA warnings (`soa.tcl`), the plot (`plots.tcl`) and the writers of the study tables (`report.tcl`, and `soa.tcl -rst`) |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
 | `tests/` | unit tests, test cases that FLANK draws itself (`cases/`), fixtures and planted faults |
 | `doc/` | the template, deck, study and design review documents |
@@ -34,7 +34,7 @@ Run `make test` to test the library. It runs these stages in order:
 1. the unit tests, with `tclsh tests/run.tcl`
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
 3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
-4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation and its plot (`make study`)
+4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
 5. `signoff run signoff/flank.toml`, exactly once
 
 `doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness and the abutment arrays, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
