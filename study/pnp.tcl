@@ -1,6 +1,5 @@
 # Parasitic pnp runs of BUFBD_X2
 
-source [file join [file dirname [file normalize [info script]]] standby.tcl]
 source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 namespace eval pnp {
@@ -197,8 +196,8 @@ proc pnp::without_control {body} {
 
 # Write the deck of one run
 #   The vectors are the input, the output and the current of every sense source.
-proc pnp::deck {header files body vdd load gain collector} {
-    set text "* BUFBD_X2 parasitic pnp run\n.include $header\n.param vdd=$vdd\n"
+proc pnp::deck {header files body load gain collector} {
+    set text "* BUFBD_X2 parasitic pnp run\n.include $header\n"
     foreach file $files {
         append text ".include $file\n"
     }
@@ -211,43 +210,6 @@ proc pnp::deck {header files body vdd load gain collector} {
     }
     append text "wrdata pnp.txt [join $vectors]\nquit\n.endc\n.end\n"
     return [list $text [concat time $vectors]]
-}
-
-# Read the waveforms of one run; returns a dict of vector to values
-proc pnp::read_waves {path vectors} {
-    if {![file readable $path]} {
-        fail "no waveform file $path"
-    }
-    set handle [open $path r]
-    set header [regexp -all -inline {\S+} [gets $handle]]
-    set data [read $handle]
-    close $handle
-    if {[llength $header] != [llength $vectors]} {
-        fail "$path:1: [llength $header] vectors named, expected [llength $vectors] ([join $vectors])"
-    }
-    set width [llength $vectors]
-    set columns [dict create]
-    set number 1
-    foreach line [split $data \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $width} {
-            fail "$path:$number: '[string trim $line]' holds [llength $fields] fields, not $width"
-        }
-        foreach name $vectors field $fields {
-            if {![string is double -strict $field]} {
-                fail "$path:$number: '$field' is not a number"
-            }
-            dict lappend columns $name [expr {double($field)}]
-        }
-    }
-    if {$number < 12} {
-        fail "$path holds too few time points"
-    }
-    return $columns
 }
 
 # Integrate a waveform between two times with the trapezoid rule
@@ -370,11 +332,6 @@ proc pnp::counted_once {label vertical plain} {
     return $change
 }
 
-# Print a figure for signoff
-proc pnp::figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
 # Run every form at one corner and load
 proc pnp::main {arguments} {
     global env
@@ -385,21 +342,10 @@ proc pnp::main {arguments} {
     # Read the options, from signoff's variables where it runs the bench
     set defaults [dict create -header "" -netlist "" -work "" -vdd "" -corner "" -load "" \
         -config [file join $root signoff flank.toml] -gds [file join $root build gds BUFBD_X2.gds]]
-    foreach {option variable} {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR
-            -vdd SIGNOFF_VDD -corner SIGNOFF_CORNER -load SIGNOFF_CLOAD_PF} {
-        if {[info exists env($variable)]} {
-            dict set defaults $option $env($variable)
-        }
-    }
-    set options [characterize::options $defaults $arguments \
-        "pnp.tcl ?-corner NAME? ?-load PF? ?-header FILE -vdd VOLTS? ?-netlist FILE? ?-work DIR? ?-config FILE? ?-gds FILE?"]
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
+    set options [study::bench_options $defaults \
+        {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD -corner SIGNOFF_CORNER -load SIGNOFF_CLOAD_PF} \
+        $arguments "pnp.tcl ?-corner NAME? ?-load PF? ?-header FILE -vdd VOLTS? ?-netlist FILE? ?-work DIR? ?-config FILE? ?-gds FILE?"]
     set corner [dict get $options -corner]
-    if {$corner eq ""} {
-        fail "no -corner and no SIGNOFF_CORNER; run this from signoff or name the corner"
-    }
     set load [characterize::number [dict get $options -load] "-load"]
     if {$load <= 0.0} {
         fail "the load is $load pF"
@@ -410,28 +356,8 @@ proc pnp::main {arguments} {
     }
     set work [file normalize $work]
     file mkdir $work
-
-    # Take the header and the netlist from signoff, or write them from the build
-    set header [dict get $options -header]
-    if {$header eq ""} {
-        set header [file join $work header.spice]
-        dict set options -vdd [standby::corner_header [dict get $options -config] $corner $header]
-    }
-    set header [file normalize $header]
-    if {![file readable $header]} {
-        fail "no model header $header"
-    }
-    set vdd [characterize::number [dict get $options -vdd] "-vdd"]
-    set netlist [dict get $options -netlist]
-    if {$netlist eq ""} {
-        set netlist [file join $work cells.spice]
-        set text ""
-        foreach path [study::netlists] {
-            append text "[join [characterize::file_lines $path] "\n"]\n"
-        }
-        characterize::write_file $netlist $text
-    }
-    set files [standby::split_netlist [file normalize $netlist] [file join $work cells]]
+    lassign [study::bench_inputs $options $work] header vdd netlist
+    set files [study::split_netlist $netlist [file join $work cells]]
     foreach {cell prefix} $study::buffers {
         if {![dict exists $files $cell]} {
             fail "$netlist holds no subcircuit $cell"
@@ -454,12 +380,12 @@ proc pnp::main {arguments} {
     foreach {name form collector} $runs {
         set copy [variant $plain [file join $work cells BUFBD_X2_$name.spice] $form $collector $gain \
             [list $area $perimeter $island_area $island_perimeter]]
-        lassign [deck $header [list $copy [dict get $files BUF_X3] [dict get $files BUF_X2]] $body $vdd $load $gain $collector] text vectors
+        lassign [deck $header [list $copy [dict get $files BUF_X3] [dict get $files BUF_X2]] $body $load $gain $collector] text vectors
         set folder [file join $work $name]
         puts "pnp: running $name in $folder"
         flush stdout
         set values [study::run $folder $text {bufbd_rise_ns bufbd_island_min_v pnp_beta}]
-        set columns [read_waves [file join $folder pnp.txt] $vectors]
+        set columns [study::read_waves [file join $folder pnp.txt] $vectors]
         set values [dict merge $values [charges $name $columns $vdd $load $collector]]
         dict set results $name $values
         puts [format "pnp: %s: rise %.4f ns, island low %.4f V, TP %.2f %% and MP %.2f %% of the charge to 50 %%, balance %.4f" \
@@ -487,29 +413,29 @@ proc pnp::main {arguments} {
     # Print the figures
     foreach {name form collector} $runs {
         set values [dict get $results $name]
-        figure ${name}_rise_ns [dict get $values bufbd_rise_ns]
-        figure ${name}_island_min_v [dict get $values bufbd_island_min_v]
+        study::figure ${name}_rise_ns [dict get $values bufbd_rise_ns]
+        study::figure ${name}_island_min_v [dict get $values bufbd_island_min_v]
         if {$name ne "plain"} {
-            figure ${name}_change_ps [expr {([dict get $values bufbd_rise_ns] - $plain_rise) * 1e3}]
+            study::figure ${name}_change_ps [expr {([dict get $values bufbd_rise_ns] - $plain_rise) * 1e3}]
         }
         if {$collector eq "VSS"} {
-            figure ${name}_substrate_peak_ma [expr {[dict get $values collector_peak] * 1e3}]
-            figure ${name}_substrate_charge_pc [expr {[dict get $values collector_charge] * 1e12}]
+            study::figure ${name}_substrate_peak_ma [expr {[dict get $values collector_peak] * 1e3}]
+            study::figure ${name}_substrate_charge_pc [expr {[dict get $values collector_charge] * 1e12}]
         }
     }
     foreach name {plain lateral} {
         foreach group {tp mp} {
             foreach point {50 90} {
-                figure ${name}_${group}_share_${point}_pct [dict get $results $name ${group}_share_$point]
+                study::figure ${name}_${group}_share_${point}_pct [dict get $results $name ${group}_share_$point]
             }
         }
     }
     foreach point {50 90} {
-        figure lateral_collector_share_${point}_pct [dict get $results lateral collector_share_$point]
+        study::figure lateral_collector_share_${point}_pct [dict get $results lateral collector_share_$point]
     }
-    figure pnp_beta [dict get $results lateral pnp_beta]
-    figure emitter_area_um2 $area
-    figure emitter_perimeter_um $perimeter
+    study::figure pnp_beta [dict get $results lateral pnp_beta]
+    study::figure emitter_area_um2 $area
+    study::figure emitter_perimeter_um $perimeter
 }
 
 # Run from the command line

@@ -70,19 +70,6 @@ proc report::shown {value {digits 4}} {
     return [format "%.${places}f" $value]
 }
 
-# Write one list-table from a caption, a header row and rows of cells
-proc report::table {caption header rows} {
-    set text ".. list-table:: $caption\n   :header-rows: 1\n\n"
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}]$cell\n
-            set first 0
-        }
-    }
-    return "$text\n"
-}
-
 # Name the points of the edge benches: the place in values.csv, corner, supply and load
 proc report::edge_points {corners} {
     variable loads
@@ -112,7 +99,7 @@ proc report::text {values corners lef_dir source} {
         set area [characterize::lef_area [file join $lef_dir $cell.lef]]
         lappend rows [list $cell [format %.3f $area]]
     }
-    append text [table "Areas of the three buffers" {Cell "Area (um2)"} $rows]
+    append text [study::list_table "Areas of the three buffers" {Cell "Area (um2)"} $rows]
 
     # Delays and settling
     set delays {}
@@ -139,11 +126,11 @@ proc report::text {values corners lef_dir source} {
             [format %.3f [value $values bufbd_forward$suffix $where]]]]
     }
     set lead {Corner "VDD (V)" "Load (pF)"}
-    append text [table "Rise delay, 50 % to 50 % (ns)" [concat $lead {BUFBD_X2 BUF_X3 BUF_X2 "BUFBD_X2 / BUF_X3" "BUFBD_X2 / BUF_X2"}] $delays]
-    append text [table "Fall delay, 50 % to 50 % (ns)" [concat $lead {BUFBD_X2 BUF_X3 BUF_X2}] $falls]
-    append text [table "Settled levels, distance from the rail at the end of each window (% of VDD), and the slowest settling as a share of the window" \
+    append text [study::list_table "Rise delay, 50 % to 50 % (ns)" [concat $lead {BUFBD_X2 BUF_X3 BUF_X2 "BUFBD_X2 / BUF_X3" "BUFBD_X2 / BUF_X2"}] $delays]
+    append text [study::list_table "Fall delay, 50 % to 50 % (ns)" [concat $lead {BUFBD_X2 BUF_X3 BUF_X2}] $falls]
+    append text [study::list_table "Settled levels, distance from the rail at the end of each window (% of VDD), and the slowest settling as a share of the window" \
         [concat $lead {"BUFBD_X2 high" "BUFBD_X2 low" "BUF_X3 high" "BUF_X3 low" "BUF_X2 high" "BUF_X2 low" "Settle share"}] $levels]
-    append text [table "Island of BUFBD_X2 during the rise" [concat $lead {"Lowest island (V)" "Forward bias of MP's source (V)"}] $islands]
+    append text [study::list_table "Island of BUFBD_X2 during the rise" [concat $lead {"Lowest island (V)" "Forward bias of MP's source (V)"}] $islands]
 
     # Clock
     set rows {}
@@ -156,7 +143,7 @@ proc report::text {values corners lef_dir source} {
         lappend rows [list $cell [format %.3f $swing] [format %.3f $power] [format %.3f $hand] \
             [format %.2f [expr {($power / $hand - 1.0) * 100}]] [shown [value $values ${prefix}_swing_steady $where] 2]]
     }
-    append text [table "100 MHz into 3 pF at tt and 3.3 V, over the last of 20 periods" \
+    append text [study::list_table "100 MHz into 3 pF at tt and 3.3 V, over the last of 20 periods" \
         {Cell "Swing (V)" "Power (mW)" "C x swing x VDD x f (mW)" "Power over it (%)" "Swing change (%)"} $rows]
 
     # Standby
@@ -175,7 +162,7 @@ proc report::text {values corners lef_dir source} {
                 [shown [value $values bufbd_junction_$state $name] 3]]
         }
     }
-    append text [table "Standby current from VDD (pA) and BUFBD_X2's island at the DC operating point" \
+    append text [study::list_table "Standby current from VDD (pA) and BUFBD_X2's island at the DC operating point" \
         {Corner A "BUFBD_X2" "BUFBD_X2 without diode" BUF_X3 BUF_X2 "Island (V)" "Island without diode (V)" \
             "Island diode (pA)" "MP's source junction (pA)"} $rows]
     set rows {}
@@ -184,7 +171,7 @@ proc report::text {values corners lef_dir source} {
         lappend rows [list $name [format %.3f [value $values bufbd_island_peak $name]] \
             [shown [value $values bufbd_island_decay $name] 3]]
     }
-    append text [table "BUFBD_X2's island after A falls: its peak, and the time until it stays within 1 % of its DC voltage" \
+    append text [study::list_table "BUFBD_X2's island after A falls: its peak, and the time until it stays within 1 % of its DC voltage" \
         {Corner "Peak (V)" "Decay (us)"} $rows]
 
     # Rise-model fit
@@ -200,7 +187,7 @@ proc report::text {values corners lef_dir source} {
             lappend rows $row
         }
     }
-    append text [table "Rise-model fit of equations 2 and 6 over the rise to 90 % of the swing" \
+    append text [study::list_table "Rise-model fit of equations 2 and 6 over the rise to 90 % of the swing" \
         {Corner "VDD (V)" "Load (pF)" Cell "A0 (V/ns)" "T1 (ns)" "tau (ns)" "Vf (V)" "VGS2 - VT2 (V)" "RMS error (mV)"} $rows]
 
     # Parasitic pnp runs
@@ -231,12 +218,12 @@ proc report::text {values corners lef_dir source} {
             lappend split $row
         }
     }
-    append text [table "BUFBD_X2's rise delay with and without a parasitic pnp (ns), and each run's change over the plain run (ps)" \
+    append text [study::list_table "BUFBD_X2's rise delay with and without a parasitic pnp (ns), and each run's change over the plain run (ps)" \
         [concat $lead {Plain Lateral "Collector on VSS" "Card, lateral" "Card, collector on VSS" \
             "Lateral change" "Collector on VSS change" "Card, lateral change" "Card, collector on VSS change"}] $delays]
-    append text [table "Substrate current of the collector-on-VSS runs during a rise" \
+    append text [study::list_table "Substrate current of the collector-on-VSS runs during a rise" \
         [concat $lead {"Peak (mA)" "Charge per rise (pC)" "Card, peak (mA)" "Card, charge per rise (pC)"}] $substrate]
-    append text [table "Share of the load's charge through each device up to the output's 50 % and 90 % points (%)" \
+    append text [study::list_table "Share of the load's charge through each device up to the output's 50 % and 90 % points (%)" \
         [concat $lead {"TP to 50 %" "MP to 50 %" "TP to 90 %" "MP to 90 %" "Lateral run, TP to 50 %" "Lateral run, MP to 50 %" \
             "Lateral run, collector to 50 %" "Lateral run, collector to 90 %"}] $split]
     set rows {}
@@ -245,7 +232,7 @@ proc report::text {values corners lef_dir source} {
         lappend rows [list [dict get $corner name] [shown [value $values pnp_beta $where] 3] \
             [shown [value $values pnp_emitter_area $where] 3]]
     }
-    append text [table "The pnp's forward gain bf from the kit's pnpMPA card and its emitter, MP's VDD terminals in the extracted netlist" \
+    append text [study::list_table "The pnp's forward gain bf from the kit's pnpMPA card and its emitter, MP's VDD terminals in the extracted netlist" \
         {Corner bf "Emitter area (um2)"} $rows]
     return [string trimright $text]\n
 }

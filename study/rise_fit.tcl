@@ -1,6 +1,6 @@
 # Rise-model fit of the study's edges
 
-source [file join [file dirname [file normalize [info script]]] .. scripts characterize.tcl]
+source [file join [file dirname [file normalize [info script]]] run_deck.tcl]
 package require math::optimize
 
 namespace eval rise_fit {
@@ -43,57 +43,9 @@ proc rise_fit::fail {message} {
 }
 
 # Read the waveforms that study/edges.sp wrote; returns a dict of vector to values
-#   ngspice writes one header line of vector names and then one row per time
-#   point, every field a number.
 proc rise_fit::read_waves {path} {
     variable vectors
-    if {![file readable $path]} {
-        fail "no waveform file $path"
-    }
-    set handle [open $path r]
-    set header [gets $handle]
-    set names [regexp -all -inline {\S+} $header]
-    if {$names ne $vectors} {
-        close $handle
-        fail "$path:1: '[string trim $header]' does not name the vectors [join $vectors]"
-    }
-    set columns [dict create]
-    foreach name $vectors {
-        dict set columns $name {}
-    }
-    set width [llength $vectors]
-    set number 1
-    set last_time -1e99
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $width} {
-            close $handle
-            fail "$path:$number: '[string trim $line]' holds [llength $fields] fields, not $width"
-        }
-        foreach name $vectors field $fields {
-            if {![string is double -strict $field]} {
-                close $handle
-                fail "$path:$number: '$field' is not a number"
-            }
-        }
-        if {[lindex $fields 0] <= $last_time} {
-            close $handle
-            fail "$path:$number: time [lindex $fields 0] does not follow [format %.6g $last_time]"
-        }
-        set last_time [lindex $fields 0]
-        foreach name $vectors field $fields {
-            dict lappend columns $name [expr {double($field)}]
-        }
-    }
-    close $handle
-    if {$number < 11} {
-        fail "$path holds [expr {$number - 1}] time points, too few to fit"
-    }
-    return $columns
+    return [study::read_waves $path $vectors]
 }
 
 # Interpolate a waveform at one time

@@ -164,3 +164,162 @@ proc study::diode_netlist {path cell out area perimeter} {
     close $handle
     return $out
 }
+
+# Print a figure for signoff
+proc study::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Write one list-table from a caption, a header row and rows of cells
+proc study::list_table {caption header rows} {
+    set text ".. list-table:: $caption\n   :header-rows: 1\n\n"
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}]$cell\n
+            set first 0
+        }
+    }
+    return "$text\n"
+}
+
+# Read the waveforms that wrdata wrote with set wr_singlescale and wr_vecnames
+#   vectors names every column from time on, as ngspice writes them in the
+#   header line. Returns a dict of vector to values.
+proc study::read_waves {path vectors} {
+    if {![file readable $path]} {
+        fail "no waveform file $path"
+    }
+    set handle [open $path r]
+    set header [gets $handle]
+    set data [read $handle]
+    close $handle
+    if {[regexp -all -inline {\S+} $header] ne $vectors} {
+        fail "$path:1: '[string trim $header]' does not name the vectors [join $vectors]"
+    }
+    set width [llength $vectors]
+    set columns [dict create]
+    foreach name $vectors {
+        dict set columns $name {}
+    }
+    set number 1
+    set rows 0
+    set last_time -1e99
+    foreach line [split $data \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$path:$number: '[string trim $line]' holds [llength $fields] fields, not $width"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                fail "$path:$number: '$field' is not a number"
+            }
+        }
+        if {[lindex $fields 0] <= $last_time} {
+            fail "$path:$number: time [lindex $fields 0] does not follow [format %.6g $last_time]"
+        }
+        set last_time [lindex $fields 0]
+        foreach name $vectors field $fields {
+            dict lappend columns $name [expr {double($field)}]
+        }
+        incr rows
+    }
+    if {$rows < 10} {
+        fail "$path holds $rows time points, too few"
+    }
+    return $columns
+}
+
+# Read the options of a command bench, from signoff's variables where it runs the bench
+#   names maps each option to the variable that signoff sets.
+proc study::bench_options {defaults names arguments usage} {
+    global env
+    foreach {option variable} $names {
+        if {[info exists env($variable)]} {
+            dict set defaults $option $env($variable)
+        }
+    }
+    set options [characterize::options $defaults $arguments $usage]
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on PATH"
+    }
+    if {[dict get $options -corner] eq ""} {
+        fail "no -corner and no SIGNOFF_CORNER; run this from signoff or name the corner"
+    }
+    return $options
+}
+
+# Write the header of a corner of the configuration, for runs outside signoff
+proc study::corner_header {config name path} {
+    set corner [corner $config $name]
+    characterize::write_file $path "[characterize::model_lines $corner]\n.temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
+    return [dict get $corner vdd]
+}
+
+# Take a command bench's header and netlist from signoff, or write them from the build
+#   Returns the header, the supply and the netlist.
+proc study::bench_inputs {options work} {
+    set header [dict get $options -header]
+    if {$header eq ""} {
+        set header [file join $work header.spice]
+        dict set options -vdd [corner_header [dict get $options -config] [dict get $options -corner] $header]
+    }
+    set header [file normalize $header]
+    if {![file readable $header]} {
+        fail "no model header $header"
+    }
+    set vdd [characterize::number [dict get $options -vdd] "-vdd"]
+    set netlist [dict get $options -netlist]
+    if {$netlist eq ""} {
+        set netlist [file join $work cells.spice]
+        set text ""
+        foreach path [netlists] {
+            append text "[join [characterize::file_lines $path] "\n"]\n"
+        }
+        characterize::write_file $netlist $text
+    }
+    return [list $header $vdd [file normalize $netlist]]
+}
+
+# Split a netlist of several cells into one file per cell in a folder
+#   Returns a dict of cell to file. Only comments may stand between cells.
+proc study::split_netlist {path folder} {
+    if {![file readable $path]} {
+        fail "no netlist $path"
+    }
+    file mkdir $folder
+    set files [dict create]
+    set current ""
+    set lines {}
+    set number 0
+    foreach line [characterize::file_lines $path] {
+        incr number
+        set text [string trim $line]
+        set words [regexp -all -inline {\S+} $text]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            set lines [list $line]
+        } elseif {$current ne ""} {
+            lappend lines $line
+            if {$first eq ".ends"} {
+                set out [file join $folder $current.spice]
+                set handle [open $out w]
+                puts $handle [join $lines "\n"]
+                close $handle
+                dict set files $current $out
+                set current ""
+            }
+        } elseif {$text ne "" && [string index $text 0] ne "*"} {
+            fail "$path:$number: '$text' lies outside every subcircuit"
+        }
+    }
+    if {$current ne ""} {
+        fail "$path: subcircuit $current has no .ends"
+    }
+    return $files
+}

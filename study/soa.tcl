@@ -420,41 +420,14 @@ proc soa::run {folder deck names instances devices limits} {
 
 # Read the waveforms that wrdata wrote; returns net to values, with time under the name time
 proc soa::read_waves {path nets} {
-    if {![file readable $path]} {
-        fail "ngspice wrote no $path"
-    }
-    set handle [open $path r]
-    set header [regexp -all -inline {\S+} [gets $handle]]
-    set data [read $handle]
-    close $handle
-    set expected [list time]
+    set vectors [list time]
     foreach net $nets {
-        lappend expected "v($net)"
+        lappend vectors "v($net)"
     }
-    if {$header ne $expected} {
-        fail "$path: header '[join $header]' is not '[join $expected]'"
-    }
-    if {![regexp {^[-+0-9.eE\s]*$} $data]} {
-        fail "$path holds a value that is not a number"
-    }
-    set width [llength $expected]
-    set words [regexp -all -inline {\S+} $data]
-    if {[llength $words] % $width != 0} {
-        fail "$path: [llength $words] values do not fill rows of $width"
-    }
-    if {[llength $words] < 10 * $width} {
-        fail "$path holds too few time points"
-    }
-    set waves [dict create]
-    set names [concat time $nets]
-    foreach name $names {
-        dict set waves $name {}
-    }
-    set index 0
-    foreach value $words {
-        set name [lindex $names [expr {$index % $width}]]
-        dict lappend waves $name [characterize::number $value "$path: $name"]
-        incr index
+    set columns [study::read_waves $path $vectors]
+    set waves [dict create time [dict get $columns time]]
+    foreach net $nets {
+        dict set waves $net [dict get $columns "v($net)"]
     }
     return $waves
 }
@@ -576,52 +549,19 @@ proc soa::agreement {largest tally devices limits} {
     return $lines
 }
 
-# Write one corner's table of the transient's warnings
-proc soa::table {title tally devices} {
+# List one corner's transient counts as rows of buffer, device, model, terminals and each kind
+#   Each kind's cell holds the count and the largest value warned, or - for none.
+proc soa::rows {tally devices} {
     variable kinds
     set counts {}
     if {[dict exists $tally transient]} {
         set counts [dict get $tally transient]
     }
-    set header [format "%-9s %-6s %-5s %-22s" buffer device model "terminals (d g s b)"]
-    foreach {kind limit_name} $kinds {
-        append header [format " %15s" $kind]
-    }
-    set text "$title\n$header\n"
+    set rows {}
     dict for {cell named} $devices {
         foreach name [lsort -dictionary [dict keys $named]] {
             set device [dict get $named $name]
-            set line [format "%-9s %-6s %-5s %-22s" $cell $name [dict get $device model] [join [dict get $device terminals]]]
-            foreach {kind limit_name} $kinds {
-                if {[dict exists $counts $cell $name $kind]} {
-                    lassign [dict get $counts $cell $name $kind] count largest
-                    append line [format " %15s" [format "%d (%.3f)" $count $largest]]
-                } else {
-                    append line [format " %15s" -]
-                }
-            }
-            append text "$line\n"
-        }
-    }
-    return $text
-}
-
-# Write one corner's counts as a list-table for the study page
-proc soa::rst_table {caption tally devices} {
-    variable kinds
-    set counts {}
-    if {[dict exists $tally transient]} {
-        set counts [dict get $tally transient]
-    }
-    set header {Buffer Device Model "Drain, gate, source, bulk"}
-    foreach {kind limit_name} $kinds {
-        lappend header $kind
-    }
-    set rows [list $header]
-    dict for {cell named} $devices {
-        foreach name [lsort -dictionary [dict keys $named]] {
-            set device [dict get $named $name]
-            set row [list $cell $name [dict get $device model] [join [dict get $device terminals] ", "]]
+            set row [list $cell $name [dict get $device model] [dict get $device terminals]]
             foreach {kind limit_name} $kinds {
                 if {[dict exists $counts $cell $name $kind]} {
                     lassign [dict get $counts $cell $name $kind] count largest
@@ -633,15 +573,39 @@ proc soa::rst_table {caption tally devices} {
             lappend rows $row
         }
     }
-    set text ".. list-table:: $caption\n   :header-rows: 1\n\n"
-    foreach row $rows {
-        set first 1
-        foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}]$cell\n
-            set first 0
-        }
+    return $rows
+}
+
+# Write one corner's counts as a text table
+proc soa::table {title tally devices} {
+    variable kinds
+    set header [format "%-9s %-6s %-5s %-22s" buffer device model "terminals (d g s b)"]
+    foreach {kind limit_name} $kinds {
+        append header [format " %15s" $kind]
     }
-    return "$text\n"
+    set text "$title\n$header\n"
+    foreach row [rows $tally $devices] {
+        set line [format "%-9s %-6s %-5s %-22s" {*}[lrange $row 0 2] [join [lindex $row 3]]]
+        foreach cell [lrange $row 4 end] {
+            append line [format " %15s" $cell]
+        }
+        append text "$line\n"
+    }
+    return $text
+}
+
+# Write one corner's counts as a list-table for the study page
+proc soa::rst_table {caption tally devices} {
+    variable kinds
+    set header {Buffer Device Model "Drain, gate, source, bulk"}
+    foreach {kind limit_name} $kinds {
+        lappend header $kind
+    }
+    set rows {}
+    foreach row [rows $tally $devices] {
+        lappend rows [lreplace $row 3 3 [join [lindex $row 3] ", "]]
+    }
+    return [study::list_table $caption $header $rows]
 }
 
 # Run both corners at every load, check one point against the waveforms, and write the report

@@ -37,45 +37,6 @@ proc standby::fail {message} {
     characterize::fail $message
 }
 
-# Split a netlist of several cells into one file per cell in a folder
-#   Returns a dict of cell to file. Only comments may stand between cells.
-proc standby::split_netlist {path folder} {
-    if {![file readable $path]} {
-        fail "no netlist $path"
-    }
-    file mkdir $folder
-    set files [dict create]
-    set current ""
-    set lines {}
-    set number 0
-    foreach line [characterize::file_lines $path] {
-        incr number
-        set text [string trim $line]
-        set words [regexp -all -inline {\S+} $text]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set current [lindex $words 1]
-            set lines [list $line]
-        } elseif {$current ne ""} {
-            lappend lines $line
-            if {$first eq ".ends"} {
-                set out [file join $folder $current.spice]
-                set handle [open $out w]
-                puts $handle [join $lines "\n"]
-                close $handle
-                dict set files $current $out
-                set current ""
-            }
-        } elseif {$text ne "" && [string index $text 0] ne "*"} {
-            fail "$path:$number: '$text' lies outside every subcircuit"
-        }
-    }
-    if {$current ne ""} {
-        fail "$path: subcircuit $current has no .ends"
-    }
-    return $files
-}
-
 # Write the deck of one cell's operating point; returns it and the figures it prints
 #   For BUFBD_X2 it also prints MP's junction figures, and the island diode's
 #   current where the netlist carries the diode.
@@ -159,20 +120,6 @@ proc standby::agreement {label transient dc} {
     return $text
 }
 
-# Print a figure for signoff
-proc standby::figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-# Write the header of a corner of the configuration, for runs outside signoff
-proc standby::corner_header {config name path} {
-    set corner [study::corner $config $name]
-    set handle [open $path w]
-    puts $handle "[characterize::model_lines $corner]\n.temp [dict get $corner temp]"
-    close $handle
-    return [dict get $corner vdd]
-}
-
 # Run every state with and without the island diode, then the two transients
 proc standby::main {arguments} {
     global env
@@ -186,54 +133,20 @@ proc standby::main {arguments} {
     # Read the options, from signoff's variables where it runs the bench
     set defaults [dict create -header "" -netlist "" -work "" -vdd "" -corner "" \
         -config [file join $root signoff flank.toml] -gds [file join $root build gds BUFBD_X2.gds]]
-    set from_signoff {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD -corner SIGNOFF_CORNER}
-    foreach {option variable} $from_signoff {
-        if {[info exists env($variable)]} {
-            dict set defaults $option $env($variable)
-        }
-    }
-    set options [characterize::options $defaults $arguments \
+    set options [study::bench_options $defaults \
+        {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -work SIGNOFF_DIR -vdd SIGNOFF_VDD -corner SIGNOFF_CORNER} $arguments \
         "standby.tcl ?-corner NAME? ?-header FILE -vdd VOLTS? ?-netlist FILE? ?-work DIR? ?-config FILE? ?-gds FILE?"]
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
     set corner [dict get $options -corner]
-    if {$corner eq ""} {
-        fail "no -corner and no SIGNOFF_CORNER; run this from signoff or name the corner"
-    }
     set work [dict get $options -work]
     if {$work eq ""} {
         set work [file join $root build study standby $corner]
     }
     set work [file normalize $work]
     file mkdir $work
-
-    # Take the header and the netlist from signoff, or write them from the build
-    set header [dict get $options -header]
-    if {$header eq ""} {
-        set header [file join $work header.spice]
-        dict set options -vdd [corner_header [dict get $options -config] $corner $header]
-    }
-    set header [file normalize $header]
-    if {![file readable $header]} {
-        fail "no model header $header"
-    }
-    set vdd [characterize::number [dict get $options -vdd] "-vdd"]
-    set netlist [dict get $options -netlist]
-    if {$netlist eq ""} {
-        set netlist [file join $work cells.spice]
-        set text ""
-        foreach path [study::netlists] {
-            append text "[join [characterize::file_lines $path] "\n"]\n"
-        }
-        set handle [open $netlist w]
-        puts -nonewline $handle $text
-        close $handle
-    }
-    set netlist [file normalize $netlist]
+    lassign [study::bench_inputs $options $work] header vdd netlist
 
     # Split the netlist and check each buffer
-    set files [split_netlist $netlist [file join $work cells]]
+    set files [study::split_netlist $netlist [file join $work cells]]
     foreach {cell prefix} $study::buffers {
         if {![dict exists $files $cell]} {
             fail "$netlist holds no subcircuit $cell"
@@ -297,17 +210,17 @@ proc standby::main {arguments} {
     foreach state {low high} {
         set with [dict get $results $state bufbd diode]
         set without [dict get $results $state bufbd nodiode]
-        figure bufbd_idd_${state}_pa [expr {[dict get $with supply_current] * 1e12}]
-        figure buf3_idd_${state}_pa [expr {[dict get $results $state buf3 plain supply_current] * 1e12}]
-        figure buf2_idd_${state}_pa [expr {[dict get $results $state buf2 plain supply_current] * 1e12}]
-        figure bufbd_junction_${state}_pa [expr {[dict get $with junction] * 1e12}]
-        figure bufbd_island_${state}_v [dict get $with voltage_island]
-        figure bufbd_diode_${state}_pa [expr {[dict get $with diode_current] * 1e12}]
-        figure bufbd_idd_nodiode_${state}_pa [expr {[dict get $without supply_current] * 1e12}]
-        figure bufbd_island_nodiode_${state}_v [dict get $without voltage_island]
+        study::figure bufbd_idd_${state}_pa [expr {[dict get $with supply_current] * 1e12}]
+        study::figure buf3_idd_${state}_pa [expr {[dict get $results $state buf3 plain supply_current] * 1e12}]
+        study::figure buf2_idd_${state}_pa [expr {[dict get $results $state buf2 plain supply_current] * 1e12}]
+        study::figure bufbd_junction_${state}_pa [expr {[dict get $with junction] * 1e12}]
+        study::figure bufbd_island_${state}_v [dict get $with voltage_island]
+        study::figure bufbd_diode_${state}_pa [expr {[dict get $with diode_current] * 1e12}]
+        study::figure bufbd_idd_nodiode_${state}_pa [expr {[dict get $without supply_current] * 1e12}]
+        study::figure bufbd_island_nodiode_${state}_v [dict get $without voltage_island]
     }
-    figure bufbd_decay_us [expr {([dict get $decay decay_s] - 1e-9) * 1e6}]
-    figure bufbd_island_peak_v [dict get $decay peak_island]
+    study::figure bufbd_decay_us [expr {([dict get $decay decay_s] - 1e-9) * 1e6}]
+    study::figure bufbd_island_peak_v [dict get $decay peak_island]
 }
 
 # Run from the command line

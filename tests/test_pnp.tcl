@@ -224,11 +224,11 @@ report_case pnp gain/no_body [refused no_body {pnp::gain_agreement case 1e-12 0.
 
 # Refuse a missing, garbled or short waveform file
 write_text [file join $scratch waves.txt] "time v(a)\n0 0\n1e-9 1\n"
-report_case pnp waves/missing [refused missing {pnp::read_waves [file join $scratch none.txt] {time v(a)}} "no waveform file*"]
-report_case pnp waves/header [refused header {pnp::read_waves [file join $scratch waves.txt] {time v(a) v(b)}} "*:1: 2 vectors named, expected 3*"]
+report_case pnp waves/missing [refused missing {study::read_waves [file join $scratch none.txt] {time v(a)}} "no waveform file*"]
+report_case pnp waves/header [refused header {study::read_waves [file join $scratch waves.txt] {time v(a) v(b)}} "*:1: 'time v(a)' does not name the vectors time v(a) v(b)"]
 write_text [file join $scratch garbled.txt] "time v(a)\n0 0\n1e-9 x1\n"
-report_case pnp waves/garbled [refused garbled {pnp::read_waves [file join $scratch garbled.txt] {time v(a)}} "*:3: 'x1' is not a number"]
-report_case pnp waves/short [refused short {pnp::read_waves [file join $scratch waves.txt] {time v(a)}} "*too few time points"]
+report_case pnp waves/garbled [refused garbled {study::read_waves [file join $scratch garbled.txt] {time v(a)}} "*:3: 'x1' is not a number"]
+report_case pnp waves/short [refused short {study::read_waves [file join $scratch waves.txt] {time v(a)}} "*holds 2 time points, too few"]
 
 # Run the bench at tt and 1 pF, and compare its plain rise with the edge bench's
 #   The plain copy differs from the extracted cell only by zero-volt sources,

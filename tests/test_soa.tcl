@@ -271,17 +271,17 @@ proc waveform_case {order} {
 }
 report_case soa waves/forward [waveform_case forward]
 report_case soa waves/reversed [waveform_case reverse]
-report_case soa waves/missing_file [refused missing_waves {soa::read_waves [file join $scratch none.txt] {d g s b}} "ngspice wrote no *none.txt"]
+report_case soa waves/missing_file [refused missing_waves {soa::read_waves [file join $scratch none.txt] {d g s b}} "no waveform file *none.txt"]
 write_text [file join $scratch wrong_header.txt] [string map {v(b) v(x)} [waves_text $wave_rows]]
 report_case soa waves/wrong_header [refused wrong_header {soa::read_waves [file join $scratch wrong_header.txt] {d g s b}} \
-    "*header 'time v(d) v(g) v(s) v(x)' is not 'time v(d) v(g) v(s) v(b)'"]
+    "*:1: 'time v(d) v(g) v(s) v(x)' does not name the vectors time v(d) v(g) v(s) v(b)"]
 write_text [file join $scratch not_a_number.txt] [string map {3.4 nan} [waves_text $wave_rows]]
 report_case soa waves/not_a_number [refused not_a_number {soa::read_waves [file join $scratch not_a_number.txt] {d g s b}} \
-    "*holds a value that is not a number"]
+    "*is not a number"]
 write_text [file join $scratch short_row.txt] "[waves_text $wave_rows]9 0 0\n"
-report_case soa waves/short_row [refused short_row {soa::read_waves [file join $scratch short_row.txt] {d g s b}} "*do not fill rows of 5"]
+report_case soa waves/short_row [refused short_row {soa::read_waves [file join $scratch short_row.txt] {d g s b}} "*holds 3 fields, not 5"]
 write_text [file join $scratch few_points.txt] [waves_text [lrange $wave_rows 0 1]]
-report_case soa waves/few_points [refused few_points {soa::read_waves [file join $scratch few_points.txt] {d g s b}} "*too few time points"]
+report_case soa waves/few_points [refused few_points {soa::read_waves [file join $scratch few_points.txt] {d g s b}} "*time points, too few"]
 
 # Warnings against the waveforms
 #   One nmos with the kit's limits: Vds passes its limit and warns as its
