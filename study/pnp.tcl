@@ -17,9 +17,6 @@ namespace eval pnp {
         card_vertical card VSS
     }
 
-    # Sense sources and the nets they open in the copy of BUFBD_X2
-    variable senses {vmp mp_y vtp tp_y vmn mn_y vbody mp_body vcollector pnp_collector}
-
     # Area given to a junction taken off PSP (m2)
     #   The kit's wrapper replaces an area of 0 or less than 1e-50 by its own
     #   default, so a negligible positive area stands in for none.
@@ -177,23 +174,6 @@ proc pnp::variant {path out form collector gain sizes} {
     return $out
 }
 
-# Drop the .control block of a deck body
-proc pnp::without_control {body} {
-    set kept {}
-    set control 0
-    foreach line [split $body \n] {
-        set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$first eq ".control"} {
-            set control 1
-        } elseif {$control && $first eq ".endc"} {
-            set control 0
-        } elseif {!$control} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
-}
-
 # Write the deck of one run
 #   The vectors are the input, the output and the current of every sense source.
 proc pnp::deck {header files body load gain collector} {
@@ -201,7 +181,7 @@ proc pnp::deck {header files body load gain collector} {
     foreach file $files {
         append text ".include $file\n"
     }
-    append text "[without_control $body]\n.param cload_pf=$load\n"
+    append text "$body\n.param cload_pf=$load\n"
     append text ".meas tran pnp_beta param='$gain'\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     set vectors {v(a) v(ybd) i(v.xbd.vmp) i(v.xbd.vtp) i(v.xbd.vmn) i(v.xbd.vbody)}
@@ -375,7 +355,7 @@ proc pnp::main {arguments} {
     flush stdout
 
     # Run each form
-    set body [study::deck_body [file join $root study edges.sp]]
+    set body [study::bench_body [file join $root study edges.sp]]
     set results [dict create]
     foreach {name form collector} $runs {
         set copy [variant $plain [file join $work cells BUFBD_X2_$name.spice] $form $collector $gain \

@@ -34,6 +34,31 @@ proc study::deck_body {path} {
     return [join $kept "\n"]
 }
 
+# Read the bench deck without a control block of its own
+#   A control block in the deck that quits would end the run before one
+#   that a script adds, so it is taken out.
+proc study::bench_body {path} {
+    set kept {}
+    set inside 0
+    foreach line [split [study::deck_body $path] "\n"] {
+        set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$first eq ".control"} {
+            set inside 1
+        } elseif {$first eq ".endc"} {
+            if {!$inside} {
+                fail "$path has an .endc without its .control"
+            }
+            set inside 0
+        } elseif {!$inside} {
+            lappend kept $line
+        }
+    }
+    if {$inside} {
+        fail "$path has a .control without its .endc"
+    }
+    return [join $kept "\n"]
+}
+
 # Write the whole deck of one run, as signoff builds it around a bench deck
 #   The parameters come last, so that they win over the deck's own defaults.
 proc study::deck_text {title corner netlists body parameters {control ""}} {

@@ -99,31 +99,6 @@ proc soa::read_limits {path} {
     return $limits
 }
 
-# Read the bench deck without a control block of its own
-#   A control block in the deck that quits would end the run before the
-#   one added here writes the waveforms, so it is taken out.
-proc soa::bench_body {path} {
-    set kept {}
-    set inside 0
-    foreach line [split [study::deck_body $path] "\n"] {
-        set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$first eq ".control"} {
-            set inside 1
-        } elseif {$first eq ".endc"} {
-            if {!$inside} {
-                fail "$path has an .endc without its .control"
-            }
-            set inside 0
-        } elseif {!$inside} {
-            lappend kept $line
-        }
-    }
-    if {$inside} {
-        fail "$path has a .control without its .endc"
-    }
-    return [join $kept "\n"]
-}
-
 # Find each study buffer's instance in the bench deck; returns cell to instance, port nets and netlist
 proc soa::instances {body netlists} {
     set instances [dict create]
@@ -641,7 +616,7 @@ proc soa::main {arguments} {
         append text "$line\n"
         puts "soa: $line"
     }
-    set body [bench_body [file join $root study edges.sp]]
+    set body [study::bench_body [file join $root study edges.sp]]
     set netlists [study::netlists]
     set instances [instances $body $netlists]
     set devices [bench_devices $instances]

@@ -115,17 +115,6 @@ write_text [file join $scratch no_pulldown.spice] ".subckt BUFBD_X2 A Y VDD VSS\
 report_case pnp variant/no_pulldown [refused no_pulldown \
     {pnp::variant [file join $scratch no_pulldown.spice] [file join $scratch out.spice] none "" 1 {1 1 1 1}} "*has no sg13_hv_nmos on Y"]
 
-# Drop a control block
-proc control_case {} {
-    set body "* deck\nR1 a 0 1k\n.control\nrun\nwrdata x.txt v(a)\nquit\n.endc\n.meas tran x max v(a)\n"
-    set kept [pnp::without_control $body]
-    if {$kept ne "* deck\nR1 a 0 1k\n.meas tran x max v(a)\n"} {
-        return [list "kept '$kept'"]
-    }
-    return {}
-}
-report_case pnp deck/without_control [control_case]
-
 # Integrate and find peaks over a window, with unequal peaks in both orders
 proc integral_case {} {
     set times {0 1 2 3 4}

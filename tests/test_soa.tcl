@@ -77,7 +77,7 @@ report_case soa limits/missing_model [broken_limits missing_model ".model sg13g2
     "*has no model sg13g2_hv_pmos_psp"]
 
 # Buffers of the bench on the extracted netlists
-set body [soa::bench_body [file join $root study edges.sp]]
+set body [study::bench_body [file join $root study edges.sp]]
 set netlists [study::netlists]
 set instances [soa::instances $body $netlists]
 set devices [soa::bench_devices $instances]
@@ -108,11 +108,11 @@ write_text [file join $scratch other_device.spice] ".subckt BUF_X2 A Y VDD VSS\n
 report_case soa bench/other_device [refused other_device \
     {soa::read_devices [file join $scratch other_device.spice] BUF_X2} "*device X0 is a 'sg13_lv_nmos'*"]
 write_text [file join $scratch open_control.sp] "title\nR1 a 0 1k\n.control\nrun\n.end\n"
-report_case soa bench/open_control [refused open_control {soa::bench_body [file join $scratch open_control.sp]} "*.control without its .endc"]
+report_case soa bench/open_control [refused open_control {study::bench_body [file join $scratch open_control.sp]} "*.control without its .endc"]
 proc control_case {} {
     global scratch
     write_text [file join $scratch control.sp] "title\nR1 a 0 1k\n.control\nrun\nquit\n.endc\nR2 a 0 2k\n.end\n"
-    set body [soa::bench_body [file join $scratch control.sp]]
+    set body [study::bench_body [file join $scratch control.sp]]
     if {$body ne "R1 a 0 1k\nR2 a 0 2k\n"} {
         return [list "the body without its control block is '$body'"]
     }
