@@ -297,9 +297,9 @@ transition, so it fits worst. At tt and 3 pF the fit gives BUFBD_X2 an A0 of
 0.333 V/ns, 0.91 of BUF_X3's 0.366 V/ns and 1.36 times BUF_X2's 0.245 V/ns.
 At 2.2 V and 3 pF BUFBD_X2's A0 is 0.156 V/ns, 1.04 times BUF_X3's, which
 matches the delays. BUFBD_X2's fitted Vf lies below VDD (3.17 to 3.25 V at
-tt), while those of BUF_X3 and BUF_X2 lie 2 to 3 % above it at 3 and 5 pF. The paper's Vf
-is VDD less the npn's VBE, and no MOS-only buffer has that offset, so this Vf
-only describes the shape of the rise up to 90 %. The same holds for the
+tt), while those of BUF_X3 and BUF_X2 lie 2 to 3 % above it at 3 and
+5 pF. The paper's Vf is VDD less the npn's VBE, and no MOS-only buffer has
+that offset, so this Vf only describes the shape of the rise up to 90 %. The same holds for the
 drop, about 2.1 V at 3.3 V and 1.4 V at 2.2 V for all three buffers at 3 and
 5 pF, which is a fitted figure and not TP's overdrive as such.
 
@@ -370,12 +370,13 @@ plain run by more than 1e-4 of the rise, since a speed-up there would mean
 that the junction is counted twice. In the run of commit ea435e3 the change
 was 0 ps at every point.
 
-The card form does not pass that test. Its diode has a saturation current of
-1.66e-19 A per um2 of emitter against PSP's bottom density of 3.06e-20 A per
-um2, and other capacitances, so with the collector on VSS the rise is 4.0,
-15.6 and 27.2 ps faster than the plain run at tt (1, 3 and 5 pF) and 39 to
-189 ps slower at ss. The card runs are shown beside the others for that
-reason, and the bf form gives the study's figures.
+The card form does not pass that test. Its diode is not PSP's junction. The
+card's saturation current is 1.66e-19 A per um2 of emitter where PSP's
+bottom density is 3.06e-20 A per um2, and its capacitances differ as well.
+With the collector on VSS the rise is 4.0, 15.6 and 27.2 ps faster than the
+plain run at tt (1, 3 and 5 pF) and 39 to 189 ps slower at ss. The card runs
+are therefore shown as a comparison only, and the bf form gives the study's
+figures.
 
 With the assumed lateral pnp, BUFBD_X2's rise falls by 9.4 to 10.1 % at tt
 and by 11.5 to 12.3 % at ss. It then matches BUF_X3 at tt and 1 pF (1.650 ns
@@ -401,14 +402,16 @@ meet Y, and the bench splits the load's charge over them from the input's
 at ss, and MP the rest. With the lateral pnp the collector adds a further 10
 to 12.5 %, and MP's share falls to 81 % at tt and 76 % at ss.
 
-You can split BUFBD_X2's gain over BUF_X2, which has the same pull-up width
-with its body on VDD, from these shares. At tt and 3 pF BUFBD_X2 reaches the
-50 % point in 0.739 of BUF_X2's time, so its mean charging current is 1.35
-times BUF_X2's. MP carries 90.0 % of the charge, which is 1.22 times BUF_X2's
-current, and TP 10.3 %, which is 0.14 times. About 60 % of the gain thus comes from
-MP's lowered threshold and 40 % from TP and the junction. At ss and 3 pF the
-same arithmetic gives 1.36 times in all, 1.18 times through MP and 0.18
-through TP, so the gain is split about evenly.
+You can estimate how BUFBD_X2's gain over BUF_X2, which has the same
+pull-up width with its body on VDD, splits from these shares. At tt and 3 pF
+BUFBD_X2's rise delay is 0.739 of BUF_X2's. Taking the charge to the 50 %
+point over that delay, BUFBD_X2's mean charging current is 1.35 times
+BUF_X2's. MP carries 90.0 % of the charge, which is 1.22 times BUF_X2's
+current, and TP 10.3 %, which is 0.14 times. About 60 % of the gain thus
+comes from MP's lowered threshold and 40 % from TP and the junction. At ss
+and 3 pF the same arithmetic gives 1.36 times in all, 1.18 times through MP
+and 0.18 through TP, so the gain is split about evenly. The estimate leaves
+out the difference between the two buffers' first stages.
 
 Safe operating area
 -------------------
@@ -565,6 +568,10 @@ What the study does not cover yet
   tt, and no pnp run carries it.
 - The fit starts at the output stage's gate, so the first stage's delay is
   outside the model, as it is in the paper.
+- The SOA counts are compared with the waveforms at tt and 3 pF only. That
+  check compares each kind's largest value, so it cannot tell MP's and TP's
+  island terminals from VDD, which stay within 0.99 V of each other, and a
+  netlist with those two swapped would pass it.
 - The ``ddnwpsub`` card was fitted on the isolation box, whose outer junction
   has nBuLay under the NWell, so the diode's current and capacitance for a
   plain NWell island are estimates.
