@@ -123,7 +123,7 @@ report_case soa bench/control_taken_out [control_case]
 # Counting from the fixture log
 #   The fixture's larger value comes second for BUFBD_X2 X3 Vdb and first for
 #   BUF_X2 X5 Vgs, and one warning follows a progress line's carriage return.
-set warnings_log [file join $cases warnings.log]
+set warnings_log [file join $cases warnings.txt]
 proc count_case {} {
     global warnings_log instances devices limits
     if {[catch {soa::read_log $warnings_log bufbd_rise_ns $instances $devices $limits} result]} {
@@ -193,12 +193,12 @@ proc broken_log {name from to pattern} {
     return [refused $name [list soa::read_log $path bufbd_rise_ns $instances $devices $limits] $pattern]
 }
 report_case soa count/garbled [refused garbled \
-    {soa::read_log [file join $cases garbled.log] bufbd_rise_ns $instances $devices $limits} \
-    "*garbled.log:20: cannot read 'OSDI(debug) n.xb2.x5.nsg13_hv_nmos: PSP103VA: Vgs=3.05 has exceeded'"]
+    {soa::read_log [file join $cases garbled.txt] bufbd_rise_ns $instances $devices $limits} \
+    "*garbled.txt:20: cannot read 'OSDI(debug) n.xb2.x5.nsg13_hv_nmos: PSP103VA: Vgs=3.05 has exceeded'"]
 report_case soa count/missing_log [refused missing_log \
     {soa::read_log [file join $scratch none.log] bufbd_rise_ns $instances $devices $limits} "no ngspice log *none.log"]
 report_case soa count/no_warnings [refused no_warnings \
-    {soa::read_log [file join $cases no_warnings.log] bufbd_rise_ns $instances $devices $limits} "*holds no warning; SWSOA did not take effect"]
+    {soa::read_log [file join $cases no_warnings.txt] bufbd_rise_ns $instances $devices $limits} "*holds no warning; SWSOA did not take effect"]
 report_case soa count/garbled_value [broken_log garbled_value "Vdb=-3.1 " "Vdb=-3.1x " "*cannot read*Vdb=-3.1x*"]
 report_case soa count/trailing_text [broken_log trailing_text "Vdb_max=1.6\nOSDI" "Vdb_max=1.6 V\nOSDI" "*cannot read*Vdb_max=1.6 V'"]
 report_case soa count/wrong_limit [broken_log wrong_limit "Vdb=2.5 has exceeded Vdb_max=1.6" "Vdb=2.5 has exceeded Vdb_max=1.8" \
