@@ -29,6 +29,33 @@ proc bufbd_dc::fail {message} {
     characterize::fail $message
 }
 
+# Split an instance line into its name, nodes and parameters
+proc bufbd_dc::instance {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set nodes {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lappend parameters $word
+        } else {
+            lappend nodes $word
+        }
+    }
+    return [list [lindex $words 0] $nodes $parameters]
+}
+
+# Write the deck of an operating point at the start of a rise
+#   Y is held at 0 V and A at VDD, so the first stage's output is low.
+#   head holds the models or their include, lines the control lines that
+#   make the figures, and names the figures printed to values.txt.
+proc bufbd_dc::rise_start_deck {title head netlist vdd lines names} {
+    set text "* $title\n$head\n.include $netlist\n"
+    append text "xdut A Y VDD VSS BUFBD_X2\nvvdd VDD 0 $vdd\nvvss VSS 0 0\nva A 0 $vdd\nvy Y 0 0\n"
+    append text ".option reltol=1e-6 abstol=1e-16\n.control\nset numdgt=10\nop\n$lines"
+    append text "print [join $names] > values.txt\nquit\n.endc\n.end\n"
+    return $text
+}
+
 # Find MP, the sg13_hv_pmos with VDD on a source or drain and its bulk on island
 #   Magic writes each finger of MP as a device of its own, so several matches
 #   are taken as one MP only when they share the gate and both diffusion nets.
@@ -38,25 +65,16 @@ proc bufbd_dc::island_pmos {path} {
     close $handle
     set fingers {}
     foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $words 0]]} {
+        lassign [instance $line] name nodes parameters
+        if {![string match -nocase x* $name]} {
             continue
-        }
-        set nodes {}
-        set parameters {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lappend parameters $word
-            } else {
-                lappend nodes $word
-            }
         }
         if {[llength $nodes] != 5 || [string tolower [lindex $nodes end]] ne "sg13_hv_pmos"} {
             continue
         }
         lassign $nodes drain gate source bulk
         if {$bulk eq "island" && "VDD" in [list $drain $source]} {
-            lappend fingers [dict create name [lindex $words 0] drain $drain gate $gate \
+            lappend fingers [dict create name $name drain $drain gate $gate \
                 source $source bulk $bulk parameters $parameters]
         }
     }

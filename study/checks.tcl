@@ -101,11 +101,11 @@ proc checks::diode_rise {work config gds} {
 proc checks::transmission_pmos {path output} {
     set found {}
     foreach line [characterize::file_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $words 0]] || [string tolower [lindex $words 5]] ne "sg13_hv_pmos"} {
+        lassign [bufbd_dc::instance $line] name nodes parameters
+        lassign $nodes drain gate source bulk model
+        if {![string match -nocase x* $name] || [llength $nodes] != 5 || [string tolower $model] ne "sg13_hv_pmos"} {
             continue
         }
-        lassign $words name drain gate source
         if {[lsort [list $drain $source]] eq [lsort [list island $output]]} {
             lappend found $name
         }
@@ -156,18 +156,17 @@ proc checks::slope {work config} {
     set pass [transmission_pmos $plain [dict get $device other]]
 
     # Run the operating point
-    set deck "* BUFBD_X2 at the start of the rise\n[characterize::model_lines $point]\n.temp [dict get $point temp]\n"
-    append deck ".include $plain\nxdut A Y VDD VSS BUFBD_X2\nvvdd VDD 0 $vdd\nvvss VSS 0 0\nva A 0 $vdd\nvy Y 0 0\n"
-    append deck ".option reltol=1e-6 abstol=1e-16\n.control\nset numdgt=10\nop\n"
+    set lines ""
     set names {}
     foreach name [concat $fingers [list $pass]] {
         set lower [string tolower $name]
-        append deck "let ids_$lower = abs(@n.xdut.$lower.nsg13_hv_pmos\[ids\])\n"
+        append lines "let ids_$lower = abs(@n.xdut.$lower.nsg13_hv_pmos\[ids\])\n"
         lappend names ids_$lower
     }
-    append deck "let output_current = i(vy)\nlet island = v(xdut.island)\n"
+    append lines "let output_current = i(vy)\nlet island = v(xdut.island)\n"
     lappend names output_current island
-    append deck "print [join $names] > values.txt\nquit\n.endc\n.end\n"
+    set deck [bufbd_dc::rise_start_deck "BUFBD_X2 at the start of the rise" \
+        "[characterize::model_lines $point]\n.temp [dict get $point temp]" $plain $vdd $lines $names]
     puts "checks: running BUFBD_X2's operating point at $corner with Y at 0 V and A high"
     flush stdout
     set folder [file join $work slope_op]

@@ -65,21 +65,6 @@ proc pnp::card_gain {path} {
     fail [expr {$inside ? "$path: the card $card has no bf" : "$path holds no card $card"}]
 }
 
-# Split an instance line into its name, nodes and parameters
-proc pnp::instance {line} {
-    set words [regexp -all -inline {\S+} $line]
-    set nodes {}
-    set parameters {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {
-            lappend parameters $word
-        } else {
-            lappend nodes $word
-        }
-    }
-    return [list [lindex $words 0] $nodes $parameters]
-}
-
 # Sum the area (um2) and perimeter (um) of MP's VDD terminals
 proc pnp::emitter_size {device} {
     set area 0.0
@@ -138,7 +123,7 @@ proc pnp::variant {path out form collector gain sizes} {
             }
             set inside 0
         } elseif {$inside && [string match -nocase x* $first]} {
-            lassign [instance $line] name nodes parameters
+            lassign [bufbd_dc::instance $line] name nodes parameters
             lassign $nodes drain gate source bulk model
             set replaced ""
             if {$name in $fingers} {
@@ -282,13 +267,9 @@ proc pnp::gain_agreement {label collector body beta} {
 #   PSP reports each finger's junction currents. Returns both currents.
 proc pnp::sense_check {folder header copy device vdd} {
     variable sense_share
-    set deck "* BUFBD_X2 body current at the start of the rise\n.include $header\n.include $copy\n"
-    append deck "xdut A Y VDD VSS BUFBD_X2\nvvdd VDD 0 $vdd\nvvss VSS 0 0\nva A 0 $vdd\nvy Y 0 0\n"
-    append deck ".option reltol=1e-6 abstol=1e-16\n.control\nset numdgt=10\nop\n"
-    append deck [bufbd_dc::figure_lines $device {A Y VDD VSS}]
-    append deck "let body_current = i(v.xdut.vbody)\n"
+    set lines "[bufbd_dc::figure_lines $device {A Y VDD VSS}]let body_current = i(v.xdut.vbody)\n"
     set names [concat [bufbd_dc::figures $device] body_current]
-    append deck "print [join $names] > values.txt\nquit\n.endc\n.end\n"
+    set deck [bufbd_dc::rise_start_deck "BUFBD_X2 body current at the start of the rise" ".include $header" $copy $vdd $lines $names]
     characterize::write_run $folder $deck
     characterize::run_ngspice $folder
     set values [characterize::read_values [file join $folder values.txt] $names]
@@ -337,12 +318,7 @@ proc pnp::main {arguments} {
     set work [file normalize $work]
     file mkdir $work
     lassign [study::bench_inputs $options $work] header vdd netlist
-    set files [study::split_netlist $netlist [file join $work cells]]
-    foreach {cell prefix} $study::buffers {
-        if {![dict exists $files $cell]} {
-            fail "$netlist holds no subcircuit $cell"
-        }
-    }
+    set files [study::bench_cells $netlist [file join $work cells]]
     set plain [dict get $files BUFBD_X2]
 
     # Size the pnp from MP's VDD terminals and the island's well

@@ -285,6 +285,23 @@ proc study::corner_header {config name path} {
     return [dict get $corner vdd]
 }
 
+# Split a command bench's netlist into one file per cell; returns cell to file
+#   Every study buffer must be there with the ports A Y VDD VSS.
+proc study::bench_cells {netlist folder} {
+    variable buffers
+    set files [split_netlist $netlist $folder]
+    foreach {cell prefix} $buffers {
+        if {![dict exists $files $cell]} {
+            fail "$netlist holds no subcircuit $cell"
+        }
+        set ports [characterize::read_netlist [dict get $files $cell] $cell]
+        if {$ports ne {A Y VDD VSS}} {
+            fail "$netlist: $cell has ports $ports, expected A Y VDD VSS"
+        }
+    }
+    return $files
+}
+
 # Take a command bench's header and netlist from signoff, or write them from the build
 #   Returns the header, the supply and the netlist.
 proc study::bench_inputs {options work} {

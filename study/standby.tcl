@@ -146,16 +146,7 @@ proc standby::main {arguments} {
     lassign [study::bench_inputs $options $work] header vdd netlist
 
     # Split the netlist and check each buffer
-    set files [study::split_netlist $netlist [file join $work cells]]
-    foreach {cell prefix} $study::buffers {
-        if {![dict exists $files $cell]} {
-            fail "$netlist holds no subcircuit $cell"
-        }
-        set ports [characterize::read_netlist [dict get $files $cell] $cell]
-        if {$ports ne {A Y VDD VSS}} {
-            fail "$netlist: $cell has ports $ports, expected A Y VDD VSS"
-        }
-    }
+    set files [study::bench_cells $netlist [file join $work cells]]
     set plain [dict get $files BUFBD_X2]
     set device [bufbd_dc::island_pmos $plain]
     puts "standby: $corner at $vdd V, MP of BUFBD_X2 is [join [dict get $device names] { and }]"
