@@ -57,12 +57,12 @@ circuit.each_device do |device|
   said = "#{class_name} #{device.expanded_name}: #{describe.call(device)}; largest span " \
          "#{volts_text(largest)} V from G to #{worst}, above #{SPAN_LIMIT} V"
   if THIN_OXIDE.include?(class_name)
-    findings << ['lv_overstress', marker_cell.call(box), box, said]
+    findings << ['lv_overstress', cell_at.call(box), box, said]
   elsif THICK_OXIDE.include?(class_name)
     kind = class_name =~ /pmos/ ? 'p' : 'n'
     length = device.parameter('L')
     next unless length < RATED_LENGTH[kind] - LENGTH_TOLERANCE
-    findings << ['hv_short_channel', marker_cell.call(box), box,
+    findings << ['hv_short_channel', cell_at.call(box), box,
                  "#{said}; L #{volts_text(length)} um is below the rated #{format('%.2f', RATED_LENGTH[kind])} um"]
   else
     raise "#{DECK_NAME}: MOS class #{class_name} is neither thin nor thick oxide"
@@ -73,14 +73,17 @@ end
 circuit.each_net do |net|
   next if net_range.key?(net.cluster_id) || !terminal_nets.include?(net.cluster_id)
   box = RBA::DBox.new
+  pieces = RBA::Region.new
   users = []
   net.each_terminal do |reference|
     device = reference.device
     name = device.device_class.terminal_definition(reference.terminal_id).name
-    box += terminal_box.call(device, name)
+    piece = terminal_box.call(device, name)
+    box += piece
+    pieces.insert(piece.to_itype(dbu))
     users << "#{name} of #{device.device_class.name} #{device.expanded_name}"
   end
-  findings << ['unranged_net', marker_cell.call(box), box,
+  findings << ['unranged_net', cells_over.call(pieces), box,
                "net #{net.expanded_name} on #{users.sort.join(', ')} reaches no supply or port"]
 end
 

@@ -242,7 +242,8 @@ proc judge {deck gds top supplies_path template_path} {
     set deck_name [file rootname [file tail $deck]]
     set reports [file join $root build decks reports]
     file mkdir $reports
-    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] $deck_name]
+    set stem [format "%s.%08x.%s.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
+        $top $deck_name]
     set report [file join $reports $stem.lyrdb]
     set log [file join $reports $stem.log]
     file delete -force $report $log

@@ -19,9 +19,12 @@
 #     through MOS sources and drains, resistors, inductors, diodes and taps,
 #     never through gates, bulks, capacitors or bipolar transistors, and never
 #     through a net that has a voltage of its own.
+# A top cell named FLANK_LIBRARY is a library run (scripts/library_run.py):
+# its placed cells stand apart, and each one's PWell is cut to its own
+# bounding box, the PWell that it has in a run on it alone.
 # The deck then uses these names: supplies, domains, circuit, l2n, layout,
 # top_cell, dbu, conductors, supply_nets, tap_links, tied, net_range,
-# range_text, span, net_of, marker_cell, terminal_box and write_report.
+# range_text, span, net_of, cell_at, cells_over, terminal_box and write_report.
 
 require 'set'
 
@@ -83,6 +86,24 @@ $run_mode = 'flat'
 layout_check = RBA::Layout.new
 layout_check.read($input)
 raise "#{DECK_NAME}: #{$input} has no cell #{$top}" unless layout_check.has_cell?($top)
+
+# Find the cells of a library run, which must stand apart
+LIBRARY_TOP = 'FLANK_LIBRARY'
+library_run = $top == LIBRARY_TOP
+library_boxes = []
+if library_run
+  layout_check.cell($top).each_inst do |instance|
+    instance.cell_inst.each_cplx_trans do |trans|
+      library_boxes << layout_check.cell(instance.cell_index).bbox.transformed(trans).to_dtype(layout_check.dbu)
+    end
+  end
+  raise "#{DECK_NAME}: the library run #{$top} places no cell" if library_boxes.empty?
+  apart = RBA::Region.new(library_boxes.map { |box| box.to_itype(layout_check.dbu) }).merged(true, 0)
+  if apart.count != library_boxes.size
+    raise "#{DECK_NAME}: placed cells of the library run #{$top} touch or overlap; scripts/library_run.py places them apart"
+  end
+  puts "#{DECK_NAME}: library run of #{library_boxes.size} cells, each with the PWell of its own bounding box"
+end
 source($input, $top)
 flat
 verbose(false)
@@ -91,6 +112,17 @@ verbose(false)
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/custom_classes.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs
+
+# Cut the PWell of a library run to each placed cell's bounding box
+#   The kit's PWell covers the whole chip but the NWell, so cells placed apart
+#   would share one substrate and one cell's ptap1 would tie them all.
+if library_run
+  footprints = polygon_layer
+  library_boxes.each { |box| footprints.insert(box) }
+  pwell_allowed = pwell_allowed.and(footprints)
+  pwell = pwell.and(footprints)
+  pwell_sub = pwell_sub.and(footprints)
+end
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/mos_derivations.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/rfmos_derivations.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/bjt_derivations.lvs
@@ -333,11 +365,50 @@ def span(first, second)
   [(first[1] - second[0]).abs, (second[1] - first[0]).abs, (first[0] - second[1]).abs, (second[0] - first[1]).abs].max
 end
 
-# Name the placed cell under a marker, or the top cell
-marker_cell = lambda do |box|
-  centre = box.center
-  instance = top_cell.each_inst.find { |candidate| candidate.dbbox.contains?(centre) }
-  instance ? layout.cell(instance.cell_index).name : $top
+# Find the placed top-level cells and the box that each stands on
+#   A placed cell stands on its abutment box (prBoundary) where it has one,
+#   else on its bounding box. A top cell with an abutment box of its own is one
+#   cell judged alone, and every marker is charged to it, not to its subcells.
+boundary_index = layout.find_layer(189, 4)
+placements = []
+one_cell = boundary_index && !top_cell.shapes(boundary_index).is_empty?
+top_cell.each_inst do |instance|
+  next if one_cell
+
+  child = layout.cell(instance.cell_index)
+  own = boundary_index ? child.bbox_per_layer(boundary_index) : RBA::Box.new
+  own = child.bbox if own.empty?
+  instance.cell_inst.each_cplx_trans do |trans|
+    placements << [child, trans, own.transformed(trans), child.bbox.transformed(trans)]
+  end
+end
+
+# Name the placed cell under a point marker (a device terminal's box), or the top cell
+cell_at = lambda do |box|
+  centre = box.center.to_itype(dbu)
+  placement = placements.find { |_cell, _trans, stand, _extent| stand.contains?(centre) }
+  [placement ? placement[0].name : $top]
+end
+
+# Name every placed cell that a marked region overlaps, or the top cell
+#   Where layer is given as [GDS layer, datatype], a placed cell is charged
+#   when its own shapes on that layer overlap the region; otherwise when the
+#   box it stands on does. A region merged across placed cells is so charged
+#   to each of them.
+own_shapes = {}
+cells_over = lambda do |region, layer = nil|
+  index = layer && layout.find_layer(*layer)
+  extent = region.bbox
+  names = placements.select do |cell, trans, stand, bounds|
+    next false unless bounds.overlaps?(extent)
+    if index
+      shapes = (own_shapes[[cell.cell_index, index]] ||= RBA::Region.new(cell.begin_shapes_rec(index)))
+      !region.overlapping(shapes.transformed(trans)).is_empty?
+    else
+      !region.overlapping(RBA::Region.new(stand)).is_empty?
+    end
+  end.map { |cell, _trans, _stand, _bounds| cell.name }.uniq
+  names.empty? ? [$top] : names
 end
 
 # Find the box of one device terminal in um

@@ -5,7 +5,8 @@
 # It defines write_findings, which writes the report database that
 # decks/flank.tcl reads:
 #   write_findings.call(title, description, findings)
-# Each finding is [category, cell name, DBox in um, text]. The categories and
+# Each finding is [category, cell names, DBox in um, text]: one cell name or a
+# list of them, each of which gets an item of its own. The categories and
 # their descriptions come from the '# category NAME description' lines of the
 # deck's own header, and a finding in any other category stops the run. The
 # last line printed, "flank: finished", tells the harness the deck ran to its end.
@@ -26,13 +27,17 @@ write_findings = lambda do |title, description, findings|
     category.description = category_description
     category_ids[name] = category.rdb_id
   end
-  findings.each do |name, cell_name, box, text|
+  count = 0
+  findings.each do |name, cell_names, box, text|
     raise "#{DECK_NAME}: category #{name} is not declared" unless category_ids.key?(name)
-    cell = report_db.cell_by_qname(cell_name) || report_db.create_cell(cell_name)
-    item = report_db.create_item(cell.rdb_id, category_ids[name])
-    item.add_value(box)
-    item.add_value(text)
+    [cell_names].flatten.each do |cell_name|
+      cell = report_db.cell_by_qname(cell_name) || report_db.create_cell(cell_name)
+      item = report_db.create_item(cell.rdb_id, category_ids[name])
+      item.add_value(box)
+      item.add_value(text)
+      count += 1
+    end
   end
   report_db.save($report)
-  puts "flank: finished, #{findings.size} markers"
+  puts "flank: finished, #{count} markers"
 end

@@ -2,7 +2,7 @@
 
 # category floating_well          NWell region that reaches no supply through an ntap1 and carries no waiver
 # category floating_substrate     substrate or isolated PWell region that reaches no supply through a ptap1
-# category waiver_misplaced       waiver shape in a cell not named BUFBD_X2, or one that covers no NWell island
+# category waiver_misplaced       waiver polygon in a cell not named BUFBD_X2, or one that covers no NWell island
 # category waiver_not_body_drive  waived island that no PMOS drives from MP's drain as the body-driven pull-up does
 # category wrong_rail             NWell whose ntap1 is wired to a supply below the highest voltage of a P+ diffusion net inside it
 #
@@ -11,8 +11,9 @@
 # Run it through decks/flank.tcl, which passes
 #   -rd input=GDS -rd top=CELL -rd supplies=FILE -rd report=LYRDB
 # and reads the report. The deck prints "flank: finished" as its last line;
-# an error before it leaves no report. The extraction, the supply nets and the
-# net voltages come from decks/net_voltages.rb.
+# an error before it leaves no report. The extraction, the supply nets, the
+# net voltages and the placed cells that each marker is charged to come from
+# decks/net_voltages.rb. The deck judges only the top cell and what it places.
 
 WAIVER_CELL = 'BUFBD_X2'
 DECK_NAME = 'well_tie'
@@ -30,21 +31,34 @@ end
   raise "well_tie: #{template_path} sets no template(#{name})" unless template.key?(name)
 end
 
-waiver_drw = polygons(template['waiver_layer'], template['waiver_datatype']).merged
+NWELL = [31, 0]    # NWell.drawing
+WAIVER = [template['waiver_layer'], template['waiver_datatype']]
+
+# Split the waiver layer's polygons into waivers and the kit's heat-source markers
+#   FLANK's waiver layer is HeatRes, which Magic also writes over every
+#   resistor body with a text on it. Only polygons are judged, never texts, and a polygon that
+#   overlaps a resistor body, as the kit's LVS rules derive it, is the kit's
+#   heat-source marker: it neither waives an island nor is misplaced.
+resistor_bodies = RBA::Region.new
+[rppd_res, rsil_res, rhigh_res, res_metal1, res_metal2, res_metal3, res_metal4, res_metal5,
+ res_topmetal1, res_topmetal2].each { |body| resistor_bodies += body.data }
+waiver_shapes = polygons(*WAIVER).merged.data
+heat_markers = waiver_shapes.overlapping(resistor_bodies)
+waivers = waiver_shapes.not_overlapping(resistor_bodies)
+puts "well_tie: #{waivers.count} waiver shapes, #{heat_markers.count} heat-source markers over resistors"
 
 findings = []
 
 # Judge each NWell region
 wells = nwell_drw.data.merged.each.map { |polygon| [polygon, net_of.call(nwell_drw, polygon)] }
 islands = wells.reject { |_polygon, net| tied.call(net) }
-waivers = waiver_drw.data
 islands.each do |polygon, net|
   next unless RBA::Region.new(polygon).overlapping(waivers).is_empty?
   box = polygon.bbox.to_dtype(dbu)
-  findings << ['floating_well', marker_cell.call(box), box, "NWell on net #{net.expanded_name}"]
+  findings << ['floating_well', cells_over.call(RBA::Region.new(polygon), NWELL), box, "NWell on net #{net.expanded_name}"]
 end
 
-# Judge the substrate and each isolated PWell, one marker per net
+# Judge the substrate and each isolated PWell, one marker per net and placed cell
 regions = Hash.new { |hash, key| hash[key] = [] }
 pwell.data.merged.each do |polygon|
   net = net_of.call(pwell, polygon)
@@ -53,27 +67,35 @@ end
 regions.each_value do |members|
   net = members.first[1]
   next if tied.call(net)
-  box = members.map { |polygon, _net| polygon.bbox }.reduce(:+).to_dtype(dbu)
-  findings << ['floating_substrate', marker_cell.call(box), box, "PWell on net #{net.expanded_name}"]
+  region = RBA::Region.new(members.map { |polygon, _net| polygon })
+  box = region.bbox.to_dtype(dbu)
+  findings << ['floating_substrate', cells_over.call(region), box, "PWell on net #{net.expanded_name}"]
 end
 
-# Judge each waiver shape on the cell tree
-waiver_index = layout.find_layer(template['waiver_layer'], template['waiver_datatype'])
+# Judge each waiver polygon by the cell that draws it, under the top cell only
+waiver_index = layout.find_layer(*WAIVER)
 if waiver_index
-  layout.each_cell do |cell|
-    next if cell.name == WAIVER_CELL
-    cell.shapes(waiver_index).each do |shape|
-      findings << ['waiver_misplaced', cell.name, shape.dbbox, "waiver drawn in #{cell.name}"]
+  iterator = top_cell.begin_shapes_rec(waiver_index)
+  until iterator.at_end?
+    shape = iterator.shape
+    cell = iterator.cell
+    if !shape.is_text? && cell.name != WAIVER_CELL
+      polygon = shape.polygon.transformed(iterator.trans)
+      if RBA::Region.new(polygon).overlapping(resistor_bodies).is_empty?
+        box = polygon.bbox.to_dtype(dbu)
+        findings << ['waiver_misplaced', cell_at.call(box), box, "waiver drawn in #{cell.name}"]
+      end
     end
+    iterator.next
   end
 end
 
-# Judge each flattened waiver shape against the islands
+# Judge each flattened waiver polygon against the islands
 island_region = RBA::Region.new(islands.map { |polygon, _net| polygon })
 waivers.each do |polygon|
   next unless island_region.overlapping(RBA::Region.new(polygon)).is_empty?
   box = polygon.bbox.to_dtype(dbu)
-  findings << ['waiver_misplaced', marker_cell.call(box), box, 'waiver over no NWell island']
+  findings << ['waiver_misplaced', cells_over.call(RBA::Region.new(polygon), WAIVER), box, 'waiver over no NWell island']
 end
 
 # Judge the drive of each waived island
@@ -98,7 +120,8 @@ islands.each do |polygon, net|
   end
   next if driven
   box = polygon.bbox.to_dtype(dbu)
-  findings << ['waiver_not_body_drive', marker_cell.call(box), box, "island on net #{net.expanded_name}"]
+  findings << ['waiver_not_body_drive', cells_over.call(RBA::Region.new(polygon), NWELL), box,
+               "island on net #{net.expanded_name}"]
 end
 
 # Judge the rail of each NWell that an ntap1 ties to a supply
@@ -113,7 +136,7 @@ wells.each do |polygon, net|
   highest = ranged.max_by { |diffusion_net| net_range[diffusion_net.cluster_id][1] }
   next unless highest && net_range[highest.cluster_id][1] > supplies[rail] + LIMIT_TOLERANCE
   box = polygon.bbox.to_dtype(dbu)
-  findings << ['wrong_rail', marker_cell.call(box), box,
+  findings << ['wrong_rail', cells_over.call(RBA::Region.new(polygon), NWELL), box,
                "NWell on net #{net.expanded_name} tied to #{rail} (#{volts_text(supplies[rail])} V) holds P+ " \
                "diffusion on net #{highest.expanded_name} (#{range_text.call(highest)})"]
 end

@@ -29,11 +29,22 @@ You run a deck on one GDS and one top cell with a supplies file:
 The harness checks its inputs, runs ``klayout -b -r`` on the deck and reads
 the report database with tDOM (Debian package ``tdom``). It prints its
 progress, the deck's time and one line for each marker, with the category,
-the placed cell under the marker and the marker's centre in um:
+the placed cell that the marker is charged to and the marker's centre in um:
 
 .. code-block:: text
 
    flank: floating_well in INV_X1 at (1.920, 5.090) NWell on net $9
+
+A deck judges only the top cell and the cells that it places, never another
+cell of the same file. When the top cell has an abutment box (prBoundary,
+189/4) of its own, it is one cell judged alone, and every marker is charged to
+it. Otherwise each marker is charged to the cells that the top cell places
+directly: a marker of one device to the cell whose abutment box (or bounding
+box, for a cell without one) holds the device, and a region merged across
+placed cells, such as a band that floats across three abutted cells, to every
+placed cell whose own shapes on the region's layer overlap it, one line for
+each. The substrate, which no cell draws, is charged to every placed cell
+whose box it overlaps.
 
 The exit status gives the verdict.
 
@@ -79,8 +90,9 @@ a plain decimal number, so ``0.`` reaches the deck as ``0.0``, and it refuses
 ``Inf`` and ``NaN``. The deck itself refuses
 a value that it needs and the template lacks, and a length off the GDS
 database grid. The report and KLayout's
-log are kept in ``build/decks/reports/``, named after the GDS and the deck, so
-you can open the report in KLayout's marker browser. The device-class deck's
+log are kept in ``build/decks/reports/``, named after the GDS, the top cell
+and the deck, so two runs on one GDS with different top cells never share a
+report, and you can open the report in KLayout's marker browser. The device-class deck's
 log also lists the spans of every MOS.
 
 The supplies file
@@ -204,11 +216,13 @@ The well-tie deck
        shape.
    * - ``floating_substrate``
      - A substrate or isolated PWell net that reaches no supply through a
-       ptap1, one marker for each net.
+       ptap1, one marker for each net and placed cell.
    * - ``waiver_misplaced``
-     - A waiver shape drawn in a cell not named BUFBD_X2, judged on the cell
-       tree before flattening, or a flattened waiver shape that overlaps no
-       NWell island. An island is an NWell region that reaches no supply.
+     - A waiver polygon drawn in a cell not named BUFBD_X2, judged on the
+       top cell's tree before flattening, or a flattened waiver polygon that
+       overlaps no NWell island. An island is an NWell region that reaches
+       no supply. Texts on the waiver layer are never judged, and neither is
+       the kit's heat-source marker (see "The waiver layer").
    * - ``waiver_not_body_drive``
      - A waived island that is not driven as BUFBD_X2's pull-up drives it.
        The island must hold a PMOS (MP) whose bulk is the island's net, and a
@@ -222,9 +236,10 @@ The well-tie deck
        ntap1 wired to the wrong rail.
 
 A waiver covers an island only where the two overlap, and a waiver that
-shares no more than an edge with an island covers nothing. A marker of a
-waiver drawn in the wrong cell gives its place in that cell's own
-coordinates, and every other marker in the top cell's.
+shares no more than an edge with an island covers nothing. Every marker
+gives its place in the top cell's coordinates; a waiver drawn in the wrong
+cell gives one marker for each placement of that cell, and its text names
+the cell that draws it.
 
 A cut from TP's source to the island's ntap1 leaves the island with no drive
 and gives ``waiver_not_body_drive``. A waiver never hides a floating well that
@@ -390,6 +405,17 @@ datatype from ``template(waiver_layer)`` and ``template(waiver_datatype)`` in
 The layout rules define HeatRes as the heat-source marker of resistors, so a
 thermal tool that reads HeatRes must skip FLANK's cells.
 
+HeatRes is also the kit's own marker. The kit's Magic technology writes it
+over every resistor body (its cifout has ``layer HEATRES nres,pres,xres``)
+with a text on it, and the clamp cells inside sg13g2_IOPadAnalog carry it.
+The well-tie deck judges only the polygons of the waiver layer. A polygon
+that overlaps a resistor body, as the kit's LVS rules derive one (an rppd,
+rsil or rhigh body, or a metal resistor), is the kit's heat-source marker:
+it neither waives an island nor counts as ``waiver_misplaced``, so an NWell
+island under a resistor's HeatRes still gives ``floating_well``. The deck's
+log gives the count of each kind. A waiver polygon that touches a heat
+marker merges with it and is taken for one; no FLANK cell draws a resistor.
+
 Abutment arrays
 ---------------
 
@@ -415,9 +441,10 @@ arrays in ``build/decks/arrays/``:
 Every array has a second row mirrored across VSS below the first. With a TAP
 at each end, both halves of a band that is cut inside C are still tied, so the
 arrays with a TAP at one end only find that cut. The top cell of every array
-is ``WELL_ARRAY``, and the builder copies each placed cell's labels into it,
-supplies under their own names and other pins as ``NAME_N``, where N counts
-the placed cells from 1 (``A_2`` is A of the second cell).
+is ``WELL_ARRAY``, and the builder copies each placed cell's own labels into
+it under their own names. Two placed INV_X1 cells give two nets labelled
+``A``; the decks keep them apart, because they join nets by shapes only, and
+a supplies file's domain lines apply to each by its pin name.
 
 ``make decks`` builds the arrays and runs all three decks on every array of
 every row cell, the device-class and template decks on every cell alone, and
@@ -427,6 +454,58 @@ cells. FLANK's own cells must give no finding, and ``make test`` runs the same
 stage and prints its time. ``scripts/decks.sh -only ARRAY`` runs the three
 decks on one array and the two on each cell that it names, which is what the
 proofs run.
+
+Library runs
+------------
+
+You judge a whole library in one KLayout run per deck, not one per cell.
+``scripts/library_run.py`` writes one GDS that places every cell apart, 10 um
+between bounding boxes, in rows under the top cell ``FLANK_LIBRARY``, lifts
+each placed cell's own labels as the arrays do, and lists each cell's origin
+in a text file beside the GDS:
+
+.. code-block:: sh
+
+   $PYTHON_EXE scripts/library_run.py build/decks/stdcell.gds \
+       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+   tclsh decks/flank.tcl decks/well_tie.lvs build/decks/stdcell.gds \
+       FLANK_LIBRARY decks/supplies/sg13g2_stdcell.tcl
+
+A source given as a GDS places every top cell of that file; ``GDS:CELL,CELL``
+places the named cells only. The builder refuses a source that it cannot
+read, a cell that the file lacks, a cell given twice and a cell name that two
+sources define, because a merged read would join the two cells.
+
+A library run must give every cell the verdict that it gets alone. Cells
+placed apart share no metal and no NWell, but the kit's LVS rules derive the
+PWell from the whole chip's extent, so every cell would share one substrate
+and one cell's ptap1 would tie them all. The LVS decks therefore take a top
+cell named ``FLANK_LIBRARY`` as a library run: they cut the PWell to each
+placed cell's bounding box, which is the PWell that the cell has in a run on
+it alone, and refuse the run when two placed cells touch or overlap. A
+tapless cell among tapped ones keeps its ``floating_substrate``. The
+template deck needs no such step, because it judges each placed cell on its
+own shapes and finds no abutment between cells placed apart.
+
+``decks/supplies/sg13g2_stdcell.tcl`` gives the kit's standard cells their
+1.2 V core supply, and ``decks/supplies/sg13g2_io.tcl`` gives the IO pads
+iovdd at 3.3 V and vdd at 1.2 V, with domain lines that put ``c2p``,
+``c2p_en`` and ``p2c`` in the vdd domain.
+
+``tests/test_library_run.tcl`` builds two libraries and judges each cell
+both ways. The first holds FLANK's TAP, INV_X1, BUFBD_X2 and BUF_X3 and the
+kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1, sg13g2_tiehi and
+sg13g2_decap_4, judged by all three decks with FLANK's supplies file, so the
+kit's thin-oxide cells give ``lv_overstress`` at 3.3 V and the template deck
+finds them off FLANK's template. The second holds sg13g2_IOPadOut4mA, which
+has ``c2p``, and sg13g2_IOPadAnalog, whose clamps carry HeatRes, judged by
+the two LVS decks with the IO supplies file. For every cell and deck, the
+markers charged to the cell in the library run must equal those of its run
+alone, with the same category and text (unnamed nets such as ``$60`` read as
+``$``) and the same place less the cell's origin, within 1.5 nm because the
+harness prints centres to 1 nm. The test also requires INV_X1's
+``floating_substrate`` in both runs, no ``waiver_misplaced`` on either pad,
+and the domain line of ``c2p`` applied in the IO library run.
 
 Proofs
 ------
@@ -517,7 +596,14 @@ category, the arrays with a band cut inside a cell, the waiver cases, the
 ``wrong_rail`` cases (a rail 10 mV low and one equal to VDD, the highest P+
 net being a supply and then a port, and a band tied to two rails in both
 orders of the supplies file) and every way in which the harness must refuse
-to judge.
+to judge. It also holds a band and a substrate merged across three abutted
+tapless cells, which must be charged to all three; two top cells of one GDS
+judged side by side, one clean and one floating, each under its own report;
+HeatRes and its text over an rppd (clean), the same HeatRes with the
+resistor removed (``waiver_misplaced``) and an untied NWell under the
+resistor's HeatRes (``floating_well``); and two library runs, one whose
+cells abut, which the decks refuse, and one whose TAP and INV_X1 stand 1 nm
+apart, where INV_X1 keeps its ``floating_substrate``.
 
 ``tests/test_device_class.tcl`` holds case A, a grounded-gate sg13_lv NMOS
 on INV_X1's input drawn in layout and schematic, which the kit's LVS matches
@@ -594,3 +680,35 @@ after its tests had been written:
    * - template
      - 0.038
      - 0.020
+
+A library run costs one KLayout start for the whole library. Each deck's
+library run of all 84 cells of sg13g2_stdcell (``scripts/library_run.py``,
+supplies ``decks/supplies/sg13g2_stdcell.tcl``) was timed against the kit's
+``run_drc.py`` on the same GDS and top cell (``--no_density --mp=1
+--density_thr=1``, main and extra rules), five runs each after one warm-up,
+taken in turn on one core, on 2026-12-20 with the decks of the commit that
+adds ``scripts/library_run.py``. The median ratios (deck over kit DRC) are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15
+
+   * - Deck
+     - Wall time
+     - CPU time
+   * - well-tie
+     - 0.081
+     - 0.081
+   * - device-class
+     - 0.130
+     - 0.130
+   * - template
+     - 0.040
+     - 0.036
+
+Every ratio is below the plan's 0.25. The template deck ran with FLANK's own
+template, against which every kit cell has findings (1,381 markers); the
+kit's own template for sg13g2_stdcell comes with the kit findings. The kit's
+DRC ran to its end each time and reported one ``pSD.k`` marker (minimum pSD
+area) on a 0.62 um by 0.36 um piece of pSD at one cell's edge, so its exit
+status was 1.

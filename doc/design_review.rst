@@ -345,27 +345,45 @@ Later rounds of the plan's review
      - The well-tie deck's waiver check walks every cell of the GDS file,
        not only the cells under the top cell.
      - medium
-     - Every deck will judge only the top cell and the cells that it places.
-     - Open, step 10.
+     - Fixed. The check walks the top cell's tree only, with each placed
+       shape in the top cell's coordinates. No deck reads a cell that the
+       top cell does not place, and each marker names the placed top-level
+       cell, or the top cell itself when it has an abutment box of its own.
+     - The cases ``pad_no_waiver_alone`` and ``clamps_no_waiver_alone`` of
+       ``tests/test_library_run.tcl``: sg13g2_IOPadOut4mA and
+       sg13g2_IOPadAnalog judged alone on ``sg13g2_io.gds`` give no
+       ``waiver_misplaced``.
    * - 23
      - Magic writes a text on HeatRes over each resistor, and the deck counts
        it as a waiver shape.
      - medium
-     - Only polygons on the waiver layer will be judged.
-     - Open, step 10.
+     - Fixed. Only polygons on the waiver layer are judged, and a polygon
+       that overlaps a resistor body, as the kit's LVS rules derive it, is
+       the kit's heat-source marker: it neither waives an island nor is
+       misplaced.
+     - The cases ``heat_resistor``, ``heat_no_resistor`` and
+       ``heat_over_island`` of ``tests/test_well_tie.tcl`` (HeatRes and its
+       text over an rppd), and ``clamps_no_waiver_library``.
    * - 24
      - Lifting renames pins such as ``c2p`` to ``c2p_1``, so domain lines no
        longer apply in a library run.
      - medium
-     - The builder will keep each lifted label's original pin name.
-     - Open, step 10.
+     - Fixed. ``scripts/well_arrays.py`` lifts every label under its own
+       name, and ``scripts/library_run.py`` uses the same lifting.
+     - The case ``io_domain_lines`` and the agreement of
+       sg13g2_IOPadOut4mA in ``tests/test_library_run.tcl``; the case
+       ``builder_labels`` of ``tests/test_well_tie.tcl``.
    * - 25
      - A pad's guard ring is tied beside some neighbours and floats beside
        others, and a region merged across pads is charged to one cell only.
      - medium
-     - Fixed segments by name, and a merged marker charged to every placed
-       cell that it overlaps.
-     - Open, step 10.
+     - A merged marker is charged to every placed cell whose own shapes on
+       the marker's layer overlap it (the box that the cell stands on for
+       the substrate): fixed. The pad segments by name: open, release-plan
+       step 10, ``plan:deck:kit_findings``.
+     - The cases ``merged_band`` and ``floating_substrate`` of
+       ``tests/test_well_tie.tcl``. The segment table of the kit findings
+       is not built yet.
 
 Cases from the second review
 ----------------------------

@@ -34,13 +34,11 @@ for cell in "$@"; do
     [ -s "build/gds/$cell.gds" ] || fail "build/gds/$cell.gds is missing; run make first"
     gds+=("build/gds/$cell.gds")
 done
-names=$(awk '$1 == "supply" { print $2 }' "$supplies" | paste -sd, -)
-[ -n "$names" ] || fail "$supplies names no supply"
 
 # Build the arrays
 rm -rf "$arrays" "$runs"
 mkdir -p "$arrays" "$runs"
-"$PYTHON_EXE" scripts/well_arrays.py "$arrays" "$names" "$tap" "$end" "${gds[@]}" \
+"$PYTHON_EXE" scripts/well_arrays.py "$arrays" "$tap" "$end" "${gds[@]}" \
     || fail "well_arrays.py could not build the arrays"
 
 # List the targets: deck, GDS and top cell

@@ -2,17 +2,16 @@
 
 """Writes, for each row cell, the arrays in which the well-tie deck judges it.
 
-    python well_arrays.py OUT_DIR SUPPLIES TAP END CELL.gds...
+    python well_arrays.py OUT_DIR TAP END CELL.gds...
 
-SUPPLIES is a comma-separated list of supply net names (VDD,VSS). TAP names
-the tap cell and END the cell that closes a row without a tap (INV_X1); both
-must be among the GDS files. Each cell C gets six arrays in OUT_DIR:
-TAP-C-TAP, TAP-C-END and END-C-TAP, each as drawn and with every cell
-flipped in x, and each with a second row mirrored across VSS below the first.
-The top cell of each is WELL_ARRAY. Every placed cell's labels are copied to
-the top cell, supplies under their own name and other pins as NAME_N, where N
-counts the placed cells from 1, so that the deck still finds each net after
-flattening.
+TAP names the tap cell and END the cell that closes a row without a tap
+(INV_X1); both must be among the GDS files. Each cell C gets six arrays in
+OUT_DIR: TAP-C-TAP, TAP-C-END and END-C-TAP, each as drawn and with every
+cell flipped in x, and each with a second row mirrored across VSS below the
+first. The top cell of each is WELL_ARRAY. Every placed cell's own labels are
+copied to the top cell under their own names, so that the decks still find
+each net after flattening and a supplies file's domain lines apply by pin
+name. scripts/library_run.py shares the label lifting.
 Exit status 0 means every array was written; anything else fails.
 """
 
@@ -66,6 +65,12 @@ def cell_labels(layout, cell):
     return labels
 
 
+def lift_labels(layout, top, cell, transform):
+    """Copies the cell's own labels, placed by transform, to the top cell under their own names."""
+    for index, text in cell_labels(layout, cell):
+        top.shapes(index).insert(text.transformed(transform.to_itrans(layout.dbu)))
+
+
 def placement(x, width, flipped, mirrored):
     # Flip about the cell's own vertical centre line, mirror across VSS at y = 0
     if flipped:
@@ -73,43 +78,35 @@ def placement(x, width, flipped, mirrored):
     return db.DCplxTrans(1.0, 0.0, mirrored, x, 0.0)
 
 
-def place_rows(layout, cells, supplies, flipped=False):
+def place_rows(layout, cells, flipped=False):
     """Places the cells in a row as drawn and again mirrored across VSS in a new
     top cell, with every placed cell's labels copied to it; returns the top cell."""
     top = layout.create_cell(TOP)
-    number = 0
     for mirrored in (False, True):
         x = 0.0
         for cell in cells:
             width = cell_width(layout, cell)
             transform = placement(x, width, flipped, mirrored)
             top.insert(db.DCellInstArray(cell.cell_index(), transform))
-            number += 1
-
-            # Copy the labels, numbering every pin that is not a supply
-            for index, text in cell_labels(layout, cell):
-                label = text.string if text.string in supplies else f"{text.string}_{number}"
-                placed = text.transformed(transform.to_itrans(layout.dbu))
-                placed.string = label
-                top.shapes(index).insert(placed)
+            lift_labels(layout, top, cell, transform)
             x += width
     return top
 
 
-def write_array(path, sources, names, flipped, supplies):
+def write_array(path, sources, names, flipped):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = read_cells(layout, sorted({sources[name] for name in names}))
-    place_rows(layout, [cells[name] for name in names], supplies, flipped)
+    place_rows(layout, [cells[name] for name in names], flipped)
     layout.write(path)
 
 
 def main(arguments):
-    if len(arguments) < 5:
+    if len(arguments) < 4:
         print(__doc__, file=sys.stderr)
         return 2
-    out_dir, supplies, tap, end = arguments[0], [name.strip() for name in arguments[1].split(",")], arguments[2], arguments[3]
-    paths = arguments[4:]
+    out_dir, tap, end = arguments[0], arguments[1], arguments[2]
+    paths = arguments[3:]
 
     # Name the cells once to check the tap and end cells are given
     layout = db.Layout()
@@ -127,7 +124,7 @@ def main(arguments):
             names = [{"tap": tap, "end": end, "cell": cell}[role] for role in roles]
             for flipped in (False, True):
                 path = os.path.join(out_dir, f"{cell}.{label}{'.flipped' if flipped else ''}.gds")
-                write_array(path, sources, names, flipped, supplies)
+                write_array(path, sources, names, flipped)
                 count += 1
     print(f"well_arrays: wrote {count} arrays of {len(cells)} cells into {out_dir}")
     return 0

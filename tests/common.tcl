@@ -154,11 +154,11 @@ proc judge_refusal {pattern status output} {
 }
 
 # Name the report and log of a harness run, without their extensions
-#   The harness names them after the GDS, a CRC of its full path and the deck.
-proc report_stem {deck gds} {
+#   The harness names them after the GDS, a CRC of its full path, the top cell and the deck.
+proc report_stem {deck gds top} {
     global root
-    set stem [format "%s.%08x.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
-        [file rootname [file tail $deck]]]
+    set stem [format "%s.%08x.%s.%s" [file rootname [file tail $gds]] [zlib crc32 [file normalize $gds]] \
+        $top [file rootname [file tail $deck]]]
     return [file join $root build decks reports $stem]
 }
 
@@ -174,9 +174,9 @@ namespace eval queued {
 # Run queued commands a few at a time and judge each one as it ends
 #   label starts each progress line and prefix each case name. runs holds a
 #   name, a command, a report stem and a judge for each run. Two runs with one
-#   stem never overlap, because the harness names its report after the GDS and
-#   the deck only, and an empty stem is free. The judge is called with the exit
-#   status and the output and returns the problems.
+#   stem never overlap, because the harness names its report after the GDS,
+#   the top cell and the deck, and an empty stem is free. The judge is called
+#   with the exit status and the output and returns the problems.
 proc run_queued {label prefix runs most_runs} {
     set queued::label $label
     set queued::prefix $prefix

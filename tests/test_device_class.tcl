@@ -176,7 +176,7 @@ proc supplies_path {name} {
 # Queue a harness run
 proc queue_harness {name case_deck gds top supplies judge} {
     global runs harness reports
-    set stem [report_stem $case_deck $gds]
+    set stem [report_stem $case_deck $gds $top]
     dict set reports $stem 1
     lappend runs $name [list [info nameofexecutable] $harness $case_deck $gds $top [supplies_path $supplies]] \
         $stem $judge
@@ -191,7 +191,7 @@ lappend runs case_a_kit_lvs [list $python $kit_lvs --layout=[file join $gds_dir 
 foreach {name gds top supplies expected categories requirements} $deck_cases {
     set path [file join $gds_dir $gds.gds]
     queue_harness $name $deck $path $top $supplies \
-        [list judge_deck $expected $categories $requirements [report_stem $deck $path].log]
+        [list judge_deck $expected $categories $requirements [report_stem $deck $path $top].log]
 }
 foreach {name case_deck gds top supplies pattern} $refusals {
     queue_harness $name $case_deck [file join $gds_dir $gds.gds] $top $supplies [list judge_refusal $pattern]

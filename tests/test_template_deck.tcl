@@ -263,7 +263,7 @@ proc queue_harness {name case_deck gds top copy judge} {
     global runs harness supplies templates
     set options [expr {$copy eq "none" ? {} : [list -template [dict get $templates $copy]]}]
     lappend runs $name [list [info nameofexecutable] $harness {*}$options $case_deck $gds $top $supplies] \
-        [report_stem $case_deck $gds] $judge
+        [report_stem $case_deck $gds $top] $judge
 }
 
 # Queue every harness run

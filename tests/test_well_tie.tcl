@@ -24,11 +24,12 @@ draw_cases well_tie $python $case_dir $gds_dir $scratch_root
 
 # List the deck cases: name, exit status, the categories it must print and no other, and a check on its markers
 #   A marker check is count N, right_of X or left_of X, where X is where the band cut is in the array,
-#   or names PATTERN, which every marker's text must match.
+#   names PATTERN, which every marker's text must match, or cells LIST, the placed cells that each
+#   printed category must be charged to.
 set deck_cases {
     floating_well                1 floating_well          {}
     floating_well_twin           0 {}                     {}
-    floating_substrate           1 floating_substrate     {count 1}
+    floating_substrate           1 floating_substrate     {cells {BUF_X2 TAP}}
     floating_substrate_twin      0 {}                     {}
     waiver_misplaced             1 waiver_misplaced       {}
     waiver_misplaced_twin        0 {}                     {}
@@ -57,7 +58,18 @@ set deck_cases {
     wrong_rail_port              1 wrong_rail             {names {*tied to VDD (3.3 V)*on net Y*(0 to 3.4 V)}}
     wrong_rail_two_rails         1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
     wrong_rail_two_rails_swapped 1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
+    merged_band                  1 {floating_well floating_substrate} {cells {BUF_X2 BUF_X3 INV_X1}}
+    two_tops_tapped              0 {}                     {}
+    two_tops_bare                1 {floating_well floating_substrate} {cells INV_X1}
+    heat_resistor                0 {}                     {}
+    heat_no_resistor             1 waiver_misplaced       {count 2}
+    heat_over_island             1 floating_well          {cells RPPD_CELL}
+    library_apart                1 {floating_well floating_substrate} {cells INV_X1}
 }
+
+# Judge two top cells of one GDS side by side, each under its own report
+set own_tops {two_tops_tapped {two_tops TAPPED} two_tops_bare {two_tops BARE}
+    library_apart {library_apart FLANK_LIBRARY}}
 
 # Give the wrong-rail cases their own supplies
 #   Each case has a GDS of its own, because the harness names a report after the GDS and the deck.
@@ -96,13 +108,14 @@ set refusals [list \
     report_undeclared_category $stand_in "" WELL_ARRAY $supplies {*has the undeclared category 'stray'*} \
     report_no_box $stand_in "" WELL_ARRAY $supplies {*(first) has no box*} \
     klayout_status $stand_in "" WELL_ARRAY $supplies {*klayout exited with status 3*} \
+    library_touching $deck "" FLANK_LIBRARY $supplies {*placed cells of the library run FLANK_LIBRARY touch or overlap*} \
 ]
 
 # Queue a harness run under its report's stem
 proc queue_harness {name arguments judge} {
     global runs harness
-    lassign $arguments case_deck gds
-    lappend runs $name [list [info nameofexecutable] $harness {*}$arguments] [report_stem $case_deck $gds] $judge
+    lassign $arguments case_deck gds top
+    lappend runs $name [list [info nameofexecutable] $harness {*}$arguments] [report_stem $case_deck $gds $top] $judge
 }
 
 # Queue every harness run; the clean stand-in runs its own deck
@@ -110,7 +123,9 @@ set runs {}
 foreach {name expected categories check} $deck_cases {
     set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
     set run_supplies [expr {[dict exists $own_supplies $name] ? [dict get $own_supplies $name] : $supplies}]
-    queue_harness $name [list $case_deck [file join $gds_dir $name.gds] WELL_ARRAY $run_supplies] \
+    lassign [expr {[dict exists $own_tops $name] ? [dict get $own_tops $name] : [list $name WELL_ARRAY]}] \
+        case_gds case_top
+    queue_harness $name [list $case_deck [file join $gds_dir $case_gds.gds] $case_top $run_supplies] \
         [list judge_markers $expected $categories $check]
 }
 foreach {name case_deck gds top case_supplies pattern} $refusals {
@@ -120,12 +135,12 @@ foreach {name case_deck gds top case_supplies pattern} $refusals {
     queue_harness $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
 }
 
-# Read the marker lines of a harness run; returns a list of {category x y text}
+# Read the marker lines of a harness run; returns a list of {category x y text cell}
 proc markers {output} {
     set found {}
     foreach line [split $output "\n"] {
-        if {[regexp {^flank: (\w+) in \S+ at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category x y text]} {
-            lappend found [list $category $x $y $text]
+        if {[regexp {^flank: (\w+) in (\S+) at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category cell x y text]} {
+            lappend found [list $category $x $y $text $cell]
         }
     }
     return $found
@@ -153,6 +168,17 @@ proc judge_markers {expected categories check status output} {
             foreach marker $found {
                 if {![string match $value [lindex $marker 3]]} {
                     lappend problems "marker '[lindex $marker 3]' does not match '$value'"
+                }
+            }
+        }
+        cells {
+            foreach category $printed {
+                set charged [lsort -unique [lmap marker $found {
+                    if {[lindex $marker 0] ne $category} continue
+                    lindex $marker 4
+                }]]
+                if {$charged ne [lsort $value]} {
+                    lappend problems "$category is charged to {$charged}, expected {[lsort $value]}"
                 }
             }
         }
@@ -189,9 +215,9 @@ proc run_builder {name arguments} {
 # Refuse a missing input GDS, a missing TAP cell and a GDS with two top cells
 set two_tops [file join $gds_dir two_top_cells.gds]
 foreach {name arguments pattern} [list \
-    builder_missing_gds [list VDD,VSS TAP INV_X1 {*}$cells $missing.gds] "*cannot read $missing.gds*" \
-    builder_missing_tap [list VDD,VSS TAP INV_X1 [lindex $cells 1]] {*no tap cell TAP among the inputs*} \
-    builder_two_top_cells [list VDD,VSS TAP INV_X1 $two_tops [lindex $cells 1]] "*$two_tops has no single top cell*" \
+    builder_missing_gds [list TAP INV_X1 {*}$cells $missing.gds] "*cannot read $missing.gds*" \
+    builder_missing_tap [list TAP INV_X1 [lindex $cells 1]] {*no tap cell TAP among the inputs*} \
+    builder_two_top_cells [list TAP INV_X1 $two_tops [lindex $cells 1]] "*$two_tops has no single top cell*" \
 ] {
     lassign [run_builder $name $arguments] status said
     report_case well_tie $name [expect_refusal $status $said $pattern]
@@ -220,15 +246,15 @@ for path in sys.argv[1:]:
     print(path.split("/")[-1], " ".join(sorted(pins)), supplies)
 }
 
-# Number the pins by placed cell, counting across both rows
+# Lift every placed cell's pins under their own names, in both rows
 puts "test_well_tie: case builder_labels"
 set arrays [file join $scratch_root builder_labels]
-lassign [run_builder builder_labels [list VDD,VSS TAP INV_X1 {*}$cells]] status said
+lassign [run_builder builder_labels [list TAP INV_X1 {*}$cells]] status said
 set expected_labels {
-    INV_X1.tap_cell_tap.gds {A_2@1.44,2.94 A_5@1.44,-2.94 Y_2@2.40,2.94 Y_5@2.40,-2.94} 12
-    INV_X1.tap_cell_tap.flipped.gds {A_2@2.40,2.94 A_5@2.40,-2.94 Y_2@1.44,2.94 Y_5@1.44,-2.94} 12
-    INV_X1.end_cell_tap.gds {A_1@0.48,2.94 A_2@2.40,2.94 A_4@0.48,-2.94 A_5@2.40,-2.94
-        Y_1@1.44,2.94 Y_2@3.36,2.94 Y_4@1.44,-2.94 Y_5@3.36,-2.94} 12
+    INV_X1.tap_cell_tap.gds {A@1.44,2.94 A@1.44,-2.94 Y@2.40,2.94 Y@2.40,-2.94} 12
+    INV_X1.tap_cell_tap.flipped.gds {A@2.40,2.94 A@2.40,-2.94 Y@1.44,2.94 Y@1.44,-2.94} 12
+    INV_X1.end_cell_tap.gds {A@0.48,2.94 A@2.40,2.94 A@0.48,-2.94 A@2.40,-2.94
+        Y@1.44,2.94 Y@3.36,2.94 Y@1.44,-2.94 Y@3.36,-2.94} 12
 }
 set problems {}
 if {$status != 0} {

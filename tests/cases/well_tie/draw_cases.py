@@ -9,7 +9,6 @@ import klayout.db as db
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import well_arrays  # noqa: E402
-SUPPLIES = ("VDD", "VSS")
 LAYERS = {
     "activ": (1, 0),
     "poly": (5, 0),
@@ -23,6 +22,9 @@ LAYERS = {
     "thick_oxide": (44, 0),
     "text": (63, 0),
     "boundary": (189, 4),
+    "salblock": (28, 0),
+    "extblock": (111, 0),
+    "polyres": (128, 0),
 }
 
 # Cases that only the harness judges, each a copy of the clean TAP-INV_X1-TAP array
@@ -77,12 +79,17 @@ def clear(cell, layer, x1, y1, x2, y2):
 
 def place_rows(layout, cells, labels=True, dropped=()):
     """Places the cells as scripts/well_arrays.py does, then removes every
-    top-level label, or those named in dropped."""
-    top = well_arrays.place_rows(layout, cells, SUPPLIES)
+    top-level label, or those named in dropped: a name, which drops every
+    label of that name, or (name, x, y), which drops the one at that point."""
+    top = well_arrays.place_rows(layout, cells)
     for layer_index in layout.layer_indexes():
         shapes = top.shapes(layer_index)
         for shape in list(shapes.each()):
-            if shape.is_text() and (not labels or shape.text.string in dropped):
+            if not shape.is_text():
+                continue
+            text = shape.dtext
+            placed = (text.string, round(text.x, 3), round(text.y, 3))
+            if not labels or text.string in dropped or placed in dropped:
                 shapes.erase(shape)
     return top
 
@@ -249,12 +256,13 @@ def no_vss_label(layout):
 
 
 def dropped_pin(layout):
-    place_rows(layout, tap_row(layout, "INV_X1"), dropped=("A_2",))
+    # Drop the label of A of the upper row's INV_X1
+    place_rows(layout, tap_row(layout, "INV_X1"), dropped=(("A", 1.44, 2.94),))
 
 
 def pin_wired(layout):
-    # Drop the first INV_X1's A label and wire its pin in the top cell instead
-    top = place_rows(layout, tap_row(layout, "INV_X1"), dropped=("A_2",))
+    # Drop the upper INV_X1's A label and wire its pin in the top cell instead
+    top = place_rows(layout, tap_row(layout, "INV_X1"), dropped=(("A", 1.44, 2.94),))
     draw(top, "metal1", 0.96 + 0.37, 2.375, 0.96 + 0.59, 3.505)
 
 
@@ -308,6 +316,64 @@ def isolated_pwell(tied):
     def case(layout):
         place_rows(layout, tap_row(layout, "INV_X1") + [isolated_pwell_cell(layout, tied)])
     return case
+
+
+# Regions merged across placed cells and reports of two top cells of one GDS
+def merged_band(layout):
+    # Abut three tapless cells, so that each row's band and the substrate float across all three
+    place_rows(layout, [load(layout, "BUF_X2"), load(layout, "INV_X1"), load(layout, "BUF_X3")])
+
+
+def two_tops(layout):
+    # Write the tapped row as TAPPED and INV_X1 alone, untapped, as BARE, both top cells
+    row = tap_row(layout, "INV_X1")
+    layout.rename_cell(place_rows(layout, row).cell_index(), "TAPPED")
+    layout.rename_cell(place_rows(layout, [row[1]]).cell_index(), "BARE")
+
+
+# The kit's heat-source marker: HeatRes over a resistor body
+def rppd_cell(layout, resistor=True, island=False):
+    """Draws an rppd, as the kit's LVS rules derive one, under a HeatRes polygon
+    and the text that Magic writes on it; without its resistor only the HeatRes
+    shapes are left, and island draws an untied NWell under the resistor."""
+    cell = layout.create_cell("RPPD_CELL")
+    if resistor:
+        draw(cell, "poly", 0.0, 0.0, 4.0, 0.5)
+        draw(cell, "psd", -0.2, -0.2, 4.2, 0.7)
+        for layer in ("polyres", "extblock", "salblock"):
+            draw(cell, layer, 1.0, -0.2, 3.0, 0.7)
+    if island:
+        draw(cell, "nwell", -0.5, -0.7, 4.5, 1.2)
+    draw(cell, "waiver", 1.0, 0.0, 3.0, 0.5)
+    text(cell, "waiver", "rppd", 2.0, 0.25)
+    return cell
+
+
+def heat_marker(resistor, island):
+    def case(layout):
+        top = place_rows(layout, tap_row(layout, "INV_X1"))
+        top.insert(db.DCellInstArray(rppd_cell(layout, resistor, island).cell_index(), db.DTrans(8.0, 1.0)))
+    return case
+
+
+# A library run whose cells abut, which the decks refuse, and one whose cells stand 1 nm apart
+def library_touching(layout):
+    row = tap_row(layout, "INV_X1")
+    layout.rename_cell(place_rows(layout, row[:2]).cell_index(), "FLANK_LIBRARY")
+
+
+def library_apart(layout):
+    # Place TAP, then INV_X1 with 1 nm between their bounding boxes, and lift their labels
+    tap = load(layout, "TAP")
+    inverter = load(layout, "INV_X1")
+    top = layout.create_cell("FLANK_LIBRARY")
+    x = 0.0
+    for cell in (tap, inverter):
+        box = cell.dbbox()
+        transform = db.DCplxTrans(1.0, 0.0, False, x - box.left, 0.0)
+        top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        well_arrays.lift_labels(layout, top, cell, transform)
+        x += box.width() + 0.001
 
 
 # Body drive of a waived island
@@ -423,6 +489,13 @@ CASES = {
     "wrong_rail_port": wrong_rail_port,
     "wrong_rail_two_rails": wrong_rail_two_rails,
     "wrong_rail_two_rails_swapped": wrong_rail_two_rails,
+    "merged_band": merged_band,
+    "two_tops": two_tops,
+    "heat_resistor": heat_marker(True, False),
+    "heat_no_resistor": heat_marker(False, False),
+    "heat_over_island": heat_marker(True, True),
+    "library_touching": library_touching,
+    "library_apart": library_apart,
 }
 CASES.update({name: tap_inv_tap for name in HARNESS_CASES})
 

@@ -1,0 +1,131 @@
+# Library run builder
+
+"""Writes one GDS that places every cell of a library apart, for a one-run deck check.
+
+    python library_run.py OUT.gds SOURCE...
+
+Each SOURCE is a GDS file, whose top cells are all placed, or GDS:CELL,CELL,...,
+whose named cells are placed. The top cell of OUT.gds is FLANK_LIBRARY, which
+the decks take as a library of cells each judged as if alone: it places every
+cell once, unrotated, in rows, with GAP um between the cells' bounding boxes,
+and copies each placed cell's own labels to the top cell under their own names,
+as scripts/well_arrays.py does for its arrays. No other cell of the sources is
+kept. OUT.txt beside it lists, one line each, the placed cell and its origin in
+um: "CELL X Y".
+Exit status 0 means the library was written; anything else fails.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+import well_arrays
+
+TOP = "FLANK_LIBRARY"
+GAP = 10.0
+ROW_WIDTH = 400.0
+
+
+def parse_sources(arguments):
+    """Returns a list of (path, cell names or None) from the SOURCE arguments."""
+    sources = []
+    for argument in arguments:
+        path, colon, names = argument.partition(":")
+        if not os.path.isfile(path):
+            raise SystemExit(f"library_run: cannot read {path}")
+        cells = [name for name in names.split(",") if name] if colon else None
+        if colon and not cells:
+            raise SystemExit(f"library_run: {argument} names no cell after the colon")
+        sources.append((path, cells))
+    return sources
+
+
+def read_sources(layout, sources):
+    """Reads every source into the layout; returns the cells to place, in order."""
+    owner = {}
+    placed = []
+    for path, names in sources:
+        source = db.Layout()
+        try:
+            source.read(path)
+        except Exception as error:
+            raise SystemExit(f"library_run: cannot read {path}: {error}")
+        if abs(source.dbu - layout.dbu) > 1e-12:
+            raise SystemExit(f"library_run: {path} has a database unit of {source.dbu} um, not {layout.dbu} um")
+
+        # Refuse a cell name that two sources define, which a merged read would join
+        for cell in source.each_cell():
+            if cell.name in owner and owner[cell.name] != path:
+                raise SystemExit(f"library_run: cell {cell.name} is in both {owner[cell.name]} and {path}")
+            if cell.name == TOP:
+                raise SystemExit(f"library_run: {path} has a cell named {TOP}")
+            owner[cell.name] = path
+        wanted = names if names is not None else sorted(cell.name for cell in source.top_cells())
+        for name in wanted:
+            if not source.has_cell(name):
+                raise SystemExit(f"library_run: {path} has no cell {name}")
+            if name in placed:
+                raise SystemExit(f"library_run: cell {name} is given twice")
+            placed.append(name)
+        try:
+            layout.read(path)
+        except Exception as error:
+            raise SystemExit(f"library_run: cannot read {path}: {error}")
+    return [layout.cell(name) for name in placed]
+
+
+def place_apart(layout, cells):
+    """Places the cells in rows GAP um apart in a new top cell, with their labels
+    lifted; returns a list of (cell name, x, y) origins."""
+    top = layout.create_cell(TOP)
+    origins = []
+    x = 0.0
+    y = 0.0
+    row_height = 0.0
+    for cell in cells:
+        box = cell.dbbox()
+        if box.empty():
+            raise SystemExit(f"library_run: cell {cell.name} is empty")
+
+        # Start a new row when this one is full
+        if x > 0.0 and x + box.width() > ROW_WIDTH:
+            x = 0.0
+            y += row_height + GAP
+            row_height = 0.0
+        transform = db.DCplxTrans(1.0, 0.0, False, x - box.left, y - box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        well_arrays.lift_labels(layout, top, cell, transform)
+        origins.append((cell.name, x - box.left, y - box.bottom))
+        x += box.width() + GAP
+        row_height = max(row_height, box.height())
+    return top, origins
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    out = arguments[0]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = read_sources(layout, parse_sources(arguments[1:]))
+    top, origins = place_apart(layout, cells)
+
+    # Keep only the top cell and what it places
+    kept = set(top.called_cells()) | {top.cell_index()}
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() not in kept:
+            layout.prune_cell(cell.cell_index(), -1)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    layout.write(out)
+    with open(os.path.splitext(out)[0] + ".txt", "w") as handle:
+        handle.write("# Cells placed by scripts/library_run.py: CELL X Y, the origin in um\n")
+        for name, x, y in origins:
+            handle.write(f"{name} {x:.3f} {y:.3f}\n")
+    print(f"library_run: placed {len(origins)} cells in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
