@@ -36,9 +36,10 @@ WAIVER = [template['waiver_layer'], template['waiver_datatype']]
 
 # Split the waiver layer's polygons into waivers and the kit's heat-source markers
 #   FLANK's waiver layer is HeatRes, which Magic also writes over every
-#   resistor body with a text on it. Only polygons are judged, never texts, and a polygon that
-#   overlaps a resistor body, as the kit's LVS rules derive it, is the kit's
-#   heat-source marker: it neither waives an island nor is misplaced.
+#   resistor body with a text on it. Only polygons are judged, never texts,
+#   and a polygon that overlaps a resistor body, as the kit's LVS rules derive
+#   it, is the kit's heat-source marker: it neither waives an island nor is
+#   misplaced.
 resistor_bodies = RBA::Region.new
 [rppd_res, rsil_res, rhigh_res, res_metal1, res_metal2, res_metal3, res_metal4, res_metal5,
  res_topmetal1, res_topmetal2].each { |body| resistor_bodies += body.data }

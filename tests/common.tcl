@@ -128,6 +128,17 @@ proc expect_refusal {status message pattern} {
     return $problems
 }
 
+# Read the marker lines of a harness run; returns a list of {category cell x y text}
+proc marker_fields {output} {
+    set found {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^flank: (\w+) in (\S+) at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category cell x y text]} {
+            lappend found [list $category $cell $x $y $text]
+        }
+    }
+    return $found
+}
+
 # Find the harness's cannot-judge line in a run's output, or nothing
 proc cannot_judge_line {output} {
     foreach line [split $output "\n"] {

@@ -83,17 +83,6 @@ foreach {library supplies decks cells} $libraries {
     }
 }
 
-# Read the marker lines of a harness run; returns a list of {category cell x y text}
-proc markers {output} {
-    set found {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^flank: (\w+) in (\S+) at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category cell x y text]} {
-            lappend found [list $category $cell $x $y $text]
-        }
-    }
-    return $found
-}
-
 # Keep a run's output for the comparison; a run that cannot be judged fails here
 proc keep_output {key status output} {
     global outputs
@@ -176,7 +165,7 @@ foreach {library supplies decks cells} $libraries {
         if {![dict exists $outputs $library_key]} {
             continue
         }
-        set in_library [markers [dict get $outputs $library_key]]
+        set in_library [marker_fields [dict get $outputs $library_key]]
         foreach {cell from} $cells {
             set name agree_$library.$deck.$cell
             if {![dict exists $outputs $library.$deck.$cell]} {
@@ -185,7 +174,7 @@ foreach {library supplies decks cells} $libraries {
             }
             set problems {}
             set alone {}
-            foreach marker [markers [dict get $outputs $library.$deck.$cell]] {
+            foreach marker [marker_fields [dict get $outputs $library.$deck.$cell]] {
                 if {[lindex $marker 1] ne $cell} {
                     lappend problems "the run of $cell alone charges a marker to [lindex $marker 1]"
                 }
@@ -211,7 +200,7 @@ proc categories_of {key cell} {
     if {![dict exists $outputs $key]} {
         return {}
     }
-    return [lsort -unique [lmap marker [markers [dict get $outputs $key]] {
+    return [lsort -unique [lmap marker [marker_fields [dict get $outputs $key]] {
         if {[lindex $marker 1] ne $cell} continue
         lindex $marker 0
     }]]

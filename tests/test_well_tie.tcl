@@ -135,24 +135,13 @@ foreach {name case_deck gds top case_supplies pattern} $refusals {
     queue_harness $name [list $case_deck $gds $top $case_supplies] [list judge_refusal $pattern]
 }
 
-# Read the marker lines of a harness run; returns a list of {category x y text cell}
-proc markers {output} {
-    set found {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^flank: (\w+) in (\S+) at \(([-0-9.]+), ([-0-9.]+)\) ?(.*)$} $line -> category cell x y text]} {
-            lappend found [list $category $x $y $text $cell]
-        }
-    }
-    return $found
-}
-
 # Judge a run that must finish with the given categories and nothing else
 proc judge_markers {expected categories check status output} {
     set problems {}
     if {$status != $expected} {
         lappend problems "exit status $status, expected $expected"
     }
-    set found [markers $output]
+    set found [marker_fields $output]
     set printed [lsort -unique [lmap marker $found {lindex $marker 0}]]
     if {$printed ne [lsort $categories]} {
         lappend problems "printed categories {$printed}, expected {$categories}"
@@ -166,8 +155,8 @@ proc judge_markers {expected categories check status output} {
         }
         names {
             foreach marker $found {
-                if {![string match $value [lindex $marker 3]]} {
-                    lappend problems "marker '[lindex $marker 3]' does not match '$value'"
+                if {![string match $value [lindex $marker 4]]} {
+                    lappend problems "marker '[lindex $marker 4]' does not match '$value'"
                 }
             }
         }
@@ -175,7 +164,7 @@ proc judge_markers {expected categories check status output} {
             foreach category $printed {
                 set charged [lsort -unique [lmap marker $found {
                     if {[lindex $marker 0] ne $category} continue
-                    lindex $marker 4
+                    lindex $marker 1
                 }]]
                 if {$charged ne [lsort $value]} {
                     lappend problems "$category is charged to {$charged}, expected {[lsort $value]}"
@@ -184,7 +173,7 @@ proc judge_markers {expected categories check status output} {
         }
         right_of - left_of {
             foreach marker $found {
-                set x [lindex $marker 1]
+                set x [lindex $marker 2]
                 if {($kind eq "right_of") != ($x > $value)} {
                     lappend problems "marker at x = $x is not [string map {_ { }} $kind] the cut at $value"
                 }
