@@ -20,7 +20,7 @@ VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/flank_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
-.PHONY: all gds lef extract lib verilog block pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks study plots clean
+.PHONY: all gds lef extract lib verilog block pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks kit-findings study plots clean
 .SECONDEXPANSION:
 
 all: gds lef lib verilog block
@@ -98,6 +98,10 @@ unit-tests: all
 signoff: all
 	signoff run signoff/flank.toml
 
+# The decks on the kit's sg13g2_stdcell and sg13g2_io, counted in doc/kit_findings.rst
+kit-findings:
+	$(TCLSH) scripts/kit_findings.tcl
+
 # BUFBD_X2 DC operating points, the study's checks against a second calculation, the SOA count and its plot
 study: $(EXTRACTED) build/gds/BUFBD_X2.gds
 	$(TCLSH) study/bufbd_dc.tcl
@@ -109,12 +113,13 @@ study: $(EXTRACTED) build/gds/BUFBD_X2.gds
 plots: $(EXTRACTED)
 	$(TCLSH) study/plots.tcl
 
-# Unit tests, the row array, the decks, the study, then signoff exactly once
+# Unit tests, the row array, the decks, the study, the kit findings against their page, then signoff exactly once
 test: all
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
 	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
 	scripts/stage.sh decks bash scripts/decks.sh TAP INV_X1 $(CELLS)
 	scripts/stage.sh study $(MAKE) --no-print-directory study
+	scripts/stage.sh kit-findings $(TCLSH) scripts/kit_findings.tcl -check
 	scripts/stage.sh signoff signoff run signoff/flank.toml
 
 clean:

@@ -412,16 +412,33 @@ cells_over = lambda do |region, layer = nil|
 end
 
 # Find the box of one device terminal in um
-terminal_box = lambda do |device, name|
-  net = device.net_for_terminal(name)
-  terminal_id = device.device_class.terminal_id(name)
+#   l2n.shapes_of_terminal takes tens of milliseconds a call in a large
+#   layout, so a device built from one device abstract takes the box that the
+#   first device of that abstract gave, moved by the device's own
+#   transformation; a device combined from several abstracts is looked up in full.
+abstract_boxes = {}
+shapes_box = lambda do |device, terminal_id, net|
   box = RBA::Box.new
-  net&.each_terminal do |reference|
+  net.each_terminal do |reference|
     next unless reference.device.id == device.id && reference.terminal_id == terminal_id
     l2n.shapes_of_terminal(reference, RBA::ICplxTrans.new).each_value { |region| box += region.bbox }
   end
-  raise "#{DECK_NAME}: no shape for terminal #{name} of #{device.expanded_name}" if box.empty?
   box.to_dtype(dbu)
+end
+terminal_box = lambda do |device, name|
+  net = device.net_for_terminal(name)
+  terminal_id = device.device_class.terminal_id(name)
+  box = RBA::DBox.new
+  if net && device.device_abstract && device.each_combined_abstract.to_a.empty?
+    key = [device.device_abstract.cell_index, terminal_id]
+    found = shapes_box.call(device, terminal_id, net) unless abstract_boxes.key?(key)
+    abstract_boxes[key] ||= found.empty? ? found : found.transformed(device.trans.inverted)
+    box = abstract_boxes[key].empty? ? RBA::DBox.new : abstract_boxes[key].transformed(device.trans).to_itype(dbu).to_dtype(dbu)
+  elsif net
+    box = shapes_box.call(device, terminal_id, net)
+  end
+  raise "#{DECK_NAME}: no shape for terminal #{name} of #{device.expanded_name}" if box.empty?
+  box
 end
 
 # Write the report: findings are [category, cell, box, text]; the domain lines go into its description

@@ -507,6 +507,12 @@ harness prints centres to 1 nm. The test also requires INV_X1's
 ``floating_substrate`` in both runs, no ``waiver_misplaced`` on either pad,
 and the domain line of ``c2p`` applied in the IO library run.
 
+``make kit-findings`` runs the decks on the kit's own libraries this way
+and writes ``doc/kit_findings.rst``; ``make test`` runs the same script with
+``-check`` and fails when a run cannot be judged or when the counts differ
+from that page. That page says how each library is judged and what each
+kind of finding means.
+
 Proofs
 ------
 
@@ -646,6 +652,11 @@ device-class deck judges DC voltage ranges. Neither judges these:
   bootstrapped node), because the ranges come from DC paths;
 * the voltage that a stack of devices divides, because every net in a path
   takes the full range of what it reaches;
+* a substrate or well that a tap ties to a supply, which stays a free net, so
+  a diode from it to a pad passes the pad's range into it and on through its
+  other diodes: in sg13g2_io the substrate takes 0 to 3.3 V and the
+  core-side thin-oxide gates give ``lv_overstress`` against their bulk
+  (``doc/kit_findings.rst``);
 * a voltage passed through a bipolar transistor, and the headroom of an
   npn13G2, which the HBT headroom deck of release 2 will judge;
 * a P+ diffusion in an NWell that is not a MOS source or drain (a dpantenna

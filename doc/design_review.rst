@@ -281,7 +281,10 @@ Later rounds of the plan's review
      - Fixed. A supplies file may give a port a domain line with its reason.
        FLANK's file has none, and the harness prints every such line.
      - ``port_no_domain``, ``port_domain`` and the domain refusals of
-       ``tests/test_device_class.tcl``. The kit findings are open, step 10.
+       ``tests/test_device_class.tcl``. The kit findings
+       (``scripts/kit_findings.tcl``, ``doc/kit_findings.rst``) judge
+       sg13g2_io with ``decks/supplies/sg13g2_io.tcl``, whose domain lines
+       quote the library's typical Liberty.
    * - 17
      - The template deck with FLANK's template flags every sg13g2_stdcell
        cell, and the IO pads are no row cells.
@@ -290,8 +293,10 @@ Later rounds of the plan's review
        the deck, and ``thkox_cover`` is judged only where the template sets
        ``thick_oxide_row``. sg13g2_io is not judged by the template deck.
      - The harness's template refusals in ``tests/test_template_deck.tcl`` and
-       the case with ``thick_oxide_row`` 0. The template of sg13g2_stdcell
-       and the kit findings are open, step 10.
+       the case with ``thick_oxide_row`` 0. ``make kit-findings`` judges
+       sg13g2_stdcell with ``decks/template_sg13g2_stdcell.tcl``, whose
+       values come from the kit's LEF files and GDS, and its page says that
+       the template deck does not judge sg13g2_io.
    * - 18
      - BUF_X2 at 2.2 V and 5 pF settles within 1 % only 63 ns after its
        edge at tt, so a 60 ns window fails the settle check.
@@ -377,13 +382,15 @@ Later rounds of the plan's review
      - A pad's guard ring is tied beside some neighbours and floats beside
        others, and a region merged across pads is charged to one cell only.
      - medium
-     - A merged marker is charged to every placed cell whose own shapes on
-       the marker's layer overlap it (the box that the cell stands on for
-       the substrate): fixed. The pad segments by name: open, release-plan
-       step 10, ``plan:deck:kit_findings``.
+     - Fixed. A merged marker is charged to every placed cell whose own
+       shapes on the marker's layer overlap it (the box that the cell stands
+       on for the substrate). Each pad is judged by the well-tie deck between
+       two sg13g2_Filler4000 and directly between two sg13g2_IOPadVdd, and
+       the kit findings name the neighbour that ties its guard ring.
      - The cases ``merged_band`` and ``floating_substrate`` of
-       ``tests/test_well_tie.tcl``. The segment table of the kit findings
-       is not built yet.
+       ``tests/test_well_tie.tcl``, the case ``segment_rows`` of
+       ``tests/test_kit_findings.tcl`` and the segment table of
+       ``doc/kit_findings.rst``.
 
 Cases from the second review
 ----------------------------

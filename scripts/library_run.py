@@ -2,10 +2,14 @@
 
 """Writes one GDS that places every cell of a library apart, for a one-run deck check.
 
-    python library_run.py OUT.gds SOURCE...
+    python library_run.py OUT.gds SOURCE... [--segment=NAME=CELL,CELL,...]...
 
-Each SOURCE is a GDS file, whose top cells are all placed, or GDS:CELL,CELL,...,
-whose named cells are placed. The top cell of OUT.gds is FLANK_LIBRARY, which
+Each SOURCE is a GDS file, whose top cells are all placed, GDS:CELL,CELL,...,
+whose named cells are placed, or --read=GDS, whose cells are read for the
+segments and none placed. Each --segment writes a new cell NAME that abuts
+the named cells, which the sources must hold, left to right on their abutment
+boxes (prBoundary), with their labels lifted into it, and places it like any
+other cell. The top cell of OUT.gds is FLANK_LIBRARY, which
 the decks take as a library of cells each judged as if alone: it places every
 cell once, unrotated, in rows, with GAP um between the cells' bounding boxes,
 and copies each placed cell's own labels to the top cell under their own names,
@@ -27,10 +31,27 @@ GAP = 10.0
 ROW_WIDTH = 400.0
 
 
-def parse_sources(arguments):
-    """Returns a list of (path, cell names or None) from the SOURCE arguments."""
+def parse_arguments(arguments):
+    """Returns a list of (path, cell names or None) from the SOURCE arguments
+    and a list of (name, cell names) from the --segment arguments."""
     sources = []
+    segments = []
     for argument in arguments:
+        if argument.startswith("--segment="):
+            name, equals, cells = argument[len("--segment="):].partition("=")
+            members = [cell for cell in cells.split(",") if cell]
+            if not name or not equals or not members:
+                raise SystemExit(f"library_run: cannot read {argument}; expected --segment=NAME=CELL,CELL,...")
+            segments.append((name, members))
+            continue
+        if argument.startswith("--read="):
+            path = argument[len("--read="):]
+            if not os.path.isfile(path):
+                raise SystemExit(f"library_run: cannot read {path}")
+            sources.append((path, []))
+            continue
+        if argument.startswith("-"):
+            raise SystemExit(f"library_run: unknown option {argument}")
         path, colon, names = argument.partition(":")
         if not os.path.isfile(path):
             raise SystemExit(f"library_run: cannot read {path}")
@@ -38,7 +59,7 @@ def parse_sources(arguments):
         if colon and not cells:
             raise SystemExit(f"library_run: {argument} names no cell after the colon")
         sources.append((path, cells))
-    return sources
+    return sources, segments
 
 
 def read_sources(layout, sources):
@@ -75,6 +96,24 @@ def read_sources(layout, sources):
     return [layout.cell(name) for name in placed]
 
 
+def build_segment(layout, name, members):
+    """Abuts the member cells left to right on their abutment boxes in a new
+    cell, with their labels lifted into it; returns the new cell."""
+    if layout.has_cell(name):
+        raise SystemExit(f"library_run: segment {name} has the name of a cell of the sources")
+    segment = layout.create_cell(name)
+    x = 0.0
+    for member in members:
+        if not layout.has_cell(member):
+            raise SystemExit(f"library_run: segment {name} names {member}, which no source holds")
+        cell = layout.cell(member)
+        transform = db.DCplxTrans(1.0, 0.0, False, x, 0.0)
+        segment.insert(db.DCellInstArray(cell.cell_index(), transform))
+        well_arrays.lift_labels(layout, segment, cell, transform)
+        x += well_arrays.cell_width(layout, cell)
+    return segment
+
+
 def place_apart(layout, cells):
     """Places the cells in rows GAP um apart in a new top cell, with their labels
     lifted; returns a list of (cell name, x, y) origins."""
@@ -109,7 +148,11 @@ def main(arguments):
     out = arguments[0]
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = read_sources(layout, parse_sources(arguments[1:]))
+    sources, segments = parse_arguments(arguments[1:])
+    cells = read_sources(layout, sources)
+    cells += [build_segment(layout, name, members) for name, members in segments]
+    if not cells:
+        raise SystemExit("library_run: the sources and segments place no cell")
     top, origins = place_apart(layout, cells)
 
     # Keep only the top cell and what it places

@@ -249,6 +249,12 @@ foreach {name arguments pattern} [list \
     builder_two_sources [list $out [alone_gds INV_X1 build] $copy] "*cell INV_X1 is in both*" \
     builder_garbled_gds [list $out $garbled] "*cannot read $garbled*" \
     builder_no_source [list $out] "" \
+    builder_read_only [list $out --read=$stdcell] "*the sources and segments place no cell*" \
+    builder_segment_missing [list $out --read=$stdcell --segment=S=sg13g2_inv_1,NOPE] \
+        "*segment S names NOPE, which no source holds*" \
+    builder_segment_garbled [list $out --read=$stdcell --segment=S] "*cannot read --segment=S;*" \
+    builder_segment_clash [list $out --read=$stdcell --segment=sg13g2_inv_1=sg13g2_inv_1] \
+        "*segment sg13g2_inv_1 has the name of a cell of the sources*" \
 ] {
     lassign [run_builder $name $arguments] status said
     if {$pattern eq ""} {
@@ -257,6 +263,23 @@ foreach {name arguments pattern} [list \
         report_case library_run $name [expect_refusal $status $said $pattern]
     }
 }
+
+# Abut two cells in a segment and place it alone
+#   sg13g2_inv_1 is 1.44 um wide on its abutment box and its bounding box starts
+#   at (-0.24, -0.22), so the segment's origin is (0.24, 0.22) and the second
+#   cell's labels stand 1.44 um to the right of its own.
+set segment_out [file join $scratch_root segment.gds]
+lassign [run_builder builder_segment [list $segment_out --read=$stdcell --segment=S=sg13g2_inv_1,sg13g2_nand2_1]] status said
+set problems {}
+if {$status != 0} {
+    lappend problems "exit status $status: $said"
+} else {
+    set lines [lsearch -all -inline -not -glob [split [string trim [read_text [file join $scratch_root segment.txt]]] "\n"] "#*"]
+    if {$lines ne [list "S 0.240 0.220"]} {
+        lappend problems "the origins are {$lines}, expected {S 0.240 0.220}"
+    }
+}
+report_case library_run builder_segment $problems
 
 # Remove the scratch folder and the harness's reports
 foreach {name command stem judge} $runs {

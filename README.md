@@ -10,8 +10,8 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lef/` | one LEF per cell and `flank_hv_site.lef`, written by Magic and committed |
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
-| `scripts/` | Tcl batch scripts, such as `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls), and the Python builders of the decks' abutment arrays (`well_arrays.py`) and library runs (`library_run.py`) |
-| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies files (`supplies/flank.tcl` for FLANK's cells, `supplies/sg13g2_stdcell.tcl` and `supplies/sg13g2_io.tcl` for the kit's libraries), and `template.tcl`, which holds every value of the row template |
+| `scripts/` | Tcl batch scripts, such as `kit_findings.tcl` (the decks on the kit's libraries, with the notes on each kind of finding in `kit_findings_notes.tcl`), `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls), and the Python builders of the decks' abutment arrays (`well_arrays.py`) and library runs (`library_run.py`) |
+| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies files (`supplies/flank.tcl` for FLANK's cells, `supplies/sg13g2_stdcell.tcl` and `supplies/sg13g2_io.tcl` for the kit's libraries), and `template.tcl`, which holds every value of the row template, beside `template_sg13g2_stdcell.tcl`, the kit library's own |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`, `pnp.tcl`) and the rise-model fit that runs after each edge run (`rise_fit.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the count of the models' SOA warnings (`soa.tcl`), the plot (`plots.tcl`) and the writers of the study tables (`report.tcl`, and `soa.tcl -rst`) |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
@@ -35,9 +35,10 @@ Run `make test` to test the library. It runs these stages in order:
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
 3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
 4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
-5. `signoff run signoff/flank.toml`, exactly once
+5. the decks on the kit's sg13g2_stdcell and sg13g2_io, whose counts must equal those of `doc/kit_findings.rst` (`make kit-findings` writes that page)
+6. `signoff run signoff/flank.toml`, exactly once
 
-`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness, the abutment arrays and how you judge a whole library in one run, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
+`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness, the abutment arrays and how you judge a whole library in one run, `doc/kit_findings.rst` what the decks find in the kit's libraries, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
