@@ -94,8 +94,8 @@ dict set notes {sg13g2_io_segments well_tie floating_well} {
         sg13g2_IOPadVdd itself, the same NWell strip without the guard label)
         still reaches no supply through an ntap1, while between two
         sg13g2_Filler4000 the deck finds it tied through the fillers. Nothing in the
-        library's LEF keeps a pad from abutting sg13g2_IOPadVdd, and a guard
-        ring left floating there collects no injected carriers.
+        library's LEF keeps a pad from abutting sg13g2_IOPadVdd, and there
+        the guard ring is held at no supply.
     }
 }
 dict set notes {sg13g2_io_segments well_tie wrong_rail} {
