@@ -38,15 +38,15 @@ lappend problems {*}[refused unknown {kit_findings::check_pitch {PAD_C 80.0} $si
 report_case kit_findings pitch $problems
 
 # Read a harness output with markers, and refuse every run or line that cannot be read
-set good {flank: running well_tie on /x/lib.gds (FLANK_LIBRARY)
+set good {flank: running well_tie on build/kit_findings/lib.gds (FLANK_LIBRARY)
 flank: well_tie took 7.1 s
 flank: domain line: c2p takes the range up to vdd, because the Liberty says so
 flank: floating_well in PAD_A at (40.000, 33.500) NWell on net guard
 flank: floating_substrate in FILLER_B at (1.000, 2.000) PWell on net $3
-flank: well_tie found 2 markers on /x/lib.gds}
+flank: well_tie found 2 markers on build/kit_findings/lib.gds}
 set problems [equal markers [kit_findings::read_output good 1 $good] \
     {{floating_well PAD_A 40.000 33.500 {NWell on net guard}} {floating_substrate FILLER_B 1.000 2.000 {PWell on net $3}}}]
-set clean "flank: running well_tie on /x/lib.gds (FLANK_LIBRARY)\nflank: well_tie found nothing on /x/lib.gds; categories a, b are empty"
+set clean "flank: running well_tie on build/kit_findings/lib.gds (FLANK_LIBRARY)\nflank: well_tie found nothing on build/kit_findings/lib.gds; categories a, b are empty"
 lappend problems {*}[equal clean [kit_findings::read_output clean 0 $clean] {}]
 lappend problems {*}[refused cannot_judge {kit_findings::read_output judged 2 "flank: cannot judge: no GDS"} \
     "*judged cannot be judged (exit status 2): flank: cannot judge: no GDS*"]
