@@ -166,7 +166,16 @@ proc kit_findings::start_next {} {
     set queue [lassign $queue name command]
     puts "kit_findings: running $name"
     flush stdout
-    set pipe [open |[list {*}$command < /dev/null 2>@1] r]
+    if {[catch {open |[list {*}$command < /dev/null 2>@1] r} pipe]} {
+        # Count a run that cannot start as ended, with a status that read_output refuses
+        variable statuses
+        variable outputs
+        variable runs_left
+        set statuses($name) "not started ($pipe)"
+        set outputs($name) ""
+        incr runs_left -1
+        return [start_next]
+    }
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list [namespace current]::collect $pipe $name]
     incr running

@@ -129,3 +129,23 @@ lappend problems {*}[equal changed [kit_findings::compare $committed $changed] \
     [list "line 3: committed '     - 3', this run '     - 4'"]]
 lappend problems {*}[equal shorter [llength [kit_findings::compare $committed "Kit\n"]] 2]
 report_case kit_findings compare $problems
+
+# Run commands two at a time, count one that cannot start as ended, and refuse its output
+set scratch [file join $root build tests kit_findings.[pid]]
+file mkdir $scratch
+set kit_findings::out_dir $scratch
+array unset kit_findings::statuses
+write_text [file join $scratch one.tcl] "puts one\n"
+write_text [file join $scratch two.tcl] "puts two\n"
+kit_findings::run_all [list first [list [info nameofexecutable] [file join $scratch one.tcl]] \
+    missing [list [file join $scratch none]] last [list [info nameofexecutable] [file join $scratch two.tcl]]]
+set problems [equal first $kit_findings::statuses(first) 0]
+lappend problems {*}[equal last $kit_findings::statuses(last) 0]
+lappend problems {*}[equal output [string trim $kit_findings::outputs(last)] two]
+if {![string match "not started*" $kit_findings::statuses(missing)]} {
+    lappend problems "the missing command has the status '$kit_findings::statuses(missing)'"
+}
+lappend problems {*}[refused not_started {kit_findings::read_output missing $kit_findings::statuses(missing) ""} \
+    "*missing cannot be judged (exit status not started*"]
+file delete -force $scratch
+report_case kit_findings run_all $problems
