@@ -472,9 +472,14 @@ in a text file beside the GDS:
        FLANK_LIBRARY decks/supplies/sg13g2_stdcell.tcl
 
 A source given as a GDS places every top cell of that file; ``GDS:CELL,CELL``
-places the named cells only. The builder refuses a source that it cannot
+places the named cells only, and ``--read=GDS`` reads the file's cells
+without placing any. ``--segment=NAME=CELL,CELL,...`` abuts the named cells
+left to right on their abutment boxes in a new cell NAME, lifts their labels
+into it and places it like any other cell, which is how the kit findings
+judge a pad between its neighbours. The builder refuses a source that it cannot
 read, a cell that the file lacks, a cell given twice and a cell name that two
-sources define, because a merged read would join the two cells.
+sources define, because a merged read would join the two cells, and a
+segment that names a cell no source holds or that takes the name of one.
 
 A library run must give every cell the verdict that it gets alone. Cells
 placed apart share no metal and no NWell, but the kit's LVS rules derive the
