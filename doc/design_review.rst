@@ -602,3 +602,27 @@ on the extracted netlists.
        the counts as they are beside the ratings, and ``signoff/pending``
        lists ``kit:model:hv_soa_limits``.
      - ``make study`` (``study/soa.tcl``).
+   * - Q
+     - The net-voltage rules keep a substrate that ptap1 ties to ground a
+       free net and let a diode pass a voltage either way, so a pad's 0 to
+       3.3 V reaches sg13g2_io's substrate through its diodes: 52
+       ``lv_overstress`` markers on 1.2 V gates judged against their bulk,
+       and ``wrong_rail`` in every pad segment beside sg13g2_IOPadVdd.
+     - medium
+     - Open. Holding a tied well or substrate at its tie's voltage changes
+       the net-voltage rules of the plan, so it needs the plan's review
+       first. ``doc/kit_findings.rst`` calls these markers a limit of the
+       deck, and ``doc/decks.rst`` lists the limit.
+     - ``make kit-findings`` (the run of 74abe86 on 2026-12-20).
+   * - R
+     - The device-class deck found each MOS's gate box with
+       ``shapes_of_terminal``, tens of milliseconds a call in a large
+       layout, so its run on the pad segments of sg13g2_io took about
+       15 minutes of one core.
+     - medium
+     - Fixed. A device built from one device abstract takes the box that
+       the first device of that abstract gave, moved by its own
+       transformation; the run on the segments took 166 s.
+     - The device-class tests, whose marker places are unchanged, and the
+       run of the IO cells alone, whose 180 markers and every logged span
+       were the same before and after.
