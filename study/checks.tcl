@@ -208,12 +208,8 @@ proc checks::main {arguments} {
     variable root
     set options [dict create -config [file join $root signoff flank.toml] -work [file join $root build study checks] \
         -out [file join $root build study checks.txt] -gds [file join $root build gds BUFBD_X2.gds]]
-    set options [characterize::options $options $arguments "checks.tcl ?-config FILE? ?-work DIR? ?-out FILE? ?-gds FILE?"]
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    set work [file normalize [dict get $options -work]]
-    file delete -force $work
+    set options [study::script_options $options $arguments "checks.tcl ?-config FILE? ?-work DIR? ?-out FILE? ?-gds FILE?" ngspice]
+    set work [dict get $options -work]
     set config [dict get $options -config]
 
     # Check the power, then show the island diode on the rise

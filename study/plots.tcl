@@ -41,14 +41,8 @@ proc plots::main {arguments} {
     variable supplies
     set options [dict create -config [file join $root signoff flank.toml] -work [file join $root build study plots] \
         -out [file join $root build plots bufbd_rise_3pF.png]]
-    set options [characterize::options $options $arguments "plots.tcl ?-config FILE? ?-work DIR? ?-out FILE?"]
-    foreach tool {ngspice gnuplot} {
-        if {[auto_execok $tool] eq ""} {
-            fail "$tool is not on PATH"
-        }
-    }
-    set work [file normalize [dict get $options -work]]
-    file delete -force $work
+    set options [study::script_options $options $arguments "plots.tcl ?-config FILE? ?-work DIR? ?-out FILE?" {ngspice gnuplot}]
+    set work [dict get $options -work]
     set files [dict create]
     foreach {label vdd} $supplies {
         dict set files $label [waveforms $work [dict get $options -config] $label $vdd]

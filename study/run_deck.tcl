@@ -259,6 +259,21 @@ proc study::read_waves {path vectors} {
     return $columns
 }
 
+# Read a study script's options, require its tools and clear its work folder
+#   Returns the options, with -work made absolute.
+proc study::script_options {defaults arguments usage tools} {
+    set options [characterize::options $defaults $arguments $usage]
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+    set work [file normalize [dict get $options -work]]
+    file delete -force $work
+    dict set options -work $work
+    return $options
+}
+
 # Read the options of a command bench, from signoff's variables where it runs the bench
 #   names maps each option to the variable that signoff sets.
 proc study::bench_options {defaults names arguments usage} {

@@ -595,12 +595,8 @@ proc soa::main {arguments} {
     variable figure
     set options [dict create -config [file join $root signoff flank.toml] -work [file join $root build study soa] \
         -out [file join $root build study soa.txt] -rst ""]
-    set options [characterize::options $options $arguments "soa.tcl ?-config FILE? ?-work DIR? ?-out FILE? ?-rst FILE?"]
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    set work [file normalize [dict get $options -work]]
-    file delete -force $work
+    set options [study::script_options $options $arguments "soa.tcl ?-config FILE? ?-work DIR? ?-out FILE? ?-rst FILE?" ngspice]
+    set work [dict get $options -work]
     set config [dict get $options -config]
 
     # Read the limits, the buffers' devices and their nets

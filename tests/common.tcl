@@ -128,6 +128,18 @@ proc expect_refusal {status message pattern} {
     return $problems
 }
 
+# Remove a test's scratch folder and the harness's reports, then print the test's time
+#   stems names each report and log without its extension; an empty stem is skipped.
+proc finish_test {label stems scratch_root start} {
+    foreach stem $stems {
+        if {$stem ne ""} {
+            file delete $stem.lyrdb $stem.log
+        }
+    }
+    file delete -force $scratch_root
+    puts [format "%s: took %.1f s" $label [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 # Read the marker lines of a harness run; returns a list of {category cell x y text}
 proc marker_fields {output} {
     set found {}

@@ -357,8 +357,4 @@ proc judge_kit_lvs {status output} {
 run_queued test_device_class device_class $runs $most_runs
 
 # Remove the scratch folder and the harness's reports
-foreach stem [dict keys $reports] {
-    file delete $stem.lyrdb $stem.log
-}
-file delete -force $scratch_root
-puts [format "test_device_class: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+finish_test test_device_class [dict keys $reports] $scratch_root $start

@@ -282,8 +282,4 @@ if {$status != 0} {
 report_case library_run builder_segment $problems
 
 # Remove the scratch folder and the harness's reports
-foreach {name command stem judge} $runs {
-    file delete $stem.lyrdb $stem.log
-}
-file delete -force $scratch_root
-puts [format "test_library_run: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+finish_test test_library_run [lmap {name command stem judge} $runs {set stem}] $scratch_root $start

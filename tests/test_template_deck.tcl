@@ -364,8 +364,4 @@ proc judge_deck {expected categories checks status output} {
 run_queued test_template_deck template_deck $runs $most_runs
 
 # Remove the scratch folder and the harness's reports
-foreach {name command stem judge} $runs {
-    file delete $stem.lyrdb $stem.log
-}
-file delete -force $scratch_root
-puts [format "test_template_deck: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+finish_test test_template_deck [lmap {name command stem judge} $runs {set stem}] $scratch_root $start
