@@ -51,8 +51,8 @@ circuit.each_device do |device|
 
   # Log every span, so that a run can be checked against a hand calculation
   spans = %w[S D B].map { |name| "G-#{name} #{volts_text(span(ranges['G'], ranges[name]))}" }.join(', ')
-  puts "device_class: #{class_name} #{device.expanded_name} at (#{format('%.3f, %.3f', box.center.x, box.center.y)}): " \
-       "spans #{spans} V"
+  puts "device_class: #{class_name} #{device.expanded_name} in #{cell_at.call(box).first} " \
+       "at (#{format('%.3f, %.3f', box.center.x, box.center.y)}): spans #{spans} V"
   next unless largest > SPAN_LIMIT + LIMIT_TOLERANCE
   said = "#{class_name} #{device.expanded_name}: #{describe.call(device)}; largest span " \
          "#{volts_text(largest)} V from G to #{worst}, above #{SPAN_LIMIT} V"

@@ -121,27 +121,22 @@ proc read_template {path} {
     return $numbers
 }
 
-# Read the cell names of a GDS stream from its STRNAME records
-proc gds_cells {path} {
+# Find whether a GDS stream defines a cell
+#   A walk over every record takes seconds on the kit's IO library, so the
+#   stream is searched for the cell's STRNAME record, its length, type and
+#   name padded to an even length, which coordinate data never spells.
+proc gds_has_cell {path name} {
     set handle [open $path rb]
     set data [read $handle]
     close $handle
-    set cells {}
-    set offset 0
-    set size [string length $data]
-    while {$offset + 4 <= $size} {
-        binary scan $data @${offset}Sucucu length record type
-        if {$length < 4 || $offset + $length > $size} {
-            cannot_judge "$path is no GDS stream (a record of $length bytes at byte $offset)"
-        }
-        if {$record == 0x06} {
-            lappend cells [string trimright [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]] "\0"]
-        } elseif {$record == 0x04} {
-            return $cells
-        }
-        incr offset $length
+    if {[string range $data 0 3] ne [binary format Sucucu 6 0 2]} {
+        cannot_judge "$path is no GDS stream (no HEADER record at its start)"
     }
-    cannot_judge "$path is no GDS stream (no ENDLIB record)"
+    if {[string first [binary format Sucucu 4 4 0] $data] < 0} {
+        cannot_judge "$path is no GDS stream (no ENDLIB record)"
+    }
+    set size [expr {([string length $name] + 1) / 2 * 2}]
+    return [expr {[string first [binary format Sucucua$size [expr {$size + 4}] 6 6 $name] $data] >= 0}]
 }
 
 # Read a report; returns its description and a list of markers {category cell x y text}
@@ -233,7 +228,7 @@ proc judge {deck gds top supplies_path template_path} {
     if {![regexp {^[A-Za-z0-9_$.-]+$} $top]} {
         cannot_judge "cannot use '$top' as a top cell name"
     }
-    if {$top ni [gds_cells $gds]} {
+    if {![gds_has_cell $gds $top]} {
         cannot_judge "$gds has no cell $top"
     }
     lassign [read_supplies $supplies_path] supplies domains

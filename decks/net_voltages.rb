@@ -20,8 +20,9 @@
 #     never through gates, bulks, capacitors or bipolar transistors, and never
 #     through a net that has a voltage of its own.
 # A top cell named FLANK_LIBRARY is a library run (scripts/library_run.py):
-# its placed cells stand apart, and each one's PWell is cut to its own
-# bounding box, the PWell that it has in a run on it alone.
+# its placed cells stand apart, each one's PWell is cut to its own bounding
+# box, the PWell that it has in a run on it alone, and each is charged as the
+# top cell of a run on it alone would be.
 # The deck then uses these names: supplies, domains, circuit, l2n, layout,
 # top_cell, dbu, conductors, supply_nets, tap_links, tied, net_range,
 # range_text, span, net_of, cell_at, cells_over, terminal_box and write_report.
@@ -170,6 +171,37 @@ def own_labels(layout, cell, conductors)
   labels
 end
 
+# Find the placed cells and the box that each stands on
+#   A placed cell stands on its abutment box (prBoundary) where it has one,
+#   else on its bounding box. A top cell with an abutment box of its own is one
+#   cell judged alone, and every marker is charged to it, not to its subcells.
+#   In a library run each placed top-level cell is judged as a top cell of its
+#   own: one with an abutment box is charged as a whole, and one without (an
+#   abutment array or a segment) is a group whose own placed cells are charged
+#   as GROUP/CELL, or the group itself where a marker lies on none of them.
+boundary_index = layout.find_layer(189, 4)
+own_boundary = lambda { |cell| boundary_index && !cell.shapes(boundary_index).is_empty? }
+placements = []
+groups = []
+add_placements = lambda do |parent, parent_trans, prefix|
+  parent.each_inst do |instance|
+    child = layout.cell(instance.cell_index)
+    stand = boundary_index ? child.bbox_per_layer(boundary_index) : RBA::Box.new
+    stand = child.bbox if stand.empty?
+    instance.cell_inst.each_cplx_trans do |trans|
+      placed = parent_trans * trans
+      name = prefix + child.name
+      if library_run && prefix.empty? && !own_boundary.call(child)
+        groups << [name, child.bbox.transformed(placed), child, placed]
+        add_placements.call(child, placed, "#{name}/")
+      else
+        placements << [name, child, placed, stand.transformed(placed), child.bbox.transformed(placed)]
+      end
+    end
+  end
+end
+add_placements.call(top_cell, RBA::ICplxTrans.new, '') unless own_boundary.call(top_cell)
+
 # Find the net of each top-level label
 label_nets = Hash.new { |hash, key| hash[key] = Set.new }
 own_labels(layout, top_cell, conductors).each do |name, point, conductor|
@@ -193,22 +225,35 @@ domains.each_key do |port|
 end
 
 # Require a top-level label or top-level wiring on every pin of every placed cell
+#   In a library run a group's own wiring counts as top-level wiring, and the
+#   pins of the cells that a group places are judged too.
+pin_parents = [[top_cell, RBA::ICplxTrans.new, '']] + groups.map { |name, _bounds, cell, trans| [cell, trans, "#{name}/"] }
 top_wiring = conductors.map do |layer, conductor|
   index = layout.find_layer(layer, 0)
-  [conductor, index ? RBA::Region.new(top_cell.shapes(index)) : RBA::Region.new]
+  own = RBA::Region.new
+  pin_parents.each { |cell, trans, _prefix| own += RBA::Region.new(cell.shapes(index)).transformed(trans) } if index
+  [conductor, own]
 end
 
 placed_pins = []
-top_cell.each_inst do |instance|
-  child = layout.cell(instance.cell_index)
-  instance.cell_inst.each_cplx_trans do |transform|
-    own_labels(layout, child, conductors).each do |name, point, conductor|
-      placed_pins << [child.name, name, transform * point, conductor] unless supplies.key?(name)
+pin_parents.each do |parent, parent_trans, prefix|
+  parent.each_inst do |instance|
+    child = layout.cell(instance.cell_index)
+    instance.cell_inst.each_cplx_trans do |transform|
+      own_labels(layout, child, conductors).each do |name, point, conductor|
+        placed_pins << [prefix + child.name, name, parent_trans * transform * point, conductor] unless supplies.key?(name)
+      end
     end
   end
 end
 
+#   A pin whose label the builder lifted to the top cell, with its name, its
+#   place and its conductor, is labelled without a probe, which takes tens of
+#   milliseconds in a large layout.
+lifted = Set.new(own_labels(layout, top_cell, conductors).map { |name, point, conductor| [name, point.x, point.y, conductor.object_id] })
 placed_pins.each do |cell_name, name, placed, conductor|
+  next if lifted.include?([name, placed.x, placed.y, conductor.object_id])
+
   net = l2n.probe_net(conductor.data, placed)
   next if net && labelled.include?(net.cluster_id)
   wired = net && top_wiring.any? do |wire_conductor, own|
@@ -365,41 +410,24 @@ def span(first, second)
   [(first[1] - second[0]).abs, (second[1] - first[0]).abs, (first[0] - second[1]).abs, (second[0] - first[1]).abs].max
 end
 
-# Find the placed top-level cells and the box that each stands on
-#   A placed cell stands on its abutment box (prBoundary) where it has one,
-#   else on its bounding box. A top cell with an abutment box of its own is one
-#   cell judged alone, and every marker is charged to it, not to its subcells.
-boundary_index = layout.find_layer(189, 4)
-placements = []
-one_cell = boundary_index && !top_cell.shapes(boundary_index).is_empty?
-top_cell.each_inst do |instance|
-  next if one_cell
-
-  child = layout.cell(instance.cell_index)
-  own = boundary_index ? child.bbox_per_layer(boundary_index) : RBA::Box.new
-  own = child.bbox if own.empty?
-  instance.cell_inst.each_cplx_trans do |trans|
-    placements << [child, trans, own.transformed(trans), child.bbox.transformed(trans)]
-  end
-end
-
 # Name the placed cell under a point marker (a device terminal's box), or the top cell
 cell_at = lambda do |box|
   centre = box.center.to_itype(dbu)
-  placement = placements.find { |_cell, _trans, stand, _extent| stand.contains?(centre) }
-  [placement ? placement[0].name : $top]
+  placement = placements.find { |_name, _cell, _trans, stand, _bounds| stand.contains?(centre) }
+  group = placement ? nil : groups.find { |_name, bounds, _cell, _trans| bounds.contains?(centre) }
+  [placement ? placement[0] : group ? group[0] : $top]
 end
 
 # Name every placed cell that a marked region overlaps, or the top cell
 #   Where layer is given as [GDS layer, datatype], a placed cell is charged
 #   when its own shapes on that layer overlap the region; otherwise when the
 #   box it stands on does. A region merged across placed cells is so charged
-#   to each of them.
+#   to each of them, and a region on no placed cell of a group to the group.
 own_shapes = {}
 cells_over = lambda do |region, layer = nil|
   index = layer && layout.find_layer(*layer)
   extent = region.bbox
-  names = placements.select do |cell, trans, stand, bounds|
+  names = placements.select do |_name, cell, trans, stand, bounds|
     next false unless bounds.overlaps?(extent)
     if index
       shapes = (own_shapes[[cell.cell_index, index]] ||= RBA::Region.new(cell.begin_shapes_rec(index)))
@@ -407,7 +435,12 @@ cells_over = lambda do |region, layer = nil|
     else
       !region.overlapping(RBA::Region.new(stand)).is_empty?
     end
-  end.map { |cell, _trans, _stand, _bounds| cell.name }.uniq
+  end.map(&:first).uniq
+  if names.empty?
+    names = groups.select do |_name, bounds, _cell, _trans|
+      bounds.overlaps?(extent) && !region.overlapping(RBA::Region.new(bounds)).is_empty?
+    end.map(&:first)
+  end
   names.empty? ? [$top] : names
 end
 

@@ -17,7 +17,8 @@
 # and reads the report. FLANK's template is decks/template.tcl and
 # doc/decks.rst gives the rules. The deck judges the top cell alone when it
 # has an abutment box of its own, and otherwise every cell that the top cell
-# places. Every check but jog looks at a placed cell's own shapes, those of
+# places, each cell of a library run (top cell FLANK_LIBRARY) as a top cell
+# of its own. Every check but jog looks at a placed cell's own shapes, those of
 # the cell and its subcells, so a neighbour's overhang never hides an edge.
 # Jog looks at the merged layers of the whole top cell.
 
@@ -222,41 +223,64 @@ judge_cell = lambda do |cell|
 end
 
 # List the placed cells: the top cell alone when it has an abutment box, else every cell it places
+#   In a library run (top cell FLANK_LIBRARY, scripts/library_run.py) each
+#   placed cell is judged as a top cell of its own. One without an abutment box
+#   is a group (an abutment array), whose own placed cells are judged and
+#   charged as GROUP/CELL, and only cells of one group abut. A placed cell is
+#   [cell, transformation, charged name, group, the group's transformation].
+LIBRARY_TOP = 'FLANK_LIBRARY'
+own_box = lambda { |cell| layer_index[BOUNDARY] && !cell.shapes(layer_index[BOUNDARY]).is_empty? }
+no_box = "has no abutment box (prBoundary, GDS #{BOUNDARY.join('/')}) and places no cell"
 placed = []
-if layer_index[BOUNDARY] && !top_cell.shapes(layer_index[BOUNDARY]).is_empty?
-  placed << [top_cell, RBA::ICplxTrans.new]
+if own_box.call(top_cell)
+  placed << [top_cell, RBA::ICplxTrans.new, top_cell.name, '', RBA::ICplxTrans.new]
 else
   top_cell.each_inst do |instance|
-    instance.cell_inst.each_cplx_trans { |trans| placed << [layout.cell(instance.cell_index), trans] }
+    child = layout.cell(instance.cell_index)
+    instance.cell_inst.each_cplx_trans do |trans|
+      unless $top == LIBRARY_TOP && !own_box.call(child)
+        placed << [child, trans, child.name, '', RBA::ICplxTrans.new]
+        next
+      end
+      raise "#{DECK_NAME}: #{child.name} #{no_box}" if child.child_cells.zero?
+      child.each_inst do |member|
+        member.cell_inst.each_cplx_trans do |member_trans|
+          member_cell = layout.cell(member.cell_index)
+          placed << [member_cell, trans * member_trans, "#{child.name}/#{member_cell.name}", child.name, trans]
+        end
+      end
+    end
   end
-  raise "#{DECK_NAME}: #{$top} has no abutment box (prBoundary, GDS #{BOUNDARY.join('/')}) and places no cell" if placed.empty?
+  raise "#{DECK_NAME}: #{$top} #{no_box}" if placed.empty?
 end
 puts "#{DECK_NAME}: judging #{placed.size} placed cells of #{$top} against #{$template}"
 
 # Judge each cell once and charge its findings to every placement
 findings = []
 verdicts = {}
-placed.each do |cell, trans|
+placed.each do |cell, trans, name, _group, _origin|
   verdicts[cell.cell_index] ||= judge_cell.call(cell)
   verdicts[cell.cell_index].each do |category, box, text|
-    findings << [category, cell.name, box.transformed(trans).to_dtype(dbu), text]
+    findings << [category, name, box.transformed(trans).to_dtype(dbu), text]
   end
 end
 
-# Find the abutments: two placed cells that share a side edge over some height
-boxes = placed.map do |cell, trans|
+# Find the abutments: two placed cells of one group that share a side edge over some height
+#   An abutment's x is given in the group's own coordinates, which are the top
+#   cell's outside a library run.
+boxes = placed.map do |cell, trans, name, group, origin|
   box = abutment_box.call(cell)
   inner = RBA::Box.new(box.left, box.bottom + grid['vss_margin'], box.right, box.top - grid['vdd_margin'])
   up = trans.trans(RBA::Point.new(0, 1000)).y > trans.trans(RBA::Point.new(0, 0)).y ? 1 : -1
-  [cell.name, box.transformed(trans), inner.transformed(trans), up]
+  [name, cell.name, group, origin, box.transformed(trans), inner.transformed(trans), up]
 end
 abutments = []
-boxes.each_with_index do |(name_a, box_a, inner_a, up), a|
-  boxes.each_with_index do |(name_b, box_b, inner_b, _up), b|
-    next unless box_a.right == box_b.left && a != b
+boxes.each_with_index do |(name_a, cell_a, group, origin, box_a, inner_a, up), a|
+  boxes.each_with_index do |(name_b, cell_b, group_b, _origin, box_b, inner_b, _up), b|
+    next unless box_a.right == box_b.left && a != b && group == group_b
     low = [inner_a.bottom, inner_b.bottom].max
     high = [inner_a.top, inner_b.top].min
-    abutments << [box_a.right, low, high, name_a, name_b, up] if high > low
+    abutments << [box_a.right, low, high, name_a, name_b, cell_a, cell_b, origin, up] if high > low
   end
 end
 
@@ -273,21 +297,22 @@ end
   merged = RBA::Region.new(top_cell.begin_shapes_rec(index)).merged
   vertical = merged.edges.with_angle(90, false)
   steps = {}
-  abutments.each do |x, low, high, name_a, name_b, up|
+  abutments.each do |x, low, high, name_a, name_b, cell_a, cell_b, origin, up|
     window = RBA::Region.new(RBA::Box.new(x - reach - 1, low, x + reach + 1, high))
     vertical.inside_part(window).each do |edge|
       foot = up > 0 ? [edge.y1, edge.y2].min : [edge.y1, edge.y2].max
       below = RBA::Box.new(edge.x1 - 1, foot, edge.x1 + 1, foot - up)
       next unless (merged & RBA::Region.new(below)).is_empty?
-      (steps[edge.to_s] ||= [edge, []])[1] << [x, name_a, name_b]
+      (steps[edge.to_s] ||= [edge, origin, []])[2] << [x, name_a, name_b, cell_a, cell_b]
     end
   end
-  steps.each_value do |edge, meetings|
-    charged = meetings.flat_map { |_x, name_a, name_b| [name_a, name_b] }
-    meeting = meetings.map { |x, name_a, name_b| "#{name_a} and #{name_b} at x = #{um.call(x)} um" }.join(', ')
+  steps.each_value do |edge, origin, meetings|
+    local = lambda { |x| origin.inverted.trans(RBA::Point.new(x, edge.y1)).x }
+    charged = meetings.flat_map { |_x, name_a, name_b, _cell_a, _cell_b| [name_a, name_b] }
+    meeting = meetings.map { |x, _name_a, _name_b, cell_a, cell_b| "#{cell_a} and #{cell_b} at x = #{um.call(local.call(x))} um" }.join(', ')
     charged.uniq.each do |name|
       findings << ['jog', name, edge.bbox.to_dtype(dbu),
-                   "#{layer_name} lower edge steps #{um.call(edge.length)} um at x = #{um.call(edge.x1)} um " \
+                   "#{layer_name} lower edge steps #{um.call(edge.length)} um at x = #{um.call(local.call(edge.x1))} um " \
                    "where #{meeting} abut"]
     end
   end
