@@ -3,10 +3,16 @@
 """Writes one GDS that places every cell of a library apart, for a one-run deck check.
 
     python library_run.py OUT.gds SOURCE... [--segment=NAME=CELL,CELL,...]...
+        [--fixed=CELL,CELL,...]
 
 Each SOURCE is a GDS file, whose top cells are all placed, GDS:CELL,CELL,...,
-whose named cells are placed, or --read=GDS, whose cells are read for the
-segments and none placed. Each --segment writes a new cell NAME that abuts
+whose named cells are placed, --read=GDS, whose cells are read for the
+segments and none placed, or --as=NAME=GDS:CELL, whose cell is placed under
+the name NAME. An --as source is read apart from the others, so many of them
+can come from files that share cell names: a subcell that the library already
+holds under its name with the same content is shared, and one whose content
+differs is kept as NAME$N, unless --fixed names it, because a deck reads that
+name; then the builder stops. Each --segment writes a new cell NAME that abuts
 the named cells, which the sources must hold, left to right on their abutment
 boxes (prBoundary), with their labels lifted into it, and places it like any
 other cell. The top cell of OUT.gds is FLANK_LIBRARY, which
@@ -20,6 +26,7 @@ Exit status 0 means the library was written; anything else fails.
 """
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -32,11 +39,25 @@ ROW_WIDTH = 400.0
 
 
 def parse_arguments(arguments):
-    """Returns a list of (path, cell names or None) from the SOURCE arguments
-    and a list of (name, cell names) from the --segment arguments."""
+    """Returns a list of (path, cell names or None) from the SOURCE arguments,
+    a list of (name, cell names) from the --segment arguments, a list of
+    (name, path, cell) from the --as arguments and the set of fixed names."""
     sources = []
     segments = []
+    renamed = []
+    fixed = set()
     for argument in arguments:
+        if argument.startswith("--fixed="):
+            fixed |= {name for name in argument[len("--fixed="):].split(",") if name}
+            continue
+        if argument.startswith("--as="):
+            match = re.fullmatch(r"--as=([^=]+)=(.+):([^:,]+)", argument)
+            if not match:
+                raise SystemExit(f"library_run: cannot read {argument}; expected --as=NAME=GDS:CELL")
+            if not os.path.isfile(match.group(2)):
+                raise SystemExit(f"library_run: cannot read {match.group(2)}")
+            renamed.append(match.groups())
+            continue
         if argument.startswith("--segment="):
             name, equals, cells = argument[len("--segment="):].partition("=")
             members = [cell for cell in cells.split(",") if cell]
@@ -59,7 +80,7 @@ def parse_arguments(arguments):
         if colon and not cells:
             raise SystemExit(f"library_run: {argument} names no cell after the colon")
         sources.append((path, cells))
-    return sources, segments
+    return sources, segments, renamed, fixed
 
 
 def read_sources(layout, sources):
@@ -94,6 +115,71 @@ def read_sources(layout, sources):
         except Exception as error:
             raise SystemExit(f"library_run: cannot read {path}: {error}")
     return [layout.cell(name) for name in placed]
+
+
+def cell_content(cell, names):
+    """Describes a cell's own shapes and its instances, each child by the
+    name that names gives its index, as a hashable tuple."""
+    layout = cell.layout()
+    shapes = []
+    for index in layout.layer_indexes():
+        own = sorted(str(shape) for shape in cell.shapes(index).each())
+        if own:
+            shapes.append((str(layout.get_info(index)), tuple(own)))
+    instances = sorted((names[instance.cell_index], str(instance.cell_inst.cplx_trans), instance.na, instance.nb,
+                        str(instance.a), str(instance.b)) for instance in cell.each_inst())
+    return tuple(sorted(shapes)), tuple(instances)
+
+
+def copy_as(layout, name, path, cell_name, fixed, contents):
+    """Copies a cell of a GDS and its subcells into the layout, the cell
+    itself as name; returns the new cell. contents maps each cell that an
+    earlier copy made to its content, so that an equal subcell is shared."""
+    if layout.has_cell(name):
+        raise SystemExit(f"library_run: --as names {name}, which is already a cell of the library")
+    source = db.Layout()
+    try:
+        source.read(path)
+    except Exception as error:
+        raise SystemExit(f"library_run: cannot read {path}: {error}")
+    if abs(source.dbu - layout.dbu) > 1e-12:
+        raise SystemExit(f"library_run: {path} has a database unit of {source.dbu} um, not {layout.dbu} um")
+    if not source.has_cell(cell_name):
+        raise SystemExit(f"library_run: {path} has no cell {cell_name}")
+    top = source.cell(cell_name)
+
+    # Copy the subcells bottom up, sharing those that the library holds with the same content
+    names = {}
+    called = set(top.called_cells())
+    for index in source.each_cell_bottom_up():
+        if index not in called:
+            continue
+        child = source.cell(index)
+        content = cell_content(child, names)
+        if layout.has_cell(child.name) and contents.get(layout.cell(child.name).cell_index()) == content:
+            names[index] = child.name
+            continue
+        if layout.has_cell(child.name) and child.name in fixed:
+            raise SystemExit(f"library_run: {name} holds a cell {child.name} that differs from the one of the same "
+                             f"name already in the library, and {child.name} is fixed")
+        if child.name == TOP:
+            raise SystemExit(f"library_run: {path} has a cell named {TOP}")
+        target = layout.create_cell(child.name)
+        copy_content(layout, target, child, names)
+        names[index] = target.name
+        contents[target.cell_index()] = content
+    target = layout.create_cell(name)
+    copy_content(layout, target, top, names)
+    return target
+
+
+def copy_content(layout, target, cell, names):
+    """Copies a cell's own shapes and its instances, each of the child that names gives."""
+    target.copy_shapes(cell)
+    for instance in cell.each_inst():
+        placed = instance.cell_inst.dup()
+        placed.cell_index = layout.cell(names[instance.cell_index]).cell_index()
+        target.insert(placed)
 
 
 def build_segment(layout, name, members):
@@ -148,9 +234,12 @@ def main(arguments):
     out = arguments[0]
     layout = db.Layout()
     layout.dbu = 0.001
-    sources, segments = parse_arguments(arguments[1:])
+    sources, segments, renamed, fixed = parse_arguments(arguments[1:])
     cells = read_sources(layout, sources)
     cells += [build_segment(layout, name, members) for name, members in segments]
+    names = {cell.cell_index(): cell.name for cell in layout.each_cell()}
+    contents = {index: cell_content(layout.cell(index), names) for index in names}
+    cells += [copy_as(layout, name, path, cell_name, fixed, contents) for name, path, cell_name in renamed]
     if not cells:
         raise SystemExit("library_run: the sources and segments place no cell")
     top, origins = place_apart(layout, cells)
