@@ -273,3 +273,127 @@ proc queued::collect {pipe name stem judge} {
     unset -nocomplain busy($stem)
     incr running -1
 }
+
+# Build the library GDS of a batch, many cases of one deck judged in one run; returns each case's origin
+#   cases holds a name, a GDS and its top cell for each case, which scripts/library_run.py places under
+#   the case's name. fixed names the cells that the deck reads by name, which the builder must never
+#   rename. A builder that fails, or origins that do not name every case, stop the test file.
+proc build_batch {prefix python gds cases fixed} {
+    global root
+    set arguments [list [file join $root scripts library_run.py] $gds]
+    if {[llength $fixed] > 0} {
+        lappend arguments --fixed=[join $fixed ,]
+    }
+    foreach {name path top} $cases {
+        lappend arguments --as=$name=$path:$top
+    }
+    set stem [file rootname $gds]
+    set status [run_status [list $python {*}$arguments] $stem.out $stem.err]
+    if {$status != 0} {
+        puts "fail: $prefix/batch_[file tail $stem]: library_run.py exited with status $status:\
+            [string trim [read_text $stem.err]]"
+        exit 1
+    }
+    set origins {}
+    foreach line [split [read_text $stem.txt] "\n"] {
+        if {[regexp {^(\S+) (-?[0-9.]+) (-?[0-9.]+)$} $line -> name x y]} {
+            dict set origins $name [list $x $y]
+        } elseif {$line ne "" && ![string match "#*" $line]} {
+            puts "fail: $prefix/batch_[file tail $stem]: cannot read the origin line '$line'"
+            exit 1
+        }
+    }
+    set wanted [lsort [lmap {name path top} $cases {set name}]]
+    if {[lsort [dict keys $origins]] ne $wanted} {
+        puts "fail: $prefix/batch_[file tail $stem]: the origins name {[lsort [dict keys $origins]]}, expected {$wanted}"
+        exit 1
+    }
+    puts "test_$prefix: batch [file tail $stem] holds [dict size $origins] cases"
+    return $origins
+}
+
+# Turn a batched run's output into each case's own; returns a dict of case to {status output}
+#   tops gives each case's top cell in a run on the case alone. A marker charged to CASE becomes one
+#   charged to that top cell, one charged to CASE/CELL one charged to CELL less the $N that the
+#   builder adds to a renamed cell, as is every such name in its text, and its place is taken from the
+#   case's origin. Every other line
+#   of the run goes to every case, and a case with a marker gets exit status 1. A marker charged to
+#   no case, or a status that disagrees with the markers, is an error.
+proc split_batch {status output origins tops} {
+    set shared {}
+    set markers {}
+    foreach line [split [string trim $output] "\n"] {
+        if {![regexp {^flank: (\w+) in (\S+) at \(([-0-9.]+), ([-0-9.]+)\)( .*)?$} $line -> category cell x y text]} {
+            lappend shared $line
+            continue
+        }
+        set case [lindex [split $cell /] 0]
+        if {![dict exists $origins $case]} {
+            error "a marker is charged to $cell, which is no case of the batch: '$line'"
+        }
+        if {$cell eq $case} {
+            set charged [dict get $tops $case]
+        } else {
+            set charged [regsub {\$[0-9]+$} [string range $cell [string length $case/] end] ""]
+        }
+        lassign [dict get $origins $case] x0 y0
+        dict lappend markers $case [format "flank: %s in %s at (%.3f, %.3f)%s" $category $charged \
+            [expr {$x - $x0}] [expr {$y - $y0}] [regsub -all {([A-Za-z0-9_])\$[0-9]+\M} $text {\1}]]
+    }
+    if {$status != ([dict size $markers] > 0 ? 1 : 0)} {
+        error "exit status $status with markers for [dict size $markers] cases"
+    }
+    set cases {}
+    foreach case [dict keys $origins] {
+        set own [expr {[dict exists $markers $case] ? [dict get $markers $case] : {}}]
+        dict set cases $case [list [expr {[llength $own] > 0 ? 1 : 0}] [join [concat $shared $own] "\n"]]
+    }
+    return $cases
+}
+
+# Judge a batched run, each case by its own judge; returns the problems of the run itself
+#   judges gives each case's judge, called as a queued run's judge is. A run that cannot be judged
+#   fails every case of the batch.
+proc judge_batch {label prefix origins tops judges status output} {
+    if {$status ni {0 1}} {
+        set problems [list "the batched run exited with status $status: [cannot_judge_line $output]"]
+    } elseif {[catch {split_batch $status $output $origins $tops} cases]} {
+        set problems [list "cannot split the batched run: $cases"]
+    } else {
+        set problems {}
+    }
+    dict for {case judge} $judges {
+        if {[llength $problems] > 0} {
+            report_case $prefix $case $problems
+            continue
+        }
+        lassign [dict get $cases $case] case_status case_output
+        puts "$label: $case: batched, exit status $case_status"
+        if {[catch {{*}$judge $case_status $case_output} case_problems]} {
+            set case_problems [list "error: $case_problems"]
+        }
+        report_case $prefix $case $case_problems
+    }
+    return $problems
+}
+
+# Read a row template as the harness does, in a safe interpreter; returns its values as a dict
+#   A template that cannot be read stops the test file.
+proc template_values {path prefix} {
+    set interpreter [interp create -safe]
+    if {[catch {$interpreter eval [read_text $path]; $interpreter eval {array get template}} values]} {
+        puts "fail: $prefix/template: cannot read $path: $values"
+        exit 1
+    }
+    interp delete $interpreter
+    return $values
+}
+
+# Give the template values that the template deck's case drawer takes, as NAME=VALUE
+proc template_settings {path prefix} {
+    set values [template_values $path $prefix]
+    return [lmap name {site_width track_pitch height rail_width pin_x_offset pin_width pin_tracks pin_end
+            nwell_line nwell_overhang psd_line psd_top_gap thkox_overhang vdd_margin} {
+        set value $name=[dict get $values $name]
+    }]
+}

@@ -188,10 +188,54 @@ set reports {}
 lappend runs case_a_kit_lvs [list $python $kit_lvs --layout=[file join $gds_dir case_a.gds] \
     --netlist=[file join $case_dir case_a.spice] --run_dir=[file join $scratch_root kit_lvs] --topcell=CASE_A] \
     "" judge_kit_lvs
+
+# Sort the deck cases into one batch per supplies file, and name those that keep their own runs
+#   Each batch places its cases in one library GDS and judges it in one run. A
+#   case that reads the net counts of the whole log, or is alone on its
+#   supplies file, runs alone.
+set alone {}
+set by_supplies {}
 foreach {name gds top supplies expected categories requirements} $deck_cases {
+    if {[dict exists $requirements log]} {
+        dict set alone $name "reads the net counts of the whole run's log"
+    } else {
+        dict lappend by_supplies $supplies $name
+    }
+}
+dict for {supplies names} $by_supplies {
+    if {[llength $names] == 1} {
+        dict set alone [lindex $names 0] "is the only case on the supplies file $supplies"
+        dict unset by_supplies $supplies
+    }
+}
+
+# Queue the batches, then every case that runs alone
+dict for {supplies names} $by_supplies {
+    set batch_cases {}
+    set batch_judges {}
+    set tops {}
+    set batch_gds [file join $scratch_root batch_$supplies.gds]
+    set log [report_stem $deck $batch_gds FLANK_LIBRARY].log
+    foreach {name gds top case_supplies expected categories requirements} $deck_cases {
+        if {$name ni $names} {
+            continue
+        }
+        lappend batch_cases $name [file join $gds_dir $gds.gds] $top
+        dict set batch_judges $name [list judge_deck $expected $categories $requirements [list $log $name]]
+        dict set tops $name $top
+    }
+    set origins [build_batch device_class $python $batch_gds $batch_cases {}]
+    queue_harness batch_$supplies $deck $batch_gds FLANK_LIBRARY $supplies \
+        [list judge_batch test_device_class device_class $origins $tops $batch_judges]
+}
+foreach {name gds top supplies expected categories requirements} $deck_cases {
+    if {![dict exists $alone $name]} {
+        continue
+    }
+    puts "test_device_class: $name runs alone: it [dict get $alone $name]"
     set path [file join $gds_dir $gds.gds]
     queue_harness $name $deck $path $top $supplies \
-        [list judge_deck $expected $categories $requirements [report_stem $deck $path $top].log]
+        [list judge_deck $expected $categories $requirements [list [report_stem $deck $path $top].log]]
 }
 foreach {name case_deck gds top supplies pattern} $refusals {
     queue_harness $name $case_deck [file join $gds_dir $gds.gds] $top $supplies [list judge_refusal $pattern]
@@ -234,16 +278,22 @@ proc unread_lines {output} {
 }
 
 # Read the MOS lines of a deck's log; returns a list of {class spans}
-#   A line that starts as a MOS line but does not parse is an error, never a skip.
+#   log is the log's path and, for a batched run, the case whose lines are
+#   read: those of MOS charged to the case or to a cell that it places. A line
+#   that starts as a MOS line but does not parse is an error, never a skip.
 proc log_spans {log} {
+    lassign $log path case
     set found {}
-    foreach line [split [read_text $log] "\n"] {
+    foreach line [split [read_text $path] "\n"] {
         if {![string match "device_class: * at (*): spans *" $line]} {
             continue
         }
-        if {![regexp {^device_class: (\S+) \S+ at \([-0-9.]+, [-0-9.]+\): spans G-S ([-0-9.e]+), G-D ([-0-9.e]+), G-B ([-0-9.e]+) V$} \
-                $line -> class gs gd gb]} {
+        if {![regexp {^device_class: (\S+) \S+ in (\S+) at \([-0-9.]+, [-0-9.]+\): spans G-S ([-0-9.e]+), G-D ([-0-9.e]+), G-B ([-0-9.e]+) V$} \
+                $line -> class cell gs gd gb]} {
             error "cannot read the log line '$line'"
+        }
+        if {$case ne "" && $cell ne $case && ![string match $case/* $cell]} {
+            continue
         }
         lappend found [list $class [list $gs $gd $gb]]
     }
@@ -295,7 +345,10 @@ proc judge_deck {expected categories requirements log status output} {
                 }
             }
             log {
-                if {[lsearch -glob [split [read_text $log] "\n"] $value] < 0} {
+                if {[llength $log] > 1} {
+                    error "a batched case cannot read the run's whole log"
+                }
+                if {[lsearch -glob [split [read_text [lindex $log 0]] "\n"] $value] < 0} {
                     lappend problems "no log line matches '$value'"
                 }
             }

@@ -21,22 +21,11 @@ file mkdir $scratch_root
 # Require the built cells
 require_built_gds template_deck {TAP INV_X1}
 
-# Read the template values as the harness does, in a safe interpreter
-set interpreter [interp create -safe]
-if {[catch {$interpreter eval [read_text $template_path]; $interpreter eval {array get template}} values]} {
-    puts "fail: template_deck/template: cannot read decks/template.tcl: $values"
-    exit 1
-}
-interp delete $interpreter
-array set template $values
+# Read the template values as the harness does
+array set template [template_values $template_path template_deck]
 
 # Draw the cases with the values they need, and copy the built cells beside them
-set settings {}
-foreach name {site_width track_pitch height rail_width pin_x_offset pin_width pin_tracks pin_end
-        nwell_line nwell_overhang psd_line psd_top_gap thkox_overhang vdd_margin} {
-    lappend settings $name=$template($name)
-}
-draw_cases template_deck $python $case_dir $gds_dir $scratch_root {*}$settings
+draw_cases template_deck $python $case_dir $gds_dir $scratch_root {*}[template_settings $template_path template_deck]
 foreach {cell name} {INV_X1 inv_x1 TAP tap} {
     file copy [file join $root build gds $cell.gds] [file join $gds_dir $name.gds]
 }
@@ -266,9 +255,40 @@ proc queue_harness {name case_deck gds top copy judge} {
         [report_stem $case_deck $gds $top] $judge
 }
 
-# Queue every harness run
-set runs {}
+# Name the cases that keep their own runs, and why
+#   Every other deck case is placed in one library GDS and judged in one run.
+set alone {}
 foreach {name top copy expected categories checks} $deck_cases {
+    if {$copy ne "default"} {
+        dict set alone $name "takes the template copy $copy"
+    }
+}
+foreach name {pin_narrow pin_width_exact} {
+    dict set alone $name "is drawn on a 0.5 nm database grid, and the batch on 1 nm"
+}
+
+# Queue the batch, then every case that runs alone
+set runs {}
+set batch_cases {}
+set batch_judges {}
+set tops {}
+foreach {name top copy expected categories checks} $deck_cases {
+    if {[dict exists $alone $name]} {
+        continue
+    }
+    lappend batch_cases $name [file join $gds_dir $name.gds] $top
+    dict set batch_judges $name [list judge_deck $expected $categories $checks]
+    dict set tops $name $top
+}
+set batch_gds [file join $scratch_root batch.gds]
+set origins [build_batch template_deck $python $batch_gds $batch_cases {}]
+queue_harness batch $deck $batch_gds FLANK_LIBRARY default \
+    [list judge_batch test_template_deck template_deck $origins $tops $batch_judges]
+foreach {name top copy expected categories checks} $deck_cases {
+    if {![dict exists $alone $name]} {
+        continue
+    }
+    puts "test_template_deck: $name runs alone: it [dict get $alone $name]"
     queue_harness $name $deck [file join $gds_dir $name.gds] $top $copy [list judge_deck $expected $categories $checks]
 }
 foreach {name case_deck gds top copy pattern} $refusals {

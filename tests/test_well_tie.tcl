@@ -81,8 +81,16 @@ foreach name {wrong_rail wrong_rail_equal wrong_rail_supply_highest wrong_rail_p
 
 # List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say
 #   The stand-in deck never reads the GDS, so in missing_top_quiet_deck only the harness can notice
-#   that the top cell is missing.
+#   that the top cell is missing. WELL_ARR is the start of a cell's name, and truncated.gds is the
+#   first half of a GDS, with no ENDLIB record.
 set missing [file join $scratch_root missing]
+set truncated [file join $scratch_root truncated.gds]
+set handle [open [file join $gds_dir floating_well_twin.gds] rb]
+set bytes [read $handle]
+close $handle
+set handle [open $truncated wb]
+puts -nonewline $handle [string range $bytes 0 [expr {[string length $bytes] / 2}]]
+close $handle
 set refusals [list \
     no_top_labels $deck "" WELL_ARRAY $supplies {*has no top-level label VDD*} \
     no_vss_label $deck "" WELL_ARRAY $supplies {*has no top-level label VSS*} \
@@ -99,6 +107,8 @@ set refusals [list \
         {*twice.tcl line 5: supply VDD is named twice*} \
     no_supply $deck "" WELL_ARRAY [file join $case_dir supplies none.tcl] {*none.tcl names no supply*} \
     missing_top $deck "" NOPE $supplies {*has no cell NOPE*} \
+    top_prefix $deck "" WELL_ARR $supplies {*has no cell WELL_ARR} \
+    truncated_gds $deck $truncated WELL_ARRAY $supplies "*$truncated is no GDS stream (no ENDLIB record)" \
     missing_top_quiet_deck $stand_in "" NOPE $supplies {*NOPE*} \
     deck_error $stand_in "" WELL_ARRAY $supplies {*KLayout stopped: ERROR*stand_in: deliberate failure*} \
     deck_unfinished $stand_in "" WELL_ARRAY $supplies {*the deck did not run to its end*} \
@@ -118,9 +128,49 @@ proc queue_harness {name arguments judge} {
     lappend runs $name [list [info nameofexecutable] $harness {*}$arguments] [report_stem $case_deck $gds $top] $judge
 }
 
-# Queue every harness run; the clean stand-in runs its own deck
+# Name the cases that keep their own runs, and why
+#   Every other deck case is placed in one library GDS and judged in one run.
+#   The waiver rule reads the name BUFBD_X2, so the batch holds only the built
+#   BUFBD_X2, and a case with a BUFBD_X2 of its own runs alone.
+set alone {}
+foreach name {stand_in_clean} {
+    dict set alone $name "runs the stand-in deck"
+}
+foreach name [dict keys $own_supplies] {
+    dict set alone $name "takes a supplies file of its own"
+}
+foreach name {two_tops_tapped two_tops_bare} {
+    dict set alone $name "judges one of two top cells of its GDS"
+}
+foreach name {library_apart} {
+    dict set alone $name "is a library run itself"
+}
+foreach name {waiver_not_body_drive waiver_off_island waiver_touching_island body_drive_clean body_drive_nmos
+        body_drive_other_gate body_drive_tp_on_vdd} {
+    dict set alone $name "holds a BUFBD_X2 of its own, a name that the waiver rule reads"
+}
+
+# Queue the batch, then every case that runs alone; the clean stand-in runs its own deck
 set runs {}
+set batch_cases {}
+set batch_judges {}
 foreach {name expected categories check} $deck_cases {
+    if {[dict exists $alone $name]} {
+        continue
+    }
+    lappend batch_cases $name [file join $gds_dir $name.gds] WELL_ARRAY
+    dict set batch_judges $name [list judge_markers $expected $categories $check]
+}
+set batch_gds [file join $scratch_root batch.gds]
+set origins [build_batch well_tie $python $batch_gds $batch_cases BUFBD_X2]
+set tops [dict map {name origin} $origins {set origin WELL_ARRAY}]
+queue_harness batch [list $deck $batch_gds FLANK_LIBRARY $supplies] \
+    [list judge_batch test_well_tie well_tie $origins $tops $batch_judges]
+foreach {name expected categories check} $deck_cases {
+    if {![dict exists $alone $name]} {
+        continue
+    }
+    puts "test_well_tie: $name runs alone: it [dict get $alone $name]"
     set case_deck [expr {$name eq "stand_in_clean" ? $stand_in : $deck}]
     set run_supplies [expr {[dict exists $own_supplies $name] ? [dict get $own_supplies $name] : $supplies}]
     lassign [expr {[dict exists $own_tops $name] ? [dict get $own_tops $name] : [list $name WELL_ARRAY]}] \

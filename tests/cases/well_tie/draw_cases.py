@@ -32,7 +32,7 @@ HARNESS_CASES = (
     "missing_deck", "missing_supplies", "garbled_supplies", "supply_twice", "no_supply",
     "missing_top", "deck_error", "deck_unfinished", "deck_no_report", "report_garbled",
     "report_missing_category", "report_undeclared_category", "report_no_box", "klayout_status",
-    "stand_in_clean", "missing_top_quiet_deck",
+    "stand_in_clean", "missing_top_quiet_deck", "top_prefix",
 )
 
 
