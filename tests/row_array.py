@@ -5,7 +5,8 @@ and VDD, for the kit's DRC to judge the cells as they abut.
 
     python row_array.py OUT.gds TAP FILL CELL.gds...
 
-TAP and FILL name the tap and filler cells among the GDS files. Each other
+TAP and FILL name the tap and filler cells among the GDS files. OUT.txt
+beside the GDS gives each row's band, from its lowest to its highest y. Each other
 cell is placed after a TAP as drawn, then after a TAP flipped in x. The row
 mirrored across VDD above the first starts one TAP width to the right,
 filled with FILL cells, so that its TAP cells sit corner to corner with
@@ -16,6 +17,7 @@ partly overlapping it across VDD.
 Exit status 0 means the array was written; anything else fails.
 """
 
+import os
 import sys
 
 import klayout.db as db
@@ -99,9 +101,11 @@ def array(out_path, tap, fill, paths):
     # that, and mirrored across the next VDD with the far shift
     top = layout.create_cell("ROW_ARRAY")
     widest = 0.0
+    bands = []
     for row, mirror, offset in ((sequence, False, 0.0), (sequence, True, 0.0),
                                 (shifted, True, 2 * height), (sequence, False, 2 * height),
                                 (far, True, 4 * height)):
+        bands.append((offset - height, offset) if mirror else (offset, offset + height))
         x = 0.0
         for name, flipped in row:
             width = sizes[name][0]
@@ -113,6 +117,12 @@ def array(out_path, tap, fill, paths):
             x += width
         widest = max(widest, x)
     layout.write(out_path)
+
+    # List each row's band, where the DRC script counts the markers of that row
+    with open(os.path.splitext(out_path)[0] + ".txt", "w") as handle:
+        handle.write("# Rows written by tests/row_array.py: ROW Y_LOW Y_HIGH in um\n")
+        for number, (low, high) in enumerate(bands, 1):
+            handle.write(f"{number} {low:.3f} {high:.3f}\n")
     print(f"row_array: wrote {out_path}, {top.child_instances()} instances, "
           f"{widest:.3f} um by {5 * height:.3f} um")
     return 0

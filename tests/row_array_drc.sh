@@ -35,47 +35,62 @@ echo "row_array_drc: building the array of $*"
     || fail "row_array.py could not build the array"
 
 # Run the kit's DRC, main and extra rules, on the array
-#   run_drc.py exits non-zero on violations too, so its report decides. It
-#   gives every table process as many threads as --density_thr, by default
-#   the machine's core count, so one thread each keeps the processes to the
-#   cores.
+#   With --mp=1 run_drc.py runs every table of its main deck in one KLayout
+#   run and the extra rules in a second, where more parts would each start
+#   KLayout again. run_drc.py exits non-zero on violations too, so its report
+#   decides.
 echo "row_array_drc: kit DRC of ROW_ARRAY"
 status=0
 "$PYTHON_EXE" "$run_drc" --path="$out/array.gds" --topcell=ROW_ARRAY \
-    --run_dir="$out/drc" --no_density --mp="$cores" --density_thr=1 > "$out/drc.out" 2>&1 || status=$?
+    --run_dir="$out/drc" --no_density --mp=1 --density_thr=1 > "$out/drc.out" 2>&1 || status=$?
 
-# Check that every table of the kit's deck ran to its end
-#   run_drc.py logs a table whose KLayout run failed, or whose report it cannot
-#   parse, and merges the reports of the others, so such a table shows only in
-#   the logs.
-grep -q "generated an exception" "$out/drc.out" && fail "a table of run_drc.py failed (see $out/drc.out)"
-grep -q "Error parsing" "$out/drc.out" && fail "run_drc.py could not read a table's report (see $out/drc.out)"
-tables=(sg13g2_maximal)
-for deck in "$decks"/{feol,beol,forbidden,geometry,pin}/*.drc; do
-    name=$(basename "$deck" .drc)
-    name=${name#*_}
-    tables+=("${name#*_}")
-done
-for table in "${tables[@]}"; do
+# Check that both runs went to their end
+#   A run that fails stops run_drc.py with a traceback before it merges the
+#   reports, and a run that stops early leaves its log without its last line.
+grep -q "Traceback" "$out/drc.out" && fail "run_drc.py stopped with an error (see $out/drc.out)"
+for table in main sg13g2_maximal; do
     log="$out/drc/array_ROW_ARRAY_$table.log"
-    [ -s "$log" ] || fail "run_drc.py wrote no log of table $table"
-    tail -n 1 "$log" | grep -q "completed in" || fail "table $table did not run to its end (see $log)"
+    [ -s "$log" ] || fail "run_drc.py wrote no log of the $table run"
+    tail -n 1 "$log" | grep -q "completed in" || fail "the $table run did not go to its end (see $log)"
 done
-echo "row_array_drc: ${#tables[@]} tables ran to their end"
+echo "row_array_drc: the main and the extra rules ran to their end"
 
-# Count the markers in the one report
+# Count the markers in the one report, in all and in each row's band
 reports=("$out"/drc/*_full.lyrdb)
 [ "${#reports[@]}" -eq 1 ] && [ -s "${reports[0]}" ] \
     || fail "no single report in $out/drc (run_drc.py exit status $status, see $out/drc.out)"
-markers=$("$PYTHON_EXE" - "${reports[0]}" <<'PY'
+counts=$("$PYTHON_EXE" - "${reports[0]}" "$out/array.txt" <<'PY'
 import sys
 import klayout.rdb as rdb
+import klayout.db as db
 database = rdb.ReportDatabase("")
 database.load(sys.argv[1])
+bands = []
+for line in open(sys.argv[2]):
+    if not line.startswith("#"):
+        row, low, high = line.split()
+        bands.append((row, float(low), float(high), 0))
+for item in database.each_item():
+    box = db.DBox()
+    for value in item.each_value():
+        if value.is_box():
+            box += value.box()
+        elif value.is_polygon():
+            box += value.polygon().bbox()
+        elif value.is_edge():
+            box += value.edge().bbox()
+        elif value.is_edge_pair():
+            box += value.edge_pair().bbox()
+    y = box.center().y if not box.empty() else None
+    bands = [(row, low, high, count + (y is not None and low <= y <= high)) for row, low, high, count in bands]
 print(database.num_items())
+for row, low, high, count in bands:
+    print(f"row {row} (y = {low:.3f} to {high:.3f} um): {count} markers")
 PY
-) || fail "cannot read ${reports[0]}"
+) || fail "cannot read ${reports[0]} or $out/array.txt"
+markers=$(head -n 1 <<< "$counts")
 [[ "$markers" =~ ^[0-9]+$ ]] || fail "unreadable marker count: $markers"
+tail -n +2 <<< "$counts" | sed 's/^/row_array_drc: ROW_ARRAY /'
 echo "row_array_drc: ROW_ARRAY: $markers kit DRC markers"
 [ "$markers" -eq 0 ] || fail "ROW_ARRAY has $markers kit DRC markers ($(grep -o "Violated rules are : .*" "$out/drc.out"))"
 [ "$status" -eq 0 ] || fail "run_drc.py exited with status $status and wrote no marker (see $out/drc.out)"

@@ -43,13 +43,19 @@ proc run_case {name stub cells} {
     unset env(FLANK_STUB) env(FLANK_REAL_KLAYOUT)
     set lines [split [string trim "[read_text $output][read_text $output.err]"] "\n"]
     puts "test_row_array_drc: $name: exit status $status, [lindex $lines end]"
-    return [list $status [lindex $lines end]]
+    return [list $status [lindex $lines end] $lines]
 }
 
 # Judge one case against its expected status and message
-proc check_case {name stub cells expected pattern} {
-    lassign [run_case $name $stub $cells] status said
+#   Each of lines is a pattern that some line of the output must match.
+proc check_case {name stub cells expected pattern {lines {}}} {
+    lassign [run_case $name $stub $cells] status said output
     set problems {}
+    foreach line $lines {
+        if {[lsearch -glob $output $line] < 0} {
+            lappend problems "no output line matches '$line'"
+        }
+    }
     if {($expected == 0) != ($status == 0)} {
         lappend problems "exit status $status, expected [expr {$expected == 0 ? 0 : {a failure}}]"
     }
@@ -63,16 +69,23 @@ proc check_case {name stub cells expected pattern} {
 set cells {CELLA TAP FILL}
 foreach {name stub cells expected pattern} [list \
     clean clean:none $cells 0 {row_array_drc: PASS} \
-    table_fails fail:nbulay $cells 1 {*a table of run_drc.py failed*} \
-    table_unfinished unfinished:latchup $cells 1 {*table latchup did not run to its end*} \
-    extra_rules_fail fail:sg13g2_maximal $cells 1 {*a table of run_drc.py failed*} \
-    report_garbled garbled:psd $cells 1 {*could not read a table's report*} \
-    marker marker:psd $cells 1 {*ROW_ARRAY has 1 kit DRC markers*pSD.a*} \
+    main_fails fail:main $cells 1 {*run_drc.py stopped with an error*} \
+    main_unfinished unfinished:main $cells 1 {*the main run did not go to its end*} \
+    extra_rules_fail fail:sg13g2_maximal $cells 1 {*run_drc.py stopped with an error*} \
+    extra_rules_unfinished unfinished:sg13g2_maximal $cells 1 {*the sg13g2_maximal run did not go to its end*} \
+    report_garbled garbled:main $cells 1 {*run_drc.py stopped with an error*} \
+    marker marker:main $cells 1 {*ROW_ARRAY has 1 kit DRC markers*pSD.a*} \
     missing_gds clean:none {CELLA TAP FILL NONE} 1 {*build/gds/NONE.gds is missing*} \
 ] {
     puts "test_row_array_drc: case $name"
     flush stdout
-    if {[catch {check_case $name $stub $cells $expected $pattern} problems]} {
+    set lines {}
+    if {$name eq "marker"} {
+        # The stand-in's marker lies at y = 0.05 um, inside the first row and outside the second
+        set lines {{row_array_drc: ROW_ARRAY row 1 (y = 0.000 to *): 1 markers}
+            {row_array_drc: ROW_ARRAY row 2 (y = * to 0.000 um): 0 markers}}
+    }
+    if {[catch {check_case $name $stub $cells $expected $pattern $lines} problems]} {
         set problems [list "error: $problems"]
     }
     report_case row_array_drc $name $problems
