@@ -129,7 +129,18 @@ proc kit_findings::read_output {name status output} {
     if {($status == 1) != ($count > 0)} {
         fail "$name exited with status $status but found $count markers"
     }
-    return $markers
+
+    # Charge a marker on a cell that a segment places to the segment, once
+    #   The library run charges it to SEGMENT/CELL, and a region merged across
+    #   the segment's cells to each of them with one box and one text.
+    set charged {}
+    foreach marker $markers {
+        lset marker 1 [lindex [split [lindex $marker 1] /] 0]
+        if {$marker ni $charged} {
+            lappend charged $marker
+        }
+    }
+    return $charged
 }
 
 # Count markers per cell and category; returns a dict cell -> category -> count

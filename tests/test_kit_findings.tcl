@@ -62,6 +62,18 @@ lappend problems {*}[refused markers_without_status {kit_findings::read_output o
     "*odd exited with status 0 but found 2 markers*"]
 report_case kit_findings read_output $problems
 
+# Charge the markers on a segment's cells to the segment, a region merged across two of them once
+set segment {flank: running well_tie on build/kit_findings/lib.gds (FLANK_LIBRARY)
+flank: floating_well in SEG/PAD_A at (40.000, 33.500) NWell on net guard
+flank: floating_well in SEG/FILLER_B at (40.000, 33.500) NWell on net guard
+flank: floating_substrate in SEG/FILLER_B at (1.000, 2.000) PWell on net $3
+flank: floating_substrate in SEG at (5.000, 2.000) PWell on net $4
+flank: well_tie found 4 markers on build/kit_findings/lib.gds}
+set problems [equal segment [kit_findings::read_output segment 1 $segment] \
+    [list {floating_well SEG 40.000 33.500 {NWell on net guard}} {floating_substrate SEG 1.000 2.000 {PWell on net $3}} \
+        {floating_substrate SEG 5.000 2.000 {PWell on net $4}}]]
+report_case kit_findings read_output_segment $problems
+
 # Count markers per cell and category
 set problems [equal counts [kit_findings::count_markers {{a X 0 0 t} {b X 0 0 t} {a X 1 1 t} {a Y 0 0 t}}] \
     {X {a 2 b 1} Y {a 1}}]
