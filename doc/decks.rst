@@ -44,7 +44,10 @@ box, for a cell without one) holds the device, and a region merged across
 placed cells, such as a band that floats across three abutted cells, to every
 placed cell whose own shapes on the region's layer overlap it, one line for
 each. The substrate, which no cell draws, is charged to every placed cell
-whose box it overlaps.
+whose box it overlaps. A library run (below) charges its placed cells as if
+each were a top cell of its own, so a marker in an abutment array placed
+there names the array and the cell, as in ``floating_well in
+INV_X1.tap_cell_end/INV_X1``.
 
 The exit status gives the verdict.
 
@@ -295,8 +298,9 @@ largest span with its terminal:
    S on VDD (3.3 V), D on Y (0 to 3.3 V), B on $6 (3.3 V); largest span 3.3 V from G to S, above 1.65 V
 
 The deck's log lists every MOS with its three spans, such as
-``device_class: sg13_hv_pmos $2 at (0.980, 4.560): spans G-S 3.3, G-D 3.3,
-G-B 3.3 V`` for INV_X1's clean PMOS, so that you can check a run by hand.
+``device_class: sg13_hv_pmos $2 in INV_X1 at (0.980, 4.560): spans G-S 3.3,
+G-D 3.3, G-B 3.3 V`` for INV_X1's clean PMOS, with the cell that a marker of
+the device would be charged to, so that you can check a run by hand.
 
 The template deck
 -----------------
@@ -376,7 +380,8 @@ both cells of every abutment whose window holds the step, because a lowered
 band moves the step into the neighbour's box.
 
 A marker's centre is in the top cell's coordinates, and its text gives the
-edge and the offset in the placed cell's own coordinates:
+edge and the offset in the placed cell's own coordinates, and a ``jog``'s x
+in the coordinates of the array that holds the abutment:
 
 .. code-block:: text
 
@@ -446,14 +451,20 @@ it under their own names. Two placed INV_X1 cells give two nets labelled
 ``A``; the decks keep them apart, because they join nets by shapes only, and
 a supplies file's domain lines apply to each by its pin name.
 
-``make decks`` builds the arrays and runs all three decks on every array of
-every row cell, the device-class and template decks on every cell alone, and
-the well-tie and device-class decks on the routed block (``6_final.gds``, top
-cell ``flank_block``), one run per core. That is 202 targets for the ten
-cells. FLANK's own cells must give no finding, and ``make test`` runs the same
-stage and prints its time. ``scripts/decks.sh -only ARRAY`` runs the three
-decks on one array and the two on each cell that it names, which is what the
-proofs run.
+``make decks`` builds the arrays and judges 202 targets for the ten cells:
+all three decks on every array of every row cell, the device-class and
+template decks on every cell alone, and the well-tie and device-class decks on
+the routed block (``6_final.gds``, top cell ``flank_block``). It places the
+arrays in one library GDS and the arrays with every cell alone in a second
+(``build/decks/libraries/``), each array under its file's name, so the
+well-tie deck judges the first in one run, the other two decks the second in
+one run each, and the block takes one run per deck, five runs in all, one per
+core. The stage prints one verdict line per target from the markers charged
+to it, and fails on any marker, on a run that cannot be judged and on a marker
+that falls to no target. FLANK's own cells must give no finding, and ``make
+test`` runs the same stage and prints its time. ``scripts/decks.sh -only
+ARRAY`` judges one array and each cell that it names in the same way, three
+runs, which is what the proofs run.
 
 Library runs
 ------------
@@ -476,10 +487,20 @@ places the named cells only, and ``--read=GDS`` reads the file's cells
 without placing any. ``--segment=NAME=CELL,CELL,...`` abuts the named cells
 left to right on their abutment boxes in a new cell NAME, lifts their labels
 into it and places it like any other cell, which is how the kit findings
-judge a pad between its neighbours. The builder refuses a source that it cannot
-read, a cell that the file lacks, a cell given twice and a cell name that two
-sources define, because a merged read would join the two cells, and a
-segment that names a cell no source holds or that takes the name of one.
+judge a pad between its neighbours. ``--as=NAME=GDS:CELL`` places one cell
+of a file under the name NAME, which is how ``make decks`` places each
+abutment array (every one has the top cell ``WELL_ARRAY``) and how the deck
+tests place their cases. Such a file is read apart from the others: a
+subcell that the library already holds under its name with the same shapes
+and placements is shared, and one that differs is kept as ``NAME$1``,
+``NAME$2`` and so on. ``--fixed=CELL,...`` names cells that a deck reads by
+name (``BUFBD_X2``, whose waiver the well-tie deck accepts), which the
+builder never renames; it stops instead. The builder refuses a source that
+it cannot read, a cell that the file lacks, a cell given twice and a cell
+name that two plain sources define, because a merged read would join the two
+cells, a segment that names a cell no source holds or that takes the name of
+one, an ``--as`` name that the library already holds and a fixed cell with
+two contents.
 
 A library run must give every cell the verdict that it gets alone. Cells
 placed apart share no metal and no NWell, but the kit's LVS rules derive the
@@ -492,25 +513,54 @@ tapless cell among tapped ones keeps its ``floating_substrate``. The
 template deck needs no such step, because it judges each placed cell on its
 own shapes and finds no abutment between cells placed apart.
 
+Every deck treats each placed cell of a library run as the top cell of a run
+on it alone. A placed cell with an abutment box of its own is charged with
+every marker on it. One without (an abutment array, a segment or a test case
+drawn as an array) is a group: a marker on one of its own placed cells is
+charged to ``GROUP/CELL``, and one on none of them to the group, so that you
+find each target's verdict, and each array member's, by the name before the
+slash. The LVS decks also require a label or wiring on every pin of a
+group's cells, with the group's own wiring as top-level wiring, and the
+template deck judges a group's cells and the abutments between them only.
+
 ``decks/supplies/sg13g2_stdcell.tcl`` gives the kit's standard cells their
 1.2 V core supply, and ``decks/supplies/sg13g2_io.tcl`` gives the IO pads
 iovdd at 3.3 V and vdd at 1.2 V, with domain lines that put ``c2p``,
 ``c2p_en`` and ``p2c`` in the vdd domain.
 
-``tests/test_library_run.tcl`` builds two libraries and judges each cell
-both ways. The first holds FLANK's TAP, INV_X1, BUFBD_X2 and BUF_X3 and the
-kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1, sg13g2_tiehi and
-sg13g2_decap_4, judged by all three decks with FLANK's supplies file, so the
-kit's thin-oxide cells give ``lv_overstress`` at 3.3 V and the template deck
-finds them off FLANK's template. The second holds sg13g2_IOPadOut4mA, which
-has ``c2p``, and sg13g2_IOPadAnalog, whose clamps carry HeatRes, judged by
-the two LVS decks with the IO supplies file. For every cell and deck, the
-markers charged to the cell in the library run must equal those of its run
-alone, with the same category and text (unnamed nets such as ``$60`` read as
-``$``) and the same place less the cell's origin, within 1.5 nm because the
-harness prints centres to 1 nm. The test also requires INV_X1's
-``floating_substrate`` in both runs, no ``waiver_misplaced`` on either pad,
-and the domain line of ``c2p`` applied in the IO library run.
+``tests/test_library_run.tcl`` is the one test that judges targets both
+ways. For each deck it builds libraries of at most twelve targets and runs
+each target alone as well: for the well-tie deck TAP, INV_X1 (no ptap1 of its
+own among tapped cells), the array ``INV_X1.tap_cell_tap.flipped``, the
+cases ``waiver_misplaced`` and ``waiver_not_body_drive``, the case
+``wrong_rail`` with its own supplies file, and sg13g2_IOPadOut4mA and
+sg13g2_IOPadAnalog (whose clamps carry HeatRes) with the IO supplies file;
+for the device-class deck INV_X1's array, the kit's sg13g2_inv_1, the cases
+``hv_nmos_0595`` and ``block_gate`` and sg13g2_IOPadOut4mA; and for the
+template deck INV_X1's array, sg13g2_inv_1 and the cases ``inv_band_up``,
+``width_over`` and ``rail_vss_narrow``. Between them they fire every category
+that a deck test fires, which the test requires. For every target, the
+markers charged to it in the library run, turned back into the form of a run
+alone (``GROUP/CELL`` read as CELL, a renamed ``CELL$1`` as CELL), must equal
+those of its run alone, with the same category, cell and text (unnamed nets
+such as ``$60`` read as ``$``) and the same place less the target's origin,
+within 1.5 nm because the harness prints centres to 1 nm. The test also
+requires INV_X1's ``floating_substrate`` in both runs, no
+``waiver_misplaced`` on either pad, the domain line of ``c2p`` applied in the
+IO library run, and the builder's refusals and its sharing of an equal
+subcell.
+
+The deck tests judge their cases the same way: ``tests/test_well_tie.tcl``,
+``tests/test_template_deck.tcl`` and ``tests/test_device_class.tcl`` place
+every case whose expected result is a set of markers in one library GDS (the
+device-class test one for each supplies file) and judge it in one run. Each
+case's markers are turned back into the form of its run alone and judged
+against its own expectations, and a run that cannot be judged fails every case
+in it. A case keeps its own run, and the test prints why, when it takes
+another supplies file or template, is drawn on another database grid, is
+about the top cell itself (two top cells of one GDS, a library run), holds a
+BUFBD_X2 of its own, or reads the whole run's log. A refusal runs alone, and
+one that the harness makes never starts KLayout.
 
 ``make kit-findings`` runs the decks on the kit's own libraries this way
 and writes ``doc/kit_findings.rst``; ``make test`` runs the same script with
