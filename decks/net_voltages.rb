@@ -226,7 +226,9 @@ end
 
 # Require a top-level label or top-level wiring on every pin of every placed cell
 #   In a library run a group's own wiring counts as top-level wiring, and the
-#   pins of the cells that a group places are judged too.
+#   pins of the cells that a group places are judged too. A pin whose label
+#   the builder lifted to the top cell, with its name, place and conductor, is
+#   labelled without a probe, which takes tens of milliseconds in a large layout.
 pin_parents = [[top_cell, RBA::ICplxTrans.new, '']] + groups.map { |name, _bounds, cell, trans| [cell, trans, "#{name}/"] }
 top_wiring = conductors.map do |layer, conductor|
   index = layout.find_layer(layer, 0)
@@ -246,10 +248,6 @@ pin_parents.each do |parent, parent_trans, prefix|
     end
   end
 end
-
-#   A pin whose label the builder lifted to the top cell, with its name, its
-#   place and its conductor, is labelled without a probe, which takes tens of
-#   milliseconds in a large layout.
 lifted = Set.new(own_labels(layout, top_cell, conductors).map { |name, point, conductor| [name, point.x, point.y, conductor.object_id] })
 placed_pins.each do |cell_name, name, placed, conductor|
   next if lifted.include?([name, placed.x, placed.y, conductor.object_id])

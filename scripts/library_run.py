@@ -83,18 +83,24 @@ def parse_arguments(arguments):
     return sources, segments, renamed, fixed
 
 
+def read_source(path, dbu):
+    """Reads a GDS into a layout of its own, which must have the database unit dbu."""
+    source = db.Layout()
+    try:
+        source.read(path)
+    except Exception as error:
+        raise SystemExit(f"library_run: cannot read {path}: {error}")
+    if abs(source.dbu - dbu) > 1e-12:
+        raise SystemExit(f"library_run: {path} has a database unit of {source.dbu} um, not {dbu} um")
+    return source
+
+
 def read_sources(layout, sources):
     """Reads every source into the layout; returns the cells to place, in order."""
     owner = {}
     placed = []
     for path, names in sources:
-        source = db.Layout()
-        try:
-            source.read(path)
-        except Exception as error:
-            raise SystemExit(f"library_run: cannot read {path}: {error}")
-        if abs(source.dbu - layout.dbu) > 1e-12:
-            raise SystemExit(f"library_run: {path} has a database unit of {source.dbu} um, not {layout.dbu} um")
+        source = read_source(path, layout.dbu)
 
         # Refuse a cell name that two sources define, which a merged read would join
         for cell in source.each_cell():
@@ -131,19 +137,14 @@ def cell_content(cell, names):
     return tuple(sorted(shapes)), tuple(instances)
 
 
-def copy_as(layout, name, path, cell_name, fixed, contents):
+def copy_as(layout, name, path, cell_name, fixed, shared):
     """Copies a cell of a GDS and its subcells into the layout, the cell
-    itself as name; returns the new cell. contents maps each cell that an
-    earlier copy made to its content, so that an equal subcell is shared."""
-    if layout.has_cell(name):
+    itself as name; returns the new cell. shared maps the original name and
+    the content of each cell of the layout to its name there, so that an
+    equal subcell is shared."""
+    if layout.has_cell(name) or name == TOP:
         raise SystemExit(f"library_run: --as names {name}, which is already a cell of the library")
-    source = db.Layout()
-    try:
-        source.read(path)
-    except Exception as error:
-        raise SystemExit(f"library_run: cannot read {path}: {error}")
-    if abs(source.dbu - layout.dbu) > 1e-12:
-        raise SystemExit(f"library_run: {path} has a database unit of {source.dbu} um, not {layout.dbu} um")
+    source = read_source(path, layout.dbu)
     if not source.has_cell(cell_name):
         raise SystemExit(f"library_run: {path} has no cell {cell_name}")
     top = source.cell(cell_name)
@@ -156,8 +157,8 @@ def copy_as(layout, name, path, cell_name, fixed, contents):
             continue
         child = source.cell(index)
         content = cell_content(child, names)
-        if layout.has_cell(child.name) and contents.get(layout.cell(child.name).cell_index()) == content:
-            names[index] = child.name
+        if (child.name, content) in shared:
+            names[index] = shared[(child.name, content)]
             continue
         if layout.has_cell(child.name) and child.name in fixed:
             raise SystemExit(f"library_run: {name} holds a cell {child.name} that differs from the one of the same "
@@ -167,7 +168,7 @@ def copy_as(layout, name, path, cell_name, fixed, contents):
         target = layout.create_cell(child.name)
         copy_content(layout, target, child, names)
         names[index] = target.name
-        contents[target.cell_index()] = content
+        shared[(child.name, content)] = target.name
     target = layout.create_cell(name)
     copy_content(layout, target, top, names)
     return target
@@ -238,8 +239,8 @@ def main(arguments):
     cells = read_sources(layout, sources)
     cells += [build_segment(layout, name, members) for name, members in segments]
     names = {cell.cell_index(): cell.name for cell in layout.each_cell()}
-    contents = {index: cell_content(layout.cell(index), names) for index in names}
-    cells += [copy_as(layout, name, path, cell_name, fixed, contents) for name, path, cell_name in renamed]
+    shared = {(name, cell_content(layout.cell(index), names)): name for index, name in names.items()}
+    cells += [copy_as(layout, name, path, cell_name, fixed, shared) for name, path, cell_name in renamed]
     if not cells:
         raise SystemExit("library_run: the sources and segments place no cell")
     top, origins = place_apart(layout, cells)

@@ -71,6 +71,17 @@ proc draw_cases {prefix python case_dir gds_dir scratch_root args} {
     }
 }
 
+# Draw the small cells of the array builder's cases into the scratch folder's cells/, or fail the test file
+proc draw_array_cells {prefix python scratch_root} {
+    global root
+    set status [run_status [list $python [file join $root tests cases array_cases.py] [file join $scratch_root cells]] \
+        [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
+    if {$status != 0} {
+        puts "fail: $prefix/draw: array_cases.py exited with status $status"
+        exit 1
+    }
+}
+
 # Print one case's verdict in the form that tests/run.tcl counts
 proc report_case {prefix name problems} {
     if {[llength $problems] == 0} {

@@ -1,22 +1,16 @@
 # Deck stage tests
 
-# Find the project, the harness stand-in and the case drawer
+# Find the project and the harness stand-in
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set python [require_env PYTHON_EXE decks]
 set stand_in [file join $root tests cases decks flank.tcl]
-set drawer [file join $root tests cases array_cases.py]
 set scratch_root [file join $root build tests decks.[pid]]
 set start [clock milliseconds]
 file delete -force $scratch_root
 file mkdir $scratch_root
 
 # Draw the small cells of the array builder's good case
-set status [run_status [list $python $drawer [file join $scratch_root cells]] \
-    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
-if {$status != 0} {
-    puts "fail: decks/draw: array_cases.py exited with status $status"
-    exit 1
-}
+draw_array_cells decks $python $scratch_root
 
 # Run the stage script in a copy whose harness is the stand-in; returns its status and output lines
 #   The copy judges one array of CELLA between TAP cells and each cell alone, seven targets in three runs.

@@ -354,7 +354,8 @@ if {$status != 0} {
 report_case library_run builder_segment $problems
 
 
-# Refuse a garbled --as, a missing cell, a name that the library holds and a fixed cell with two contents
+# Refuse a garbled --as, a missing file or cell, a name that the library holds or takes for its top cell,
+#   and a fixed cell with two contents
 set wt_cases [file join $cases_root well_tie]
 set twin [file join $wt_cases floating_well_twin.gds]
 foreach {name arguments pattern} [list \
@@ -362,6 +363,7 @@ foreach {name arguments pattern} [list \
     builder_as_missing_gds [list $out --as=X=$missing:WELL_ARRAY] "*cannot read $missing*" \
     builder_as_missing_cell [list $out --as=X=$twin:NOPE] "*has no cell NOPE*" \
     builder_as_name_clash [list $out [lindex [target_source build TAP] 0] --as=TAP=$twin:WELL_ARRAY] "*--as names TAP, which is already a cell*" \
+    builder_as_top_name [list $out --as=FLANK_LIBRARY=$twin:WELL_ARRAY] "*--as names FLANK_LIBRARY, which is already a cell*" \
     builder_as_fixed_clash [list $out --fixed=BUFBD_X2 --as=A=[file join $wt_cases waiver_not_body_drive_twin.gds]:WELL_ARRAY \
         --as=B=[file join $wt_cases waiver_off_island.gds]:WELL_ARRAY] "*B holds a cell BUFBD_X2 that differs*BUFBD_X2 is fixed*" \
 ] {
@@ -370,10 +372,12 @@ foreach {name arguments pattern} [list \
 }
 
 # Share a subcell of the same content and keep one of other content under a new name
-#   floating_well_twin and floating_well_also hold the built TAP, floating_well one without its ntap1.
+#   floating_well_twin holds the built TAP and floating_well one without its ntap1, so
+#   twin and also share TAP, and cut and cut_again share the renamed TAP$1.
 set shared_out [file join $scratch_root shared.gds]
-lassign [run_builder builder_as_shared [list $shared_out --as=twin=$twin:WELL_ARRAY \
-    --as=cut=[file join $wt_cases floating_well.gds]:WELL_ARRAY --as=also=$twin:WELL_ARRAY]] status said
+set cut [file join $wt_cases floating_well.gds]
+lassign [run_builder builder_as_shared [list $shared_out --as=twin=$twin:WELL_ARRAY --as=cut=$cut:WELL_ARRAY \
+    --as=also=$twin:WELL_ARRAY --as=cut_again=$cut:WELL_ARRAY]] status said
 set problems {}
 if {$status != 0} {
     lappend problems "exit status $status: $said"
@@ -383,7 +387,7 @@ import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
-for name in ("twin", "cut", "also"):
+for name in ("twin", "cut", "also", "cut_again"):
     print(name, " ".join(sorted(layout.cell(index).name for index in layout.cell(name).called_cells())))
 }
     set listing [file join $scratch_root shared.list]
@@ -391,7 +395,7 @@ for name in ("twin", "cut", "also"):
         lappend problems "cannot read $shared_out: [string trim [read_text $listing.err]]"
     } else {
         set found [split [string trim [read_text $listing]] "\n"]
-        set expected [list "twin INV_X1 TAP" {cut INV_X1 TAP$1} "also INV_X1 TAP"]
+        set expected [list "twin INV_X1 TAP" {cut INV_X1 TAP$1} "also INV_X1 TAP" {cut_again INV_X1 TAP$1}]
         if {$found ne $expected} {
             lappend problems "the cases place {[join $found {; }]}, expected {[join $expected {; }]}"
         }

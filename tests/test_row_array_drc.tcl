@@ -1,22 +1,16 @@
 # Row array DRC script tests
 
-# Find the project, the KLayout stand-in and the case drawer
+# Find the project and the KLayout stand-in
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 require_env PDK_ROOT row_array_drc
 set python [require_env PYTHON_EXE row_array_drc]
 set stub_dir [file join $root tests cases row_array_drc]
-set drawer [file join $root tests cases array_cases.py]
 set scratch_root [file join $root build tests row_array_drc.[pid]]
 file delete -force $scratch_root
 file mkdir $scratch_root
 
 # Draw the small cells of the array builder's good case
-set status [run_status [list $python $drawer [file join $scratch_root cells]] \
-    [file join $scratch_root draw.out] [file join $scratch_root draw.err]]
-if {$status != 0} {
-    puts "fail: row_array_drc/draw: array_cases.py exited with status $status"
-    exit 1
-}
+draw_array_cells row_array_drc $python $scratch_root
 
 # Run the script in a copy with the stand-in first on PATH; returns status and last line
 proc run_case {name stub cells} {
