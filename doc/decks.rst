@@ -723,6 +723,52 @@ device-class deck judges DC voltage ranges. Neither judges these:
 Time
 ----
 
+Every deck stage and deck test judges the targets that can share a GDS in one
+KLayout run per deck, because KLayout's start alone takes about 2.5 s of CPU
+time, more than a deck needs on a small array. The stages' times in 2-core
+runs of ``.ci/run`` on a clean clone with an empty HOME were these. The first
+column is from the slower of two machines of the project's kind, the other
+two from this one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - Stage
+     - Slower machine, 2b995d1
+     - 2b995d1
+     - 1ea130d
+   * - unit tests
+     - 1,097 s
+     - 472 s
+     - 422 s
+   * - of which the deck tests (well-tie, library run, template, device-class, deck stage)
+     - 270, 256, 207, 190 s, none
+     - not printed
+     - 103, 108, 32, 55, 8 s
+   * - arrays (the kit's DRC on the row array)
+     - 132 s
+     - 82 s
+     - 43 s
+   * - decks (202 targets)
+     - 796 s
+     - 452 s
+     - 28 s
+   * - the three together
+     - 2,025 s
+     - 1,006 s
+     - 493 s
+
+The plan gives the three stages 8 minutes on the slower machine, which took
+2.0 times as long as this one, so they must come under 4 minutes here; at
+493 s they do not, and ``signoff/pending`` keeps ``plan:budget:decks``. Of
+the 422 s of unit tests, 117 s are tests without a deck. The rest is mostly
+runs that cannot share a GDS: 32 KLayout runs in the well-tie test (seven
+cases with a BUFBD_X2 of their own, six with their own supplies file, three
+about the top cell, the stand-in deck and fourteen refusals that KLayout
+makes) and 24 in the library-run test, five of them on the kit's IO pads.
+
+
 The decks are fast beside the kit's DRC. On
 ``BUFBD_X2.tap_cell_tap.gds``, five runs each of the harness and of
 ``run_drc.py`` (``--no_density --mp=2 --density_thr=1``), taken in turn on two

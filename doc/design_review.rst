@@ -391,6 +391,25 @@ Later rounds of the plan's review
        ``tests/test_well_tie.tcl``, the case ``segment_rows`` of
        ``tests/test_kit_findings.tcl`` and the segment table of
        ``doc/kit_findings.rst``.
+   * - 26
+     - CI on the slower of two machines of the project's kind took 2,285 s
+       on 2 cores for release 1, with the arrays, decks and unit tests far
+       over their budget, because every deck target and test case started
+       KLayout (2.5 s of CPU time before any work); release 2 would put the
+       run at about 61 minutes there.
+     - high
+     - Partly fixed. Budgets are set on the slower machine's times. ``make
+       decks`` judges its 202 targets in five KLayout runs, the deck tests
+       judge their marker cases in one batched run per test file and
+       supplies file, the agreement test compares at most twelve targets a
+       deck, and the row array takes one run of the kit's main deck and one
+       of its extra rules. The three stages fell from 1,006 s to 493 s on
+       this machine, still above the 240 s that the budget allows here, so
+       ``plan:budget:decks`` stays open.
+     - Each stage's time in the 2-core CI log of every issue (1ea130d:
+       unit tests 422 s, arrays 43 s, decks 28 s, whole run 1,402 s); the
+       202 verdict lines of that log, equal to those of 2b995d1's code;
+       ``tests/test_library_run.tcl`` and ``tests/test_decks.tcl``.
 
 Cases from the second review
 ----------------------------
@@ -626,3 +645,34 @@ on the extracted netlists.
      - The device-class tests, whose marker places are unchanged, and the
        run of the IO cells alone, whose 180 markers and every logged span
        were the same before and after.
+   * - S
+     - The harness walked every record of a GDS to find its top cell, which
+       took 8 s of a 16 s well-tie run of one pad on sg13g2_io.gds (71 MB,
+       5.5 million records), in every run on the kit's IO library.
+     - low
+     - Fixed. The harness searches the stream for the top cell's STRNAME
+       record (its length, type and padded name), after checking the HEADER
+       and ENDLIB records; the same run took 9.9 s.
+     - The well-tie cases ``missing_top``, ``top_prefix`` (the start of a
+       cell's name), ``truncated_gds`` and ``garbled_gds``, and every run on
+       sg13g2_io.gds in ``tests/test_library_run.tcl``.
+   * - T
+     - ``run_drc.py`` with ``--mp=2`` starts one KLayout run for each of its
+       37 rule tables and one for the extra rules, so most of the arrays
+       stage was spent starting KLayout.
+     - low
+     - Fixed. ``tests/row_array_drc.sh`` runs it with ``--mp=1``, one run of
+       the whole main deck and one of the extra rules, and checks that both
+       logs end; the array took 46 s of one core.
+     - ``tests/test_row_array_drc.tcl`` (both runs failing, unfinished or
+       garbled, and a marker counted in its row) and the arrays stage.
+   * - U
+     - A GDS holds one cell of a name and the waiver rule reads the name
+       BUFBD_X2, so a deck case with a BUFBD_X2 of its own cannot share a
+       library GDS with the built one.
+     - low
+     - No fix: the name is the rule. The library builder refuses to rename
+       a fixed cell, and the seven well-tie cases with a BUFBD_X2 of their
+       own keep their own runs and say why.
+     - The builder case ``builder_as_fixed_clash`` of
+       ``tests/test_library_run.tcl``.
