@@ -13,6 +13,9 @@
 #   - every other top-level label is a port and takes the lowest to the highest
 #     supply, or the lowest supply to its domain supply when the supplies file
 #     gives it a domain line;
+#   - a pure well net (MOS bulks, diode and tap device terminals and
+#     resistors' substrate terminals only) that an ntap1 or ptap1 ties to a
+#     supply is held at the lowest and highest supply that its ties reach;
 #   - an NWell that reaches no ntap1 takes the highest supply, and a PWell or
 #     the substrate that reaches no ptap1 the lowest, as in a tapped row;
 #   - every other net takes the lowest and highest voltage that it reaches
@@ -318,7 +321,7 @@ net_of = lambda do |layer, polygon|
   net
 end
 
-# Give every net its fixed voltages: supplies, ports, then untied wells
+# Give every net its fixed voltages: supplies, ports, held wells, then untied wells
 fixed = {}
 supply_nets.each do |id, names|
   volts = names.map { |name| supplies[name] }
@@ -329,6 +332,43 @@ label_nets.each do |name, ids|
   high = domains.key?(name) ? supplies[domains[name][:supply]] : highest_supply
   ids.each { |id| fixed[id] ||= [lowest_supply, high] }
 end
+
+# Hold a pure well net at the supplies that its tap devices tie it to
+#   A pure well net carries only MOS bulks, diode and tap device terminals and
+#   resistors' substrate terminals. Held, it takes the lowest and highest
+#   voltage of the supplies that its ntap1 and ptap1 devices reach, as a
+#   supply net does, so a junction from it to a port never widens its range.
+#   Any other net stays free, so a driven net that a plain tap shorts to the
+#   substrate is still judged by what drives it.
+DIODE_CLASSES = /\A(dantenna|dpantenna|nmoscl_[24]|schottky_nbl1|isolbox|i?diodev(dd|ss)_[24]kv)\z/
+SUBSTRATE_TERMINAL_CLASSES = %w[rsil rppd rhigh].freeze
+well_terminal = lambda do |device, name|
+  class_name = device.device_class.name
+  (MOS_CLASSES.include?(class_name) && name == 'B') || class_name =~ DIODE_CLASSES || class_name =~ /\A[np]tap1\z/ ||
+    (SUBSTRATE_TERMINAL_CLASSES.include?(class_name) && name.end_with?('_sub'))
+end
+tie_supplies = {}
+circuit.each_device do |device|
+  next unless device.device_class.name =~ /\A[np]tap1\z/
+  tie = device.net_for_terminal('TIE')
+  well = device.net_for_terminal('WELL')
+  next unless tie && well && supply_nets.key?(tie.cluster_id)
+  (tie_supplies[well.cluster_id] ||= [well, []])[1].concat(supply_nets[tie.cluster_id])
+end
+held = Set.new
+tie_supplies.each do |id, (well, names)|
+  next if fixed.key?(id)
+  pure = true
+  well.each_terminal do |reference|
+    device = reference.device
+    pure &&= well_terminal.call(device, device.device_class.terminal_definition(reference.terminal_id).name)
+  end
+  next unless pure
+  volts = names.uniq.map { |name| supplies[name] }
+  fixed[id] = [volts.min, volts.max]
+  held << id
+end
+puts "#{DECK_NAME}: #{held.size} of #{tie_supplies.size} well nets that tap devices tie to a supply are held by them"
 
 # Give an NWell that reaches no ntap1 the highest supply and a PWell or the
 # substrate that reaches no ptap1 the lowest

@@ -4,7 +4,7 @@
 # category floating_substrate     substrate or isolated PWell region that reaches no supply through a ptap1
 # category waiver_misplaced       waiver polygon in a cell not named BUFBD_X2, or one that covers no NWell island
 # category waiver_not_body_drive  waived island that no PMOS drives from MP's drain as the body-driven pull-up does
-# category wrong_rail             NWell whose ntap1 is wired to a supply below the highest voltage of a P+ diffusion net inside it
+# category wrong_rail             NWell whose ntap1 is wired to a supply below the highest voltage of a P+ anode net inside it
 #
 # reads domain lines
 #
@@ -128,11 +128,17 @@ end
 # Judge the rail of each NWell that an ntap1 ties to a supply
 #   An island reaches no supply, so it is never judged here: a waived island is
 #   left to waiver_not_body_drive and an island with no waiver is floating_well.
+#   Every P+ anode inside the well counts: MOS diffusion, dpantenna and the ESD
+#   diodes' anodes, because a well held at its tie's voltage takes no range
+#   from its junctions.
+anodes = [psd_fet, dpantenna_p, diodevdd_2kv_e, idiodevdd_2kv_e]
 wells.each do |polygon, net|
   next unless tied.call(net)
   rails = ([net.cluster_id] + tap_links[net.cluster_id].to_a).flat_map { |id| supply_nets.fetch(id, []) }.uniq
   rail = rails.min_by { |name| supplies[name] }
-  diffusion = (psd_fet.data & RBA::Region.new(polygon)).each.map { |piece| net_of.call(psd_fet, piece) }
+  diffusion = anodes.flat_map do |anode|
+    (anode.data & RBA::Region.new(polygon)).each.map { |piece| net_of.call(anode, piece) }
+  end
   ranged = diffusion.uniq(&:cluster_id).select { |diffusion_net| net_range.key?(diffusion_net.cluster_id) }
   highest = ranged.max_by { |diffusion_net| net_range[diffusion_net.cluster_id][1] }
   next unless highest && net_range[highest.cluster_id][1] > supplies[rail] + LIMIT_TOLERANCE

@@ -128,6 +128,24 @@ set deck_cases [list \
         line {flank: domain line: P takes the range up to VCORE, because the level shifter ahead of P swings only to VCORE}
         spans {sg13_lv_nmos {1.2 1.2 1.2}}
     } \
+    held_substrate held_substrate DEVICE_CASE core 0 {} {
+        spans {sg13_lv_nmos {1.2 1.2 1.2}}
+    } \
+    diode_island diode_island DEVICE_CASE core 1 lv_overstress {
+        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_nmos *: G on VCORE (1.2 V), S on VSS (0 V), D on VSS (0 V), B on * (0 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
+        spans {sg13_lv_nmos {1.2 1.2 2.1}}
+    } \
+    shorted_substrate shorted_substrate DEVICE_CASE core 1 lv_overstress {
+        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_nmos *: G on * (0 to 3.3 V), S on VSS (0 V), D on VSS (0 V), B on * (0 to 3.3 V); largest span 3.3 V from G to S, above 1.65 V}
+    } \
+    two_ties two_ties DEVICE_CASE core 1 lv_overstress {
+        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_pmos *: G on VCORE (1.2 V), S on VCORE (1.2 V), D on VCORE (1.2 V), B on * (1.2 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
+        spans {sg13_lv_pmos {0 0 2.1}}
+    } \
+    two_ties_swapped two_ties_swapped DEVICE_CASE core 1 lv_overstress {
+        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_pmos *: G on VCORE (1.2 V), S on VCORE (1.2 V), D on VCORE (1.2 V), B on * (1.2 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
+        spans {sg13_lv_pmos {0 0 2.1}}
+    } \
 ]
 
 # List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say

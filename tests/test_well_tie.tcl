@@ -58,6 +58,8 @@ set deck_cases {
     wrong_rail_port              1 wrong_rail             {names {*tied to VDD (3.3 V)*on net Y*(0 to 3.4 V)}}
     wrong_rail_two_rails         1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
     wrong_rail_two_rails_swapped 1 wrong_rail             {names {*tied to VLO (3.29 V)*}}
+    wrong_rail_dpantenna         1 wrong_rail             {names {*tied to VCORE (1.2 V) holds P+ diffusion on net P (0 to 3.3 V)}}
+    wrong_rail_channel           1 wrong_rail             {names {*tied to VCORE (1.2 V) holds P+ diffusion on net * (1.2 to 3.3 V)}}
     merged_band                  1 {floating_well floating_substrate} {cells {BUF_X2 BUF_X3 INV_X1}}
     two_tops_tapped              0 {}                     {}
     two_tops_bare                1 {floating_well floating_substrate} {cells INV_X1}
@@ -75,7 +77,7 @@ set own_tops {two_tops_tapped {two_tops TAPPED} two_tops_bare {two_tops BARE}
 #   Each case has a GDS of its own, because the harness names a report after the GDS and the deck.
 set own_supplies {}
 foreach name {wrong_rail wrong_rail_equal wrong_rail_supply_highest wrong_rail_port
-        wrong_rail_two_rails wrong_rail_two_rails_swapped} {
+        wrong_rail_two_rails wrong_rail_two_rails_swapped wrong_rail_dpantenna wrong_rail_channel} {
     dict set own_supplies $name [file join $case_dir supplies $name.tcl]
 }
 

@@ -27,6 +27,9 @@ LAYERS = {
     "metal4": (50, 0),
     "via4": (66, 0),
     "metal5": (67, 0),
+    "substrate": (40, 0),
+    "nbulay": (32, 0),
+    "text": (63, 0),
     "diode": (99, 31),
     "extblock": (111, 0),
     "topmetal1": (126, 0),
@@ -240,6 +243,93 @@ def block_cmim(layout):
     text(cell, "topmetal1_label", "VDD", 4.75, 4.75)
 
 
+# The kit's tap devices and plain taps
+def ptap1(cell, x, y, label):
+    """Draws a ptap1 device, P+ Activ under the substrate marker and its sub! text, with its lower left corner at (x, y)."""
+    draw(cell, "activ", x, y, x + 0.6, y + 0.6)
+    draw(cell, "psd", x - 0.1, y - 0.1, x + 0.7, y + 0.7)
+    draw(cell, "substrate", x - 0.2, y - 0.2, x + 0.8, y + 0.8)
+    text(cell, "text", "sub!", x + 0.3, y + 0.45)
+    contact(cell, x + 0.3, y + 0.3, label)
+
+
+def plain_tap(cell, x, y, kind, label=None):
+    """Draws a plain ptap or ntap, P+ or N+ Activ under a contact, with its lower left corner at (x, y)."""
+    draw(cell, "activ", x, y, x + 0.6, y + 0.6)
+    if kind == "p":
+        draw(cell, "psd", x - 0.1, y - 0.1, x + 0.7, y + 0.7)
+    contact(cell, x + 0.3, y + 0.3, label)
+
+
+def antenna_diode(cell, x, y, kind, label):
+    """Draws a dantenna (N+ in the substrate) or a dpantenna (P+ in an NWell) under the diode marker."""
+    draw(cell, "activ", x, y, x + 0.6, y + 0.6)
+    if kind == "p":
+        draw(cell, "psd", x - 0.1, y - 0.1, x + 0.7, y + 0.7)
+    draw(cell, "diode", x - 0.05, y - 0.05, x + 0.65, y + 0.65)
+    contact(cell, x + 0.3, y + 0.3, label)
+
+
+def tied_nwell(cell, box, ties):
+    """Draws an NWell marked for ntap1 devices by its well text, with an N+ tie for each (x, label) of ties."""
+    x1, y1, x2, y2 = box
+    draw(cell, "nwell", x1, y1, x2, y2)
+    text(cell, "text", "well", (x1 + x2) / 2, y2 - 0.3)
+    for x, label in ties:
+        plain_tap(cell, x, y2 - 1.2, "n", label)
+
+
+# A substrate that a ptap1 ties to VSS, joined to the port P by a dantenna, under a thin NMOS on 1.2 V nets
+def held_substrate(layout):
+    cell = layout.create_cell(TOP)
+    mos(cell, 1.0, 1.0, gate="VCORE", left="VSS", right="VSS")
+    ptap1(cell, 4.0, 1.0, "VSS")
+    antenna_diode(cell, 5.5, 1.0, "n", "P")
+    spare_pads(cell, ["VDD"])
+
+
+# The same NMOS in a PWell island that a dantenna joins to P and a plain ptap ties to no supply
+def diode_island(layout):
+    cell = layout.create_cell(TOP)
+
+    # Draw the NWell ring over nBuLay, tied to VDD
+    for box in ((0.5, 0.5, 9.5, 1.5), (0.5, 4.5, 9.5, 5.5), (0.5, 1.5, 1.5, 4.5), (8.5, 1.5, 9.5, 4.5)):
+        draw(cell, "nwell", *box)
+    draw(cell, "nbulay", 0.5, 0.5, 9.5, 5.5)
+    plain_tap(cell, 2.0, 4.7, "n", "VDD")
+
+    # Draw the NMOS, the diode and the plain ptap inside the island
+    mos(cell, 2.0, 2.0, gate="VCORE", left="VSS", right="VSS")
+    antenna_diode(cell, 4.5, 2.0, "n", "P")
+    plain_tap(cell, 6.0, 2.0, "p")
+
+
+# A substrate tied to VSS by a ptap1 and joined by a plain ptap to net X, which an hv NMOS drives from P
+def shorted_substrate(layout):
+    cell = layout.create_cell(TOP)
+    mos(cell, 1.0, 1.0, "n", 0.6, 1.0, True, gate="VDD", left="P")
+    gate_x, gate_y = mos(cell, 4.0, 1.0, left="VSS", right="VSS")
+    plain_tap(cell, 6.5, 1.0, "p")
+    ptap1(cell, 8.0, 1.0, "VSS")
+
+    # Join the hv NMOS's right diffusion, the thin gate and the plain ptap on X
+    draw(cell, "metal1", 2.2, 1.35, 2.5, 3.3)
+    draw(cell, "metal1", 2.2, 3.0, 6.95, 3.3)
+    draw(cell, "metal1", gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, 3.3)
+    draw(cell, "metal1", 6.65, 1.15, 6.95, 3.3)
+    spare_pads(cell, ["VCORE"])
+
+
+# A thin PMOS on 1.2 V nets in an NWell that ntap1 devices tie to VCORE and VDD, the ties in the given order
+def two_ties(labels):
+    def case(layout):
+        cell = layout.create_cell(TOP)
+        tied_nwell(cell, (0.5, 0.5, 7.5, 4.5), ((1.0, labels[0]), (6.0, labels[1])))
+        mos(cell, 3.0, 1.0, "p", gate="VCORE", left="VCORE", right="VCORE")
+        plain_tap(cell, 8.5, 1.0, "p", "VSS")
+    return case
+
+
 # A thin-oxide gate on the port P
 def port_gate(layout):
     cell = layout.create_cell(TOP)
@@ -271,6 +361,11 @@ CASES = {
     "block_gate": block_gate,
     "block_cmim": block_cmim,
     "port_gate": port_gate,
+    "held_substrate": held_substrate,
+    "diode_island": diode_island,
+    "shorted_substrate": shorted_substrate,
+    "two_ties": two_ties(("VCORE", "VDD")),
+    "two_ties_swapped": two_ties(("VDD", "VCORE")),
     "supply_absent": port_gate,
     "supplies_refused": port_gate,
     "no_supply_label": unlabelled,

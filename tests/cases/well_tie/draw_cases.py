@@ -1,5 +1,6 @@
 # Well-tie deck cases
 
+import importlib.util
 import os
 import re
 import sys
@@ -9,6 +10,12 @@ import klayout.db as db
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import well_arrays  # noqa: E402
+
+# Borrow the device-class cases' MOS, diode and tap drawers
+_spec = importlib.util.spec_from_file_location(
+    "device_class_cases", os.path.join(ROOT, "tests", "cases", "device_class", "draw_cases.py"))
+devices = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(devices)
 LAYERS = {
     "activ": (1, 0),
     "poly": (5, 0),
@@ -376,6 +383,28 @@ def library_apart(layout):
         x += box.width() + 0.001
 
 
+# NWells that ntap1 devices tie to VCORE, holding a P+ anode whose net reaches 3.3 V
+def wrong_rail_anode(kind):
+    """Draws, in a WELL_ARRAY of its own, an NWell tied to VCORE holding a thin PMOS on VCORE and
+    either a dpantenna on the port P (kind dpantenna) or a thin PMOS whose diffusion an hv NMOS
+    outside the well joins to VDD (kind channel)."""
+    def case(layout):
+        cell = layout.create_cell(well_arrays.TOP)
+        devices.tied_nwell(cell, (0.5, 0.5, 7.5, 4.5), ((1.0, "VCORE"),))
+        devices.mos(cell, 3.0, 1.0, "p", gate="VCORE", left="VCORE", right="VCORE")
+        if kind == "dpantenna":
+            devices.antenna_diode(cell, 5.5, 1.0, "p", "P")
+            devices.spare_pads(cell, ["VDD"])
+        else:
+            devices.mos(cell, 5.0, 2.6, "p", gate="VCORE", right="VCORE")
+            devices.mos(cell, 9.0, 1.0, "n", 0.6, 1.0, True, gate="VDD", right="VDD")
+            devices.draw(cell, "metal1", 5.1, 2.7, 5.4, 5.0)
+            devices.draw(cell, "metal1", 5.1, 4.7, 9.4, 5.0)
+            devices.draw(cell, "metal1", 9.1, 1.35, 9.4, 5.0)
+        devices.plain_tap(cell, 12.0, 1.0, "p", "VSS")
+    return case
+
+
 # Body drive of a waived island
 def body_drive_cell(layout, variant):
     """Draws a stand-in BUFBD_X2: MP in a waived island, TP in a tied band.
@@ -489,6 +518,8 @@ CASES = {
     "wrong_rail_port": wrong_rail_port,
     "wrong_rail_two_rails": wrong_rail_two_rails,
     "wrong_rail_two_rails_swapped": wrong_rail_two_rails,
+    "wrong_rail_dpantenna": wrong_rail_anode("dpantenna"),
+    "wrong_rail_channel": wrong_rail_anode("channel"),
     "merged_band": merged_band,
     "two_tops": two_tops,
     "heat_resistor": heat_marker(True, False),
