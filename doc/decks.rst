@@ -161,6 +161,8 @@ nets have a voltage of their own:
    * - a port, which is any other top-level label
      - from the lowest to the highest supply (0 to 3.3 V in FLANK), or from
        the lowest supply to its domain supply when a domain line names it
+   * - a pure well net that an ntap1 or ptap1 device ties to a supply
+     - from the lowest to the highest supply that its tap devices reach
    * - an NWell that reaches no ntap1
      - the highest supply
    * - the substrate or a PWell that reaches no ptap1
@@ -169,6 +171,18 @@ nets have a voltage of their own:
 A port keeps its full range whatever supplies it also reaches through
 devices, so a grounded-gate thin-oxide NMOS on an input never pins the input
 to 0 V. The well rules judge a tapless cell alone as it sits in a tapped row.
+
+A well or the substrate that a tap device ties to a supply is held by that
+tie, because a junction into a tied well carries no DC current that could
+move it: a pad's diode to the substrate clamps the pad, it does not lift the
+substrate to the pad's 3.3 V. Only a pure well net is held, one on which every
+terminal is a MOS bulk, a diode's or tap device's terminal or a resistor's
+substrate terminal. A plain tap in the same well can join it to wiring that
+also carries MOS sources, drains or gates, and such a net stays free, so a
+driven net that a plain tap shorts to the substrate is still judged by what
+drives it. FLANK's own cells carry no tap device (their ties are plain ntap
+and ptap Activ, which the kit extracts as wiring), so the rule changes none of
+their verdicts. The deck's log gives the count of held nets.
 Every other net takes the lowest and highest voltage of the nets with a
 voltage of their own that it reaches through these device terminals, and
 never passes a voltage on through such a net:
@@ -235,8 +249,10 @@ The well-tie deck
    * - ``wrong_rail``
      - An NWell region that an ntap1 ties to a supply, where that supply
        (the lowest, if there are several) is below the highest voltage of a
-       P+ source or drain net inside the region. The kit's LVS passes an
-       ntap1 wired to the wrong rail.
+       P+ anode net inside the region: a MOS source or drain, a dpantenna or
+       the anode of an ESD diode (diodevdd, idiodevdd). A held well takes no
+       range from its junctions, so the anodes are read instead. The kit's
+       LVS passes an ntap1 wired to the wrong rail.
 
 A waiver covers an island only where the two overlap, and a waiver that
 shares no more than an edge with an island covers nothing. Every marker
@@ -655,8 +671,10 @@ run).
 ``tests/test_well_tie.tcl`` holds a planted case and a clean twin for each
 category, the arrays with a band cut inside a cell, the waiver cases, the
 ``wrong_rail`` cases (a rail 10 mV low and one equal to VDD, the highest P+
-net being a supply and then a port, and a band tied to two rails in both
-orders of the supplies file) and every way in which the harness must refuse
+net being a supply and then a port, a band tied to two rails in both
+orders of the supplies file, and an NWell that an ntap1 ties to 1.2 V holding
+a dpantenna on a 3.3 V port or a PMOS diffusion that an hv NMOS joins to
+3.3 V) and every way in which the harness must refuse
 to judge. It also holds a band and a substrate merged across three abutted
 tapless cells, which must be charged to all three; two top cells of one GDS
 judged side by side, one clean and one floating, each under its own report;
@@ -674,7 +692,16 @@ source, to drain and to bulk, resistors and a diode that carry a supply's
 voltage and a gate and a capacitor that do not, INV_X1 alone with every span
 compared with a hand calculation, a port with and without a domain line, the
 refusals of garbled or incomplete supplies, and the cases of
-``scripts/gate_oxide.py``.
+``scripts/gate_oxide.py``. The held wells have cases of their own, drawn
+with the kit's tap devices and judged on 1.2 and 3.3 V supplies: a
+substrate that a ptap1 ties to VSS and a dantenna joins to a 3.3 V port,
+under a thin NMOS on 1.2 V nets (clean, its bulk held at 0 V); the same NMOS
+in a PWell island that the dantenna reaches and no tap device ties
+(``lv_overstress``, its bulk 0 to 3.3 V); a substrate that a ptap1 ties to
+VSS and a plain ptap joins to the net of a thin gate that an hv NMOS drives
+from the port (``lv_overstress``, the net stays free); and a thin PMOS on
+1.2 V nets in an NWell that ntap1 devices tie to 1.2 and 3.3 V, the ties in
+both orders (``lv_overstress``, its bulk held at 1.2 to 3.3 V).
 
 ``tests/test_template_deck.tcl`` draws a clean row cell and, for each
 category, cases 5 nm past its limit in both senses or on both sides. The
@@ -707,15 +734,8 @@ device-class deck judges DC voltage ranges. Neither judges these:
   bootstrapped node), because the ranges come from DC paths;
 * the voltage that a stack of devices divides, because every net in a path
   takes the full range of what it reaches;
-* a substrate or well that a tap ties to a supply, which stays a free net, so
-  a diode from it to a pad passes the pad's range into it and on through its
-  other diodes: in sg13g2_io the substrate takes 0 to 3.3 V and the
-  core-side thin-oxide gates give ``lv_overstress`` against their bulk
-  (``doc/kit_findings.rst``);
 * a voltage passed through a bipolar transistor, and the headroom of an
   npn13G2, which the HBT headroom deck of release 2 will judge;
-* a P+ diffusion in an NWell that is not a MOS source or drain (a dpantenna
-  anode), which ``wrong_rail`` does not read;
 * the ff corner's 3.6 V, because the supplies keep the rated 3.3 V;
 * any layout that they cannot flatten with its labels, which they refuse
   rather than judge.

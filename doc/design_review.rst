@@ -410,6 +410,43 @@ Later rounds of the plan's review
        unit tests 422 s, arrays 43 s, decks 28 s, whole run 1,402 s); the
        202 verdict lines of that log, equal to those of 2b995d1's code;
        ``tests/test_library_run.tcl`` and ``tests/test_decks.tcl``.
+   * - 31
+     - The kit extracts a ptap1 device only under its substrate marker, and a
+       plain ptap in the same PWell joins the substrate to metal, so a held
+       substrate could also carry MOS terminals: a ptap1 to VSS, a plain
+       ptap on net X, an hv NMOS from a 3.3 V port to X and X on a thin gate
+       gave ``lv_overstress`` before a naive hold and nothing after it.
+     - high
+     - Fixed. Only a pure well net is held, one on which every terminal is a
+       MOS bulk, a diode's or tap device's terminal or a resistor's
+       substrate terminal; any other net stays free
+       (``decks/net_voltages.rb``).
+     - The case ``shorted_substrate`` of ``tests/test_device_class.tcl``,
+       which keeps ``lv_overstress`` (0 to 3.3 V on X) with the rule.
+   * - 32
+     - An NWell that an ntap1 ties to a 1.2 V supply, holding a thin PMOS
+       and a dpantenna whose anode is a 3.3 V port, forward-biases the
+       anode into the well, yet ``wrong_rail`` read only MOS diffusion and
+       gave nothing, before the rule and after it.
+     - medium
+     - Fixed. ``wrong_rail`` reads every P+ anode in a tied NWell: MOS P+
+       diffusion, ``dpantenna`` and the ESD diodes' anodes.
+     - The case ``wrong_rail_dpantenna`` of ``tests/test_well_tie.tcl``
+       (nothing with the deck of 2b995d1, ``wrong_rail`` now), and
+       ``wrong_rail_channel``, a PMOS diffusion that an hv NMOS joins to
+       3.3 V.
+   * - 33
+     - The plan named BUFBD_X2's island as a well tied to a net that is no
+       supply. No FLANK cell carries a tap device, and a plain ntap joins the
+       island to TP's source, so the island is that net itself and the rule
+       can change no FLANK verdict.
+     - low
+     - Fixed in the plan. The rule has cases of its own, drawn with the
+       kit's tap devices.
+     - The cases ``held_substrate``, ``diode_island``, ``shorted_substrate``,
+       ``two_ties`` and ``two_ties_swapped`` of
+       ``tests/test_device_class.tcl``; the 202 verdict lines of ``make
+       decks``, unchanged.
 
 Cases from the second review
 ----------------------------
