@@ -324,6 +324,14 @@ proc kit_findings::write_page {run_line libraries notes pads} {
     append text "segments took 166 s of one core on 2026-12-20, which with the other runs\n"
     append text "would take the stage, together with the study, past its 5-minute budget on\n"
     append text "two cores.\n\n"
+    append text "A well or the substrate that an ntap1 or ptap1 device ties to a supply is held\n"
+    append text "at that supply's voltage (``doc/decks.rst``, \"Net voltages\"). Before that rule,\n"
+    append text "the page of commit 74abe86 listed 52 ``lv_overstress`` markers in 10 cells of\n"
+    append text "sg13g2_io and 24 ``wrong_rail`` markers in 12 of its segments as a limit of the\n"
+    append text "deck: the pads' diodes carried a pad's 0 to 3.3 V into the substrate that the\n"
+    append text "ptap1 devices tie to iovss and vss, and on into the core-side nets. The run of\n"
+    append text "2026-12-21 that first applied the rule found none of either, and every other\n"
+    append text "count stayed as it was.\n\n"
 
     set fired {}
     foreach {library title origins decks} $libraries {

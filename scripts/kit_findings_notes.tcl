@@ -75,17 +75,6 @@ dict set notes {sg13g2_io device_class hv_short_channel} {
         reading.
     }
 }
-dict set notes {sg13g2_io device_class lv_overstress} {
-    * limit {
-        Every such marker has its largest span from the gate to the bulk, which
-        is the substrate at 0 to 3.3 V. The substrate is tied to iovss and vss
-        by ptap1, but the net-voltage rules let a diode pass a voltage either
-        way and keep a tied substrate a free net, so the pad's range (0 to
-        3.3 V) reaches the substrate through the diodes that join the two. In
-        DC the taps hold the substrate at 0 V, and the 1.2 V gates of the
-        core-side logic see no more than 1.2 V.
-    }
-}
 
 # sg13g2_io pads in segments, well-tie deck
 dict set notes {sg13g2_io_segments well_tie floating_well} {
@@ -96,17 +85,5 @@ dict set notes {sg13g2_io_segments well_tie floating_well} {
         sg13g2_Filler4000 the deck finds it tied through the fillers. Nothing in the
         library's LEF keeps a pad from abutting sg13g2_IOPadVdd, and there
         the guard ring is held at no supply.
-    }
-}
-dict set notes {sg13g2_io_segments well_tie wrong_rail} {
-    * limit {
-        The NWell of sg13g2_IOPadVdd's clamp inverter is tied to vdd (1.2 V)
-        and holds the P+ drain of its output net gate,out. Alone that net
-        ranges 0 to 1.2 V; beside a pad it reaches 3.3 V only through the
-        substrate: diodes that the kit's LVS extracts as dantenna join the
-        substrate to the pad's net (0 to 3.3 V) and to gate,out, and the deck
-        passes the range through both. The taps
-        hold the substrate at 0 V, so no such path exists in DC; the marker
-        comes from the same rule as the IO cells' lv_overstress.
     }
 }
