@@ -665,11 +665,13 @@ on the extracted netlists.
        ``lv_overstress`` markers on 1.2 V gates judged against their bulk,
        and ``wrong_rail`` in every pad segment beside sg13g2_IOPadVdd.
      - medium
-     - Open. Holding a tied well or substrate at its tie's voltage changes
-       the net-voltage rules of the plan, so it needs the plan's review
-       first. ``doc/kit_findings.rst`` calls these markers a limit of the
-       deck, and ``doc/decks.rst`` lists the limit.
-     - ``make kit-findings`` (the run of 74abe86 on 2026-12-20).
+     - Fixed by rows 31 to 33. A pure well net that a tap device ties to a
+       supply is held at that supply's voltage, and ``wrong_rail`` reads
+       every P+ anode in a tied NWell. The 52 ``lv_overstress`` and 24
+       ``wrong_rail`` markers are gone, and no other count of the kit
+       findings changed.
+     - ``make kit-findings`` (the run of 74abe86 on 2026-12-20 before, that
+       of 75f5cc3 on 2026-12-21 after) and the cases of rows 31 to 33.
    * - R
      - The device-class deck found each MOS's gate box with
        ``shapes_of_terminal``, tens of milliseconds a call in a large
