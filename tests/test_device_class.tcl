@@ -49,6 +49,12 @@ foreach {class terminals} $inverter_devices {
     lappend inverter_spans spans [list $class $spans]
 }
 
+# Expect a thin PMOS whose NWell is held by ties to VCORE and VDD, whichever tie comes first
+set held_both_ties {
+    marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_pmos *: G on VCORE (1.2 V), S on VCORE (1.2 V), D on VCORE (1.2 V), B on * (1.2 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
+    spans {sg13_lv_pmos {0 0 2.1}}
+}
+
 # List the deck cases: name, GDS, top cell, supplies file, exit status, the categories it must print and
 # what its output and log must hold
 #   Each 'marker PATTERN' matches one marker line, and a run prints as many markers as it has patterns;
@@ -138,14 +144,8 @@ set deck_cases [list \
     shorted_substrate shorted_substrate DEVICE_CASE core 1 lv_overstress {
         marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_nmos *: G on * (0 to 3.3 V), S on VSS (0 V), D on VSS (0 V), B on * (0 to 3.3 V); largest span 3.3 V from G to S, above 1.65 V}
     } \
-    two_ties two_ties DEVICE_CASE core 1 lv_overstress {
-        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_pmos *: G on VCORE (1.2 V), S on VCORE (1.2 V), D on VCORE (1.2 V), B on * (1.2 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
-        spans {sg13_lv_pmos {0 0 2.1}}
-    } \
-    two_ties_swapped two_ties_swapped DEVICE_CASE core 1 lv_overstress {
-        marker {*lv_overstress in DEVICE_CASE at (*) sg13_lv_pmos *: G on VCORE (1.2 V), S on VCORE (1.2 V), D on VCORE (1.2 V), B on * (1.2 to 3.3 V); largest span 2.1 V from G to B, above 1.65 V}
-        spans {sg13_lv_pmos {0 0 2.1}}
-    } \
+    two_ties two_ties DEVICE_CASE core 1 lv_overstress $held_both_ties \
+    two_ties_swapped two_ties_swapped DEVICE_CASE core 1 lv_overstress $held_both_ties \
 ]
 
 # List the refusals: name, deck, GDS, top cell, supplies file and what the cannot-judge line must say
