@@ -20,7 +20,7 @@ VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/flank_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
-.PHONY: all gds lef extract lib verilog block pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks kit-findings study plots clean
+.PHONY: all gds lef extract lib verilog block dist pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks kit-findings study plots clean
 .SECONDEXPANSION:
 
 all: gds lef lib verilog block
@@ -60,6 +60,10 @@ $(VERILOG) &: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
 $(BLOCK) &: $(GDS) $(SITE_LEF) $(LIBS) $(wildcard block/*.v block/*.sdc block/*.mk block/platform/*) \
 		scripts/block.tcl cells/library.tcl decks/template.tcl
 	scripts/stage.sh block $(TCLSH) scripts/block.tcl all
+
+# Release folder: one GDS, the LEF, the Liberty, one Verilog and one CDL file, laid out as the kit's libraries
+dist: $(GDS) $(SITE_LEF) $(LIBS) $(VERILOG)
+	$(TCLSH) scripts/dist.tcl build/dist/flank_hv $(CELLS)
 
 # Picture of the routed block
 pictures: $(BLOCK)
@@ -113,8 +117,10 @@ study: $(EXTRACTED) build/gds/BUFBD_X2.gds
 plots: $(EXTRACTED)
 	$(TCLSH) study/plots.tcl
 
-# Unit tests, the row array, the decks, the study, the kit findings against their page, then signoff exactly once
+# The release folder, unit tests, the row array, the decks, the study, the kit findings against their page,
+# then signoff exactly once
 test: all
+	scripts/stage.sh dist $(MAKE) --no-print-directory dist
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
 	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
 	scripts/stage.sh decks bash scripts/decks.sh TAP INV_X1 $(CELLS)

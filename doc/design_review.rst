@@ -410,6 +410,20 @@ Later rounds of the plan's review
        unit tests 422 s, arrays 43 s, decks 28 s, whole run 1,402 s); the
        202 verdict lines of that log, equal to those of 2b995d1's code;
        ``tests/test_library_run.tcl`` and ``tests/test_decks.tcl``.
+   * - 28
+     - A CDL written from the schematics as they stand (``XMN ...
+       sg13_hv_nmos`` subcircuit calls) gives the kit's ``run_lvs.py`` no
+       reference circuit, and signoff never reads the CDL.
+     - medium
+     - Fixed. ``scripts/cdl.tcl`` writes ``cdl/flank_hv.cdl`` of the release
+       folder in the kit's form, each MOS an M element with the kit's model
+       name and each ``.SUBCKT`` with its inputs, then Y, then VDD and VSS,
+       and checks it against the schematics and the LEF.
+     - ``tests/test_dist.tcl``: the kit's ``run_lvs.py`` on a row of every
+       cell matches the release CDL and finds the schematics' X form
+       different; the CDL checks refuse a missing cell, a garbled line, a
+       port order, a width 1 % off, an X element, an unreadable length and a
+       LEF pin that differs.
    * - 31
      - The kit extracts a ptap1 device only under its substrate marker, and a
        plain ptap in the same PWell joins the substrate to metal, so a held

@@ -408,3 +408,36 @@ proc template_settings {path prefix} {
         set value $name=[dict get $values $name]
     }]
 }
+
+# Judge a run of the kit's LVS that must match; returns the problems
+#   run_lvs.py exits 0 on a mismatch too, so only its verdict lines count.
+proc judge_kit_lvs {status output} {
+    set problems {}
+    set lines [split $output "\n"]
+    if {$status != 0} {
+        lappend problems "run_lvs.py exited with status $status"
+    }
+    if {[lsearch -glob $lines {*Congratulations! Netlists match.*}] < 0} {
+        lappend problems "the kit's LVS printed no match"
+    }
+    if {[lsearch -glob $lines {*| Status *| PASS *}] < 0} {
+        lappend problems "the kit's LVS printed no PASS status"
+    }
+    foreach line [lsearch -all -inline -glob $lines {*ERROR*}] {
+        lappend problems "the kit's LVS said '[string trim $line]'"
+    }
+    return $problems
+}
+
+# Judge a run of the kit's LVS that must find a mismatch; returns the problems
+proc judge_kit_lvs_mismatch {status output} {
+    set problems {}
+    set lines [split $output "\n"]
+    if {[lsearch -glob $lines {*Congratulations! Netlists match.*}] >= 0} {
+        lappend problems "the kit's LVS printed a match"
+    }
+    if {[lsearch -glob $lines {*| Status *| FAIL *}] < 0} {
+        lappend problems "the kit's LVS printed no FAIL status (exit status $status)"
+    }
+    return $problems
+}

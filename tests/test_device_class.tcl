@@ -404,26 +404,6 @@ proc judge_exit {expected pattern status output} {
     return $problems
 }
 
-# Judge the kit's LVS of case A
-#   run_lvs.py exits 0 on a mismatch too, so only its verdict lines count.
-proc judge_kit_lvs {status output} {
-    set problems {}
-    set lines [split $output "\n"]
-    if {$status != 0} {
-        lappend problems "run_lvs.py exited with status $status"
-    }
-    if {[lsearch -glob $lines {*Congratulations! Netlists match.*}] < 0} {
-        lappend problems "the kit's LVS printed no match"
-    }
-    if {[lsearch -glob $lines {*| Status *| PASS *}] < 0} {
-        lappend problems "the kit's LVS printed no PASS status"
-    }
-    foreach line [lsearch -all -inline -glob $lines {*ERROR*}] {
-        lappend problems "the kit's LVS said '[string trim $line]'"
-    }
-    return $problems
-}
-
 # Run every case, a few at a time
 run_queued test_device_class device_class $runs $most_runs
 

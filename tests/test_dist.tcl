@@ -1,0 +1,137 @@
+# Release folder tests
+
+# Find the project, the folder writer, the CDL writer and the kit's LVS
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set pdk_root [require_env PDK_ROOT dist]
+set python [require_env PYTHON_EXE dist]
+set dist [file join $root scripts dist.tcl]
+set cdl_script [file join $root scripts cdl.tcl]
+set kit_lvs [file join $pdk_root ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
+set scratch_root [file join $root build tests dist.[pid]]
+set start [clock milliseconds]
+set most_runs 4
+set cells {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 TIEHI TIELO TAP FILL}
+file delete -force $scratch_root
+file mkdir $scratch_root
+
+# Require the built cells
+require_built_gds dist $cells
+
+# Write the folder, then one from a build folder that lacks a view
+set folder [file join $scratch_root flank_hv]
+set output [file join $scratch_root dist.out]
+set status [run_status [list [info nameofexecutable] $dist $folder {*}$cells] $output $output.err]
+set problems {}
+if {$status != 0} {
+    lappend problems "dist.tcl exited with status $status: [string trim [read_text $output]]"
+}
+set expected [list cdl/flank_hv.cdl gds/flank_hv.gds verilog/flank_hv.v lef/flank_hv_site.lef \
+    lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib {*}[lmap cell $cells {set cell lef/$cell.lef}]]
+foreach file $expected {
+    if {![file isfile [file join $folder $file]] || [file size [file join $folder $file]] == 0} {
+        lappend problems "the folder has no $file"
+    }
+}
+set written [lmap path [glob -nocomplain -directory $folder */*] {file join [file tail [file dirname $path]] [file tail $path]}]
+if {[lsort $written] ne [lsort $expected]} {
+    lappend problems "the folder holds {[lsort $written]}, expected {[lsort $expected]}"
+}
+report_case dist written $problems
+if {[llength $problems] > 0} {
+    exit 1
+}
+
+set partial [file join $scratch_root partial_build]
+foreach kind {gds lef lib verilog} {
+    file mkdir [file join $partial $kind]
+    foreach path [glob -directory [file join $root build $kind] *] {
+        file copy $path [file join $partial $kind]
+    }
+}
+file delete [file join $partial lib flank_hv_ss_3p00V_125C.lib]
+lassign [run_said [list [info nameofexecutable] $dist -build $partial [file join $scratch_root partial] {*}$cells] \
+    $output $output.err "dist: FAIL*" "test_dist: missing_view"] status said
+set said [lindex [split [string trim [read_text $output]] "\n"] end]
+report_case dist missing_view [concat [expect_refusal $status $said "*the lib view *flank_hv_ss_3p00V_125C.lib is missing*"] \
+    [expr {[file exists [file join $scratch_root partial]] ? [list "a partial folder was written"] : {}}]]
+
+# Refuse a CDL or LEF that differs from the schematics
+#   Each case edits a copy of the folder's CDL or of its LEF folder.
+set cdl [file join $folder cdl flank_hv.cdl]
+set cdl_text [read_text $cdl]
+set lef_dir [file join $folder lef]
+proc check_copy {name cdl_text lef_edit pattern} {
+    global scratch_root cdl_script lef_dir cells
+    set copy [file join $scratch_root $name.cdl]
+    write_text $copy $cdl_text
+    set lef_copy $lef_dir
+    if {$lef_edit ne ""} {
+        set lef_copy [file join $scratch_root $name.lef]
+        file copy $lef_dir $lef_copy
+        lassign $lef_edit file from to
+        write_text [file join $lef_copy $file] [string map [list $from $to] [read_text [file join $lef_copy $file]]]
+    }
+    set output [file join $scratch_root $name.out]
+    set status [run_status [list [info nameofexecutable] $cdl_script -check $copy $lef_copy {*}$cells] $output $output.err]
+    set said [lindex [split [string trim [read_text $output]] "\n"] end]
+    puts "test_dist: $name: exit status $status, $said"
+    if {$pattern eq ""} {
+        return [expr {$status == 0 ? {} : [list "exit status $status: $said"]}]
+    }
+    return [expect_refusal $status $said $pattern]
+}
+set inverter "\n.SUBCKT INV_X1 A Y VDD VSS\n"
+foreach {name text lef_edit pattern} [list \
+    cdl_matches $cdl_text "" "" \
+    cdl_missing_cell [regsub {\n\.SUBCKT INV_X1 .*?\.ENDS\n} $cdl_text "\n"] "" "*has no subcircuit INV_X1*" \
+    cdl_garbled [string map [list $inverter "$inverter+ stray words\n"] $cdl_text] "" "*cannot read '+ stray words'*" \
+    cdl_port_order [string map [list $inverter "\n.SUBCKT INV_X1 Y A VDD VSS\n"] $cdl_text] "" \
+        "*INV_X1 has the ports {Y A VDD VSS}, not the inputs, then Y*" \
+    cdl_width [string map {"MN Y A VSS VSS sg13_hv_nmos m=1 w=1.0u" "MN Y A VSS VSS sg13_hv_nmos m=1 w=1.01u"} $cdl_text] "" \
+        "*INV_X1 has the devices*in the CDL and*in its schematic*" \
+    cdl_x_element [string map {"MN Y A VSS VSS sg13_hv_nmos" "XMN Y A VSS VSS sg13_hv_nmos"} $cdl_text] "" \
+        "*INV_X1 has the device XMN in the CDL, which is no M element*" \
+    cdl_bad_length [string map {"MP Y A VDD VDD sg13_hv_pmos m=1 w=2.0u" "MP Y A VDD VDD sg13_hv_pmos m=1 w=2.0q"} $cdl_text] "" \
+        "*cannot read the length '2.0q'*" \
+    cdl_lef_pins $cdl_text {INV_X1.lef "PIN A" "PIN AN"} "*INV_X1 has the ports {A VDD VSS Y} in the CDL and the pins {AN VDD VSS Y} in its LEF*" \
+] {
+    report_case dist $name [check_copy $name $text $lef_edit $pattern]
+}
+
+# Read the Verilog and the Liberty with Yosys, and compare the kit's LVS of a row of every cell with both netlist forms
+#   The schematics call the kit's models as X subcircuits, which gives run_lvs.py no reference circuit.
+set xform [file join $scratch_root xform.cdl]
+write_text $xform [join [lmap cell $cells {read_text [file join $root cells $cell $cell.spice]}] "\n"]
+set runs {}
+foreach {name netlist judge} [list kit_lvs_cdl $cdl judge_kit_lvs kit_lvs_x_form $xform judge_kit_lvs_mismatch] {
+    set out_dir [file join $scratch_root $name]
+    set status [run_status [list $python [file join $root tests cases dist lvs_array.py] $out_dir $netlist TAP \
+        {*}[lmap cell $cells {file join $root build gds $cell.gds}]] [file join $scratch_root $name.array.out] \
+        [file join $scratch_root $name.array.err]]
+    if {$status != 0} {
+        report_case dist $name [list "lvs_array.py exited with status $status: [string trim [read_text [file join $scratch_root $name.array.err]]]"]
+        continue
+    }
+    lappend runs $name [list $python $kit_lvs --layout=[file join $out_dir row.gds] --netlist=[file join $out_dir row.cdl] \
+        --run_dir=[file join $out_dir run] --topcell=LVS_ROW] "" $judge
+}
+lappend runs yosys_verilog [list yosys -q -p "read_verilog [file join $folder verilog flank_hv.v]; hierarchy -check"] "" judge_yosys
+foreach lib [glob -directory [file join $folder lib] *.lib] {
+    lappend runs yosys_[file rootname [file tail $lib]] [list yosys -q -p "read_liberty -lib $lib"] "" judge_yosys
+}
+
+# Judge a Yosys run, which must end with status 0 and no error
+proc judge_yosys {status output} {
+    set problems {}
+    if {$status != 0} {
+        lappend problems "yosys exited with status $status: [string trim $output]"
+    }
+    if {[string match -nocase "*error*" $output]} {
+        lappend problems "yosys said '[string trim $output]'"
+    }
+    return $problems
+}
+run_queued test_dist dist $runs $most_runs
+
+# Remove the scratch folder
+finish_test test_dist {} $scratch_root $start
