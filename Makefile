@@ -17,13 +17,14 @@ EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 LIBS := build/lib/flank_hv_tt_3p30V_25C.lib build/lib/flank_hv_ss_3p00V_125C.lib
 TYPICAL_LIB := build/lib/flank_hv_tt_3p30V_25C.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+DIST := build/dist/flank_hv/gds/flank_hv.gds
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/flank_block/base
 BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
 .PHONY: all gds lef extract lib verilog block dist pictures mag lef-commit lib-commit verilog-commit test unit-tests signoff arrays decks kit-findings study plots clean
 .SECONDEXPANSION:
 
-all: gds lef lib verilog block
+all: gds lef lib verilog dist block
 
 gds: $(GDS)
 
@@ -56,14 +57,18 @@ $(LIBS) &: $(EXTRACTED) $(GDS) scripts/characterize.tcl cells/library.tcl signof
 $(VERILOG) &: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
 	$(TCLSH) scripts/verilog.tcl $(TYPICAL_LIB) build/verilog
 
-# Routed block: the platform overlay, the netlist, then OpenROAD-flow-scripts
-$(BLOCK) &: $(GDS) $(SITE_LEF) $(LIBS) $(wildcard block/*.v block/*.sdc block/*.mk block/platform/*) \
-		scripts/block.tcl cells/library.tcl decks/template.tcl
+# Routed block: the platform from the release folder, the netlist, then OpenROAD-flow-scripts
+$(BLOCK) &: $(DIST) $(wildcard block/*.v block/*.sdc block/*.mk) scripts/block.tcl scripts/platform.tcl \
+		cells/library.tcl
 	scripts/stage.sh block $(TCLSH) scripts/block.tcl all
 
-# Release folder: one GDS, the LEF, the Liberty, one Verilog and one CDL file, laid out as the kit's libraries
-dist: $(GDS) $(SITE_LEF) $(LIBS) $(VERILOG)
-	$(TCLSH) scripts/dist.tcl build/dist/flank_hv $(CELLS)
+# Release folder: one GDS, the LEF, the Liberty, one Verilog and one CDL file and the platform files,
+# laid out as the kit's libraries
+$(DIST): $(GDS) $(SITE_LEF) $(LIBS) $(VERILOG) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) \
+		$(wildcard block/platform/*) decks/template.tcl scripts/dist.tcl scripts/cdl.tcl scripts/platform.tcl
+	scripts/stage.sh dist $(TCLSH) scripts/dist.tcl build/dist/flank_hv $(CELLS)
+
+dist: $(DIST)
 
 # Picture of the routed block
 pictures: $(BLOCK)
@@ -117,10 +122,8 @@ study: $(EXTRACTED) build/gds/BUFBD_X2.gds
 plots: $(EXTRACTED)
 	$(TCLSH) study/plots.tcl
 
-# The release folder, unit tests, the row array, the decks, the study, the kit findings against their page,
-# then signoff exactly once
+# Unit tests, the row array, the decks, the study, the kit findings against their page, then signoff exactly once
 test: all
-	scripts/stage.sh dist $(MAKE) --no-print-directory dist
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
 	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
 	scripts/stage.sh decks bash scripts/decks.sh TAP INV_X1 $(CELLS)

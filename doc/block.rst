@@ -92,12 +92,15 @@ cell in the block. TIEHI and TIELO enter through the constants of the RTL.
 Building the block
 ------------------
 
-Run ``make block``. ``make`` runs it too, after the Liberty files. It runs
-``scripts/block.tcl all``, which does three things.
+Run ``make block``. ``make`` runs it too, after the release folder
+(``make dist``), from which the block takes every view, so that the routed
+block proves the folder that a user gets. It runs ``scripts/block.tcl all``,
+which does three things.
 
-1. It checks every view that the platform needs: the LEF of each cell in
-   ``cells/library.tcl`` on the site ``FlankHvSite``, its GDS, each Liberty
-   file holding every cell, and the kit's platform.
+1. It checks every view that the platform needs in
+   ``build/dist/flank_hv/``: the LEF of each cell in ``cells/library.tcl`` on
+   the site ``FlankHvSite``, each Liberty file holding every cell, and the
+   kit's platform.
 2. It elaborates ``block/flank_block.v`` with Yosys into a flat netlist,
    ``build/block/flank_block.v``. The RTL instantiates library cells only, so
    elaboration is its whole synthesis, and OpenROAD-flow-scripts takes the
@@ -109,7 +112,9 @@ Run ``make block``. ``make`` runs it too, after the Liberty files. It runs
    pin or net may be left on a constant. Instance names from generate blocks
    (``\lane[3].u1``) are written plain (``lane_3_u1``), because netgen, which
    judges LVS, can merge escaped names.
-3. It copies the kit's platform into ``build/platform/``, puts FLANK's files
+3. It makes the platform in ``build/platform/`` with the release folder's
+   own ``orfs/make_platform.tcl`` (``scripts/platform.tcl``), which copies
+   the kit's platform and puts the folder's cells and its ``orfs/`` files
    over it, and runs OpenROAD-flow-scripts in ``build/block/``. The flow's
    full log goes to ``build/block/flow.log``, and its stage lines are
    printed as it runs.
@@ -132,7 +137,8 @@ Run ``make pictures`` to draw the routed GDS with the kit's layer colours
 into ``build/pictures/flank_block.png``.
 
 A bad configuration stops the build with one line that names the fault. For
-example, a missing LEF gives ``no LEF of INV_X1 at build/lef/INV_X1.lef``, and
+example, a missing LEF gives ``no LEF of INV_X1 at
+build/dist/flank_hv/lef/INV_X1.lef``, and
 an instance of a cell that the library lacks gives ``flank_block instantiates
 NAND3_X1, which is not a cell of the library``. An input left on x in the RTL
 gives ``the pin u1.B is left on the constant 1'hx, which no tie cell drives``.
@@ -143,7 +149,11 @@ The platform overlay
 
 The kit's platform is copied whole, except the views of its own cells (the
 folders ``cdl``, ``gds``, ``lib`` and ``verilog``, and every LEF but the
-technology LEF). FLANK's files then replace or join it.
+technology LEF). FLANK's files then replace or join it. The release folder
+ships the same files in ``orfs/`` with the script that makes the platform,
+so you make it for your own design with
+``tclsh build/dist/flank_hv/orfs/make_platform.tcl DIR`` and point your
+design's ``PLATFORM_DIR`` at DIR.
 
 .. list-table:: What the overlay changes
    :header-rows: 1
@@ -152,12 +162,12 @@ technology LEF). FLANK's files then replace or join it.
    * - File in ``build/platform/``
      - Source
    * - ``config.mk``
-     - ``block/platform/config.mk``: FLANK's LEF, Liberty and GDS, the site,
+     - ``orfs/config.mk`` (``block/platform/config.mk``): FLANK's LEF, Liberty and GDS, the site,
        the tap, filler and tie cells, 3.3 V supplies
    * - ``lef/flank_hv.lef``
-     - the site and every cell, joined from ``build/lef/``
+     - the site and every cell, joined from the folder's ``lef/``
    * - ``lib/``, ``gds/``
-     - the built Liberty files and GDS of every cell
+     - the folder's Liberty files and ``flank_hv.gds``
    * - ``make_tracks.tcl``
      - ``block/platform/make_tracks.tcl``: horizontal tracks every 0.42 um and
        vertical tracks every 0.48 um on Metal1 to Metal5
@@ -167,7 +177,8 @@ technology LEF). FLANK's files then replace or join it.
    * - ``tapcell.tcl``
      - ``block/platform/tapcell.tcl``: the tap rule below
    * - ``template.tcl``
-     - a copy of ``decks/template.tcl``, which the three scripts above read
+     - ``orfs/template.tcl``, a copy of ``decks/template.tcl``, which the
+       three scripts above read
 
 The technology LEF, the KLayout technology and layer files, the metal fill
 rules, the extraction rules and the global routing settings stay the kit's.

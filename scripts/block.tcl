@@ -2,18 +2,11 @@
 
 source [file join [file dirname [file normalize [info script]]] characterize.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] platform.tcl]
 
 namespace eval block {
     variable root $characterize::root
 
-    # Folders of the kit's platform that hold its own cells
-    variable kit_cell_folders {cdl gds lib verilog}
-
-    # The one file of the kit's lef folder that the block keeps
-    variable tech_lef sg13g2_tech.lef
-
-    # Site that every row cell names
-    variable site FlankHvSite
 }
 
 # Stop with a message
@@ -38,27 +31,6 @@ proc block::write_file {path text} {
     puts -nonewline $handle $text
     close $handle
     file rename -force $path.part $path
-}
-
-# Cut one group out of a LEF, from its opening line to its END line
-proc block::lef_group {text kind name path} {
-    set pattern "(?w)^\\s*$kind\\s+[regsub -all {\W} $name {\\&}]\\s*\$.*?^\\s*END\\s+[regsub -all {\W} $name {\\&}]\\s*\$"
-    if {![regexp $pattern $text group]} {
-        fail "$path holds no $kind $name"
-    }
-    return $group
-}
-
-# Check a cell's LEF and return its MACRO group
-proc block::cell_macro {lef_dir cell} {
-    variable site
-    set path [file join $lef_dir $cell.lef]
-    set text [read_file $path "LEF of $cell"]
-    set macro [lef_group $text MACRO $cell $path]
-    if {![regexp "(?n)^\\s*SITE\\s+$site\\s*;" $macro]} {
-        fail "$path: $cell does not stand on the site $site"
-    }
-    return $macro
 }
 
 # Check that each Liberty file holds every cell
@@ -217,60 +189,27 @@ proc block::elaborate {rtl top liberty netlist cells tiehi tielo} {
     }
 }
 
-# Copy the kit's platform without its cells
-proc block::copy_kit {kit out} {
-    variable kit_cell_folders
-    variable tech_lef
-    if {![file isfile [file join $kit lef $tech_lef]]} {
-        fail "no ihp-sg13g2 platform at $kit (its lef/$tech_lef is missing)"
-    }
-    file mkdir $out
-    foreach path [glob -directory $kit *] {
-        set name [file tail $path]
-        if {$name eq "lef"} {
-            file mkdir [file join $out lef]
-            file copy [file join $path $tech_lef] [file join $out lef $tech_lef]
-        } elseif {$name in $kit_cell_folders} {
-            file mkdir [file join $out $name]
-        } else {
-            file copy $path [file join $out $name]
-        }
-    }
-}
-
-# Check that every platform file that the overlay's config.mk names exists
-proc block::check_config {out} {
-    set config [file join $out config.mk]
-    set text [read_file $config "platform config.mk"]
-    foreach {match path} [regexp -all -inline {\$\(PLATFORM_DIR\)/([^\s)]+)} $text] {
-        if {[string first * $path] >= 0} {
-            if {[llength [glob -nocomplain -directory $out $path]] == 0} {
-                fail "$config names $path, which matches no file of the platform"
-            }
-        } elseif {![file exists [file join $out $path]]} {
-            fail "$config names $path, which the platform lacks"
-        }
-    }
-}
-
 # Build the platform overlay and the block's netlist
 proc block::platform {arguments} {
     variable root
-    variable site
     global env
 
     # Read the options
+    #   The library is the release folder that make dist writes, and the
+    #   platform files come from its orfs/ folder unless -overlay names others.
     set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : ""}]
     set options [dict create -cells [file join $root cells library.tcl] \
-        -build [file join $root build] -rtl [file join $root block flank_block.v] \
-        -top flank_block -overlay [file join $root block platform] \
-        -template [file join $root decks template.tcl] \
+        -library [file join $root build dist flank_hv] -rtl [file join $root block flank_block.v] \
+        -top flank_block -overlay "" \
         -kit [file join $flow_home platforms ihp-sg13g2] \
         -out [file join $root build platform] \
         -netlist [file join $root build block flank_block.v] -tiehi "" -tielo ""]
     set options [characterize::options $options $arguments \
-        "block.tcl platform ?-cells FILE? ?-build DIR? ?-rtl FILE? ?-top NAME? ?-overlay DIR? ?-template FILE? ?-kit DIR? ?-out DIR? ?-netlist FILE? ?-tiehi {CELL PORT}? ?-tielo {CELL PORT}?"]
+        "block.tcl platform ?-cells FILE? ?-library DIR? ?-rtl FILE? ?-top NAME? ?-overlay DIR? ?-kit DIR? ?-out DIR? ?-netlist FILE? ?-tiehi {CELL PORT}? ?-tielo {CELL PORT}?"]
     dict with options {}
+    if {${-overlay} eq ""} {
+        set -overlay [file join ${-library} orfs]
+    }
     if {![file isdirectory ${-kit}]} {
         fail "no ihp-sg13g2 platform at ${-kit}; is FLOW_HOME set?"
     }
@@ -302,64 +241,25 @@ proc block::platform {arguments} {
     }
 
     # Check every view of every cell before anything is written
-    set lef_dir [file join ${-build} lef]
-    set site_lef [file join $lef_dir flank_hv_site.lef]
-    set site_group [lef_group [read_file $site_lef "site LEF"] SITE $site $site_lef]
-    set macros {}
     foreach cell $cells {
-        lappend macros [cell_macro $lef_dir $cell]
-        if {![file isfile [file join ${-build} gds $cell.gds]]} {
-            fail "no GDS of $cell at [file join ${-build} gds $cell.gds]"
-        }
+        platform::cell_macro [file join ${-library} lef] $cell
     }
-    set libraries [lsort [glob -nocomplain -directory [file join ${-build} lib] *.lib]]
+    set libraries [lsort [glob -nocomplain -directory [file join ${-library} lib] *.lib]]
     if {[llength $libraries] == 0} {
-        fail "no Liberty in [file join ${-build} lib]"
+        fail "no Liberty in [file join ${-library} lib]"
     }
     check_liberty $libraries $cells
     set typical [lsearch -inline -glob $libraries *_tt_*]
     if {$typical eq ""} {
-        fail "no typical (tt) Liberty in [file join ${-build} lib]"
-    }
-    if {![file isfile ${-template}]} {
-        fail "no template at ${-template}"
+        fail "no typical (tt) Liberty in [file join ${-library} lib]"
     }
 
     # Elaborate the RTL
     elaborate ${-rtl} ${-top} $typical ${-netlist} $cells {*}$ties
 
-    # Copy the kit's platform and put FLANK's cells and files over it
-    #   A failure removes the half-written copy.
-    set scratch ${-out}.part
-    file delete -force $scratch
-    puts "block: copying ${-kit}"
-    if {[catch {
-        copy_kit ${-kit} $scratch
-        set lef "VERSION 5.8 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n$site_group\n"
-        foreach macro $macros {
-            append lef "\n$macro\n"
-        }
-        append lef "\nEND LIBRARY\n"
-        write_file [file join $scratch lef flank_hv.lef] $lef
-        foreach path $libraries {
-            file copy $path [file join $scratch lib]
-        }
-        foreach cell $cells {
-            file copy [file join ${-build} gds $cell.gds] [file join $scratch gds]
-        }
-        foreach path $overlay {
-            file copy -force $path $scratch
-        }
-        file copy -force ${-template} [file join $scratch template.tcl]
-        check_config $scratch
-    } message options]} {
-        file delete -force $scratch
-        return -options $options $message
-    }
-
-    # Replace the platform only once it is whole
-    file delete -force ${-out}
-    file rename $scratch ${-out}
+    # Make the platform with the release folder's own script
+    puts "block: making the platform from ${-kit} and ${-library}"
+    platform::make ${-kit} ${-library} ${-overlay} ${-out}
     puts "block: wrote the platform ${-out} with [llength $cells] cells"
 }
 

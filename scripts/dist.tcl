@@ -4,8 +4,11 @@
 #   tclsh scripts/dist.tcl ?-build DIR? OUT_DIR CELL...
 # OUT_DIR is laid out as the kit lays out sg13g2_stdcell: gds/flank_hv.gds
 # with every cell, lef/ with each cell's LEF and the site LEF, lib/ with the
-# Liberty of each corner, verilog/flank_hv.v with every model and
-# cdl/flank_hv.cdl from scripts/cdl.tcl. DIR is the build folder, build/ by
+# Liberty of each corner, verilog/flank_hv.v with every model,
+# cdl/flank_hv.cdl from scripts/cdl.tcl, and orfs/ with the files that FLANK
+# lays over the kit's OpenROAD-flow-scripts platform, the row template and
+# make_platform.tcl (scripts/platform.tcl), which makes the platform from
+# them. DIR is the build folder, build/ by
 # default. A missing view stops the run, named, before anything is written,
 # and the folder is replaced only once it is whole.
 
@@ -53,6 +56,10 @@ dict lappend views lef [file join $build lef ${library}_site.lef]
 foreach corner $corners {
     dict lappend views lib [file join $build lib ${library}_$corner.lib]
 }
+foreach path [glob -nocomplain -directory [file join $root block platform] *] {
+    dict lappend views orfs $path
+}
+dict lappend views orfs [file join $root decks template.tcl] [file join $root scripts platform.tcl]
 dict for {kind paths} $views {
     foreach path $paths {
         if {![file isfile $path] || [file size $path] == 0} {
@@ -65,7 +72,7 @@ puts "dist: writing [llength $cells] cells into $out"
 # Write the folder beside its place
 set part $out.part
 file delete -force $part
-foreach folder {gds lef lib verilog cdl} {
+foreach folder {gds lef lib verilog cdl orfs} {
     file mkdir [file join $part $folder]
 }
 
@@ -86,6 +93,12 @@ layout.write(sys.argv[1])
 print(f"dist: merged {len(sys.argv) - 2} GDS into {sys.argv[1]}")
 }
 puts [run "merging the GDS" [list $env(PYTHON_EXE) -c $merger [file join $part gds $library.gds] {*}[dict get $views gds]]]
+
+# Copy the platform files, the template and the platform maker under its shipped name
+foreach path [dict get $views orfs] {
+    set name [expr {[file tail $path] eq "platform.tcl" ? "make_platform.tcl" : [file tail $path]}]
+    file copy $path [file join $part orfs $name]
+}
 
 # Copy the LEF and Liberty, and join the Verilog models
 foreach kind {lef lib} {

@@ -5,71 +5,20 @@ set cases_dir [file join $root tests cases block]
 set scratch_root [file join $root build tests block.[pid]]
 file delete -force $scratch_root
 require_env FLOW_HOME block
-foreach view {lef gds lib} {
-    if {![file isdirectory [file join $root build $view]]} {
-        puts "fail: block/environment: build/$view is missing; run make first"
-        exit 1
-    }
+if {![file isfile [file join $root build dist flank_hv gds flank_hv.gds]]} {
+    puts "fail: block/environment: the release folder build/dist/flank_hv is missing; run make first"
+    exit 1
 }
 
-# Cells that may not be built yet, and so get stand-in views
-set stand_in_cells {NAND2_X1 AOI21_X1 TIEHI TIELO}
-
-# Copy the built views of every cell into a build folder for one case
-#   A cell without a built LEF, GDS or Liberty group gets a stand-in from
-#   tests/cases/block, which serves the platform step but not the flow. The
-#   stand-in GDS is a copy of INV_X1's, because the platform step only copies it.
+# Copy the release folder for one case; returns the copy
 proc make_build {case} {
-    global root scratch_root cases_dir stand_in_cells
-    set build [file join $scratch_root $case build]
-    if {[file isdirectory $build]} {
-        return $build
+    global root scratch_root
+    set library [file join $scratch_root $case library]
+    if {![file isdirectory $library]} {
+        file mkdir [file dirname $library]
+        file copy [file join $root build dist flank_hv] $library
     }
-    file mkdir $build
-    foreach view {lef gds lib} {
-        file copy [file join $root build $view] [file join $build $view]
-    }
-
-    # Add the stand-in views that the build lacks
-    set lef [read_text [file join $cases_dir stand_in.lef]]
-    set groups [read_text [file join $cases_dir stand_in.lib]]
-    set added {}
-    foreach cell $stand_in_cells {
-        set path [file join $build lef $cell.lef]
-        if {![file exists $path]} {
-            set start [string first "MACRO $cell\n" $lef]
-            set end [string first "END $cell\n" $lef $start]
-            if {$start < 0 || $end < 0} {
-                error "stand_in.lef holds no MACRO $cell"
-            }
-            set macro [string range $lef $start [expr {$end + [string length "END $cell"]}]]
-            write_text $path "VERSION 5.7 ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n$macro\nEND LIBRARY\n"
-            lappend added $cell
-        }
-        set path [file join $build gds $cell.gds]
-        if {![file exists $path]} {
-            file copy [file join $build gds INV_X1.gds] $path
-            lappend added $cell
-        }
-        set start [string first "  cell ($cell) \{" $groups]
-        set end [string first "\n  \}\n" $groups $start]
-        if {$start < 0 || $end < 0} {
-            error "stand_in.lib holds no cell $cell"
-        }
-        set group [string range $groups $start [expr {$end + 4}]]
-        foreach path [glob -directory [file join $build lib] *.lib] {
-            set text [read_text $path]
-            if {[string first "cell ($cell)" $text] < 0} {
-                set close [string last "\}" $text]
-                write_text $path "[string range $text 0 [expr {$close - 1}]]$group\}\n"
-                lappend added $cell
-            }
-        }
-    }
-    if {[llength $added] > 0} {
-        puts "test_block: $case: stand-in views of [join [lsort -unique $added] {, }]"
-    }
-    return $build
+    return $library
 }
 
 # Run one step of block.tcl; returns its exit status and its error line
@@ -83,11 +32,11 @@ proc run_block {case step arguments} {
         $output $errors "block: error:*" "test_block: $case"]
 }
 
-# Options that take the case's build folder and put every output of a platform run into the case's folder
+# Options that take the case's release folder and put every output of a platform run into the case's folder
 proc outputs {case} {
     global scratch_root
     set folder [file join $scratch_root $case]
-    return [list -build [make_build $case] -out [file join $folder platform] \
+    return [list -library [make_build $case] -out [file join $folder platform] \
         -netlist [file join $folder netlist flank_block.v]]
 }
 
@@ -97,7 +46,7 @@ proc make_overlay {case edit} {
     global root scratch_root
     set overlay [file join $scratch_root $case overlay]
     file mkdir [file dirname $overlay]
-    file copy [file join $root block platform] $overlay
+    file copy [file join [make_build $case] orfs] $overlay
     set path [file join $overlay config.mk]
     write_text $path [{*}$edit [read_text $path]]
     return $overlay
@@ -194,9 +143,9 @@ proc case_good {case} {
         if {[regexp -all "(?n)^MACRO $cell\$" $lef] != 1} {
             lappend problems "flank_hv.lef does not hold $cell once"
         }
-        if {![file isfile [file join $platform gds $cell.gds]]} {
-            lappend problems "no GDS of $cell"
-        }
+    }
+    if {![file isfile [file join $platform gds flank_hv.gds]]} {
+        lappend problems "no flank_hv.gds"
     }
 
     # Expect FLANK's files in place of the kit's, and none of the kit's cells
@@ -334,7 +283,7 @@ proc case_generate {case} {
 proc case_missing_lef {case} {
     set build [make_build $case]
     file delete [file join $build lef INV_X1.lef]
-    set result [run_block $case platform [concat [outputs $case] [list -build $build]]]
+    set result [run_block $case platform [concat [outputs $case] [list -library $build]]]
     return [check_refusal $case $result "*no LEF of INV_X1 at *INV_X1.lef*"]
 }
 
@@ -344,7 +293,7 @@ proc case_garbled_lef {case} {
     set path [file join $build lef BUF_X2.lef]
     set text [read_text $path]
     write_text $path [string range $text 0 [expr {[string first "END BUF_X2" $text] - 1}]]
-    set result [run_block $case platform [concat [outputs $case] [list -build $build]]]
+    set result [run_block $case platform [concat [outputs $case] [list -library $build]]]
     return [check_refusal $case $result "*BUF_X2.lef holds no MACRO BUF_X2*"]
 }
 
@@ -353,7 +302,7 @@ proc case_wrong_site {case} {
     set build [make_build $case]
     set path [file join $build lef TAP.lef]
     write_text $path [string map {"SITE FlankHvSite" "SITE CoreSite"} [read_text $path]]
-    set result [run_block $case platform [concat [outputs $case] [list -build $build]]]
+    set result [run_block $case platform [concat [outputs $case] [list -library $build]]]
     return [check_refusal $case $result "*TAP does not stand on the site FlankHvSite*"]
 }
 
@@ -362,7 +311,7 @@ proc case_liberty_lacks_cell {case} {
     set build [make_build $case]
     set path [lindex [lsort [glob -directory [file join $build lib] *_ss_*.lib]] 0]
     write_text $path [string map {"cell (BUF_X3)" "cell (BUF_X9)"} [read_text $path]]
-    set result [run_block $case platform [concat [outputs $case] [list -build $build]]]
+    set result [run_block $case platform [concat [outputs $case] [list -library $build]]]
     return [check_refusal $case $result "*_ss_*.lib has no cell BUF_X3*"]
 }
 
@@ -379,7 +328,7 @@ proc case_config_names_missing {case} {
     global root scratch_root
     set overlay [file join $scratch_root $case overlay]
     file mkdir [file dirname $overlay]
-    file copy [file join $root block platform] $overlay
+    file copy [file join [make_build $case] orfs] $overlay
     set handle [open [file join $overlay config.mk] a]
     puts $handle "export FAST_LIB_FILES = \$(PLATFORM_DIR)/lib/nokit_fast.lib"
     close $handle

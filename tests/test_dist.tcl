@@ -26,7 +26,8 @@ if {$status != 0} {
     lappend problems "dist.tcl exited with status $status: [string trim [read_text $output]]"
 }
 set expected [list cdl/flank_hv.cdl gds/flank_hv.gds verilog/flank_hv.v lef/flank_hv_site.lef \
-    lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib {*}[lmap cell $cells {set cell lef/$cell.lef}]]
+    lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib {*}[lmap cell $cells {set cell lef/$cell.lef}] \
+    {*}[lmap name {config.mk make_tracks.tcl pdn.tcl tapcell.tcl template.tcl make_platform.tcl} {set name orfs/$name}]]
 foreach file $expected {
     if {![file isfile [file join $folder $file]] || [file size [file join $folder $file]] == 0} {
         lappend problems "the folder has no $file"
@@ -54,6 +55,35 @@ lassign [run_said [list [info nameofexecutable] $dist -build $partial [file join
 set said [lindex [split [string trim [read_text $output]] "\n"] end]
 report_case dist missing_view [concat [expect_refusal $status $said "*the lib view *flank_hv_ss_3p00V_125C.lib is missing*"] \
     [expr {[file exists [file join $scratch_root partial]] ? [list "a partial folder was written"] : {}}]]
+
+# Make the platform with the folder's own script, as a user would, and refuse a kit that is not there
+set flow_home [require_env FLOW_HOME dist]
+set maker [file join $folder orfs make_platform.tcl]
+set platform_out [file join $scratch_root platform]
+lassign [run_said [list [info nameofexecutable] $maker $platform_out] $output $output.err "platform: error:*" \
+    "test_dist: make_platform"] status said
+set problems {}
+if {$status != 0} {
+    lappend problems "make_platform.tcl exited with status $status: $said"
+}
+foreach file {config.mk template.tcl lef/flank_hv.lef lef/sg13g2_tech.lef gds/flank_hv.gds lib/flank_hv_tt_3p30V_25C.lib} {
+    if {![file isfile [file join $platform_out $file]]} {
+        lappend problems "the platform has no $file"
+    }
+}
+foreach {kind pattern} {lef sg13g2_stdcell* lib sg13g2* gds sg13g2*} {
+    if {[llength [glob -nocomplain -directory [file join $platform_out $kind] $pattern]] > 0} {
+        lappend problems "the platform keeps the kit's cells in $kind/"
+    }
+}
+if {[file exists [file join $platform_out make_platform.tcl]]} {
+    lappend problems "the platform holds the script that made it"
+}
+report_case dist make_platform $problems
+set absent [file join $scratch_root absent]
+lassign [run_said [list [info nameofexecutable] $maker -kit $absent [file join $scratch_root platform_no_kit]] \
+    $output $output.err "platform: error:*" "test_dist: make_platform_no_kit"] status said
+report_case dist make_platform_no_kit [expect_refusal $status $said "*no ihp-sg13g2 platform at $absent*"]
 
 # Refuse a CDL or LEF that differs from the schematics
 #   Each case edits a copy of the folder's CDL or of its LEF folder.

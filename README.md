@@ -10,7 +10,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lef/` | one LEF per cell and `flank_hv_site.lef`, written by Magic and committed |
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
-| `scripts/` | Tcl batch scripts, such as `kit_findings.tcl` (the decks on the kit's libraries, with the notes on each kind of finding in `kit_findings_notes.tcl`), `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls), `dist.tcl` and `cdl.tcl` (the release folder and its CDL netlist), and the Python builders of the decks' abutment arrays (`well_arrays.py`) and library runs (`library_run.py`) |
+| `scripts/` | Tcl batch scripts, such as `kit_findings.tcl` (the decks on the kit's libraries, with the notes on each kind of finding in `kit_findings_notes.tcl`), `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls), `dist.tcl`, `cdl.tcl` and `platform.tcl` (the release folder, its CDL netlist and the script that it ships as `orfs/make_platform.tcl`), and the Python builders of the decks' abutment arrays (`well_arrays.py`) and library runs (`library_run.py`) |
 | `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies files (`supplies/flank.tcl` for FLANK's cells, `supplies/sg13g2_stdcell.tcl` and `supplies/sg13g2_io.tcl` for the kit's libraries), and `template.tcl`, which holds every value of the row template, beside `template_sg13g2_stdcell.tcl`, the kit library's own |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`, `pnp.tcl`) and the rise-model fit that runs after each edge run (`rise_fit.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the count of the models' SOA warnings (`soa.tcl`), the plot (`plots.tcl`) and the writers of the study tables (`report.tcl`, and `soa.tcl -rst`) |
@@ -21,9 +21,9 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 
 ## Building
 
-Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Last, `scripts/block.tcl` copies the kit's OpenROAD-flow-scripts platform into `build/platform/` with FLANK's cells over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`). `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of the routed block (`build/pictures/flank_block.png`) and `make plots` for the rising outputs of the three study buffers (`build/plots/bufbd_rise_3pF.png`).
+Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Then `make dist` writes the release folder (below). Last, `scripts/block.tcl` makes the OpenROAD-flow-scripts platform in `build/platform/` from the kit's with the release folder's cells and platform files over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`), so that the block proves the folder. `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of the routed block (`build/pictures/flank_block.png`) and `make plots` for the rising outputs of the three study buffers (`build/plots/bufbd_rise_3pF.png`).
 
-Run `make dist` to write the release folder `build/dist/flank_hv/`, laid out as the kit lays out its own libraries: `gds/flank_hv.gds` with every cell, `lef/` with each cell's LEF and the site LEF, `lib/` with the Liberty file of each corner, `verilog/flank_hv.v` with every model and `cdl/flank_hv.cdl`. `scripts/cdl.tcl` writes the CDL from the schematics in the kit's own form, each MOS an M element with the kit's model name, so that the kit's `run_lvs.py` can compare a layout with it, and each `.SUBCKT` lists the inputs, then `Y`, then `VDD` and `VSS`. The folder is written from the built views only, and a missing view stops `make dist` with the file named. Use the kit's `sg13g2_tech.lef` as the technology LEF beside the folder's LEF files.
+`make dist` writes the release folder `build/dist/flank_hv/`, laid out as the kit lays out its own libraries: `gds/flank_hv.gds` with every cell, `lef/` with each cell's LEF and the site LEF, `lib/` with the Liberty file of each corner, `verilog/flank_hv.v` with every model, `cdl/flank_hv.cdl`, and `orfs/` with the platform files that FLANK lays over the kit's OpenROAD-flow-scripts platform and `make_platform.tcl`, which makes that platform in a folder that you name. `scripts/cdl.tcl` writes the CDL from the schematics in the kit's own form, each MOS an M element with the kit's model name, so that the kit's `run_lvs.py` can compare a layout with it, and each `.SUBCKT` lists the inputs, then `Y`, then `VDD` and `VSS`. The folder is written from the built views only, and a missing view stops `make dist` with the file named. Use the kit's `sg13g2_tech.lef` as the technology LEF beside the folder's LEF files.
 
 The `.mag` files are committed, and each is drawn by the Tcl script beside it. After you change a drawing script or `decks/template.tcl`, run `make mag` to redraw every committed `.mag` file and then `make` to rebuild the views.
 
@@ -33,19 +33,18 @@ The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are commi
 
 Run `make test` to test the library. It runs these stages in order:
 
-1. the release folder (`make dist`)
-2. the unit tests, with `tclsh tests/run.tcl`
-3. the kit's DRC on an array of every row cell in five rows (`make arrays`)
-4. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
-5. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
-6. the decks on the kit's sg13g2_stdcell and sg13g2_io, whose counts must equal those of `doc/kit_findings.rst` (`make kit-findings` writes that page)
-7. `signoff run signoff/flank.toml`, exactly once
+1. the unit tests, with `tclsh tests/run.tcl`
+2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
+3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
+4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
+5. the decks on the kit's sg13g2_stdcell and sg13g2_io, whose counts must equal those of `doc/kit_findings.rst` (`make kit-findings` writes that page)
+6. `signoff run signoff/flank.toml`, exactly once
 
 `doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness, the abutment arrays and how you judge a whole library in one run, `doc/kit_findings.rst` what the decks find in the kit's libraries, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
-CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools that come with the machine, runs `make` and `make test`, prints `signoff/pending` and prints the time that each stage took, the block's among them.
+CI runs `.ci/run`. It installs the Debian packages it uses, checks the tools that come with the machine, runs `make` and `make test`, prints `signoff/pending` and prints the time that each stage took, the release folder's and the block's among them.
 
 ## Tools
 
