@@ -65,7 +65,8 @@ $(BLOCK) &: $(DIST) $(wildcard block/*.v block/*.sdc block/*.mk) scripts/block.t
 # Release folder: one GDS, the LEF, the Liberty, one Verilog and one CDL file and the platform files,
 # laid out as the kit's libraries
 $(DIST): $(GDS) $(SITE_LEF) $(LIBS) $(VERILOG) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) \
-		$(wildcard block/platform/*) decks/template.tcl scripts/dist.tcl scripts/cdl.tcl scripts/platform.tcl
+		$(wildcard block/platform/*) decks/template.tcl scripts/dist.tcl scripts/cdl.tcl scripts/platform.tcl \
+		scripts/cells_doc.tcl scripts/liberty.tcl
 	scripts/stage.sh dist $(TCLSH) scripts/dist.tcl build/dist/flank_hv $(CELLS)
 
 dist: $(DIST)

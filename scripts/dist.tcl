@@ -5,7 +5,8 @@
 # OUT_DIR is laid out as the kit lays out sg13g2_stdcell: gds/flank_hv.gds
 # with every cell, lef/ with each cell's LEF and the site LEF, lib/ with the
 # Liberty of each corner, verilog/flank_hv.v with every model,
-# cdl/flank_hv.cdl from scripts/cdl.tcl, and orfs/ with the files that FLANK
+# cdl/flank_hv.cdl from scripts/cdl.tcl, doc/cells.rst from
+# scripts/cells_doc.tcl, and orfs/ with the files that FLANK
 # lays over the kit's OpenROAD-flow-scripts platform, the row template and
 # make_platform.tcl (scripts/platform.tcl), which makes the platform from
 # them. DIR is the build folder, build/ by
@@ -72,7 +73,7 @@ puts "dist: writing [llength $cells] cells into $out"
 # Write the folder beside its place
 set part $out.part
 file delete -force $part
-foreach folder {gds lef lib verilog cdl orfs} {
+foreach folder {gds lef lib verilog cdl orfs doc} {
     file mkdir [file join $part $folder]
 }
 
@@ -122,6 +123,10 @@ set cdl [file join $part cdl $library.cdl]
 puts [run "writing the CDL" [list [info nameofexecutable] [file join $root scripts cdl.tcl] $cdl {*}$cells]]
 puts [run "checking the CDL" [list [info nameofexecutable] [file join $root scripts cdl.tcl] -check $cdl \
     [file join $part lef] {*}$cells]]
+
+# Write the cell table from the typical Liberty and the LEF
+puts [run "writing the cell table" [list [info nameofexecutable] [file join $root scripts cells_doc.tcl] \
+    [file join $part lib ${library}_tt_3p30V_25C.lib] [file join $part lef] [file join $part doc cells.rst]]]
 
 # Replace the folder
 file delete -force $out

@@ -27,7 +27,8 @@ if {$status != 0} {
 }
 set expected [list cdl/flank_hv.cdl gds/flank_hv.gds verilog/flank_hv.v lef/flank_hv_site.lef \
     lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib {*}[lmap cell $cells {set cell lef/$cell.lef}] \
-    {*}[lmap name {config.mk make_tracks.tcl pdn.tcl tapcell.tcl template.tcl make_platform.tcl} {set name orfs/$name}]]
+    {*}[lmap name {config.mk make_tracks.tcl pdn.tcl tapcell.tcl template.tcl make_platform.tcl} {set name orfs/$name}] \
+    doc/cells.rst]
 foreach file $expected {
     if {![file isfile [file join $folder $file]] || [file size [file join $folder $file]] == 0} {
         lappend problems "the folder has no $file"
@@ -55,6 +56,66 @@ lassign [run_said [list [info nameofexecutable] $dist -build $partial [file join
 set said [lindex [split [string trim [read_text $output]] "\n"] end]
 report_case dist missing_view [concat [expect_refusal $status $said "*the lib view *flank_hv_ss_3p00V_125C.lib is missing*"] \
     [expr {[file exists [file join $scratch_root partial]] ? [list "a partial folder was written"] : {}}]]
+
+# Compare two delays of the cell table with a hand reading of the Liberty tables
+#   INV_X1's tables hold 0.1 ns and 0.02 pF as a point; BUF_X3's loads are 0.003 and 0.03 pF around
+#   0.02 pF, so its delay is read by hand between them. Each is the slower of cell_rise and cell_fall.
+source [file join $root scripts liberty.tcl]
+set library [liberty::read [file join $folder lib flank_hv_tt_3p30V_25C.lib]]
+proc hand_delay {library cell} {
+    set timing [lindex [liberty::groups [liberty::group [liberty::group $library cell $cell] pin Y] timing] 0]
+    set worst 0.0
+    foreach kind {cell_rise cell_fall} {
+        set table [liberty::table [lindex [liberty::groups $timing $kind] 0]]
+        set row [lindex [dict get $table values] [lsearch -real [dict get $table index_1] 0.1]]
+        set loads [dict get $table index_2]
+        set high [lsearch -real -bisect $loads 0.02]
+        if {[lindex $loads $high] == 0.02} {
+            set value [lindex $row $high]
+        } else {
+            set x0 [lindex $loads $high]
+            set x1 [lindex $loads [expr {$high + 1}]]
+            set y0 [lindex $row $high]
+            set y1 [lindex $row [expr {$high + 1}]]
+            set value [expr {$y0 + (0.02 - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+        }
+        puts "test_dist: $cell $kind at 0.1 ns and 0.02 pF by hand: [format %.1f [expr {$value * 1000}]] ps"
+        set worst [expr {max($worst, $value)}]
+    }
+    return [format %.0f [expr {$worst * 1000}]]
+}
+set table_text [read_text [file join $folder doc cells.rst]]
+set problems {}
+foreach cell {INV_X1 BUF_X3} {
+    set delay [hand_delay $library $cell]
+    set pattern [format {\* - %s\n(?:     - [^\n]*\n){4}     - from A %s\n} $cell $delay]
+    if {![regexp $pattern $table_text]} {
+        lappend problems "the table does not give $cell a delay from A of $delay ps"
+    }
+}
+report_case dist cell_table $problems
+
+# Refuse a cell table from a LEF folder that lacks a cell or a SIZE, a cell off the site, and a garbled Liberty
+set cells_doc [file join $root scripts cells_doc.tcl]
+set tt [file join $folder lib flank_hv_tt_3p30V_25C.lib]
+foreach {name edit liberty pattern} [list \
+    table_no_lef {file delete [file join $lef_case INV_X1.lef]} $tt "*no LEF of INV_X1 at *" \
+    table_no_size {write_text [file join $lef_case TAP.lef] [regsub {SIZE[^;]*;} [read_text [file join $lef_case TAP.lef]] ""]} \
+        $tt "*TAP.lef has no SIZE*" \
+    table_off_site {write_text [file join $lef_case TAP.lef] [string map {"SIZE 0.960" "SIZE 0.965"} [read_text [file join $lef_case TAP.lef]]]} \
+        $tt "*TAP is 0.965 um wide, no whole number of 0.48 um sites*" \
+    table_garbled_liberty {} [file join $scratch_root garbled.lib] "*cannot read *garbled.lib*" \
+] {
+    set lef_case [file join $scratch_root $name.lef]
+    file copy [file join $folder lef] $lef_case
+    eval $edit
+    write_text [file join $scratch_root garbled.lib] "library (x) \{ cell (INV_X1) \{
+"
+    lassign [run_said [list [info nameofexecutable] $cells_doc $liberty $lef_case [file join $scratch_root $name.rst]] \
+        $output $output.err "cells_doc: FAIL*" "test_dist: $name"] status said
+    set said [lindex [split [string trim [read_text $output]] "\n"] end]
+    report_case dist $name [expect_refusal $status $said $pattern]
+}
 
 # Make the platform with the folder's own script, as a user would, and refuse a kit that is not there
 set flow_home [require_env FLOW_HOME dist]
