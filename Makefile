@@ -71,10 +71,11 @@ $(DIST): $(GDS) $(SITE_LEF) $(LIBS) $(VERILOG) $(foreach cell,$(CELLS),cells/$(c
 
 dist: $(DIST)
 
-# Picture of the routed block
-pictures: $(BLOCK)
+# Pictures of every cell and of the routed block, into the release folder
+pictures: $(DIST) $(BLOCK)
+	$(PYTHON_EXE) scripts/pictures.py --cells $(DIST) build/platform/sg13g2.lyp build/dist/flank_hv/doc 600
 	$(PYTHON_EXE) scripts/pictures.py $(BLOCK_RESULTS)/6_final.gds build/platform/sg13g2.lyp \
-		build/pictures/flank_block.png
+		build/dist/flank_hv/doc/flank_block.png
 
 # Redraw the committed layouts from their generators
 mag:

@@ -133,8 +133,8 @@ The results that signoff reads are in
    * - ``6_final.gds``
      - the layout with FLANK's cells merged in, named by ``[routed]``
 
-Run ``make pictures`` to draw the routed GDS with the kit's layer colours
-into ``build/pictures/flank_block.png``.
+Run ``make pictures`` to draw the routed GDS, and every cell, with the kit's
+layer colours into the release folder, ``build/dist/flank_hv/doc/flank_block.png``.
 
 A bad configuration stops the build with one line that names the fault. For
 example, a missing LEF gives ``no LEF of INV_X1 at

@@ -117,6 +117,60 @@ foreach {name edit liberty pattern} [list \
     report_case dist $name [expect_refusal $status $said $pattern]
 }
 
+# Draw every cell of the folder and the routed block, and count each picture's colours
+#   A picture all in one colour is blank. The platform's layer colours come from the kit's platform.
+set pictures [file join $root scripts pictures.py]
+set layers [file join [require_env FLOW_HOME dist] platforms ihp-sg13g2 sg13g2.lyp]
+set block_gds [file join $root build block results ihp-sg13g2 flank_block base 6_final.gds]
+set picture_dir [file join $scratch_root pictures]
+set counter {
+import sys
+import klayout.lay as lay
+for path in sys.argv[1:]:
+    picture = lay.PixelBuffer.read_png(path)
+    pixels = {picture.pixel(x, y) for y in range(0, picture.height(), 4) for x in range(0, picture.width(), 4)}
+    print(path.split("/")[-1], picture.width(), picture.height(), len(pixels))
+}
+set problems {}
+foreach command [list [list $python $pictures --cells [file join $folder gds flank_hv.gds] $layers $picture_dir 300] \
+        [list $python $pictures $block_gds $layers [file join $picture_dir flank_block.png] 600]] {
+    if {[run_status $command $output $output.err] != 0} {
+        lappend problems "pictures.py failed: [string trim [read_text $output.err]]"
+    }
+}
+set wanted [lsort [concat [lmap cell $cells {set cell $cell.png}] flank_block.png]]
+set found [lsort [lmap path [glob -nocomplain -directory $picture_dir *.png] {file tail $path}]]
+if {$found ne $wanted} {
+    lappend problems "the pictures are {$found}, expected {$wanted}"
+} elseif {[run_status [list $python -c $counter {*}[lmap name $found {file join $picture_dir $name}]] $output $output.err] != 0} {
+    lappend problems "cannot read the pictures: [string trim [read_text $output.err]]"
+} else {
+    foreach line [split [string trim [read_text $output]] "\n"] {
+        lassign $line name width height count
+        puts "test_dist: $name is $width by $height pixels in $count colours"
+        if {$count < 2} {
+            lappend problems "$name is blank"
+        }
+    }
+}
+report_case dist pictures $problems
+
+# Refuse a missing layout, a layout with no single top cell, an empty cell and a cell whose picture is blank
+#   HIDDEN draws only on layer 255/0, which the kit's layer colours do not show.
+set empty [file join $scratch_root empty.gds]
+set hidden [file join $scratch_root hidden.gds]
+set status [run_status [list $python -c "import klayout.db as db\nl = db.Layout()\nl.create_cell('EMPTY')\nl.write('$empty')\nl = db.Layout()\nc = l.create_cell('HIDDEN')\nc.shapes(l.layer(255, 0)).insert(db.Box(0, 0, 1000, 1000))\nl.write('$hidden')"] \
+    $output $output.err]
+foreach {name arguments pattern} [list \
+    picture_no_gds [list [file join $scratch_root missing.gds] $layers [file join $picture_dir none.png]] "*no file *missing.gds*" \
+    picture_two_tops [list [file join $folder gds flank_hv.gds] $layers [file join $picture_dir none.png]] "*has no single top cell*" \
+    picture_empty [list $empty $layers [file join $picture_dir none.png]] "*EMPTY of *empty.gds is empty*" \
+    picture_blank [list $hidden $layers [file join $picture_dir hidden.png]] "*hidden.png is blank*" \
+] {
+    lassign [run_said [list $python $pictures {*}$arguments] $output $output.err "pictures: *" "test_dist: $name"] status said
+    report_case dist $name [expect_refusal $status $said $pattern]
+}
+
 # Make the platform with the folder's own script, as a user would, and refuse a kit that is not there
 set flow_home [require_env FLOW_HOME dist]
 set maker [file join $folder orfs make_platform.tcl]

@@ -21,13 +21,79 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 
 ## Building
 
-Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Then `make dist` writes the release folder (below). Last, `scripts/block.tcl` makes the OpenROAD-flow-scripts platform in `build/platform/` from the kit's with the release folder's cells and platform files over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`), so that the block proves the folder. `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of the routed block (`build/pictures/flank_block.png`) and `make plots` for the rising outputs of the three study buffers (`build/plots/bufbd_rise_3pF.png`).
+Run `make` to build every view from source into `build/`. Magic runs `scripts/build.tcl` in batch mode once per cell and writes the GDS (`build/gds/CELL.gds`) and the LEF (`build/lef/CELL.lef`) from the cell's `.mag` file. The site LEF is written the same way. Then `signoff extract` writes each cell's netlist with parasitics (`build/extracted/CELL.spice`), the characteriser `scripts/characterize.tcl` simulates those netlists in ngspice and writes one Liberty file per corner (`build/lib/`), and `scripts/verilog.tcl` writes the Verilog models from the typical Liberty file (`build/verilog/`). Then `make dist` writes the release folder (below). Last, `scripts/block.tcl` makes the OpenROAD-flow-scripts platform in `build/platform/` from the kit's with the release folder's cells and platform files over it, and OpenROAD-flow-scripts places and routes the block in `build/block/` (`make block`), so that the block proves the folder. `doc/characterization.rst` describes the characteriser and `doc/block.rst` the block. Run `make pictures` for a picture of every cell and of the routed block in the release folder's `doc/` (`build/dist/flank_hv/doc/flank_block.png`) and `make plots` for the rising outputs of the three study buffers (`build/plots/bufbd_rise_3pF.png`).
 
 `make dist` writes the release folder `build/dist/flank_hv/`, laid out as the kit lays out its own libraries: `gds/flank_hv.gds` with every cell, `lef/` with each cell's LEF and the site LEF, `lib/` with the Liberty file of each corner, `verilog/flank_hv.v` with every model, `cdl/flank_hv.cdl`, and `orfs/` with the platform files that FLANK lays over the kit's OpenROAD-flow-scripts platform and `make_platform.tcl`, which makes that platform in a folder that you name. `scripts/cdl.tcl` writes the CDL from the schematics in the kit's own form, each MOS an M element with the kit's model name, so that the kit's `run_lvs.py` can compare a layout with it, and each `.SUBCKT` lists the inputs, then `Y`, then `VDD` and `VSS`. The folder is written from the built views only, and a missing view stops `make dist` with the file named. Use the kit's `sg13g2_tech.lef` as the technology LEF beside the folder's LEF files.
 
 The `.mag` files are committed, and each is drawn by the Tcl script beside it. After you change a drawing script or `decks/template.tcl`, run `make mag` to redraw every committed `.mag` file and then `make` to rebuild the views.
 
 The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are committed as well, and `signoff run` compares each with the built one. Run `make lef-commit`, `make lib-commit` and `make verilog-commit` to copy the built files into those folders, and commit them together with the change that moved them.
+
+## Using the library in your design
+
+`make dist` writes the library as one folder, `build/dist/flank_hv/`, which you can copy anywhere:
+
+| folder | contents |
+|---|---|
+| `gds/flank_hv.gds` | every cell, each a top cell |
+| `lef/` | one LEF per cell and `flank_hv_site.lef`, the site `FlankHvSite` |
+| `lib/` | the Liberty file of each corner, `flank_hv_tt_3p30V_25C.lib` and `flank_hv_ss_3p00V_125C.lib` |
+| `verilog/flank_hv.v` | the Verilog model of every cell |
+| `cdl/flank_hv.cdl` | every cell's schematic in the kit's CDL form, for the kit's `run_lvs.py` |
+| `orfs/` | the files that FLANK lays over the kit's OpenROAD-flow-scripts platform, and `make_platform.tcl` |
+| `doc/` | `cells.rst`, with each cell's function, width in sites, area, input capacitance, delay and leakage at tt, and after `make pictures` a PNG of each cell and of the routed block |
+
+The technology LEF is the kit's own, `sg13g2_tech.lef` in the ihp-sg13g2 platform of OpenROAD-flow-scripts, and it is not copied into the folder. For an OpenROAD-flow-scripts design, make the platform in a folder of your choice from the kit's platform in `$FLOW_HOME/platforms/ihp-sg13g2`:
+
+```sh
+make dist
+tclsh build/dist/flank_hv/orfs/make_platform.tcl build/guide/platform
+```
+
+The platform holds the kit's technology LEF, FLANK's cells in `lef/flank_hv.lef`, `lib/` and `gds/`, and FLANK's `config.mk`, with the site, the tap, filler and tie cells and the 3.3 V supplies. Point your design's `config.mk` at it:
+
+```make
+export PLATFORM = ihp-sg13g2
+export PLATFORM_DIR = /path/to/build/guide/platform
+```
+
+`block/config.mk` is a working example, and `doc/block.rst` describes the platform's files.
+
+## Running the decks on your own library
+
+The decks run through the harness `decks/flank.tcl`, which needs `tclsh` with tDOM and `klayout` on your PATH, and the kit in `$PDK_ROOT`. You give it the deck, the GDS, its top cell and a supplies file:
+
+```sh
+tclsh decks/flank.tcl decks/device_class.lvs build/dist/flank_hv/gds/flank_hv.gds INV_X1 decks/supplies/flank.tcl
+tclsh decks/flank.tcl -template decks/template.tcl decks/template.drc build/dist/flank_hv/gds/flank_hv.gds INV_X1 decks/supplies/flank.tcl
+```
+
+The exit status is 0 when the deck finds nothing, 1 when it prints markers and 2 when the run cannot be judged. A supplies file names each supply net of your library and its voltage, one `supply NAME VOLTS` line each. A `domain PORT SUPPLY REASON` line puts one port that is no supply into that supply's domain, so that it ranges up to that supply only, and the reason must come from your library's own documentation. `decks/supplies/flank.tcl` and `decks/supplies/sg13g2_io.tcl` are examples:
+
+```tcl
+supply iovdd 3.3
+supply iovss 0
+supply vdd 1.2
+supply vss 0
+domain c2p vdd Liberty sg13g2_io_typ_1p2V_3p3V_25C, pin c2p of every pad cell that has it: related_power_pin : vdd
+```
+
+The LVS decks find supplies and ports by top-level labels only, texts on a metal's label layer (datatype 25, such as `Metal1.label`) in the top cell. Label every supply, and every pin of every cell that the top cell places; a pin with neither a label nor top-level wiring stops the run with the pin named. The template deck reads a row template instead of labels; `decks/template.tcl` is FLANK's and `decks/template_sg13g2_stdcell.tcl` the kit's standard cells', and `doc/template.rst` gives each value.
+
+To judge a whole library in one run per deck, place its cells apart in one GDS under the top cell `FLANK_LIBRARY`, and read each cell's markers by its name:
+
+```sh
+$PYTHON_EXE scripts/library_run.py build/guide/library.gds build/dist/flank_hv/gds/flank_hv.gds
+tclsh decks/flank.tcl decks/device_class.lvs build/guide/library.gds FLANK_LIBRARY decks/supplies/flank.tcl
+```
+
+The harness keeps each report in `build/decks/reports/`, named after the GDS, a checksum of its path, the top cell and the deck. Open it over the layout in KLayout's marker browser:
+
+```sh
+klayout build/guide/library.gds -m build/decks/reports/library.*.FLANK_LIBRARY.device_class.lyrdb
+```
+
+`doc/decks.rst` describes every deck, its categories and its limits.
 
 ## Testing and sign-off
 
