@@ -14,25 +14,6 @@ proc block::fail {message} {
     characterize::fail $message
 }
 
-# Read a whole file or fail naming it
-proc block::read_file {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "no $what at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Write a file through a scratch name
-proc block::write_file {path text} {
-    set handle [open $path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.part $path
-}
-
 # Check that each Liberty file holds every cell
 proc block::check_liberty {paths cells} {
     foreach path $paths {
@@ -135,7 +116,7 @@ proc block::elaborate {rtl top liberty netlist cells tiehi tielo} {
         "write_verilog -noattr $netlist.part"] "; "]
     puts "block: elaborating $rtl, constants tied by $tiehi and $tielo"
     if {[catch {exec yosys -q -l $log -p $script < /dev/null 2>@1} message]} {
-        set text [expr {[file exists $log] ? [read_file $log "Yosys log"] : $message}]
+        set text [expr {[file exists $log] ? [platform::read_file $log "Yosys log"] : $message}]
         if {[regexp {Module `\\?([^']+)' referenced in module `\\?([^']+)'} $text -> cell parent]} {
             fail "$rtl: $parent instantiates $cell, which is not a cell of the library ([join $cells {, }])"
         }
@@ -148,7 +129,7 @@ proc block::elaborate {rtl top liberty netlist cells tiehi tielo} {
     # Give every escaped name a plain one
     #   Flattening names an instance after its generate block (\lane[3].u1),
     #   and netgen, which judges LVS, can merge such escaped names.
-    set text [read_file $netlist.part "netlist"]
+    set text [platform::read_file $netlist.part "netlist"]
     set bare [regsub -all {\\\S+ } $text " "]
     set names [dict create]
     foreach {match name} [regexp -all -inline {\\(\S+) } $text] {
@@ -166,7 +147,7 @@ proc block::elaborate {rtl top liberty netlist cells tiehi tielo} {
         set text [string map [list "\\$name " "$plain "] $text]
     }
     check_constants $text $netlist
-    write_file $netlist $text
+    platform::write_file $netlist $text
     file delete $netlist.part
 
     # Count the instances of each cell
@@ -228,7 +209,7 @@ proc block::platform {arguments} {
     if {$config ni $overlay} {
         fail "no config.mk in ${-overlay}"
     }
-    set config_text [read_file $config "platform config.mk"]
+    set config_text [platform::read_file $config "platform config.mk"]
     set ties {}
     foreach {option setting level} {-tiehi TIEHI_CELL_AND_PORT 1 -tielo TIELO_CELL_AND_PORT 0} {
         set value [dict get $options $option]

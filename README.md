@@ -50,11 +50,11 @@ make dist
 tclsh build/dist/flank_hv/orfs/make_platform.tcl build/guide/platform
 ```
 
-The platform holds the kit's technology LEF, FLANK's cells in `lef/flank_hv.lef`, `lib/` and `gds/`, and FLANK's `config.mk`, with the site, the tap, filler and tie cells and the 3.3 V supplies. Point your design's `config.mk` at it:
+The platform holds the kit's technology LEF, FLANK's cells in `lef/flank_hv.lef`, `lib/` and `gds/`, and FLANK's `config.mk`, with the site, the tap, filler and tie cells and the 3.3 V supplies. Point your design's `config.mk` at it, here through a variable that you pass to OpenROAD-flow-scripts' make as the folder of this checkout, as `block/config.mk` does:
 
 ```make
 export PLATFORM = ihp-sg13g2
-export PLATFORM_DIR = /path/to/build/guide/platform
+export PLATFORM_DIR = $(FLANK_ROOT)/build/guide/platform
 ```
 
 `block/config.mk` is a working example, and `doc/block.rst` describes the platform's files.
