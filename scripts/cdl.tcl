@@ -13,6 +13,8 @@
 # a line that it cannot read fails it. Exit status 0 means written or
 # matching; 1 a failure, named.
 
+source [file join [file dirname [file normalize [info script]]] characterize.tcl]
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set supplies {VDD VSS}
 set output_pin Y
@@ -79,10 +81,10 @@ proc read_subcircuits {text path} {
 
 # Give a length parameter in metres, so that 1.0u and 1000.00n compare equal
 proc length_value {text} {
-    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([munp]?)$} $text -> number unit]} {
+    if {[catch {characterize::spice_value $text length} value]} {
         fail "cannot read the length '$text'"
     }
-    return [expr {$number * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12} $unit]}]
+    return $value
 }
 
 # Name a schematic's X device as an M element: XMN -> MN, XN1 -> MN1
