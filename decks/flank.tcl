@@ -75,13 +75,14 @@ proc read_categories {path} {
     return $categories
 }
 
-# Read what a deck declares that it reads besides the layout: 'domain lines' or 'template'
+# Read what a deck declares that it reads besides the layout: 'domain lines', 'template' or 'limits'
 proc read_inputs {path} {
     set inputs {}
     foreach line [split [read_file $path deck] "\n"] {
         if {[regexp {^# reads (.+?)\s*$} $line -> input]} {
-            if {$input ni {{domain lines} template}} {
-                cannot_judge "the deck $path declares '# reads $input'; a deck reads 'domain lines' or 'template'"
+            if {$input ni {{domain lines} template limits}} {
+                cannot_judge "the deck $path declares '# reads $input'; a deck reads 'domain lines', 'template'\
+                    or 'limits'"
             }
             lappend inputs $input
         }
@@ -89,27 +90,40 @@ proc read_inputs {path} {
     return $inputs
 }
 
-# Read a row template: 'set template(NAME) VALUE' lines, evaluated in a safe interpreter
-#   Returns a dict of every value, each a number.
-proc read_template {path} {
-    set text [read_file $path template]
+# Read a file of 'set ARRAY(NAME) VALUE' lines, evaluated in a safe interpreter
+#   Returns a dict of every value, each a number; what names the file in messages.
+proc read_values {path array what} {
+    set text [read_file $path $what]
     set interpreter [interp create -safe]
+
+    # Count the writes of each value, so that a value set twice is refused
+    $interpreter eval [list proc count_write {name index operation} {
+        global writes
+        incr writes($index)
+    }]
+    $interpreter eval [list trace add variable $array write count_write]
     if {[catch {$interpreter eval $text} message]} {
         interp delete $interpreter
-        cannot_judge "cannot read the template $path: [regsub -all {\s+} $message { }]"
+        cannot_judge "cannot read the $what $path: [regsub -all {\s+} $message { }]"
     }
-    set values [$interpreter eval {if {[array exists template]} {array get template}}]
+    set values [$interpreter eval [list if "\[array exists $array\]" "array get $array"]]
+    set writes [$interpreter eval {if {[array exists writes]} {array get writes}}]
     interp delete $interpreter
     if {[llength $values] == 0} {
-        cannot_judge "the template $path sets no template(NAME) value"
+        cannot_judge "the $what $path sets no $array\(NAME) value"
+    }
+    foreach {name count} $writes {
+        if {$count > 1} {
+            cannot_judge "the $what $path sets $array\($name) $count times"
+        }
     }
     foreach {name value} $values {
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-            cannot_judge "the template $path sets template($name), a name that the deck cannot take"
+            cannot_judge "the $what $path sets $array\($name), a name that the deck cannot take"
         }
         if {![string is double -strict $value] || [string match -nocase *inf* $value]
                 || [string match -nocase *nan* $value]} {
-            cannot_judge "the template $path sets template($name) to '$value', which is no finite number"
+            cannot_judge "the $what $path sets $array\($name) to '$value', which is no finite number"
         }
     }
 
@@ -119,6 +133,22 @@ proc read_template {path} {
         dict set numbers $name [expr {double($value)}]
     }
     return $numbers
+}
+
+# Read a row template: 'set template(NAME) VALUE' lines
+proc read_template {path} {
+    return [read_values $path template template]
+}
+
+# Read a deck's limits: 'set limit(NAME) VALUE' lines, each value above 0
+proc read_limits {path} {
+    set limits [read_values $path limit "limits file"]
+    dict for {name value} $limits {
+        if {$value <= 0} {
+            cannot_judge "the limits file $path sets limit($name) to $value; a limit must be above 0"
+        }
+    }
+    return $limits
 }
 
 # Find whether a GDS stream defines a cell
@@ -198,7 +228,7 @@ proc read_report {path categories} {
 }
 
 # Run one deck on one GDS and print its markers; returns the marker count
-proc judge {deck gds top supplies_path template_path} {
+proc judge {deck gds top supplies_path template_path limits_path} {
     global root
 
     # Check the tools and inputs
@@ -221,6 +251,17 @@ proc judge {deck gds top supplies_path template_path} {
         }
     } elseif {$template_path ne ""} {
         cannot_judge "the deck $deck reads no template, yet -template $template_path is given"
+    }
+    if {"limits" in $inputs} {
+        if {$limits_path eq ""} {
+            cannot_judge "the deck $deck reads limits; give them with -limits FILE"
+        }
+        lappend settings -rd limits=[file normalize $limits_path]
+        dict for {name value} [read_limits $limits_path] {
+            lappend settings -rd limit_$name=$value
+        }
+    } elseif {$limits_path ne ""} {
+        cannot_judge "the deck $deck reads no limits, yet -limits $limits_path is given"
     }
     if {![file isfile $gds] || ![file readable $gds] || [file size $gds] == 0} {
         cannot_judge "cannot read the GDS $gds"
@@ -300,19 +341,22 @@ proc judge {deck gds top supplies_path template_path} {
     return [llength $markers]
 }
 
-# Read the arguments: an optional template, then the deck, the GDS, its top cell and the supplies file
-set template_path ""
-if {[lindex $argv 0] eq "-template" && $argc >= 2} {
-    set template_path [lindex $argv 1]
+# Read the arguments: an optional template and limits, then the deck, the GDS, its top cell and the supplies file
+set options {-template "" -limits ""}
+while {[llength $argv] >= 2 && [dict exists $options [lindex $argv 0]]} {
+    if {[dict get $options [lindex $argv 0]] ne ""} {
+        cannot_judge "[lindex $argv 0] is given twice"
+    }
+    dict set options [lindex $argv 0] [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] != 4} {
-    cannot_judge "usage: tclsh decks/flank.tcl ?-template FILE? DECK GDS TOP SUPPLIES;\
+    cannot_judge "usage: tclsh decks/flank.tcl ?-template FILE? ?-limits FILE? DECK GDS TOP SUPPLIES;\
         exit 0 clean, 1 findings, 2 cannot judge"
 }
 
 # Count a harness error as a run that cannot be judged
-if {[catch {judge {*}$argv $template_path} count]} {
+if {[catch {judge {*}$argv [dict get $options -template] [dict get $options -limits]} count]} {
     cannot_judge "harness error: [regsub -all {\s+} $count { }]"
 }
 exit [expr {$count > 0 ? 1 : 0}]

@@ -1,6 +1,6 @@
 # FLANK net voltages
 #
-# Both LVS decks include this file after they set DECK_NAME and DECK_PATH:
+# Every LVS deck includes this file after it sets DECK_NAME and DECK_PATH:
 #   DECK_NAME = 'device_class'
 #   DECK_PATH = File.expand_path(__FILE__)
 #   # %include net_voltages.rb
@@ -13,14 +13,16 @@
 #   - every other top-level label is a port and takes the lowest to the highest
 #     supply, or the lowest supply to its domain supply when the supplies file
 #     gives it a domain line;
-#   - a pure well net (MOS bulks, diode and tap device terminals and
-#     resistors' substrate terminals only) that an ntap1 or ptap1 ties to a
-#     supply is held at the lowest and highest supply that its ties reach;
+#   - a pure well net (MOS bulks, diode and tap device terminals, resistors'
+#     and npn substrate terminals and a pnpMPA's base and collector only)
+#     that an ntap1 or ptap1 ties to a supply is held at the lowest and
+#     highest supply that its ties reach;
 #   - an NWell that reaches no ntap1 takes the highest supply, and a PWell or
 #     the substrate that reaches no ptap1 the lowest, as in a tapped row;
 #   - every other net takes the lowest and highest voltage that it reaches
-#     through MOS sources and drains, resistors, inductors, diodes and taps,
-#     never through gates, bulks, capacitors or bipolar transistors, and never
+#     through MOS sources and drains, resistors, inductors, diodes, taps and
+#     every terminal of a bipolar transistor (its collector-emitter path and
+#     its junctions), never through gates, bulks or capacitors, and never
 #     through a net that has a voltage of its own.
 # A top cell named FLANK_LIBRARY is a library run (scripts/library_run.py):
 # its placed cells stand apart, each one's PWell is cut to its own bounding
@@ -267,6 +269,7 @@ end
 
 # Name the terminals between which each device class passes a voltage
 MOS_CLASSES = %w[sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos rfnmos rfpmos rfnmoshv rfpmoshv].freeze
+BIPOLAR_CLASSES = %w[npn13G2 npn13G2l npn13G2v pnpMPA].freeze
 
 def passing_terminals(device)
   device_class = device.device_class
@@ -278,7 +281,8 @@ def passing_terminals(device)
             when 'rsil', 'rppd', 'rhigh', 'inductor', 'inductor3' then names.reject { |name| name.end_with?('_sub') }
             when 'dantenna', 'dpantenna', 'nmoscl_2', 'nmoscl_4', 'schottky_nbl1', 'isolbox',
                  /\Ai?diodev(dd|ss)_[24]kv\z/ then names
-            when 'cap_cmim', 'rfcmim', 'sg13_hv_svaricap', 'pnpMPA', /\Anpn13G2[lv]?\z/ then []
+            when *BIPOLAR_CLASSES then names
+            when 'cap_cmim', 'rfcmim', 'sg13_hv_svaricap' then []
             else
               raise "#{DECK_NAME}: device class #{device_class.name} (device #{device.expanded_name}) is not " \
                     'one that decks/net_voltages.rb knows'
@@ -334,10 +338,12 @@ label_nets.each do |name, ids|
 end
 
 # Hold a pure well net at the supplies that its tap devices tie it to
-#   A pure well net carries only MOS bulks, diode and tap device terminals and
-#   resistors' substrate terminals. Held, it takes the lowest and highest
-#   voltage of the supplies that its ntap1 and ptap1 devices reach, as a
-#   supply net does, so a junction from it to a port never widens its range.
+#   A pure well net carries only MOS bulks, diode and tap device terminals,
+#   resistors' and npn transistors' substrate terminals, and the base (its
+#   NWell) and collector (the substrate) of a pnpMPA. Held, it takes the
+#   lowest and highest voltage of the supplies that its ntap1 and ptap1
+#   devices reach, as a supply net does, so a junction from it to a port
+#   never widens its range.
 #   Any other net stays free, so a driven net that a plain tap shorts to the
 #   substrate is still judged by what drives it.
 DIODE_CLASSES = /\A(dantenna|dpantenna|nmoscl_[24]|schottky_nbl1|isolbox|i?diodev(dd|ss)_[24]kv)\z/
@@ -345,7 +351,8 @@ SUBSTRATE_TERMINAL_CLASSES = %w[rsil rppd rhigh].freeze
 well_terminal = lambda do |device, name|
   class_name = device.device_class.name
   (MOS_CLASSES.include?(class_name) && name == 'B') || class_name =~ DIODE_CLASSES || class_name =~ /\A[np]tap1\z/ ||
-    (SUBSTRATE_TERMINAL_CLASSES.include?(class_name) && name.end_with?('_sub'))
+    (SUBSTRATE_TERMINAL_CLASSES.include?(class_name) && name.end_with?('_sub')) ||
+    (class_name =~ /\Anpn13G2[lv]?\z/ && name == 'S') || (class_name == 'pnpMPA' && %w[B C].include?(name))
 end
 tie_supplies = {}
 circuit.each_device do |device|

@@ -4,7 +4,7 @@ The FLANK decks
 The FLANK decks find faults in a 3.3 V cell library that the kit's
 ``run_drc.py`` and LVS deck let through. Each deck is a KLayout DSL script in
 ``decks/``, and the harness ``decks/flank.tcl`` runs it on one layout, reads
-the report and prints its verdict. Three decks are built. The well-tie deck,
+the report and prints its verdict. Four decks are built. The well-tie deck,
 ``decks/well_tie.lvs``, tells BUFBD_X2's deliberate body drive, in which TP's
 source drives MP's NWell island, apart from a well that has lost its tie or
 is tied to the wrong rail. The device-class deck, ``decks/device_class.lvs``,
@@ -14,7 +14,10 @@ matches devices) can do. Both share the net voltages of
 ``decks/net_voltages.rb``. The template deck, ``decks/template.drc``, holds
 every row cell to the row template of ``doc/template.rst``, alone and
 abutted, so that a band edge 5 nm off its line, a pin off its track or a
-rail off its width is found before a block places the cell.
+rail off its width is found before a block places the cell. The HBT headroom
+deck, ``decks/hbt_headroom.lvs``, finds an npn13G2 whose collector and
+emitter can be further apart than its breakdown with the base open, which
+neither the kit's DRC nor its LVS measures.
 
 Running a deck
 --------------
@@ -75,8 +78,8 @@ A deck declares its categories in its header, one ``# category NAME
 description`` line each, and prints ``flank: finished`` as its last line.
 The harness never passes a run that lacks either. A header line ``# reads
 domain lines`` says that the deck applies the supplies file's domain lines,
-and ``# reads template`` that it needs a row template. You give the template
-before the deck:
+``# reads template`` that it needs a row template, and ``# reads limits``
+that it needs a limits file. You give either file before the deck:
 
 .. code-block:: sh
 
@@ -92,7 +95,11 @@ one, and a template given to a deck that reads none. It passes each value as
 a plain decimal number, so ``0.`` reaches the deck as ``0.0``, and it refuses
 ``Inf`` and ``NaN``. The deck itself refuses
 a value that it needs and the template lacks, and a length off the GDS
-database grid. The report and KLayout's
+database grid. A limits file (``-limits decks/hbt_headroom.tcl``) is read the
+same way, with ``set limit(NAME) VALUE`` lines passed as ``-rd
+limit_NAME=VALUE``, and the harness also refuses a limit at or below 0. In
+both kinds of file a value set twice is refused, so a second line can never
+quietly override the first. The report and KLayout's
 log are kept in ``build/decks/reports/``, named after the GDS, the top cell
 and the deck, so two runs on one GDS with different top cells never share a
 report, and you can open the report in KLayout's marker browser. The device-class deck's
@@ -138,7 +145,7 @@ and so on up to TopMetal2). A supply with no such label stops the run.
 Net voltages
 ------------
 
-Both decks include ``decks/net_voltages.rb``. It pulls the kit's LVS rule
+The three LVS decks include ``decks/net_voltages.rb``. It pulls the kit's LVS rule
 files in where they lie in
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/`` with
 ``# %include`` and copies none of them. It reads the layout flat, derives the
@@ -176,8 +183,9 @@ A well or the substrate that a tap device ties to a supply is held by that
 tie, because a junction into a tied well carries no DC current that could
 move it: a pad's diode to the substrate clamps the pad, it does not lift the
 substrate to the pad's 3.3 V. Only a pure well net is held, one on which every
-terminal is a MOS bulk, a diode's or tap device's terminal or a resistor's
-substrate terminal. A plain tap in the same well can join it to wiring that
+terminal is a MOS bulk, a diode's or tap device's terminal, a resistor's or
+an npn's substrate terminal, or a pnpMPA's base (its NWell) or collector (the
+substrate). A plain tap in the same well can join it to wiring that
 also carries MOS sources, drains or gates, and such a net stays free, so a
 driven net that a plain tap shorts to the substrate is still judged by what
 drives it. FLANK's own cells carry no tap device (their ties are plain ntap
@@ -200,8 +208,10 @@ never passes a voltage on through such a net:
    * - diodes (dantenna, dpantenna, the ESD diodes and clamps, schottky_nbl1,
        isolbox) and the tap devices
      - every terminal
-   * - capacitors (cap_cmim, rfcmim, sg13_hv_svaricap) and bipolar
-       transistors (npn13G2, pnpMPA)
+   * - bipolar transistors (npn13G2, npn13G2l, npn13G2v, pnpMPA)
+     - every terminal: the collector and emitter as a MOS channel does, the
+       base and the substrate through their junctions as diodes do
+   * - capacitors (cap_cmim, rfcmim, sg13_hv_svaricap)
      - none
 
 A device class that the file does not know stops the run, so a new kit
@@ -416,6 +426,111 @@ uses none of it. It does not judge these:
 * the routed block, whose top cell places cells with routing over them; the
   arrays and the cells alone are the deck's targets.
 
+The HBT headroom deck
+---------------------
+
+An npn13G2 on a 3.3 V supply can see more than its breakdown voltage from
+collector to emitter, and neither the kit's DRC nor its LVS measures that.
+The deck reads the npn13G2 devices that the kit's LVS rules extract and the
+net voltages above. An npn13G2 passes a voltage between its collector and
+emitter, as a MOS channel does, and its base junctions pass one as diodes
+do, so an emitter follower's output takes the range of its collector and
+base. For each npn13G2 the deck takes the larger of the collector's highest
+voltage less the emitter's lowest (C-E) and the emitter's highest less the
+collector's lowest (E-C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 32
+
+   * - Category
+     - Finding
+     - Limit and its source
+   * - ``vce_headroom``
+     - an npn13G2 whose span exceeds the limit
+     - 1.4 V, the minimum NPN13G2_BVCEO (process specification, section 3.1),
+       ``limit(vce)`` in ``decks/hbt_headroom.tcl``
+   * - ``unranged_net``
+     - the collector or emitter net of an npn13G2 that reaches no voltage
+     - none
+
+You run it with its limits file:
+
+.. code-block:: sh
+
+   tclsh decks/flank.tcl -limits decks/hbt_headroom.tcl decks/hbt_headroom.lvs \
+       build/decks/hbt/binmos.gds BINMOS tests/cases/hbt/supplies/binmos.tcl
+
+A span exactly at the limit passes. The deck checks the limit before it
+extracts anything and stops (exit status 2) on a missing, non-numeric or
+non-positive value. Each marker names the device, the net and range of the
+collector and the emitter, the span and which terminal is the higher:
+
+.. code-block:: text
+
+   flank: vce_headroom in BINMOS at (0.000, 0.000) npn13G2 $4: C on VDD (3.3 V),
+   E on Y (0 to 3.3 V); span 3.3 V with C above E, above the 1.4 V limit
+
+The deck's log lists every npn13G2 with both spans, such as
+``hbt_headroom: npn13G2 $4 in BINMOS at (0.000, 0.000): C on VDD (1.2 V), E
+on Y (0 to 1.2 V); spans C-E 1.2 V, E-C 0 V``, and always ends with the
+count judged, ``hbt_headroom: 1 npn13G2 judged against 1.4 V``, which is 0
+on a layout without one. npn13G2l, npn13G2v and pnpMPA are counted and each
+is named in the log as not judged, with the reason: section 3.2 of the
+process specification gives npn13G2l figures of its own, npn13G2v has a
+minimum BVCEO of 2.2 V (section 3.3), and the specification gives no
+breakdown figure for pnpMPA.
+
+The BiNMOS case
+~~~~~~~~~~~~~~~
+
+The deck is proved on the BiNMOS buffer of "Low-Voltage, Low-Power BiCMOS
+Digital Circuits" (Rofail, its Fig. 1(b)), drawn by
+``tests/cases/hbt/draw_cases.py``. Its
+pull-up is the body-driven one of BUFBD_X2: MP (sg13_hv_pmos, 2 um by
+0.5 um) drives Q1's base from VDD and sits in an NWell island of its own,
+which TP (the same size, in an NWell on VDD) links to the output Y. Q1 is the
+kit's own ``npn13G2`` cell of
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds``, placed as a
+subcell with its collector on VDD and its emitter on Y, and MN (sg13_hv_nmos,
+2 um by 0.6 um) pulls Y down. The three gates are A. The kit's cell has an
+uncontacted substrate ring, so the case contacts the ring's bottom side and
+wires it to VSS; without that, the device's substrate terminal reaches no
+supply. The kit's LVS rules extract exactly one npn13G2 from the case, with
+C on VDD, B on MP's drain, E on Y and S on VSS, and ``tests/test_hbt_headroom.tcl``
+checks that on every run.
+
+The kit's ``run_drc.py`` (``--no_density --mp=1``) ran on the case once, on
+2026-12-21, and found no violation in its main or its extra rules. Run with
+the density rules as well, it found these, all of them chip-level fill rules
+that any small layout breaks and that a block's filler satisfies:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Rule
+     - Reason
+   * - AFil.g, GFil.g
+     - minimum global Activ (35 %) and GatPoly (15 %) density
+   * - M1.j, M2.j, M3.j, M4.j, M5.j
+     - minimum global density of Metal1 to Metal5 (35 %); the case draws no
+       Metal3 to Metal5 at all
+   * - TM1.c, TM2.c
+     - minimum global TopMetal1 and TopMetal2 density (25 %)
+
+``make decks`` judges the case with VDD at 1.2 V
+(``tests/cases/hbt/supplies/binmos.tcl``), where it must be clean, and the
+planted fault ``npn_headroom`` moves that supply to 3.3 V. The tests judge
+it at 3.3 V and at 1.45 V, just past the limit, where it must give
+``vce_headroom``, and at 1.40 V and 1.2 V, where it must not, each span
+checked against the one worked out by hand from the supplies. The other
+cases are the BiNMOS buffer with Q1 turned round (emitter on VDD, collector
+on Y), two npn13G2 with spans of 3.3 V and 1.2 V in both orders of
+placement, an emitter follower whose emitter reaches a voltage only through
+Q1, an npn13G2 with no wiring, the kit's npn13G2V alone and a layout
+without an npn13G2.
+
 The waiver layer
 ----------------
 
@@ -587,7 +702,7 @@ kind of finding means.
 Proofs
 ------
 
-Six planted faults in ``signoff/flank.toml`` prove the decks. Each is a
+Seven planted faults in ``signoff/flank.toml`` prove the decks. Each is a
 patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project. Its build and command rebuild the GDS and run the deck on one array
 or cell, and the command must fail and print the category.
@@ -619,6 +734,9 @@ or cell, and the command must fail and print the category.
    * - ``tap_nwell_edge_up``
      - draws TAP's NWell band with its lower edge 5 nm above the line
      - ``nwell_line`` on TAP alone and on ``INV_X1.tap_cell_tap``
+   * - ``npn_headroom``
+     - moves the BiNMOS case's VDD from 1.2 V to 3.3 V
+     - ``vce_headroom`` on the BiNMOS case
 
 The three NWell faults run ``scripts/decks.sh -only INV_X1.tap_cell_tap``,
 so each is judged on the cell alone and in the array, and the array run also
@@ -724,7 +842,8 @@ What the deck does not judge
 
 The well-tie deck judges whether each well and the substrate reach a supply,
 whether a tied well's rail is high enough, and where the waiver stands. The
-device-class deck judges DC voltage ranges. Neither judges these:
+device-class and HBT headroom decks judge DC voltage ranges. None of them
+judges these:
 
 * how far a tie is from the diffusion that it protects, which the kit's LU.a
   rule judges in the routed block;
@@ -734,8 +853,10 @@ device-class deck judges DC voltage ranges. Neither judges these:
   bootstrapped node), because the ranges come from DC paths;
 * the voltage that a stack of devices divides, because every net in a path
   takes the full range of what it reaches;
-* a voltage passed through a bipolar transistor, and the headroom of an
-  npn13G2, which the HBT headroom deck of release 2 will judge;
+* the headroom of npn13G2l, npn13G2v and pnpMPA, which the HBT headroom deck
+  counts and names but does not judge;
+* an npn13G2's base-emitter or collector-base reverse voltage (BVEBO, BVCBO),
+  which the HBT headroom deck does not judge either;
 * the ff corner's 3.6 V, because the supplies keep the rated 3.3 V;
 * any layout that they cannot flatten with its labels, which they refuse
   rather than judge.
@@ -837,6 +958,13 @@ adds ``scripts/library_run.py``. The median ratios (deck over kit DRC) are:
    * - template
      - 0.040
      - 0.036
+
+The HBT headroom deck was timed on the BiNMOS case (``binmos.gds``, supplies
+``tests/cases/hbt/supplies/binmos.tcl``) against ``run_drc.py`` on the same
+GDS (``--no_density --mp=2 --density_thr=1``), five runs each after one
+warm-up, taken in turn on two cores on 2026-12-21 with the decks of the
+commit that adds the deck. The median ratios (deck over kit DRC) were 0.072
+of the wall time and 0.037 of the CPU time.
 
 Every ratio is below the plan's 0.25. The template deck ran with FLANK's own
 template, against which every kit cell has findings (1,381 markers); the

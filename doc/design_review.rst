@@ -424,6 +424,15 @@ Later rounds of the plan's review
        different; the CDL checks refuse a missing cell, a garbled line, a
        port order, a width 1 % off, an X element, an unreadable length and a
        LEF pin that differs.
+   * - 30
+     - The plan let the HBT case at 1.45 V, just past the limit, pass either
+       way, so a deck with a rounded or loose limit would not be caught.
+     - low
+     - Fixed. The BiNMOS case must give ``vce_headroom`` at 3.3 V and at
+       1.45 V and nothing at 1.40 V and 1.2 V, and the deck's log must give
+       the spans that the test works out by hand from the supplies.
+     - The cases ``binmos_3v3``, ``binmos_1v45``, ``binmos_1v40`` and
+       ``binmos_1v2`` of ``tests/test_hbt_headroom.tcl``.
    * - 31
      - The kit extracts a ptap1 device only under its substrate marker, and a
        plain ptap in the same PWell joins the substrate to metal, so a held

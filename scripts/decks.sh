@@ -1,11 +1,14 @@
 #!/bin/bash
-# Well-tie, device-class and template decks on the cells, the abutment arrays and the routed block
+# Well-tie, device-class, template and HBT headroom decks on the cells, the arrays, the block and the BiNMOS case
 
 set -uo pipefail
 cd "$(dirname "$0")/.."
 : "${PYTHON_EXE:?PYTHON_EXE is not set}"
 supplies=decks/supplies/flank.tcl
 template=decks/template.tcl
+limits=decks/hbt_headroom.tcl
+hbt=build/decks/hbt
+hbt_supplies=tests/cases/hbt/supplies/binmos.tcl
 arrays=build/decks/arrays
 libraries=build/decks/libraries
 runs=build/decks/runs
@@ -38,8 +41,8 @@ done
 cells=$(printf '%s\n' "$@" | sort -u)
 
 # Build the arrays
-rm -rf "$arrays" "$libraries" "$runs"
-mkdir -p "$arrays" "$libraries" "$runs"
+rm -rf "$arrays" "$libraries" "$runs" "$hbt"
+mkdir -p "$arrays" "$libraries" "$runs" "$hbt"
 "$PYTHON_EXE" scripts/well_arrays.py "$arrays" "$tap" "$end" "${gds[@]}" \
     || fail "well_arrays.py could not build the arrays"
 judged=("$arrays"/*.gds)
@@ -65,12 +68,17 @@ done
 "$PYTHON_EXE" scripts/library_run.py "$libraries/all.gds" --fixed=BUFBD_X2 "${placed[@]}" "${alone[@]}" > /dev/null \
     || fail "library_run.py could not place the arrays and cells"
 
+# Draw the BiNMOS case, an npn13G2 output that the HBT headroom deck judges at its supplies
+"$PYTHON_EXE" tests/cases/hbt/draw_cases.py "$hbt" binmos > /dev/null || fail "could not draw the BiNMOS case"
+
 # List the runs: name, deck, GDS and top cell, then the targets that each judges
 #   The well-tie deck judges every array, the device-class and template decks
-#   also every cell alone, and the LVS decks the routed block in runs of their own.
+#   also every cell alone, the LVS decks the routed block in runs of their own,
+#   and the HBT headroom deck the BiNMOS case.
 runs_list=("well_tie.arrays well_tie $libraries/arrays.gds FLANK_LIBRARY"
            "device_class.all device_class $libraries/all.gds FLANK_LIBRARY"
-           "template.all template $libraries/all.gds FLANK_LIBRARY")
+           "template.all template $libraries/all.gds FLANK_LIBRARY"
+           "hbt_headroom.binmos hbt_headroom $hbt/binmos.gds BINMOS")
 targets=()
 for path in "${judged[@]}"; do
     name=$(basename "$path" .gds)
@@ -80,6 +88,7 @@ done
 for cell in $cells; do
     targets+=("device_class.$cell device_class.all $cell" "template.$cell template.all $cell")
 done
+targets+=("hbt_headroom.binmos hbt_headroom.binmos BINMOS")
 if [ -z "$only" ]; then
     [ -s "$block" ] || fail "the routed block $block is missing; run make block first"
     runs_list+=("well_tie.6_final well_tie $block flank_block" "device_class.6_final device_class $block flank_block")
@@ -87,16 +96,17 @@ if [ -z "$only" ]; then
 fi
 
 # Run the harness once for each run, one process per core
-#   The template deck is a DRC deck and takes the row template; the others are LVS decks.
+#   The template deck is a DRC deck and takes the row template; the others are
+#   LVS decks, and the HBT headroom deck takes its limit and the case's supplies.
 echo "decks: judging ${#targets[@]} targets in ${#runs_list[@]} runs"
 printf '%s\n' "${runs_list[@]}" | xargs -P "$(nproc)" -L 1 sh -c '
     name=$0
-    if [ "$1" = template ]; then
-        set -- -template "'"$template"'" decks/template.drc "$2" "$3"
-    else
-        set -- "decks/$1.lvs" "$2" "$3"
-    fi
-    tclsh decks/flank.tcl "$@" "'"$supplies"'" > "'"$runs"'/$name.out" 2>&1
+    case "$1" in
+        template) set -- -template "'"$template"'" decks/template.drc "$2" "$3" "'"$supplies"'" ;;
+        hbt_headroom) set -- -limits "'"$limits"'" decks/hbt_headroom.lvs "$2" "$3" "'"$hbt_supplies"'" ;;
+        *) set -- "decks/$1.lvs" "$2" "$3" "'"$supplies"'" ;;
+    esac
+    tclsh decks/flank.tcl "$@" > "'"$runs"'/$name.out" 2>&1
     echo $? > "'"$runs"'/$name.status"'
 
 # Report each target from the markers charged to it, and fail on any finding or unjudged run

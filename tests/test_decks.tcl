@@ -13,7 +13,8 @@ file mkdir $scratch_root
 draw_array_cells decks $python $scratch_root
 
 # Run the stage script in a copy whose harness is the stand-in; returns its status and output lines
-#   The copy judges one array of CELLA between TAP cells and each cell alone, seven targets in three runs.
+#   The copy judges one array of CELLA between TAP cells, each cell alone and the BiNMOS case, eight
+#   targets in four runs.
 proc run_case {name stub status_stub cells} {
     global root scratch_root stand_in env
     set copy [file join $scratch_root $name]
@@ -22,6 +23,8 @@ proc run_case {name stub status_stub cells} {
         file copy [file join $root scripts $script] [file join $copy scripts $script]
     }
     file copy $stand_in [file join $copy decks flank.tcl]
+    file mkdir [file join $copy tests cases hbt]
+    file copy [file join $root tests cases hbt draw_cases.py] [file join $copy tests cases hbt draw_cases.py]
     foreach cell $cells {
         set source [file join $scratch_root cells good $cell.gds]
         if {[file exists $source]} {
@@ -43,20 +46,25 @@ proc run_case {name stub status_stub cells} {
 #   CELLA.tap_cell_tap starts with the name of the cell CELLA alone, so a marker on one must never fall to the other.
 set cells {CELLA TAP}
 set cases [list \
-    clean {} {} $cells 1 {{decks: well_tie.CELLA.tap_cell_tap: clean} {decks: template.TAP: clean} {decks: PASS}} \
+    clean {} {} $cells 1 {{decks: well_tie.CELLA.tap_cell_tap: clean} {decks: template.TAP: clean} {decks: hbt_headroom.binmos: clean}
+        {decks: PASS}} \
     array_member well_tie:CELLA.tap_cell_tap/TAP {} $cells 0 \
         {{decks: well_tie.CELLA.tap_cell_tap: 1 markers} {decks: device_class.CELLA.tap_cell_tap: clean}
-            {decks: FAIL: 1 of 7 targets not clean}} \
+            {decks: FAIL: 1 of 8 targets not clean}} \
     cell_alone template:CELLA {} $cells 0 \
         {{decks: template.CELLA: 1 markers} {decks: template.CELLA.tap_cell_tap: clean}} \
     array_itself template:CELLA.tap_cell_tap {} $cells 0 \
         {{decks: template.CELLA.tap_cell_tap: 1 markers} {decks: template.CELLA: clean}} \
     two_targets device_class:CELLA,device_class:TAP/CELLA {} $cells 0 \
         {{decks: device_class.CELLA: 1 markers} {decks: device_class.TAP: 1 markers}
-            {decks: device_class.CELLA.tap_cell_tap: clean} {decks: FAIL: 2 of 7 targets not clean}} \
+            {decks: device_class.CELLA.tap_cell_tap: clean} {decks: FAIL: 2 of 8 targets not clean}} \
+    binmos hbt_headroom:BINMOS {} $cells 0 \
+        {{decks: hbt_headroom.binmos: 1 markers} {decks: device_class.CELLA: clean} {decks: FAIL: 1 of 8 targets not clean}} \
+    binmos_cannot_judge {} hbt_headroom:2 $cells 0 \
+        {{decks: hbt_headroom.binmos: cannot judge, exit status 2} {decks: FAIL: 1 of 4 runs could not be judged}} \
     stray device_class:NOPE {} $cells 0 {{decks: device_class.all: markers charged to no target: NOPE*}} \
     cannot_judge {} template:2 $cells 0 \
-        {{decks: template.all: cannot judge, exit status 2} {decks: FAIL: 1 of 3 runs could not be judged}} \
+        {{decks: template.all: cannot judge, exit status 2} {decks: FAIL: 1 of 4 runs could not be judged}} \
     status_without_markers {} device_class:1 $cells 0 {{decks: device_class.all: exit status 1 with 0 markers}} \
     markers_without_status device_class:CELLA device_class:0 $cells 0 \
         {{decks: device_class.all: exit status 0 with 1 markers}} \

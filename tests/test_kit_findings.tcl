@@ -95,7 +95,7 @@ report_case kit_findings segment_rows $problems
 set libraries [list lib Lib {PAD_A {0 0} FILLER_B {100 0}} [list well_tie [kit_findings::read_output good 1 $good]]]
 set notes {{lib well_tie floating_well} {* convention {A ring.}} {lib well_tie floating_substrate} {* limit {A grid.}}}
 set problems {}
-if {[catch {kit_findings::write_page "These counts come from the run of now." $libraries $notes {}} page]} {
+if {[catch {kit_findings::write_page "These counts come from the run of now." $libraries $notes {} {}} page]} {
     lappend problems "the page was not written: $page"
 } else {
     foreach wanted {{*``floating_well`` in 1 cell (1 marker) is a difference of convention.*in PAD_A at*(40.000, 33.500)*}
@@ -106,31 +106,70 @@ if {[catch {kit_findings::write_page "These counts come from the run of now." $l
         }
     }
 }
-lappend problems {*}[refused no_note {kit_findings::write_page run $libraries [lrange $notes 0 1] {}} \
+lappend problems {*}[refused no_note {kit_findings::write_page run $libraries [lrange $notes 0 1] {} {}} \
     "*well_tie on lib gives floating_substrate, which*has no note for*"]
 lappend problems {*}[refused bad_kind {kit_findings::write_page run $libraries \
-    [list {lib well_tie floating_well} {* worry {A ring.}} {*}[lrange $notes 2 3]] {}} "*is of kind 'worry'*"]
+    [list {lib well_tie floating_well} {* worry {A ring.}} {*}[lrange $notes 2 3]] {} {}} "*is of kind 'worry'*"]
 lappend problems {*}[refused stale_note {kit_findings::write_page run $libraries \
-    [list {*}$notes {lib well_tie wrong_rail} {* hazard {Gone.}}] {}} "*note for lib well_tie wrong_rail, which no longer fires*"]
+    [list {*}$notes {lib well_tie wrong_rail} {* hazard {Gone.}}] {} {}} "*note for lib well_tie wrong_rail, which no longer fires*"]
 lappend problems {*}[refused stale_pattern {kit_findings::write_page run $libraries \
-    [list {lib well_tie floating_well} {PAD_* convention {A ring.} NONE_* hazard {None.}} {*}[lrange $notes 2 3]] {}} \
+    [list {lib well_tie floating_well} {PAD_* convention {A ring.} NONE_* hazard {None.}} {*}[lrange $notes 2 3]] {} {}} \
     "*note for lib well_tie floating_well on NONE_* matches no marker*"]
 lappend problems {*}[refused unmatched_cell {kit_findings::write_page run $libraries \
-    [list {lib well_tie floating_well} {NONE_* convention {A ring.}} {*}[lrange $notes 2 3]] {}} \
+    [list {lib well_tie floating_well} {NONE_* convention {A ring.}} {*}[lrange $notes 2 3]] {} {}} \
     "*note for lib well_tie floating_well on NONE_* matches no marker*"]
 set two_cells [list lib Lib {PAD_A {0 0} FILLER_B {100 0}} \
     [list well_tie {{floating_well PAD_A 1 1 t} {floating_well FILLER_B 2 2 t}}]]
 lappend problems {*}[refused cell_left_over {kit_findings::write_page run $two_cells \
-    {{lib well_tie floating_well} {PAD_* convention {A ring.}}} {}} \
+    {{lib well_tie floating_well} {PAD_* convention {A ring.}}} {} {}} \
     "*notes for lib well_tie floating_well match no pattern of FILLER_B*"]
 set by_text {{lib well_tie floating_well} {{* NWell on net guard} hazard {A guard.}}
     {lib well_tie floating_substrate} {* limit {A grid.}}}
-if {[catch {kit_findings::write_page run $libraries $by_text {}} page]} {
+if {[catch {kit_findings::write_page run $libraries $by_text {} {}} page]} {
     lappend problems "patterns on the text: $page"
 } elseif {![string match "*``floating_substrate``*limit*``floating_well`` in 1 cell (1 marker) is a hazard*A guard.*" $page]} {
     lappend problems "patterns on the text did not pick the notes"
 }
 report_case kit_findings write_page $problems
+
+# Read the HBT headroom deck's counts, and refuse a log without the judged count, with two, or garbled
+set scratch [file join $root build tests kit_findings_hbt.[pid]]
+file mkdir $scratch
+set log_lines {
+    {hbt_headroom: 0 npn13G2 judged against 1.4 V}
+    {hbt_headroom: npn13G2v $1 in HBT_CASE at (3.870, 3.600): not judged, because its minimum BVCEO is 2.2 V (process specification section 3.3)}
+    {hbt_headroom: 1 npn13G2v not judged}
+}
+write_text [file join $scratch good.log] "[join $log_lines \n]\nflank: finished, 0 markers\n"
+write_text [file join $scratch none.log] "[join [lrange $log_lines 1 end] \n]\n"
+write_text [file join $scratch twice.log] "[join [list {*}$log_lines [lindex $log_lines 0]] \n]\n"
+write_text [file join $scratch garbled.log] "hbt_headroom: no npn13G2 judged against 1.4 V\n"
+set problems [equal counts [kit_findings::hbt_counts [file join $scratch good.log]] {0 {npn13G2v 1}}]
+lappend problems {*}[refused hbt_missing_log {kit_findings::hbt_counts [file join $scratch missing.log]} \
+    "*cannot read the HBT headroom log*"]
+lappend problems {*}[refused hbt_no_count {kit_findings::hbt_counts [file join $scratch none.log]} \
+    "*none.log gives 0 counts of npn13G2 judged, expected one*"]
+lappend problems {*}[refused hbt_two_counts {kit_findings::hbt_counts [file join $scratch twice.log]} \
+    "*twice.log gives 2 counts of npn13G2 judged, expected one*"]
+lappend problems {*}[refused hbt_garbled {kit_findings::hbt_counts [file join $scratch garbled.log]} \
+    "*cannot read the line 'hbt_headroom: no npn13G2 judged against 1.4 V'*"]
+file delete -force $scratch
+
+# Write the HBT headroom deck's counts on the page, and refuse a library without them
+set hbt_libraries [list lib Lib {PAD_A {0 0}} [list hbt_headroom {}]]
+if {[catch {kit_findings::write_page run $hbt_libraries {} {} {lib {0 {}}}} page]} {
+    lappend problems "the HBT page was not written: $page"
+} elseif {![string match "*HBT headroom deck*The HBT headroom deck judges 0 npn13G2 transistors against*finds no npn13G2l, npn13G2v or pnpMPA.*finds nothing in the 1 placed cells.*" $page]} {
+    lappend problems "the page does not give 0 npn13G2 judged: $page"
+}
+if {[catch {kit_findings::write_page run $hbt_libraries {} {} {lib {2 {pnpMPA 1}}}} page]} {
+    lappend problems "the HBT page with counts was not written: $page"
+} elseif {![string match "*judges 2 npn13G2 transistors against*counts without judging them*1 pnpMPA transistor.*" $page]} {
+    lappend problems "the page does not give 2 judged and 1 pnpMPA"
+}
+lappend problems {*}[refused hbt_counts_missing {kit_findings::write_page run $hbt_libraries {} {} {}} \
+    "*the HBT headroom deck's counts on lib are missing*"]
+report_case kit_findings hbt_counts $problems
 
 # Compare pages without their run lines, and find a changed count
 set committed "Kit\nThese counts come from the run of 2026-12-20 on commit abc.\n   * - X\n     - 3\n"

@@ -64,8 +64,10 @@ set templates [dict create \
     off_grid [template_copy off_grid pin_x_offset 0.0004] \
     trailing_point [template_copy trailing_point pin_x_offset 0.] \
     missing $missing.tcl \
-    garbled [file join $scratch_root garbled.tcl]]
+    garbled [file join $scratch_root garbled.tcl] \
+    twice [file join $scratch_root twice.tcl]]
 write_text [dict get $templates garbled] "[read_text $template_path]\nset template(note) \{unclosed\n"
+write_text [dict get $templates twice] "[read_text $template_path]\nset template(rail_width) 0.44\n"
 
 # Give a length in um as the deck prints it
 proc um {value} {
@@ -244,6 +246,7 @@ set refusals [list \
         {*the deck * reads no template, yet -template * is given} \
     template_missing $deck template_missing ROW_CELL missing "*cannot read the template $missing.tcl" \
     template_garbled $deck template_garbled ROW_CELL garbled {*cannot read the template *garbled.tcl: *} \
+    template_twice $deck template_garbled ROW_CELL twice {*twice.tcl sets template(rail_width) 2 times} \
     missing_gds $deck $missing.gds ROW_CELL default "*cannot read the GDS $missing.gds" \
 ]
 

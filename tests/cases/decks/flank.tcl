@@ -4,7 +4,7 @@
 #   entry of FLANK_DECKS_STATUS gives, else 1 with markers and 0 without.
 
 set arguments $argv
-if {[lindex $arguments 0] eq "-template"} {
+while {[lindex $arguments 0] in {-template -limits}} {
     set arguments [lrange $arguments 2 end]
 }
 lassign $arguments deck gds top

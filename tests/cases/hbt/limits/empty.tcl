@@ -1,0 +1,1 @@
+# Limits file that sets nothing

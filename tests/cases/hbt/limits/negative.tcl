@@ -1,0 +1,3 @@
+# Negative limit
+
+set limit(vce) -1.4

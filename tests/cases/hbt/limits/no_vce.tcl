@@ -1,0 +1,3 @@
+# Limits file without the collector-emitter limit
+
+set limit(vbe) 1.0

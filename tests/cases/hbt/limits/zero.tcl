@@ -1,0 +1,3 @@
+# Zero limit
+
+set limit(vce) 0

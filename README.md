@@ -11,7 +11,7 @@ FLANK is a library of 3.3 V standard cells for IHP SG13G2 (ihp-sg13g2) built fro
 | `lib/` | Liberty files, one per corner, written by the characteriser and committed |
 | `verilog/` | the Verilog model of each cell, committed |
 | `scripts/` | Tcl batch scripts, such as `kit_findings.tcl` (the decks on the kit's libraries, with the notes on each kind of finding in `kit_findings_notes.tcl`), `build.tcl` (GDS and LEF), `draw.tcl` (the drawing procedures), `characterize.tcl` (Liberty), `verilog.tcl` (Verilog from Liberty) and `fo4.tcl` (the FO4 bench of INV_X1, which `signoff run` calls), `dist.tcl`, `cdl.tcl` and `platform.tcl` (the release folder, its CDL netlist and the script that it ships as `orfs/make_platform.tcl`), and the Python builders of the decks' abutment arrays (`well_arrays.py`) and library runs (`library_run.py`) |
-| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies files (`supplies/flank.tcl` for FLANK's cells, `supplies/sg13g2_stdcell.tcl` and `supplies/sg13g2_io.tcl` for the kit's libraries), and `template.tcl`, which holds every value of the row template, beside `template_sg13g2_stdcell.tcl`, the kit library's own |
+| `decks/` | the FLANK decks (`well_tie.lvs`, `device_class.lvs`, `template.drc`, `hbt_headroom.lvs` with its limit in `hbt_headroom.tcl`), the net voltages that the LVS decks include (`net_voltages.rb`) and the report writer that every deck includes (`report.rb`), the harness `flank.tcl` that runs them, the supplies files (`supplies/flank.tcl` for FLANK's cells, `supplies/sg13g2_stdcell.tcl` and `supplies/sg13g2_io.tcl` for the kit's libraries), and `template.tcl`, which holds every value of the row template, beside `template_sg13g2_stdcell.tcl`, the kit library's own |
 | `block/` | the routed block that uses every row cell: its RTL, SDC, `config.mk` and the platform files that FLANK puts over the kit's (`block/platform/`) |
 | `study/` | the BUFBD_X2 study: the benches that `signoff run` simulates (`edges.sp`, `clock.sp`, `standby.tcl`, `pnp.tcl`) and the rise-model fit that runs after each edge run (`rise_fit.tcl`), the DC bench (`bufbd_dc.tcl`), the checks against a second calculation (`checks.tcl`), the count of the models' SOA warnings (`soa.tcl`), the plot (`plots.tcl`) and the writers of the study tables (`report.tcl`, and `soa.tcl -rst`) |
 | `signoff/` | `flank.toml` (the sign-off configuration) and `pending` |
@@ -66,6 +66,7 @@ The decks run through the harness `decks/flank.tcl`, which needs `tclsh` with tD
 ```sh
 tclsh decks/flank.tcl decks/device_class.lvs build/dist/flank_hv/gds/flank_hv.gds INV_X1 decks/supplies/flank.tcl
 tclsh decks/flank.tcl -template decks/template.tcl decks/template.drc build/dist/flank_hv/gds/flank_hv.gds INV_X1 decks/supplies/flank.tcl
+tclsh decks/flank.tcl -limits decks/hbt_headroom.tcl decks/hbt_headroom.lvs build/dist/flank_hv/gds/flank_hv.gds INV_X1 decks/supplies/flank.tcl
 ```
 
 The exit status is 0 when the deck finds nothing, 1 when it prints markers and 2 when the run cannot be judged. A supplies file names each supply net of your library and its voltage, one `supply NAME VOLTS` line each. A `domain PORT SUPPLY REASON` line puts one port that is no supply into that supply's domain, so that it ranges up to that supply only, and the reason must come from your library's own documentation. `decks/supplies/flank.tcl` and `decks/supplies/sg13g2_io.tcl` are examples:
@@ -78,7 +79,7 @@ supply vss 0
 domain c2p vdd Liberty sg13g2_io_typ_1p2V_3p3V_25C, pin c2p of every pad cell that has it: related_power_pin : vdd
 ```
 
-The LVS decks find supplies and ports by top-level labels only, texts on a metal's label layer (datatype 25, such as `Metal1.label`) in the top cell. Label every supply, and every pin of every cell that the top cell places; a pin with neither a label nor top-level wiring stops the run with the pin named. The template deck reads a row template instead of labels; `decks/template.tcl` is FLANK's and `decks/template_sg13g2_stdcell.tcl` the kit's standard cells', and `doc/template.rst` gives each value.
+The LVS decks find supplies and ports by top-level labels only, texts on a metal's label layer (datatype 25, such as `Metal1.label`) in the top cell. Label every supply, and every pin of every cell that the top cell places; a pin with neither a label nor top-level wiring stops the run with the pin named. The template deck reads a row template instead of labels; `decks/template.tcl` is FLANK's and `decks/template_sg13g2_stdcell.tcl` the kit's standard cells', and `doc/template.rst` gives each value. The HBT headroom deck takes its limit, the minimum collector-emitter breakdown of npn13G2, from `decks/hbt_headroom.tcl`, and its log, beside the report, gives the number of npn13G2 that it judged, 0 on a library without one.
 
 To judge a whole library in one run per deck, place its cells apart in one GDS under the top cell `FLANK_LIBRARY`, and read each cell's markers by its name:
 
@@ -101,7 +102,7 @@ Run `make test` to test the library. It runs these stages in order:
 
 1. the unit tests, with `tclsh tests/run.tcl`
 2. the kit's DRC on an array of every row cell in five rows (`make arrays`)
-3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, and the well-tie and device-class decks on the routed block (`make decks`)
+3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, the well-tie and device-class decks on the routed block, and the HBT headroom deck on the BiNMOS case of `tests/cases/hbt/` (`make decks`)
 4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
 5. the decks on the kit's sg13g2_stdcell and sg13g2_io, whose counts must equal those of `doc/kit_findings.rst` (`make kit-findings` writes that page)
 6. `signoff run signoff/flank.toml`, exactly once
