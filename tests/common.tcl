@@ -172,6 +172,40 @@ proc cannot_judge_line {output} {
     return ""
 }
 
+# Judge a harness run's exit status, the categories that it printed and its marker lines; returns the problems
+#   requirements holds kind-value pairs, of which each 'marker PATTERN' matches one marker line, and
+#   the run must print as many markers as there are such pairs. Other kinds are left to the caller.
+#   A run that cannot be judged has only its status and its cannot-judge line judged.
+proc judge_markers {expected categories requirements status output} {
+    set problems {}
+    if {$status != $expected} {
+        lappend problems "exit status $status, expected $expected"
+    }
+    if {$status == 2} {
+        return [lappend problems "cannot judge: [cannot_judge_line $output]"]
+    }
+    set found [lsearch -all -inline -regexp [split $output "\n"] {^flank: \w+ in \S+ at \([-0-9.]+, [-0-9.]+\) }]
+    set printed [lsort -unique [lmap line $found {lindex [regexp -inline {^flank: (\w+)} $line] 1}]]
+    if {$printed ne [lsort $categories]} {
+        lappend problems "printed categories {$printed}, expected {$categories}"
+    }
+    set patterns {}
+    foreach {kind value} $requirements {
+        if {$kind eq "marker"} {
+            lappend patterns $value
+        }
+    }
+    if {[llength $found] != [llength $patterns]} {
+        lappend problems "[llength $found] markers, expected [llength $patterns]"
+    }
+    foreach pattern $patterns {
+        if {[lsearch -glob $found $pattern] < 0} {
+            lappend problems "no marker matches '$pattern'"
+        }
+    }
+    return $problems
+}
+
 # Judge a harness run that must refuse with a cannot-judge line matching a pattern
 proc judge_refusal {pattern status output} {
     set problems {}

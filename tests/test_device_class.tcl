@@ -265,11 +265,6 @@ foreach {name clean patched cell expected pattern} $oxide_cases {
     lappend runs $name [list $python $gate_oxide {*}$paths $cell] "" [list judge_exit $expected $pattern]
 }
 
-# Read the marker lines of a harness run
-proc markers {output} {
-    return [lsearch -all -inline -regexp [split $output "\n"] {^flank: \w+ in \S+ at \([-0-9.]+, [-0-9.]+\) }]
-}
-
 # Find the harness lines of no known form
 proc unread_lines {output} {
     set forms {
@@ -320,38 +315,17 @@ proc log_spans {log} {
 
 # Judge a deck run
 proc judge_deck {expected categories requirements log status output} {
-    set problems {}
-    if {$status != $expected} {
-        lappend problems "exit status $status, expected $expected"
-    }
+    set problems [judge_markers $expected $categories $requirements $status $output]
     if {$status == 2} {
-        return [lappend problems "cannot judge: [cannot_judge_line $output]"]
+        return $problems
     }
     foreach line [unread_lines $output] {
         lappend problems "cannot read the output line '$line'"
     }
-    set found [markers $output]
-    set printed [lsort -unique [lmap line $found {lindex [regexp -inline {^flank: (\w+)} $line] 1}]]
-    if {$printed ne [lsort $categories]} {
-        lappend problems "printed categories {$printed}, expected {$categories}"
-    }
-    set wanted 0
-    foreach {kind value} $requirements {
-        if {$kind eq "marker"} {
-            incr wanted
-        }
-    }
-    if {[llength $found] != $wanted} {
-        lappend problems "[llength $found] markers, expected $wanted"
-    }
     set lines [split $output "\n"]
     foreach {kind value} $requirements {
         switch -- $kind {
-            marker {
-                if {[lsearch -glob $found $value] < 0} {
-                    lappend problems "no marker matches '$value'"
-                }
-            }
+            marker {}
             line {
                 if {[lsearch -glob $lines $value] < 0} {
                     lappend problems "no output line matches '$value'"

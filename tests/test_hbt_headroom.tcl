@@ -283,29 +283,13 @@ proc case_lines {log} {
 
 # Judge a deck run
 proc judge_deck {expected categories requirements log status output} {
-    set problems {}
-    if {$status != $expected} {
-        lappend problems "exit status $status, expected $expected"
-    }
+    set problems [judge_markers $expected $categories $requirements $status $output]
     if {$status == 2} {
-        return [lappend problems "cannot judge: [cannot_judge_line $output]"]
-    }
-    set found [lsearch -all -inline -regexp [split $output "\n"] {^flank: \w+ in \S+ at \([-0-9.]+, [-0-9.]+\) }]
-    set printed [lsort -unique [lmap line $found {lindex [regexp -inline {^flank: (\w+)} $line] 1}]]
-    if {$printed ne [lsort $categories]} {
-        lappend problems "printed categories {$printed}, expected {$categories}"
-    }
-    set wanted [llength [lsearch -all -exact $requirements marker]]
-    if {[llength $found] != $wanted} {
-        lappend problems "[llength $found] markers, expected $wanted"
+        return $problems
     }
     foreach {kind value} $requirements {
         switch -- $kind {
-            marker {
-                if {[lsearch -glob $found $value] < 0} {
-                    lappend problems "no marker matches '$value'"
-                }
-            }
+            marker {}
             log {
                 if {[lsearch -glob [split [read_text [lindex $log 0]] "\n"] $value] < 0} {
                     lappend problems "no log line matches '$value'"
