@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 # Cells
-CELLS := INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 TIEHI TIELO TAP FILL
+CELLS := INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 TIEHI TIELO TAP FILL
 
 # Views
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)

@@ -18,21 +18,35 @@ module flank_block (
         for (i = 0; i < 32; i = i + 1) begin : lane
 
             // Stage 1: inverters, neighbour lanes
-            INV_X1 u1 (.A(a[i ^ 1]), .Y(s1[i]));
+            //   Odd lanes invert with a NOR3 whose inputs share one net.
+            if (i % 2 == 0) begin : even1
+                INV_X1 u1 (.A(a[i ^ 1]), .Y(s1[i]));
+            end else begin : odd1
+                NOR3_X1 u1 (.A(a[i ^ 1]), .B(a[i ^ 1]), .C(a[i ^ 1]), .Y(s1[i]));
+            end
 
             // Stage 2: buffers, lanes 2 apart
             BUF_X2 u2 (.A(s1[i ^ 2]), .Y(s2[i]));
 
             // Stage 3: inverters, lanes 4 apart
-            INV_X1 u3 (.A(s2[i ^ 4]), .Y(s3[i]));
+            //   Odd lanes invert with a NOR2 whose inputs share one net.
+            if (i % 2 == 0) begin : even3
+                INV_X1 u3 (.A(s2[i ^ 4]), .Y(s3[i]));
+            end else begin : odd3
+                NOR2_X1 u3 (.A(s2[i ^ 4]), .B(s2[i ^ 4]), .Y(s3[i]));
+            end
 
             // Stage 4: large buffers, lanes 8 apart
             BUF_X3 u4 (.A(s3[i ^ 8]), .Y(s4[i]));
 
             // Stage 5: NAND gates, lanes 16 apart
-            //   Even lanes join lanes i ^ 16 and i ^ 17. Odd lanes hold B at 1,
-            //   so their gate inverts.
-            NAND2_X1 u5 (.A(s4[i ^ 16]), .B(i % 2 ? 1'b1 : s4[i ^ 17]), .Y(s5[i]));
+            //   Even lanes join lanes i ^ 16 and i ^ 17. Odd lanes invert with
+            //   a NAND4 whose inputs share one net.
+            if (i % 2 == 0) begin : even5
+                NAND2_X1 u5 (.A(s4[i ^ 16]), .B(s4[i ^ 17]), .Y(s5[i]));
+            end else begin : odd5
+                NAND4_X1 u5 (.A(s4[i ^ 16]), .B(s4[i ^ 16]), .C(s4[i ^ 16]), .D(s4[i ^ 16]), .Y(s5[i]));
+            end
 
             // Stage 6: body-driven buffers, neighbour lanes
             BUFBD_X2 u6 (.A(s5[i ^ 1]), .Y(s6[i]));

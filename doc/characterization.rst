@@ -162,8 +162,8 @@ This is done once, so a table has at most 7 by 7 points.
 
 A transient's length is guessed from its slew and load. It is the ramp start
 (0.05 ns), twice the ramp, 0.2 ns, and 60 kOhm times the load. The run then
-takes a fixed count of 1,000 time steps over that length, so the step follows
-the input slew and the load. If the output ends more than 2 % of the swing
+takes a fixed count of 500 time steps over that length (``-steps`` changes
+the count), so the step follows the input slew and the load. If the output ends more than 2 % of the swing
 away from its rail, the run is repeated with twice the length. After three
 doublings the characteriser stops with an error.
 
@@ -174,6 +174,49 @@ workers, one ngspice thread each, and each worker has a run folder of its own
 in ``build/characterize/``. The script prints a line as each run ends, then
 each cell's transient count and ngspice time, the stage's total, and the
 side-state log.
+
+The count was 1,000 until the release-2 cells were added. AOI21_X1 and
+NAND4_X1 were then characterised at tt and ss with both counts on 2026-12-21
+(``tclsh scripts/characterize.tcl -only "AOI21_X1 NAND4_X1" -steps N``, six
+workers), and the two Liberty files of each corner were compared with
+``scripts/compare_liberty.tcl``, which reads every delay and slew table at
+the points that both files hold. Both runs made the same 1,774 transients
+and added the same bend points. The largest changes were these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Cell
+     - Corner
+     - Largest delay change
+     - Largest slew change
+   * - AOI21_X1
+     - tt
+     - 0.328 ps (Y from A2, fall, 3 ns, 0.001 pF)
+     - 1.159 ps, 0.30 % (Y from A2, rise, 3 ns, 0.001 pF)
+   * - NAND4_X1
+     - tt
+     - 0.410 ps (Y from A, fall, 0.8 ns, 0.2 pF)
+     - 1.095 ps, 0.42 % (Y from D, fall, 2.1 ns, 0.001 pF)
+   * - AOI21_X1
+     - ss
+     - 0.300 ps (Y from B, fall, 0.4 ns, 0.2 pF)
+     - 1.044 ps, 0.24 % (Y from A2, rise, 3 ns, 0.001 pF)
+   * - NAND4_X1
+     - ss
+     - 0.420 ps (Y from A, fall, 0.8 ns, 0.2 pF)
+     - 1.135 ps, 0.29 % (Y from C, rise, 3 ns, 0.001 pF)
+
+No delay moved by more than 0.42 ps and no slew by more than 1.16 ps or
+0.42 %. The ngspice time of the two cells fell from 663.8 s at 1,000 steps
+to 391.5 s at 500, by 41 %.
+
+Every side state runs on the full grid, and the Liberty keeps the slowest at
+each point. A screen that drops side states after a few grid points would
+save time, but AOI21_X1's slowest side state at ss is slowest only in the
+3.0 ns row, and signoff's ``arcs`` check samples one point of each table, so
+it would not see a side state dropped wrongly.
 
 Errors
 ------

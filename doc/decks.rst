@@ -582,15 +582,16 @@ it under their own names. Two placed INV_X1 cells give two nets labelled
 ``A``; the decks keep them apart, because they join nets by shapes only, and
 a supplies file's domain lines apply to each by its pin name.
 
-``make decks`` builds the arrays and judges 202 targets for the ten cells:
-all three decks on every array of every row cell, the device-class and
-template decks on every cell alone, and the well-tie and device-class decks on
-the routed block (``6_final.gds``, top cell ``flank_block``). It places the
-arrays in one library GDS and the arrays with every cell alone in a second
-(``build/decks/libraries/``), each array under its file's name, so the
-well-tie deck judges the first in one run, the other two decks the second in
-one run each, and the block takes one run per deck, five runs in all, one per
-core. The stage prints one verdict line per target from the markers charged
+``make decks`` builds the arrays and judges 263 targets for the thirteen
+cells: the well-tie, device-class and template decks on every array of every
+row cell, the device-class and template decks on every cell alone, the
+well-tie and device-class decks on the routed block (``6_final.gds``, top
+cell ``flank_block``), and the HBT headroom deck on the BiNMOS case. It
+places the arrays in one library GDS and the arrays with every cell alone in
+a second (``build/decks/libraries/``), each array under its file's name, so
+the well-tie deck judges the first in one run, the device-class and template
+decks the second in one run each, the block takes one run per deck and the
+BiNMOS case one, six runs in all, one per core. The stage prints one verdict line per target from the markers charged
 to it, and fails on any marker, on a run that cannot be judged and on a marker
 that falls to no target. FLANK's own cells must give no finding, and ``make
 test`` runs the same stage and prints its time. ``scripts/decks.sh -only

@@ -264,8 +264,9 @@ cells give none.
 Cells with more than one input
 ------------------------------
 
-NAND2_X1 and AOI21_X1 are drawn like INV_X1, with every device against the
-NWell line and every gate column straight across the gap. A series stack
+NAND2_X1, AOI21_X1, NOR2_X1, NOR3_X1 and NAND4_X1 are drawn like INV_X1,
+with every device against the NWell line and every gate column straight
+across the gap. A series stack
 has no contact on its inner node, and its two gates stand Gat.b1 (0.25 um)
 apart, which ``flank::mos_chain`` draws when a strip's span is ``none``.
 Each input pin is centred on the NWell line's track, on its own site edge,
@@ -289,6 +290,21 @@ so that a Metal2 track runs over every pin.
      - MNA1, MNA2 1.55 in series, MNB 1.00
      - MPA1, MPA2 2.60, MPB 2.60 in series with them
      - A1 1, A2 3, B 5, Y 6
+   * - NOR2_X1
+     - 6
+     - MNA, MNB 1.00
+     - MPA, MPB 2.60 in series
+     - A 1, B 3, Y 5
+   * - NOR3_X1
+     - 8
+     - MNA, MNB, MNC 1.00
+     - MPA, MPB, MPC 2.60 in series
+     - A 1, B 4, C 5, Y 7
+   * - NAND4_X1
+     - 9
+     - MNA to MND 1.99 in series
+     - MPA to MPD 2.00
+     - A 1, B 3, C 5, D 7, Y 8
 
 The widths aim at INV_X1's drive in both directions, on the worst arc of
 each cell. The stacks were first drawn at 1.99 um, the most that
@@ -303,6 +319,28 @@ INV_X1. AOI21_X1 pulls up through two PMOS in series, which would need about
 INV_X1's drive, the most that its seven sites allow. Its B arc is slowest
 with A1 low and A2 high, where MPA2 is off and MNA2 adds the stack's inner
 node to Y.
+
+The kit's sg13g2_stdcell_hv draws its NOR2, NOR3 and NAND4 in 7, 7 and 9
+sites at L 0.45 um. FLANK's NOR2_X1 needs six. NOR3_X1 needs eight, because
+its three NMOS side by side, each with INV_X1's 1.00 um and with a contact
+strip between them, take 3.24 um of Activ (0.34 + 3 x 0.60 + 2 x 0.38 +
+0.34 um) at the rated 0.60 um, and seven sites leave 3.14 um between the side
+margins. NAND4_X1 fits the kit's nine. Its four NMOS in series take 3.83 um
+(0.34 + 4 x 0.60 + 3 x 0.25 + 0.34 um) and its four PMOS in parallel 3.82 um.
+In NOR3_X1 the PMOS row starts 0.28 um right of the NMOS row, because the
+NMOS gates stand 0.98 um apart and the PMOS gates 0.75 um, and only that
+offset lets each straight column cover both of its gates and keep Gat.b
+(0.18 um) from the next. B's column then lies between two site edges, so its
+contact sits 0.12 um left of the B pin, with the pads overlapping.
+
+The series stacks are as wide as the margins allow, as in AOI21_X1, and one
+finger each. NOR2_X1 rises at 0.66 of INV_X1's drive and NOR3_X1 at 0.44,
+and NAND4_X1 falls at 0.72 (``drive_values.rst``); each is as strong as INV_X1
+in its other direction. Matching INV_X1 would take a second stack beside the
+first, with the gates in the order A, B, B, A. Its outer gates cannot then be
+joined on GatPoly without crossing the inner ones, which would need a Metal1
+jumper across Y inside the cell, and NOR2_X1 would grow to eight sites and
+NOR3_X1 to eleven.
 
 Tie cells
 ---------
@@ -348,7 +386,8 @@ views.
 The kit's cells of the same function are far smaller, because they use
 thin-oxide devices at 1.2 V. Their areas come from the kit's typical
 Liberty, and FLANK's from ``signoff run signoff/flank.toml`` on 2026-12-20
-(figures ``CELL.area_um2``).
+(figures ``CELL.area_um2``), those of NOR2_X1, NOR3_X1 and NAND4_X1 from
+their LEF sizes in ``drive_values.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +413,15 @@ Liberty, and FLANK's from ``signoff run signoff/flank.toml`` on 2026-12-20
    * - AOI21_X1
      - 22.58
      - 2.49 times sg13g2_a21oi_1
+   * - NOR2_X1
+     - 19.35
+     - 2.67 times sg13g2_nor2_1
+   * - NOR3_X1
+     - 25.81
+     - 2.84 times sg13g2_nor3_1
+   * - NAND4_X1
+     - 29.03
+     - 2.67 times sg13g2_nand4_1
    * - TIEHI
      - 12.90
      - 1.78 times sg13g2_tiehi

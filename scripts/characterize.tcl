@@ -12,7 +12,7 @@ namespace eval characterize {
     variable upper_pct 80
 
     # Transient limits, all counts or shares
-    variable steps 1000
+    variable steps 500
     variable doublings 3
     variable settle_share 0.02
     variable start_ns 0.05
@@ -1371,6 +1371,7 @@ proc characterize::options {defaults arguments usage} {
 proc characterize::main {arguments} {
     variable root
     variable slews
+    variable steps
     variable side_state_slew
     variable queue
     variable free
@@ -1386,9 +1387,14 @@ proc characterize::main {arguments} {
     set options [dict create -config [file join $root signoff flank.toml] \
         -cells [file join $root cells library.tcl] -netlists [file join $root build extracted] \
         -lef [file join $root build lef] -out [file join $root build lib] \
-        -work [file join $root build characterize] -jobs "" -only {}]
+        -work [file join $root build characterize] -jobs "" -only {} -steps $steps]
     set options [options $options $arguments \
-        "characterize.tcl ?-config FILE? ?-cells FILE? ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-work DIR? ?-jobs N? ?-only CELLS?"]
+        "characterize.tcl ?-config FILE? ?-cells FILE? ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-work DIR? ?-jobs N?\
+        ?-only CELLS? ?-steps N?"]
+    set steps [dict get $options -steps]
+    if {![string is integer -strict $steps] || $steps < 100} {
+        fail "-steps must be a whole number of 100 or more"
+    }
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
         set jobs [exec nproc]

@@ -36,7 +36,7 @@ report_case characterize bend/added_points $problems
 
 # Transient length: a fixed number of steps over the window
 set problems {}
-foreach {window line} [list 10.0 "tran 0.01n 10n 0 0.01n" 0.5 "tran 0.0005n 0.5n 0 0.0005n"] {
+foreach {window line} [list 10.0 "tran 0.02n 10n 0 0.02n" 0.5 "tran 0.001n 0.5n 0 0.001n"] {
     if {[characterize::tran_line $window] ne $line} {
         lappend problems "window $window ns gave '[characterize::tran_line $window]', expected '$line'"
     }
@@ -389,6 +389,10 @@ report_case characterize input/ngspice_fails \
     [refused_case ngspice_fails "*ngspice*" [list -netlists [file join $cases nokit]]]
 report_case characterize input/missing_config \
     [refused_case missing_config "*no configuration*" [list -config [file join $scratch none.toml]]]
+report_case characterize input/steps_below_100 \
+    [refused_case steps_below_100 "*-steps must be a whole number of 100 or more*" [list -steps 99]]
+report_case characterize input/steps_garbled \
+    [refused_case steps_garbled "*-steps must be a whole number of 100 or more*" [list -steps 500.5]]
 
 # Refused inputs: a tie cell with an input port, and a side-state slew that no table holds
 report_case characterize input/tie_input [refused_case tie_input "*input A of TIEHI moves no output*" \

@@ -10,7 +10,7 @@ set kit_lvs [file join $pdk_root ihp-sg13g2 libs.tech klayout tech lvs run_lvs.p
 set scratch_root [file join $root build tests dist.[pid]]
 set start [clock milliseconds]
 set most_runs 4
-set cells {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 TIEHI TIELO TAP FILL}
+set cells {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 TIEHI TIELO TAP FILL}
 file delete -force $scratch_root
 file mkdir $scratch_root
 

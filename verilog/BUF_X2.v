@@ -9,6 +9,6 @@ module BUF_X2 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.343, 0.419);
+    (A => Y) = (0.343, 0.418);
   endspecify
 endmodule

@@ -1,0 +1,68 @@
+/* The base tables with one changed value in each table:
+   INV_X1 delay 0.2 ps in cell_rise and 0.5 ps in cell_fall,
+   slew 2 ps (10 %) in rise_transition and 12 ps (2 %) in fall_transition,
+   BUF_X2 delay 0.8 ps and slew 3 ps */
+library (compare_differ) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  cell (INV_X1) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.100, 0.300", \
+                  "0.2002, 0.400");
+        }
+        rise_transition (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.022, 0.150", \
+                  "0.060, 0.200");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.100, 0.2505", \
+                  "0.180, 0.350");
+        }
+        fall_transition (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.030, 0.500", \
+                  "0.070, 0.612");
+        }
+      }
+    }
+  }
+  cell (BUF_X2) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.150, 0.3508", \
+                  "0.250, 0.450");
+        }
+        rise_transition (delay_2x2) {
+          index_1 ("0.1, 0.4");
+          index_2 ("0.01, 0.08");
+          values ("0.025, 0.160", \
+                  "0.065, 0.213");
+        }
+      }
+    }
+  }
+}
