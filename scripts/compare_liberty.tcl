@@ -68,19 +68,14 @@ proc compare_liberty::load_label {load} {
 # Find the one cell of a name in a library
 proc compare_liberty::find_cell {side name} {
     set path [dict get $side path]
-    set found {}
-    foreach cell [liberty::groups [dict get $side library] cell] {
-        if {[dict get $cell name] eq $name} {
-            lappend found $cell
+    set library [dict get $side library]
+    if {[catch {liberty::group $library cell $name} cell]} {
+        if {[string match "*has no cell ($name)" $cell]} {
+            fail "cell $name is missing from $path"
         }
+        fail "$path: $cell"
     }
-    if {[llength $found] == 0} {
-        fail "cell $name is missing from $path"
-    }
-    if {[llength $found] > 1} {
-        fail "$path holds [llength $found] cells named $name"
-    }
-    return [lindex $found 0]
+    return $cell
 }
 
 # Name an arc from its output pin, related pin and condition

@@ -288,6 +288,19 @@ proc flank::against_line {nmos_width pmos_width} {
     return [list [expr {$nmos_top - $nmos_width}] $nmos_top $pmos_bottom [expr {$pmos_bottom + $pmos_width}]]
 }
 
+# Give the widest one-finger NMOS and PMOS against the NWell line
+#   vss_margin and vdd_margin bound them, and NW.d1 and NW.c1 (0.62 um) keep
+#   them off the line.
+proc flank::widest_nmos {} {
+    global template
+    return [expr {$template(nwell_line) - 0.62 - $template(vss_margin)}]
+}
+
+proc flank::widest_pmos {} {
+    global template
+    return [expr {$template(height) - $template(vdd_margin) - $template(nwell_line) - 0.62}]
+}
+
 # Draw a poly wire at the GatPoly minimum width along a centre line
 #   Gat.a3 and Gat.a4 bind only the gate over Activ, so poly between devices
 #   is drawn at Gat.a (0.13 um) to keep its capacitance low.

@@ -17,7 +17,7 @@ set pad 0.15
 #   vdd_margin allows, because two of them in series pull Y up and a second
 #   finger does not fit.
 set nmos_width 1.55
-set pmos_width [expr {$template(height) - $template(vdd_margin) - $template(nwell_line) - 0.62}]
+set pmos_width [flank::widest_pmos]
 lassign [flank::against_line $nmos_width $pmos_width] nmos_bottom nmos_top pmos_bottom pmos_top
 
 # Contact the sources at the rail ends and the inner strips off the gap

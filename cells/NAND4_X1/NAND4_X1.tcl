@@ -13,7 +13,7 @@ set enclosure 0.07
 #   Four NMOS pull Y down in series and are as wide as vss_margin allows,
 #   because a second finger does not fit. Each PMOS pulls Y up alone, so each
 #   has INV_X1's 2.00 um.
-set nmos_width [expr {$template(nwell_line) - 0.62 - $template(vss_margin)}]
+set nmos_width [flank::widest_nmos]
 lassign [flank::against_line $nmos_width 2.00] nmos_bottom nmos_top pmos_bottom pmos_top
 
 # Contact the rail ends of the sources, the NMOS Y strip near the gap and the PMOS Y strips at the link

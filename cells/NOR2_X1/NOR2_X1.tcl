@@ -16,7 +16,7 @@ set pad 0.15
 #   MPB pull Y up in series and are as wide as vdd_margin allows, because a
 #   second finger does not fit (doc/template.rst).
 set nmos_width 1.00
-set pmos_width [expr {$template(height) - $template(vdd_margin) - $template(nwell_line) - 0.62}]
+set pmos_width [flank::widest_pmos]
 lassign [flank::against_line $nmos_width $pmos_width] nmos_bottom nmos_top pmos_bottom pmos_top
 
 # Contact the sources at the rail ends and the Y strips off the gap

@@ -16,7 +16,7 @@ set pad 0.15
 #   side by side need 3.24 um of Activ, more than seven sites leave. The
 #   three PMOS pull Y up in series and are as wide as vdd_margin allows.
 set nmos_width 1.00
-set pmos_width [expr {$template(height) - $template(vdd_margin) - $template(nwell_line) - 0.62}]
+set pmos_width [flank::widest_pmos]
 lassign [flank::against_line $nmos_width $pmos_width] nmos_bottom nmos_top pmos_bottom pmos_top
 
 # Contact the sources at the rail ends and the Y strips off the gap
