@@ -446,8 +446,9 @@ another with a fanout of eight, failed both cases.
 Run time and budget
 -------------------
 
-The plan gives the characterisation stage 10 minutes on 2 cores for two
-corners. A run of ``make lib`` held to 2 cores (``taskset -c 0,1``) on
+The plan gives the characterisation stage 15 minutes on 2 cores for three
+corners (tt, ss and ff) once release 2 is built, and 10 minutes for the two
+corners of release 1. A run of ``make lib`` held to 2 cores (``taskset -c 0,1``) on
 2026-12-19 took 16.6 s for INV_X1 at tt and ss. That run made 196 transients
 and 4 operating points, which is 0.17 core-seconds per transient with the
 ngspice start included.
@@ -464,64 +465,92 @@ with the same windows, on 2026-12-19. About 0.4 s of each is the start with
 the kit's corner libraries, most of it in loading the lv MOS models, so a
 transient costs about 3 times as much with 8 MOS as with 2.
 
-Release 2 needs these transient counts per corner, with two added points on
+Release 2 needs these transient counts per corner. The counts of the built
+cells are those of the 2-core run of ``.ci/run`` on commit f6d2a60
+(2026-12-21), at tt and ss; OAI21_X1 and AOI22_X1 are not built yet, and
+their counts are worked out from their side states with two added points on
 each axis (49 points per edge):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Cells
      - Arc side states each
-     - Transients each
+     - Transients each, tt
+     - Transients each, ss
      - MOS each
+     - ngspice s each, tt and ss
    * - INV_X1
      - 1
      - 98
+     - 98
      - 2
+     - 8.4, 10.4
    * - BUF_X2, BUF_X3, BUFBD_X2
      - 1
-     - 98
-     - 4
+     - 84, 84, 70
+     - 84, 84, 71
+     - 4 to 9
+     - 13.4 to 19.9, 16.4 to 17.1
    * - NAND2_X1, NOR2_X1
      - 2
      - 196
+     - 196
      - 4
+     - 25.2 and 24.5, 23.5
    * - NOR3_X1
      - 3
-     - 294
+     - 296
+     - 307
      - 6
-   * - AOI21_X1, OAI21_X1
+     - 51.3, 56.1
+   * - AOI21_X1
      - 5
      - 490
+     - 492
      - 6
+     - 81.3, 88.8
    * - NAND4_X1
      - 4
-     - 392
+     - 393
+     - 399
      - 8
-   * - AOI22_X1
+     - 86.6, 92.4
+   * - OAI21_X1 (not built)
+     - 5
+     - 490
+     - 490
+     - 6
+     - as AOI21_X1
+   * - AOI22_X1 (not built)
      - 12
      - 1,176
+     - 1,176
      - 8
+     - 0.226 s a transient, as NAND4_X1
    * - TIEHI, TIELO
      - 0
      - 0
+     - 0
      - 2
+     - under 4.0
 
-That is 3,626 transients per corner.
+The 13 built cells took 3,834 transients and 349 s for tt and ss in that
+run, 674.7 s of ngspice over its two workers. The three largest costs of a
+corner are AOI22_X1 (about 266 s of ngspice, once it is built), NAND4_X1
+(87 to 92 s) and AOI21_X1 (81 to 89 s), with OAI21_X1 about as much as
+AOI21_X1. At that run's costs, with the ff corner costing what tt and ss
+cost on average, release 2 takes about 2,060 s of ngspice for three corners,
+about 17.5 minutes on 2 cores, above the plan's 15 minutes. No further cut
+was tried. A screen of side states is ruled out above, and a shorter window
+saves nothing while the step count is fixed. ``signoff/pending`` therefore
+keeps ``plan:budget:characterization``.
 
-With NAND2_X1, AOI21_X1, TIEHI and TIELO added, the characterisation stage
-of the 2-core run of ``.ci/run`` on commit c4c2ad4 (2026-12-20) took 150 s
-for 2,047 transients and 36 operating points at tt and ss, 286 s of ngspice
-over its two workers. A transient cost 0.085 s of ngspice for INV_X1,
-0.10 s for NAND2_X1 (4 MOS) and 0.15 s for AOI21_X1 (6 MOS) in that run,
-less than the 2026-12-19 runs above gave. Scaled by those costs, with
-0.19 s for the cells of 8 MOS, the five release-2 cells add about 435 s of
-ngspice per corner to the 143 s of today's cells. That is about 14.5
-minutes on 2 cores for tt, ss and ff, and 9.6 minutes for two corners, so
-release 2 is still over the 10-minute budget, and ``signoff/pending`` holds
-the row until it is met. AOI22_X1 alone is about half of the added time.
-Halving the time-step count to 500 cut the run time by 35 % in a trial on
-2026-12-19. That run changed no delay by more than 0.5 ps and no slew by
-more than 2.2 ps (0.8 %) against 2,000 steps. It is the first measure to
-take when the release-2 cells exist.
+The same stage took 275 s for the ten cells of release 1 at 1,000 steps in
+the 2-core run of commit 63c9487 on the same day, where AOI21_X1 cost
+130.3 s of ngspice at tt against 81.3 s at 500 steps, 38 % less. That run
+shared the machine with other work on its other cores, and this machine's
+2-core times have varied by about a third between runs. The run of commit
+c4c2ad4 (2026-12-20), for example, gave AOI21_X1 0.15 s a transient at
+1,000 steps, and this one 0.17 s at 500.

@@ -424,6 +424,18 @@ Later rounds of the plan's review
        different; the CDL checks refuse a missing cell, a garbled line, a
        port order, a width 1 % off, an X element, an unreadable length and a
        LEF pin that differs.
+   * - 29
+     - Screening side states on five grid points drops AOI21_X1's slowest
+       state for Y rising from B at ss, which leads only in the 3.0 ns row,
+       so the Liberty would be optimistic at points that signoff's ``arcs``
+       check never samples, and a safe margin saves little.
+     - medium
+     - Fixed. Every side state runs on the full grid, and the characteriser
+       takes 500 time steps a transient instead of 1,000 (``-steps``).
+     - The trial in ``doc/characterization.rst`` (section Grid and time
+       steps): AOI21_X1 and NAND4_X1 at tt and ss at both counts, at most
+       0.42 ps of delay and 1.16 ps or 0.42 % of slew changed, read with
+       ``scripts/compare_liberty.tcl``, and 41 % less ngspice time.
    * - 30
      - The plan let the HBT case at 1.45 V, just past the limit, pass either
        way, so a deck with a rounded or loose limit would not be caught.
