@@ -14,9 +14,9 @@
 #     supply, or the lowest supply to its domain supply when the supplies file
 #     gives it a domain line;
 #   - a pure well net (MOS bulks, diode and tap device terminals, resistors'
-#     and npn substrate terminals and a pnpMPA's base and collector only)
-#     that an ntap1 or ptap1 ties to a supply is held at the lowest and
-#     highest supply that its ties reach;
+#     and npn substrate terminals and a pnpMPA's collector only) that an
+#     ntap1 or ptap1 ties to a supply is held at the lowest and highest
+#     supply that its ties reach;
 #   - an NWell that reaches no ntap1 takes the highest supply, and a PWell or
 #     the substrate that reaches no ptap1 the lowest, as in a tapped row;
 #   - every other net takes the lowest and highest voltage that it reaches
@@ -339,11 +339,14 @@ end
 
 # Hold a pure well net at the supplies that its tap devices tie it to
 #   A pure well net carries only MOS bulks, diode and tap device terminals,
-#   resistors' and npn transistors' substrate terminals, and the base (its
-#   NWell) and collector (the substrate) of a pnpMPA. Held, it takes the
-#   lowest and highest voltage of the supplies that its ntap1 and ptap1
-#   devices reach, as a supply net does, so a junction from it to a port
-#   never widens its range.
+#   resistors' and npn transistors' substrate terminals, and the collector
+#   (the substrate) of a pnpMPA. Held, it takes the lowest and highest
+#   voltage of the supplies that its ntap1 and ptap1 devices reach, as a
+#   supply net does, so a junction from it to a port never widens its range.
+#   A pnpMPA's base is no well terminal: where the cell's own NWell tie is a
+#   tap device, the kit extracts the base on the tie's contact side, not on
+#   the well, and a well that carries a base stays free, which can only
+#   widen a range.
 #   Any other net stays free, so a driven net that a plain tap shorts to the
 #   substrate is still judged by what drives it.
 DIODE_CLASSES = /\A(dantenna|dpantenna|nmoscl_[24]|schottky_nbl1|isolbox|i?diodev(dd|ss)_[24]kv)\z/
@@ -352,7 +355,7 @@ well_terminal = lambda do |device, name|
   class_name = device.device_class.name
   (MOS_CLASSES.include?(class_name) && name == 'B') || class_name =~ DIODE_CLASSES || class_name =~ /\A[np]tap1\z/ ||
     (SUBSTRATE_TERMINAL_CLASSES.include?(class_name) && name.end_with?('_sub')) ||
-    (class_name =~ /\Anpn13G2[lv]?\z/ && name == 'S') || (class_name == 'pnpMPA' && %w[B C].include?(name))
+    (class_name =~ /\Anpn13G2[lv]?\z/ && name == 'S') || (class_name == 'pnpMPA' && name == 'C')
 end
 tie_supplies = {}
 circuit.each_device do |device|

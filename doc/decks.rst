@@ -184,8 +184,10 @@ tie, because a junction into a tied well carries no DC current that could
 move it: a pad's diode to the substrate clamps the pad, it does not lift the
 substrate to the pad's 3.3 V. Only a pure well net is held, one on which every
 terminal is a MOS bulk, a diode's or tap device's terminal, a resistor's or
-an npn's substrate terminal, or a pnpMPA's base (its NWell) or collector (the
-substrate). A plain tap in the same well can join it to wiring that
+an npn's substrate terminal, or a pnpMPA's collector (the substrate). A
+pnpMPA's base is no well terminal: where the cell's own NWell tie is a tap
+device, the kit extracts the base on the tie's contact side, not on the well,
+and a well that carries a base stays free, which can only widen a range. A plain tap in the same well can join it to wiring that
 also carries MOS sources, drains or gates, and such a net stays free, so a
 driven net that a plain tap shorts to the substrate is still judged by what
 drives it. FLANK's own cells carry no tap device (their ties are plain ntap
