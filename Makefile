@@ -8,13 +8,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 # Cells
-CELLS := INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 TIEHI TIELO TAP FILL
+CELLS := INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 OAI21_X1 AOI22_X1 TIEHI TIELO TAP FILL
 
 # Views
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SITE_LEF := build/lef/flank_hv_site.lef
 EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
-LIBS := build/lib/flank_hv_tt_3p30V_25C.lib build/lib/flank_hv_ss_3p00V_125C.lib
+LIBS := build/lib/flank_hv_tt_3p30V_25C.lib build/lib/flank_hv_ss_3p00V_125C.lib build/lib/flank_hv_ff_3p60V_m40C.lib
 TYPICAL_LIB := build/lib/flank_hv_tt_3p30V_25C.lib
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 DIST := build/dist/flank_hv/gds/flank_hv.gds
@@ -125,6 +125,7 @@ plots: $(EXTRACTED)
 	$(TCLSH) study/plots.tcl
 
 # Unit tests, the row array, the decks, the study, the kit findings against their page, then signoff exactly once
+#   The abutment check's items, with the count of junctions that it laid, go into the log.
 test: all
 	scripts/stage.sh unit-tests $(TCLSH) tests/run.tcl
 	scripts/stage.sh arrays bash tests/row_array_drc.sh TAP FILL $(CELLS)
@@ -132,6 +133,7 @@ test: all
 	scripts/stage.sh study $(MAKE) --no-print-directory study
 	scripts/stage.sh kit-findings $(TCLSH) scripts/kit_findings.tcl -check
 	scripts/stage.sh signoff signoff run signoff/flank.toml
+	$(TCLSH) scripts/abutment_items.tcl build/signoff/flank/report.json
 
 clean:
 	rm -rf build

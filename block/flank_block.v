@@ -29,11 +29,13 @@ module flank_block (
             BUF_X2 u2 (.A(s1[i ^ 2]), .Y(s2[i]));
 
             // Stage 3: inverters, lanes 4 apart
-            //   Odd lanes invert with a NOR2 whose inputs share one net.
+            //   Odd lanes invert with a NOR2 or an OAI21 whose inputs share one net.
             if (i % 2 == 0) begin : even3
                 INV_X1 u3 (.A(s2[i ^ 4]), .Y(s3[i]));
-            end else begin : odd3
+            end else if (i % 4 == 1) begin : odd3a
                 NOR2_X1 u3 (.A(s2[i ^ 4]), .B(s2[i ^ 4]), .Y(s3[i]));
+            end else begin : odd3b
+                OAI21_X1 u3 (.A1(s2[i ^ 4]), .A2(s2[i ^ 4]), .B(s2[i ^ 4]), .Y(s3[i]));
             end
 
             // Stage 4: large buffers, lanes 8 apart
@@ -52,8 +54,13 @@ module flank_block (
             BUFBD_X2 u6 (.A(s5[i ^ 1]), .Y(s6[i]));
 
             // Stage 7: AND-OR-inverters, lanes 2 apart
-            //   A2 is held at 1 and B at 0, so every gate inverts A1.
-            AOI21_X1 u7 (.A1(s6[i ^ 2]), .A2(1'b1), .B(1'b0), .Y(s7[i]));
+            //   Even lanes hold A2 at 1 and B at 0, so their AOI21 inverts A1.
+            //   Odd lanes invert with an AOI22 whose inputs share one net.
+            if (i % 2 == 0) begin : even7
+                AOI21_X1 u7 (.A1(s6[i ^ 2]), .A2(1'b1), .B(1'b0), .Y(s7[i]));
+            end else begin : odd7
+                AOI22_X1 u7 (.A1(s6[i ^ 2]), .A2(s6[i ^ 2]), .B1(s6[i ^ 2]), .B2(s6[i ^ 2]), .Y(s7[i]));
+            end
 
             // Stage 8: buffers to the outputs, lanes 4 apart
             BUF_X2 u8 (.A(s7[i ^ 4]), .Y(y[i]));

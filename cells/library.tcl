@@ -10,6 +10,8 @@ cell AOI21_X1 -function {Y "!((A1 & A2) | B)"} -loads {0.001 0.01 0.03 0.08 0.2}
 cell NOR2_X1 -function {Y "!(A | B)"} -loads {0.001 0.01 0.03 0.08 0.2}
 cell NOR3_X1 -function {Y "!(A | B | C)"} -loads {0.001 0.01 0.03 0.08 0.2}
 cell NAND4_X1 -function {Y "!(A & B & C & D)"} -loads {0.001 0.01 0.03 0.08 0.2}
+cell OAI21_X1 -function {Y "!((A1 | A2) & B)"} -loads {0.001 0.01 0.03 0.08 0.2}
+cell AOI22_X1 -function {Y "!((A1 & A2) | (B1 & B2))"} -loads {0.001 0.01 0.03 0.08 0.2}
 
 # Tie cells, whose output is constant
 cell TIEHI -function {Y "1"}

@@ -43,8 +43,11 @@ The eight stages together give the function below.
      - 16
      - stage 1, odd lanes, its inputs on one net
    * - NOR2_X1
-     - 16
-     - stage 3, odd lanes, its inputs on one net
+     - 8
+     - stage 3, lanes 1, 5, 9 and so on, its inputs on one net
+   * - OAI21_X1
+     - 8
+     - stage 3, lanes 3, 7, 11 and so on, its inputs on one net
    * - BUF_X2
      - 64
      - stages 2 and 8
@@ -61,19 +64,22 @@ The eight stages together give the function below.
      - 32
      - stage 6
    * - AOI21_X1
-     - 32
-     - stage 7
+     - 16
+     - stage 7, even lanes
+   * - AOI22_X1
+     - 16
+     - stage 7, odd lanes, its inputs on one net
    * - TIEHI
-     - 32
+     - 16
      - the inputs held at 1 in stage 7
    * - TIELO
-     - 32
+     - 16
      - the inputs held at 0 in stage 7
    * - TAP
      - 120
      - placed by ``tapcell``
    * - FILL
-     - 1464
+     - 1544
      - placed by the filler step
 
 The RTL writes the held inputs as constants (``1'b1``, ``1'b0``) and
@@ -82,15 +88,15 @@ every constant 0 to one TIELO, and the flow's tie fan-out repair
 (``repair_tie_fanout``, in the floorplan step) then gives each held input its
 own tie cell beside it. The counts of TIEHI, TIELO, TAP and FILL are those
 of the run of ``make block`` on 2026-12-21, read from its ``6_final.odb``.
-A NOR or NAND gate whose inputs share one net inverts as INV_X1 does, so the
-lanes that use NOR2_X1, NOR3_X1 and NAND4_X1 keep the block's function and
-need no tie cell.
+A gate whose inputs share one net inverts as INV_X1 does, so the lanes that
+use NOR2_X1, NOR3_X1, NAND4_X1, OAI21_X1 and AOI22_X1 keep the block's
+function and need no tie cell.
 
 The die is 161.28 um square and the core 120.96 um square, 18 rows of 252
 sites. Both start on multiples of 3.36 um, which is a whole number of sites
 (0.48 um) and of Metal1 tracks (0.42 um), so the routing tracks lie over the
-pins of every cell. The logic cells, tie cells and TAP cells fill 68 % of the
-core in that run (the flow's ``Design area 9909 um^2 68% utilization``), and
+pins of every cell. The logic cells, tie cells and TAP cells fill 66 % of the
+core in that run (the flow's ``Design area 9651 um^2 66% utilization``), and
 the block is placed at a density of 0.70.
 
 The ports ``a[31:0]`` and ``y[31:0]`` are timed against a virtual clock of

@@ -26,8 +26,12 @@ together with the change:
 
 The characteriser reads the corners (name, process, VDD and temperature) from
 the ``[[corner]]`` tables of ``signoff/flank.toml`` and the cells from
-``cells/library.tcl``. It names each file after its corner, such as
-``flank_hv_tt_3p30V_25C.lib`` and ``flank_hv_ss_3p00V_125C.lib``.
+``cells/library.tcl``. It names each file after its corner:
+``flank_hv_tt_3p30V_25C.lib``, ``flank_hv_ss_3p00V_125C.lib`` and
+``flank_hv_ff_3p60V_m40C.lib``. The ff corner's 3.6 V lies outside the
+process specification's 3.3 V rating for the hv gates (sections 2.4 and
+2.5). It is the IO library's own characterisation corner, not a rating, and
+the decks keep the rated 3.3 V in their supplies files.
 
 You can narrow a run while you work on one cell. Every option has a default
 that ``make`` uses:
@@ -322,7 +326,7 @@ FO4 bench
 The FO4 bench tells you how much a cell's own wiring slows it. It runs on
 INV_X1, whose way of drawing every later cell copies, and it is the signoff
 bench ``inv_fo4`` of ``signoff/flank.toml``. Signoff runs
-``scripts/fo4.tcl`` once at each corner, tt and ss, with its model header
+``scripts/fo4.tcl`` once at each corner, tt, ss and ff, with its model header
 and its extracted netlist of INV_X1, and the spec rows judge what the script
 prints.
 

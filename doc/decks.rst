@@ -584,7 +584,7 @@ it under their own names. Two placed INV_X1 cells give two nets labelled
 ``A``; the decks keep them apart, because they join nets by shapes only, and
 a supplies file's domain lines apply to each by its pin name.
 
-``make decks`` builds the arrays and judges 263 targets for the thirteen
+``make decks`` builds the arrays and judges 303 targets for the fifteen
 cells: the well-tie, device-class and template decks on every array of every
 row cell, the device-class and template decks on every cell alone, the
 well-tie and device-class decks on the routed block (``6_final.gds``, top

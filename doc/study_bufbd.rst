@@ -109,7 +109,12 @@ The 2.2 V rows are limited with ``corners = ["tt"]``, because 2.2 V is the
 paper's scaled supply and signoff's ``at`` key would otherwise run it at ss
 and 125 C as well. The corners' own supplies come from ``study_edges``, which
 puts no VDD in ``at``. The clock rows are limited to tt in the same way,
-because the paper takes its 100 MHz figures at 3.3 V.
+because the paper takes its 100 MHz figures at 3.3 V. Every other study row
+is limited to tt and ss with ``corners = ["tt", "ss"]``, because the ff corner
+(3.6 V, -40 C) is a characterisation corner only. In the one ``signoff run``
+that ran the study at ff, on 2026-12-21, the standby bench's operating point
+there converged only through ngspice's transient fallback, which the bench
+refuses, so the study has no standby figure at ff.
 
 In ``study/edges.sp`` the three buffers share one input, which rises at 1 ns
 with a 0.1 ns ramp and falls after a window of 20 ns per pF of load (20 ns at

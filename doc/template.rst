@@ -264,9 +264,9 @@ cells give none.
 Cells with more than one input
 ------------------------------
 
-NAND2_X1, AOI21_X1, NOR2_X1, NOR3_X1 and NAND4_X1 are drawn like INV_X1,
-with every device against the NWell line and every gate column straight
-across the gap. A series stack
+NAND2_X1, AOI21_X1, NOR2_X1, NOR3_X1, NAND4_X1, OAI21_X1 and AOI22_X1 are
+drawn like INV_X1, with every device against the NWell line and every gate
+column straight across the gap. A series stack
 has no contact on its inner node, and its two gates stand Gat.b1 (0.25 um)
 apart, which ``flank::mos_chain`` draws when a strip's span is ``none``.
 Each input pin is centred on the NWell line's track, on its own site edge,
@@ -305,6 +305,16 @@ so that a Metal2 track runs over every pin.
      - MNA to MND 1.99 in series
      - MPA to MPD 2.00
      - A 1, B 3, C 5, D 7, Y 8
+   * - OAI21_X1
+     - 8
+     - MNA1, MNA2 1.55, MNB 1.55 in series with them
+     - MPA1, MPA2 2.60 in series, MPB 2.60
+     - A1 1, A2 4, B 6, Y 7
+   * - AOI22_X1
+     - 9
+     - MNA1, MNA2 and MNB1, MNB2 1.55, two stacks
+     - MPA1, MPA2 2.60 in series with MPB1, MPB2 2.60
+     - A1 1, A2 3, B1 5, Y 6, B2 7
 
 The widths aim at INV_X1's drive in both directions, on the worst arc of
 each cell. The stacks were first drawn at 1.99 um, the most that
@@ -333,10 +343,19 @@ offset lets each straight column cover both of its gates and keep Gat.b
 (0.18 um) from the next. B's column then lies between two site edges, so its
 contact sits 0.12 um left of the B pin, with the pads overlapping.
 
+sg13g2_stdcell_hv draws o21ai_1 and a22oi_1 in 7 and 11 sites. AOI22_X1
+fits in nine, two fewer: its NMOS stacks share the Y strip in the middle of
+the row, and its PMOS middle node has three strips, joined by one link under
+the VDD strip's cuts and one over the Y strip's. OAI21_X1 needs eight, one more than the kit's, because
+the node that its three NMOS share needs two contacted strips, one on each
+side of MNA1 and MNA2's VSS strip, and the four contacted strips with three
+0.60 um gates take 3.24 um of Activ, as in NOR3_X1. The two strips meet in a
+link over the VSS strip's cuts.
+
 The series stacks are as wide as the margins allow, as in AOI21_X1, and one
-finger each. NOR2_X1 rises at 0.66 of INV_X1's drive and NOR3_X1 at 0.44,
-and NAND4_X1 falls at 0.72 (``drive_values.rst``); each is as strong as INV_X1
-in its other direction. Matching INV_X1 would take a second stack beside the
+finger each. NOR2_X1 rises at 0.66 of INV_X1's drive, NOR3_X1 at 0.44,
+OAI21_X1 at 0.66 and AOI22_X1 at 0.65, and NAND4_X1 falls at 0.72
+(``drive_values.rst``); each is as strong as INV_X1 in its other direction. Matching INV_X1 would take a second stack beside the
 first, with the gates in the order A, B, B, A. Its outer gates cannot then be
 joined on GatPoly without crossing the inner ones, which would need a Metal1
 jumper across Y inside the cell, and NOR2_X1 would grow to eight sites and
@@ -386,8 +405,8 @@ views.
 The kit's cells of the same function are far smaller, because they use
 thin-oxide devices at 1.2 V. Their areas come from the kit's typical
 Liberty, and FLANK's from ``signoff run signoff/flank.toml`` on 2026-12-20
-(figures ``CELL.area_um2``), those of NOR2_X1, NOR3_X1 and NAND4_X1 from
-their LEF sizes in ``drive_values.rst``.
+(figures ``CELL.area_um2``), those of NOR2_X1, NOR3_X1, NAND4_X1, OAI21_X1
+and AOI22_X1 from their LEF sizes in ``drive_values.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +441,12 @@ their LEF sizes in ``drive_values.rst``.
    * - NAND4_X1
      - 29.03
      - 2.67 times sg13g2_nand4_1
+   * - OAI21_X1
+     - 25.81
+     - 2.84 times sg13g2_o21ai_1
+   * - AOI22_X1
+     - 29.03
+     - 2.68 times sg13g2_a22oi_1
    * - TIEHI
      - 12.90
      - 1.78 times sg13g2_tiehi
@@ -459,10 +484,11 @@ Corners
      - ff
      - 3.6 V
      - -40 C
-     - characterisation only, release 2
+     - fast Liberty, a characterisation corner only
 
 These are the supply corners of IHP's own 3.3 V IO library. The process
-specification rates the hv gates to 3.3 V, so the ff corner at 3.6 V lies
-9% above the rating. It is characterised as the IO library does, and no
-FLANK check treats 3.6 V as a safe gate voltage. The decks keep the rated
+specification rates the hv gates to 3.3 V (sections 2.4 and 2.5), so the ff
+corner at 3.6 V lies 9 % outside the rating. It is the IO library's own
+characterisation corner, not a rating: FLANK characterises it as the IO
+library does, and no FLANK check treats 3.6 V as a safe gate voltage. The decks keep the rated
 3.3 V in their supplies files.

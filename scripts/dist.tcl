@@ -15,7 +15,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set library flank_hv
-set corners {tt_3p30V_25C ss_3p00V_125C}
+set corners {tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C}
 
 proc fail {message} {
     puts "dist: FAIL: $message"

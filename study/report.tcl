@@ -5,6 +5,9 @@ source [file join [file dirname [file normalize [info script]]] run_deck.tcl]
 namespace eval report {
     variable root $characterize::root
 
+    # Corners of the study rows; ff is a characterisation corner only
+    variable study_corners {tt ss}
+
     # Loads of the edge benches (pF) and the clock (Hz) and load of the 100 MHz bench
     variable loads {1 3 5}
     variable frequency 100e6
@@ -237,6 +240,25 @@ proc report::text {values corners lef_dir source} {
     return [string trimright $text]\n
 }
 
+# Keep the corners that the study rows run at, in the study's order
+proc report::study_corners {corners} {
+    variable study_corners
+    set kept {}
+    foreach name $study_corners {
+        set found {}
+        foreach corner $corners {
+            if {[dict get $corner name] eq $name} {
+                set found $corner
+            }
+        }
+        if {$found eq ""} {
+            fail "the configuration has no corner $name, at which the study rows run"
+        }
+        lappend kept $found
+    }
+    return $kept
+}
+
 # Read the run and write the tables
 proc report::main {arguments} {
     variable root
@@ -244,7 +266,7 @@ proc report::main {arguments} {
         -config [file join $root signoff flank.toml] -lef [file join $root lef] -out [file join $root doc study_values.rst]]
     set options [characterize::options $options $arguments "report.tcl ?-values FILE? ?-config FILE? ?-lef DIR? ?-out FILE?"]
     set values [read_values [dict get $options -values]]
-    set corners [characterize::read_corners [dict get $options -config]]
+    set corners [study_corners [characterize::read_corners [dict get $options -config]]]
     set text [text $values $corners [dict get $options -lef] "spec/values.csv of signoff run signoff/flank.toml"]
     set path [dict get $options -out]
     characterize::write_file $path $text

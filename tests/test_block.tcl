@@ -139,7 +139,7 @@ proc case_good {case} {
     if {[regexp -all {(?n)^SITE FlankHvSite$} $lef] != 1} {
         lappend problems "flank_hv.lef does not hold the site once"
     }
-    foreach cell {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 TIEHI TIELO TAP FILL} {
+    foreach cell {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 OAI21_X1 AOI22_X1 TIEHI TIELO TAP FILL} {
         if {[regexp -all "(?n)^MACRO $cell\$" $lef] != 1} {
             lappend problems "flank_hv.lef does not hold $cell once"
         }
@@ -179,8 +179,8 @@ proc case_good {case} {
     set path [file join $scratch_root $case netlist flank_block.v]
     set instances [netlist_instances $path]
     lassign [netlist_counts $instances] cells loads
-    set expected {INV_X1 32 NOR3_X1 16 NOR2_X1 16 BUF_X2 64 BUF_X3 32 BUFBD_X2 32 NAND2_X1 16 NAND4_X1 16 AOI21_X1 32
-        TIEHI 1 TIELO 1}
+    set expected {INV_X1 32 NOR3_X1 16 NOR2_X1 8 OAI21_X1 8 BUF_X2 64 BUF_X3 32 BUFBD_X2 32 NAND2_X1 16 NAND4_X1 16
+        AOI21_X1 16 AOI22_X1 16 TIEHI 1 TIELO 1}
     if {[lsort -stride 2 $cells] ne [lsort -stride 2 $expected]} {
         lappend problems "the netlist holds '$cells', expected '$expected'"
     }
@@ -188,8 +188,8 @@ proc case_good {case} {
         lappend problems "the netlist keeps an escaped name"
     }
 
-    # Expect 32 inputs tied high, 32 tied low, and no constant left
-    foreach {cell count} {TIEHI 32 TIELO 32} {
+    # Expect 16 inputs tied high, 16 tied low, and no constant left
+    foreach {cell count} {TIEHI 16 TIELO 16} {
         set driven [expr {[dict get $loads [tie_net $instances $cell]] - 1}]
         if {$driven != $count} {
             lappend problems "$cell drives $driven pins, expected $count"

@@ -416,12 +416,13 @@ set status [run_status [list [info nameofexecutable] [file join $root scripts ch
     -cells [file join $cases tables tie.tcl] -netlists [file join $cases tie] -lef [file join $cases tie] \
     -out $tie_out -work [file join $scratch work_tie] -jobs 1] $log $log.err]
 set tie_libraries [lsort [glob -nocomplain -directory $tie_out *.lib]]
+set corner_count [llength [characterize::read_corners [file join $root signoff flank.toml]]]
 puts "test_characterize: exit status $status, [llength $tie_libraries] Liberty files"
 set problems {}
 if {$status != 0} {
     lappend problems "exit status $status: [string trim [read_text $log.err]]"
-} elseif {[llength $tie_libraries] != 2} {
-    lappend problems "wrote [llength $tie_libraries] Liberty files, expected 2"
+} elseif {[llength $tie_libraries] != $corner_count} {
+    lappend problems "wrote [llength $tie_libraries] Liberty files, expected $corner_count, one for each corner"
 }
 foreach path $tie_libraries {
     if {[catch {liberty::read $path} library]} {
@@ -474,7 +475,7 @@ if {[llength $tie_libraries] == 0} {
         }
     }
     set pins [lsort [lsearch -all -inline -glob [split $output "\n"] "pin *"]]
-    set wanted {{pin TIEHI Y output} {pin TIEHI Y output} {pin TIELO Y output} {pin TIELO Y output}}
+    set wanted [concat [lrepeat $corner_count {pin TIEHI Y output}] [lrepeat $corner_count {pin TIELO Y output}]]
     if {$pins ne $wanted} {
         lappend problems "[file tail $sta] listed '$pins', expected '$wanted'"
     }

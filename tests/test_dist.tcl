@@ -10,7 +10,7 @@ set kit_lvs [file join $pdk_root ihp-sg13g2 libs.tech klayout tech lvs run_lvs.p
 set scratch_root [file join $root build tests dist.[pid]]
 set start [clock milliseconds]
 set most_runs 4
-set cells {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 TIEHI TIELO TAP FILL}
+set cells {INV_X1 BUF_X2 BUF_X3 BUFBD_X2 NAND2_X1 AOI21_X1 NOR2_X1 NOR3_X1 NAND4_X1 OAI21_X1 AOI22_X1 TIEHI TIELO TAP FILL}
 file delete -force $scratch_root
 file mkdir $scratch_root
 
@@ -26,7 +26,8 @@ if {$status != 0} {
     lappend problems "dist.tcl exited with status $status: [string trim [read_text $output]]"
 }
 set expected [list cdl/flank_hv.cdl gds/flank_hv.gds verilog/flank_hv.v lef/flank_hv_site.lef \
-    lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib {*}[lmap cell $cells {set cell lef/$cell.lef}] \
+    lib/flank_hv_tt_3p30V_25C.lib lib/flank_hv_ss_3p00V_125C.lib lib/flank_hv_ff_3p60V_m40C.lib \
+    {*}[lmap cell $cells {set cell lef/$cell.lef}] \
     {*}[lmap name {config.mk make_tracks.tcl pdn.tcl tapcell.tcl template.tcl make_platform.tcl} {set name orfs/$name}] \
     doc/cells.rst]
 foreach file $expected {

@@ -409,6 +409,17 @@ proc tables_case {} {
     return $problems
 }
 report_case study report/tables [tables_case]
+
+# Keep only the study's corners, and refuse a configuration that lacks one
+set config_corners [list [dict create name tt vdd 3.3] [dict create name ff vdd 3.6] [dict create name ss vdd 3.0]]
+set problems {}
+set kept [lmap corner [report::study_corners $config_corners] {dict get $corner name}]
+if {$kept ne {tt ss}} {
+    lappend problems "kept the corners {$kept}, expected {tt ss}"
+}
+lappend problems {*}[refused no_ss_corner {report::study_corners [lrange $config_corners 0 1]} \
+    "*has no corner ss, at which the study rows run*"]
+report_case study report/study_corners $problems
 proc broken_values {name text pattern} {
     global scratch
     set path [file join $scratch $name.csv]

@@ -105,9 +105,9 @@ Run `make test` to test the library. It runs these stages in order:
 3. the well-tie, device-class and template decks on the abutment arrays of every row cell, the device-class and template decks on every cell alone, the well-tie and device-class decks on the routed block, and the HBT headroom deck on the BiNMOS case of `tests/cases/hbt/` (`make decks`)
 4. the BUFBD_X2 study: its DC operating points, its checks against a second calculation, the count of the models' SOA warnings and its plot (`make study`)
 5. the decks on the kit's sg13g2_stdcell and sg13g2_io, whose counts must equal those of `doc/kit_findings.rst` (`make kit-findings` writes that page)
-6. `signoff run signoff/flank.toml`, exactly once
+6. `signoff run signoff/flank.toml`, exactly once, after which `scripts/abutment_items.tcl` prints the items of its abutment check, with the number of side-by-side junctions that it laid
 
-`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness, the abutment arrays and how you judge a whole library in one run, `doc/kit_findings.rst` what the decks find in the kit's libraries, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt and ss.
+`doc/template.rst` describes the row array, `doc/decks.rst` the decks, their harness, the abutment arrays and how you judge a whole library in one run, `doc/kit_findings.rst` what the decks find in the kit's libraries, `doc/study_bufbd.rst` the BUFBD_X2 study and its results, and `doc/characterization.rst` the FO4 bench of INV_X1 that `signoff run` judges at tt, ss and ff.
 
 The last line that `signoff run signoff/flank.toml` prints decides the result. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed, and every part of the plan that is not built yet, is listed in `signoff/pending`.
 
