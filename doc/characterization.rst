@@ -469,92 +469,99 @@ with the same windows, on 2026-12-19. About 0.4 s of each is the start with
 the kit's corner libraries, most of it in loading the lv MOS models, so a
 transient costs about 3 times as much with 8 MOS as with 2.
 
-Release 2 needs these transient counts per corner. The counts of the built
-cells are those of the 2-core run of ``.ci/run`` on commit f6d2a60
-(2026-12-21), at tt and ss; OAI21_X1 and AOI22_X1 are not built yet, and
-their counts are worked out from their side states with two added points on
-each axis (49 points per edge):
+Release 2 characterises 15 cells at tt, ss and ff. In the 2-core run of
+``.ci/run`` on commit f508fe2 (2026-12-21) the stage took 1,023 s for 10,781
+transients, 1,980.8 s of ngspice over its two workers:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 22 14 14 14 36
 
-   * - Cells
-     - Arc side states each
-     - Transients each, tt
-     - Transients each, ss
-     - MOS each
-     - ngspice s each, tt and ss
+   * - Cell
+     - Transients, tt
+     - Transients, ss
+     - Transients, ff
+     - ngspice s at tt, ss, ff
    * - INV_X1
-     - 1
      - 98
      - 98
-     - 2
-     - 8.4, 10.4
-   * - BUF_X2, BUF_X3, BUFBD_X2
-     - 1
-     - 84, 84, 70
-     - 84, 84, 71
-     - 4 to 9
-     - 13.4 to 19.9, 16.4 to 17.1
-   * - NAND2_X1, NOR2_X1
-     - 2
+     - 98
+     - 8.3, 7.6, 8.6
+   * - BUF_X2
+     - 84
+     - 84
+     - 84
+     - 13.8, 12.6, 14.0
+   * - BUF_X3
+     - 84
+     - 84
+     - 84
+     - 18.5, 19.8, 17.6
+   * - BUFBD_X2
+     - 70
+     - 71
+     - 98
+     - 15.6, 17.9, 24.2
+   * - NAND2_X1
      - 196
      - 196
-     - 4
-     - 25.2 and 24.5, 23.5
-   * - NOR3_X1
-     - 3
-     - 296
-     - 307
-     - 6
-     - 51.3, 56.1
+     - 196
+     - 28.5, 25.3, 23.2
    * - AOI21_X1
-     - 5
      - 490
      - 492
-     - 6
-     - 81.3, 88.8
+     - 490
+     - 81.4, 88.1, 80.4
+   * - NOR2_X1
+     - 196
+     - 196
+     - 196
+     - 22.2, 26.2, 23.5
+   * - NOR3_X1
+     - 296
+     - 307
+     - 294
+     - 46.4, 56.6, 47.7
    * - NAND4_X1
-     - 4
      - 393
      - 399
-     - 8
-     - 86.6, 92.4
-   * - OAI21_X1 (not built)
-     - 5
+     - 392
+     - 75.5, 91.8, 87.7
+   * - OAI21_X1
      - 490
+     - 492
      - 490
-     - 6
-     - as AOI21_X1
-   * - AOI22_X1 (not built)
-     - 12
+     - 73.0, 84.4, 85.5
+   * - AOI22_X1
+     - 1,177
+     - 1,190
      - 1,176
-     - 1,176
-     - 8
-     - 0.226 s a transient, as NAND4_X1
+     - 225.4, 256.0, 261.2
    * - TIEHI, TIELO
      - 0
      - 0
      - 0
-     - 2
-     - under 4.0
+     - under 5 each
+   * - All
+     - 3,574
+     - 3,609
+     - 3,598
+     - 611.9, 691.3, 677.6
 
-The 13 built cells took 3,834 transients and 349 s for tt and ss in that
-run, 674.7 s of ngspice over its two workers. The three largest costs of a
-corner are AOI22_X1 (about 266 s of ngspice, once it is built), NAND4_X1
-(87 to 92 s) and AOI21_X1 (81 to 89 s), with OAI21_X1 about as much as
-AOI21_X1. At that run's costs, with the ff corner costing what tt and ss
-cost on average, release 2 takes about 2,060 s of ngspice for three corners,
-about 17.5 minutes on 2 cores, above the plan's 15 minutes. No further cut
-was tried. A screen of side states is ruled out above, and a shorter window
-saves nothing while the step count is fixed. ``signoff/pending`` therefore
-keeps ``plan:budget:characterization``.
+A cell's count differs between corners where the bend search adds a
+different row or column, or where an output needs a longer window. The
+three largest costs of every corner are AOI22_X1 (225 to 261 s of ngspice,
+about 38 % of the whole), NAND4_X1 (76 to 92 s) and AOI21_X1 or OAI21_X1 (73
+to 88 s). The 1,023 s are 17.0 minutes, above the plan's 15 minutes for three
+corners on 2 cores, so ``signoff/pending`` keeps
+``plan:budget:characterization`` with that figure. No cut beyond 500 time
+steps was tried: a screen of side states is ruled out above, and a shorter
+window saves nothing while the step count is fixed.
 
-The same stage took 275 s for the ten cells of release 1 at 1,000 steps in
-the 2-core run of commit 63c9487 on the same day, where AOI21_X1 cost
-130.3 s of ngspice at tt against 81.3 s at 500 steps, 38 % less. That run
-shared the machine with other work on its other cores, and this machine's
+The same stage took 275 s for the ten cells of release 1 at tt and ss at
+1,000 steps in the 2-core run of commit 63c9487 on the same day, and 349 s
+for the thirteen cells of f6d2a60 at 500 steps, where AOI21_X1 cost 81.3 s
+of ngspice at tt against 130.3 s at 1,000 steps, 38 % less. This machine's
 2-core times have varied by about a third between runs. The run of commit
 c4c2ad4 (2026-12-20), for example, gave AOI21_X1 0.15 s a transient at
-1,000 steps, and this one 0.17 s at 500.
+1,000 steps, and the run of f6d2a60 0.17 s at 500.

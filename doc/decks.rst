@@ -912,12 +912,14 @@ cases with a BUFBD_X2 of their own, six with their own supplies file, three
 about the top cell, the stand-in deck and fourteen refusals that KLayout
 makes) and 24 in the library-run test, five of them on the kit's IO pads.
 
-The HBT headroom deck and NOR2_X1, NOR3_X1 and NAND4_X1 joined the stages on
+The HBT headroom deck and the five release-2 cells joined the stages on
 2026-12-21. In the 2-core run of ``.ci/run`` on commit 63c9487, with the
 BiNMOS case and ten cells, the decks stage judged 203 targets in 24 s, the
 arrays took 42 s and the unit tests 590 s. In that of commit f6d2a60, with
 the three new cells, it judged 263 targets in 30 s, the arrays took 48 s and
-the unit tests 609 s, of which the HBT deck's test took 57 s. The deck tests
+the unit tests 609 s, of which the HBT deck's test took 57 s. In that of
+commit f508fe2, with OAI21_X1 and AOI22_X1 as well, it judged 303 targets in
+36 s, the arrays took 59 s and the unit tests 719 s. The deck tests
 that did not change took about a quarter longer on that day than in the run
 of 1ea130d (the well-tie test 134 s against 103 s, the library-run test 137 s
 against 108 s), so this machine was slower that day.
