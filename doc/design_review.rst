@@ -144,9 +144,11 @@ Findings of the plan's review
        and the decks never see it because their supplies say 3.3 V.
      - medium
      - ff is a characterisation corner only, and the decks keep 3.3 V.
-     - ``doc/template.rst`` states that ff at 3.6 V lies outside the 3.3 V
-       rating and is a characterisation corner only. The Liberty corner table
-       is open, steps 2 and 12.
+     - ``doc/template.rst`` and ``doc/characterization.rst`` state that ff at
+       3.6 V lies outside the 3.3 V rating and is a characterisation corner
+       only. ``lib/flank_hv_ff_3p60V_m40C.lib`` gives the corner in its
+       operating conditions, the study rows run at tt and ss only, and the
+       decks' supplies files keep 3.3 V.
    * - 8
      - The pnp stand-in had pnpMPA's collector on the substrate, while the
        lateral pnp of the body-driven buffer collects at MP's drain. That run could add supply
