@@ -484,6 +484,13 @@ Later rounds of the plan's review
        ``two_ties`` and ``two_ties_swapped`` of
        ``tests/test_device_class.tcl``; the 202 verdict lines of ``make
        decks``, unchanged.
+   * - 34
+     - The Verilog section put every delay at 0.4 ns, not at three cells'
+       0.8 ns, and the corners table let ss and ff pass as bounds of both
+       temperature ends.
+     - low
+     - Fixed in the documents.
+     - None: a change of text.
 
 Cases from the second review
 ----------------------------

@@ -492,3 +492,8 @@ corner at 3.6 V lies 9 % outside the rating. It is the IO library's own
 characterisation corner, not a rating: FLANK characterises it as the IO
 library does, and no FLANK check treats 3.6 V as a safe gate voltage. The decks keep the rated
 3.3 V in their supplies files.
+
+Each Liberty file holds its corner's temperature only. With slow input edges
+a cell at ss and -40 C switches later than the slow Liberty gives, and a cell
+at ff and 125 C earlier than the fast Liberty gives, so neither file bounds
+the other end of the temperature range.
