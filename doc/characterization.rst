@@ -248,12 +248,13 @@ Verilog models
 ``scripts/verilog.tcl LIBERTY OUTDIR`` writes one module per cell. The
 ``assign`` comes from the Liberty ``function``, so a tie cell gets
 ``assign Y = 1'b1;`` or ``assign Y = 1'b0;`` and no ``specify`` block. Each
-arc gets one ``specify`` line, whose rise and fall delays are the centre entries of the ``cell_rise``
-and ``cell_fall`` tables of the typical Liberty. That is the middle slew and
-the middle load of the table, the lower of the two middle points where the
-count is even, so in a 7 by 7 table it is 30 fF at 0.4 ns or 0.8 ns,
-depending on the slews that the bend search added. Where an output has several timing groups for
-one input, the greatest centre entry is taken. The reader it uses,
+arc gets one ``specify`` line, whose rise and fall delays are the centre
+entries of the ``cell_rise`` and ``cell_fall`` tables of the typical
+Liberty. That is the middle slew and the middle load of the table, the lower
+of the two middle points where the count is even, so in a 7 by 7 table it is
+30 fF at 0.4 ns or 0.8 ns, depending on the slews that the bend search
+added. Where an output has several timing groups for one input, the greatest
+centre entry is taken. The reader it uses,
 ``scripts/liberty.tcl``, stops with the file and line of any syntax error.
 
 Checks of the figures
